@@ -1,0 +1,20 @@
+* pbuf settling after 1 V steps up and down
+
+.include cells/pbuf.spice
+
+Vdd vdd 0 {vdd}
+Vsrc src 0 pwl(0 1.4 0.2u 1.4 0.22u 2.4 1.7u 2.4 1.72u 1.4 3.2u 1.4)
+Rsrc src in 1k
+Cpin in 0 2p
+Xdut in out vdd 0 pbuf
+Cload out 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 3.2u 0 2n
+wrdata follow.dat v(in) v(out)
+.endc
+
+.end

@@ -1,0 +1,222 @@
+# Figures of the pbuf benches, from the tables that the decks write with wrdata
+
+namespace eval measure {
+    # a follower that misses its input by this much is dead or latched
+    variable dead_limit 10e-3
+}
+
+# Columns of a wrdata table, checked for shape and numbers
+proc measure::read_table {path columns} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $columns} {
+            error "$path: expected $columns columns in '$line'"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "$path: not a number in '$line'"
+            }
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no data"
+    }
+    return $rows
+}
+
+# Worst of a list of figures, with the level it came from
+proc measure::lowest {values} {
+    set best [lindex $values 0]
+    foreach value $values {
+        if {$value < $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+proc measure::highest {values} {
+    set best [lindex $values 0]
+    foreach value $values {
+        if {$value > $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# Refuse a follower whose output has left its input
+proc measure::check_alive {what vin vout} {
+    variable dead_limit
+    if {abs($vout - $vin) >= $dead_limit} {
+        error "$what: no figure, the follower is dead or latched (out misses in by [format %.1f [expr {($vout - $vin) * 1e3}]] mV at [format %.2f $vin] V)"
+    }
+}
+
+# Loop gain T(f) as frequency, real and imaginary parts: DC gain, unity crossing and phase margin
+proc measure::loop_figures {rows} {
+    set previous_phase ""
+    set turns 0
+    set points {}
+    foreach row $rows {
+        lassign $row frequency re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude <= 0} {
+            error "loop gain is zero at $frequency Hz"
+        }
+
+        # unwrap the phase, so a crossing past -180 deg reads as such
+        set phase [expr {atan2($im, $re) * 180 / acos(-1)}]
+        if {$previous_phase ne ""} {
+            set phase [expr {$phase + 360 * $turns}]
+            while {$phase - $previous_phase > 180} {
+                set phase [expr {$phase - 360}]
+                incr turns -1
+            }
+            while {$phase - $previous_phase < -180} {
+                set phase [expr {$phase + 360}]
+                incr turns
+            }
+        }
+        set previous_phase $phase
+        lappend points [list $frequency [expr {20 * log10($magnitude)}] $phase]
+    }
+
+    lassign [lindex $points 0] first_frequency gain_db first_phase
+    if {abs($first_phase) > 90} {
+        error "loop gain is not positive at $first_frequency Hz (phase $first_phase deg), so the loop is not negative feedback"
+    }
+
+    # first fall through 0 dB, interpolated on log frequency
+    set ugf ""
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f0 g0 p0
+        lassign [lindex $points $index] f1 g1 p1
+        if {$g0 > 0 && $g1 <= 0} {
+            set share [expr {$g0 / ($g0 - $g1)}]
+            set ugf [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set phase_at_ugf [expr {$p0 + $share * ($p1 - $p0)}]
+            break
+        }
+    }
+    if {$ugf eq ""} {
+        error "loop gain never falls through 0 dB"
+    }
+    return [list $gain_db $ugf [expr {180 + $phase_at_ugf}]]
+}
+
+# Last time that |value - final| exceeded the band, interpolated, for samples from start on
+proc measure::last_outside {times values final band start} {
+    set last $start
+    set count [llength $times]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        if {$time < $start} {
+            continue
+        }
+        set error [expr {abs([lindex $values $index] - $final)}]
+        if {$error > $band} {
+            set last $time
+            if {$index + 1 < $count} {
+                set next_time [lindex $times [expr {$index + 1}]]
+                set next_error [expr {abs([lindex $values [expr {$index + 1}]] - $final)}]
+                if {$next_error <= $band} {
+                    set last [expr {$time + ($error - $band) / ($error - $next_error) * ($next_time - $time)}]
+                }
+            }
+        }
+    }
+    return $last
+}
+
+# Settling of out after each input edge, to the band about its own value at the window's end
+proc measure::settle_figures {rows edges window_end band} {
+    set times {}
+    set inputs {}
+    set outputs {}
+    foreach row $rows {
+        lassign $row time vin vout
+        lappend times $time
+        lappend inputs $vin
+        lappend outputs $vout
+    }
+    if {[lindex $times end] < $window_end} {
+        error "the run ends at [lindex $times end] s, before the window's end at $window_end s"
+    }
+
+    set results {}
+    set ends [concat [lrange $edges 1 end] $window_end]
+    foreach edge $edges end $ends {
+        set last_index -1
+        for {set index 0} {$index < [llength $times]} {incr index} {
+            if {[lindex $times $index] <= $end} {
+                set last_index $index
+            }
+        }
+        set final_out [lindex $outputs $last_index]
+        check_alive "settling" [lindex $inputs $last_index] $final_out
+
+        set window_times {}
+        set window_outputs {}
+        for {set index 0} {$index <= $last_index} {incr index} {
+            lappend window_times [lindex $times $index]
+            lappend window_outputs [lindex $outputs $index]
+        }
+        set settled [last_outside $window_times $window_outputs $final_out $band $edge]
+        lappend results [expr {$settled - $edge}]
+    }
+    return $results
+}
+
+# Supply ramp: settling after the ramp and power over the run's last stretch
+proc measure::startup_figures {rows vdd ramp_end average_span} {
+    set times {}
+    set currents {}
+    set errors {}
+    foreach row $rows {
+        lassign $row time current vin vout
+        lappend times $time
+        lappend currents [expr {abs($current)}]
+        lappend errors [expr {$vout - $vin}]
+    }
+    set end [lindex $times end]
+    if {$end < $ramp_end + $average_span} {
+        error "the run ends at $end s, too early for the ramp and the average"
+    }
+    lassign [lindex $rows end] time current vin vout
+    check_alive "start-up" $vin $vout
+
+    # time-weighted mean current over the last stretch
+    set charge 0.0
+    set from [expr {$end - $average_span}]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        if {$t1 <= $from} {
+            continue
+        }
+        set i0 [lindex $currents [expr {$index - 1}]]
+        set i1 [lindex $currents $index]
+        if {$t0 < $from} {
+            set i0 [expr {$i0 + ($i1 - $i0) * ($from - $t0) / ($t1 - $t0)}]
+            set t0 $from
+        }
+        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+    }
+    set mean_current [expr {$charge / $average_span}]
+
+    set final_current [lindex $currents end]
+    set current_settled [last_outside $times $currents $final_current [expr {0.01 * $final_current}] 0]
+    set follow_settled [last_outside $times $errors 0 [expr {$measure::dead_limit - 1e-12}] 0]
+    set settled [highest [list $current_settled $follow_settled]]
+    return [list [highest [list 0 [expr {$settled - $ramp_end}]]] $settled [expr {$vdd * $mean_current}]]
+}

@@ -1,0 +1,22 @@
+* pbuf_bias: tail sink, cascode bias stacks and the load gate line
+
+.subckt pbuf_bias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load
+
+* tail sink, eight times the reference
+XMT tail vbn vss vss sg13_hv_nmos w=320u l=2u ng=32
+
+* vbn_casc stack
+XMBN_src vbn_casc vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
+XMBN_top vbn_casc vbn_casc casc_mid vss sg13_hv_nmos w=1.75u l=3u ng=1
+XMBN_bot casc_mid vbn_casc vss vss sg13_hv_nmos w=1.75u l=3u ng=1
+
+* vbp_casc stack
+XMBP_top vbp_casc_mid vbp_casc_mid vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+XMBP_bot vbp_casc vbp_casc vbp_casc_mid vdd sg13_hv_pmos w=20u l=2u ng=2
+XMBP_sink vbp_casc vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
+
+* load gate diode, one 25th of M7
+XML_diode vbp_load vbp_load vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+XML_sink vbp_load vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
+
+.ends pbuf_bias

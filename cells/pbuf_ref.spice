@@ -1,0 +1,25 @@
+* pbuf_ref: beta-multiplier current reference with start-up
+
+.subckt pbuf_ref vdd vss vbp vbn
+
+* PMOS mirror, one unit of the folding sources' 6u/2.5u
+XMR1 vbp vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
+XMR2 vbn vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
+
+* NMOS pair, K = 4, near weak inversion so gm1 follows 1/R
+* unit 10u/2u, shared with the tail and the bias sinks
+XMN1 vbn vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
+XMN2 vbp vbn source_r vss sg13_hv_nmos w=160u l=2u ng=16
+
+* R sets I near UT ln(K)/R
+XR source_r vss vss rppd w=1u l=26u b=0
+
+* start-up: pull vbp down until vbn runs
+XMS1 vbp startup vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMS2 startup vbn vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMS3a startup vss pull_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS3b pull_1 vss pull_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS3c pull_2 vss pull_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS3d pull_3 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+
+.ends pbuf_ref

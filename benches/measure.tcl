@@ -111,7 +111,18 @@ proc measure::loop_figures {rows} {
     if {$ugf eq ""} {
         error "loop gain never falls through 0 dB"
     }
-    return [list $gain_db $ugf [expr {180 + $phase_at_ugf}]]
+
+    # gain margin where the phase first passes -180 deg, if it does in the sweep
+    set gain_margin ""
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f0 g0 p0
+        lassign [lindex $points $index] f1 g1 p1
+        if {$p0 > -180 && $p1 <= -180} {
+            set gain_margin [expr {-($g0 + ($g1 - $g0) * (-180 - $p0) / ($p1 - $p0))}]
+            break
+        }
+    }
+    return [list $gain_db $ugf [expr {180 + $phase_at_ugf}] $gain_margin]
 }
 
 # Last time that |value - final| exceeded the band, interpolated, for samples from start on
@@ -175,6 +186,57 @@ proc measure::settle_figures {rows edges window_end band} {
         lappend results [expr {$settled - $edge}]
     }
     return $results
+}
+
+# Slew rate from 20% to 80% of the step on out, and overshoot past the final value, for one edge
+proc measure::edge_figures {rows edge window_end} {
+    set start ""
+    foreach row $rows {
+        lassign $row time vin vout
+        if {$time <= $edge} {
+            set start $vout
+        }
+        if {$time <= $window_end} {
+            set final $vout
+        }
+    }
+    if {$start eq ""} {
+        error "no sample before the edge at $edge s"
+    }
+    set step [expr {$final - $start}]
+    if {abs($step) < 1e-3} {
+        error "out does not step at $edge s"
+    }
+    set direction [expr {$step > 0 ? 1 : -1}]
+
+    set low [expr {$start + 0.2 * $step}]
+    set high [expr {$start + 0.8 * $step}]
+    set t_low ""
+    set t_high ""
+    set peak 0.0
+    set previous ""
+    foreach row $rows {
+        lassign $row time vin vout
+        if {$time < $edge || $time > $window_end} {
+            continue
+        }
+        set progress [expr {$direction * ($vout - $start)}]
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            foreach name {t_low t_high} level [list $low $high] {
+                set crossed [expr {$direction * ($vout - $level) >= 0 && $direction * ($v0 - $level) < 0}]
+                if {[set $name] eq "" && $crossed} {
+                    set $name [expr {$t0 + ($level - $v0) / ($vout - $v0) * ($time - $t0)}]
+                }
+            }
+        }
+        set peak [expr {max($peak, $direction * ($vout - $final))}]
+        set previous [list $time $vout]
+    }
+    if {$t_low eq "" || $t_high eq "" || $t_high <= $t_low} {
+        error "out never crosses 20% and 80% of its step after $edge s"
+    }
+    return [list [expr {0.6 * abs($step) / ($t_high - $t_low)}] $peak]
 }
 
 # Supply ramp: settling after the ramp and power over the run's last stretch

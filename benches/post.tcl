@@ -31,18 +31,27 @@ proc run_loop {} {
     set gains {}
     set crossings {}
     set margins {}
+    set gain_margins {}
     foreach level $::levels {
         lassign [operating_point $level] vin vout
         measure::check_alive "loop" $vin $vout
-        lassign [measure::loop_figures [table loop_$level.dat 3]] gain ugf margin
+        lassign [measure::loop_figures [table loop_$level.dat 3]] gain ugf margin gain_margin
         lappend gains $gain
         lappend crossings [expr {$ugf / 1e6}]
         lappend margins $margin
+        if {$gain_margin ne ""} {
+            lappend gain_margins $gain_margin
+        }
     }
     figure gain_db [measure::lowest $gains]
     figure ugf_mhz [measure::lowest $crossings]
     figure pm_deg [measure::lowest $margins]
     figure ugf_high_mhz [measure::highest $crossings]
+    if {[llength $gain_margins] > 0} {
+        figure gain_margin_db [measure::lowest $gain_margins]
+    } else {
+        puts "loop: the phase stays above -180 deg up to the end of the sweep, so no gain margin is printed"
+    }
 }
 
 proc run_cmrr {} {
@@ -98,10 +107,16 @@ proc run_noise {} {
 
 proc run_startup {} {
     set vdd $::env(SIGNOFF_VDD)
-    lassign [measure::startup_figures [table startup.dat 4] $vdd 10e-6 5e-6] settle settled power
+    set rows [table startup.dat 5]
+    set trace {}
+    foreach row $rows {
+        lappend trace [lrange $row 0 3]
+    }
+    lassign [measure::startup_figures $trace $vdd 10e-6 5e-6] settle settled power
     figure settle_us [expr {$settle * 1e6}]
     figure settled_from_ramp_us [expr {$settled * 1e6}]
     figure power_mw [expr {$power * 1e3}]
+    figure startup_device_na [expr {abs([lindex $rows end 4]) * 1e9}]
 }
 
 proc run_follow {} {
@@ -110,6 +125,11 @@ proc run_follow {} {
     figure settle_us [expr {[measure::highest [list $rise $fall]] * 1e6}]
     figure settle_rise_us [expr {$rise * 1e6}]
     figure settle_fall_us [expr {$fall * 1e6}]
+    lassign [measure::edge_figures $rows 0.2e-6 1.7e-6] rise_slew rise_overshoot
+    lassign [measure::edge_figures $rows 1.7e-6 3.2e-6] fall_slew fall_overshoot
+    figure slew_rise_v_us [expr {$rise_slew / 1e6}]
+    figure slew_fall_v_us [expr {$fall_slew / 1e6}]
+    figure overshoot_mv [expr {[measure::highest [list $rise_overshoot $fall_overshoot]] * 1e3}]
 }
 
 if {[info commands run_$bench] eq ""} {

@@ -13,8 +13,9 @@ Cload out 0 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save i(Vdd) v(in) v(out) @n.xdut.xamp.xref.xms1.nsg13_hv_nmos[ids]
 tran 5n 30u 0 20n
-wrdata startup.dat i(Vdd) v(in) v(out)
+wrdata startup.dat i(Vdd) v(in) v(out) @n.xdut.xamp.xref.xms1.nsg13_hv_nmos[ids]
 .endc
 
 .end

@@ -2,20 +2,20 @@
 
 .subckt pbuf_bias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load
 
-* tail sink, eight times the reference
+* tail sink, 32 units: eight times the reference at 0.14 V of Vdsat
 XMT tail vbn vss vss sg13_hv_nmos w=320u l=2u ng=32
 
-* vbn_casc stack
+* vbn_casc stack, 1.4 V, so the mirror bottoms keep 0.15 V above Vdsat
 XMBN_src vbn_casc vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
 XMBN_top vbn_casc vbn_casc casc_mid vss sg13_hv_nmos w=1.75u l=3u ng=1
 XMBN_bot casc_mid vbn_casc vss vss sg13_hv_nmos w=1.75u l=3u ng=1
 
-* vbp_casc stack
+* vbp_casc stack, 2.2 V below vdd, so each folding source keeps 0.55 V above Vdsat
 XMBP_top vbp_casc_mid vbp_casc_mid vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 XMBP_bot vbp_casc vbp_casc vbp_casc_mid vdd sg13_hv_pmos w=20u l=2u ng=2
 XMBP_sink vbp_casc vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
 
-* load gate diode, one 25th of M7
+* load gate diode, a 25th of M7
 XML_diode vbp_load vbp_load vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 XML_sink vbp_load vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
 

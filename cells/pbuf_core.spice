@@ -1,9 +1,9 @@
-* pbuf_core: input pair and cascode mirror, drawn as one common-centroid core
+* pbuf_core: input pair and cascode mirror, the common-centroid core
 
 .subckt pbuf_core inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss
 
 * input pair, four units a side
-* 320u/1.5u a side holds 40 uA near weak inversion (gm/Id about 20) with 480 um2 for offset
+* 320u/1.5u a side: 480 um2 for offset, and 39 uA at gm/Id near 20 gives gm1 of 0.8 mS
 XM1a drain_p inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8
 XM1b drain_p inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8
 XM1c drain_p inp tail vss sg13_hv_nmos w=80u l=1.5u ng=8
@@ -14,7 +14,7 @@ XM2c drain_n inn tail vss sg13_hv_nmos w=80u l=1.5u ng=8
 XM2d drain_n inn tail vss sg13_hv_nmos w=80u l=1.5u ng=8
 
 * mirror bottoms, four units a side
-* 38u/5.3u runs 65 uA at about 0.4 V of overdrive, 200 um2, so gm/gm1 stays near 0.4
+* 38u/5.3u: 200 um2 at 0.45 V of overdrive, so gm/gm1 is 0.36 at 61 uA
 XMB1a mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
 XMB1b mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
 XMB1c mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
@@ -25,7 +25,7 @@ XMB2c mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
 XMB2d mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
 
 * mirror cascodes
-* 28u/1u keeps the overdrive near 0.2 V, so out1 can swing low
+* 40u/1u keeps Vdsat near 0.18 V, so out1 has room below M6's gate voltage
 XMC1a mirror_in vbn_casc mirror_bottom_in vss sg13_hv_nmos w=20u l=1u ng=2
 XMC1b mirror_in vbn_casc mirror_bottom_in vss sg13_hv_nmos w=20u l=1u ng=2
 XMC2a out1 vbn_casc mirror_bottom_out vss sg13_hv_nmos w=20u l=1u ng=2

@@ -2,19 +2,21 @@
 
 .subckt pbuf_ref vdd vss vbp vbn
 
-* PMOS mirror, one unit of the folding sources' 6u/2.5u
+* PMOS mirror, a tenth of each folding source, 0.5 V of overdrive like them
 XMR1 vbp vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
 XMR2 vbn vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
 
-* NMOS pair, K = 4, near weak inversion so gm1 follows 1/R
+* NMOS pair, K = 4, at 0.5 uA a square like the input pair, so gm1 follows 1/R
 * unit 10u/2u, shared with the tail and the bias sinks
 XMN1 vbn vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
 XMN2 vbp vbn source_r vss sg13_hv_nmos w=160u l=2u ng=16
 
-* R sets I near UT ln(K)/R
+* R on the NMOS side, bulk at vss: 26 squares, 6.8 kohm for 9.5 uA a branch.
+* The pair sits in moderate inversion, so that is 1.8 times UT ln(K)/R.
 XR source_r vss vss rppd w=1u l=26u b=0
 
-* start-up: pull vbp down until vbn runs
+* start-up: MS1 pulls vbp down until vbn runs, then MS2 holds its gate low
+* The pull-up stack is long so that it draws only about 1 uA.
 XMS1 vbp startup vss vss sg13_hv_nmos w=1u l=1u ng=1
 XMS2 startup vbn vss vss sg13_hv_nmos w=10u l=2u ng=1
 XMS3a startup vss pull_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1

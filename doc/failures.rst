@@ -1,0 +1,44 @@
+Design failures
+===============
+
+These are the failures met while the first cut of pbuf was brought up at the
+typical corner, each with its cause and the fix that is now in the cells.
+
+Reference at 3.6 times its current
+----------------------------------
+
+The first beta multiplier drew 37 uA a branch instead of 10 uA, and every
+mirrored current followed, for 1.84 mA from the supply. The NMOS pair of
+pbuf_ref had W/L of 8 and 32, which puts it in strong inversion at 10 uA. There
+the current goes as 1/(beta R^2) and not as UT ln(K)/R, so the resistor sized
+for weak inversion was far too small. We widened the pair to W/L of 20 and 80,
+built from the 10u/2u unit that the tail and the bias sinks share, and set
+the rppd to 26 squares (6.8 kohm). The reference now runs at 9.5 uA a branch
+(op at typ, 1.9 V input).
+
+Cascode bias line collapsed
+---------------------------
+
+In the same run vbp_casc sat at 0.05 V. Its two PMOS diodes (4u/2u) could not
+carry the sink's 3.6-fold current within the supply, so the sink fell into
+triode and pulled the line to ground. With the reference mended and the diodes
+widened to 20u/2u, vbp_casc sits 2.2 V below vdd.
+
+Mirror bottoms in triode
+------------------------
+
+With vbn_casc at 1.26 V, MB1 and MB2 had 0.33 V across them against a Vdsat
+of 0.37 V, so the mirror lost its output resistance and its balance. The
+stack devices were made longer and narrower (1.75u/3u), which lifts vbn_casc
+to 1.40 V and leaves the bottoms 0.15 V above Vdsat.
+
+out1 too close to the mirror's edge
+-----------------------------------
+
+Raising vbn_casc raises the edge below which MC2 leaves saturation. In a
+trial with a 1.5u/3u stack, out1 (the gate voltage of M6, 0.83 V) came within
+0.11 V of that edge, against the 0.15 V that the systematic offset needs.
+M6 was narrowed from 100u to 60u, which raises its gate voltage to 0.90 V at
+260 uA, and MC1 and MC2 were widened from 28u to 40u to lower their Vdsat.
+out1 now keeps 0.23 V above MC2's Vdsat. gm6 falls from 2.3 to 1.7 mS, and
+the loop still has 80 deg of phase margin at typ (loop bench).

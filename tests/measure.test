@@ -6,7 +6,11 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 set cases [file join $root tests cases]
-set pi [expr {acos(-1)}]
+
+# scratch tables go to a folder of this run's own, outside the project
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pbuf-tests-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
 
 # Write rows to a table file with a header line, as wrdata does
 proc write_table {path header rows} {
@@ -192,9 +196,22 @@ test post-cmrr {common-mode gains of 1e-4, 1e-3 and 1e-5 against 1e2: the lowest
     post cmrr cmrr_known
 } -result {0 {cmrr_db = 100}}
 
-test post-noise {20 nV/rtHz at 10 kHz, from points on either side} -body {
-    post noise noise_known
-} -result {0 {en_nv = 20}}
+test post-noise {20 nV/rtHz at 10 kHz, from points on either side of a 1/sqrt(f) spectrum} -setup {
+    set folder [makeDirectory noise_known]
+    write_table [file join $folder op_1.9.dat] " in v(in) v(out)" {{1.9 1.9 1.9}}
+    set rows {}
+    foreach exponent {3.9 3.95 4.05 4.1} {
+        set frequency [expr {10 ** $exponent}]
+        lappend rows [list $frequency [expr {20e-9 * pow($frequency / 1e4, -0.5)}]]
+    }
+    write_table [file join $folder noise.dat] " frequency inoise_spectrum" $rows
+} -body {
+    set script [file join $::root benches post.tcl]
+    catch {exec tclsh $script noise $folder 2>@1} output
+    set output
+} -cleanup {
+    removeDirectory noise_known
+} -result {en_nv = 20}
 
 test post-unknown-bench {an unknown bench fails} -body {
     lindex [post nothing offset_known] 0
@@ -231,3 +248,4 @@ test edge-slew {a ramp of 1 V in 100 ns reads 10 V/us both ways, with the oversh
 } -result {10.00 5.0 10.00 5.0}
 
 cleanupTests
+file delete -force $scratch

@@ -33,25 +33,13 @@ proc measure::read_table {path columns} {
     return $rows
 }
 
-# Worst of a list of figures, with the level it came from
+# Worst of a list of figures
 proc measure::lowest {values} {
-    set best [lindex $values 0]
-    foreach value $values {
-        if {$value < $best} {
-            set best $value
-        }
-    }
-    return $best
+    return [tcl::mathfunc::min {*}$values]
 }
 
 proc measure::highest {values} {
-    set best [lindex $values 0]
-    foreach value $values {
-        if {$value > $best} {
-            set best $value
-        }
-    }
-    return $best
+    return [tcl::mathfunc::max {*}$values]
 }
 
 # Refuse a follower whose output has left its input

@@ -111,7 +111,7 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | noise, typ | 1.9 s | 2.6 s |
 | startup, typ | 3.4 s | 4.1 s |
 | follow, typ | 3.4 s | 4.2 s |
-| CI (.ci/run on a clean clone with an empty HOME, `signoff run -j 2`) | 90 s | 171 s |
+| CI (.ci/run on a clean clone with an empty HOME, `signoff run -j 2`), two runs | 90 s and 99 s | 171 s and 188 s |
 
 ## Documents
 

@@ -6,16 +6,20 @@
 XMT tail vbn vss vss sg13_hv_nmos w=320u l=2u ng=32
 
 * vbn_casc stack, 1.4 V, so the mirror bottoms keep 0.15 V above Vdsat
+* one PMOS reference unit feeds it 10 uA
+* the stack devices are narrow and long to reach 1.4 V at that current
 XMBN_src vbn_casc vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
 XMBN_top vbn_casc vbn_casc casc_mid vss sg13_hv_nmos w=1.75u l=3u ng=1
 XMBN_bot casc_mid vbn_casc vss vss sg13_hv_nmos w=1.75u l=3u ng=1
 
 * vbp_casc stack, 2.2 V below vdd, so each folding source keeps 0.55 V above Vdsat
+* two 20u/2u diodes of 0.9 and 1.3 V (the lower one has body effect)
+* over a sink of four reference units
 XMBP_top vbp_casc_mid vbp_casc_mid vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 XMBP_bot vbp_casc vbp_casc vbp_casc_mid vdd sg13_hv_pmos w=20u l=2u ng=2
 XMBP_sink vbp_casc vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
 
-* load gate diode, a 25th of M7
+* load gate diode, a 25th of M7, over a sink of four reference units
 XML_diode vbp_load vbp_load vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 XML_sink vbp_load vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
 

@@ -16,9 +16,12 @@ XMN2 vbp vbn source_r vss sg13_hv_nmos w=160u l=2u ng=16
 XR source_r vss vss rppd w=1u l=26u b=0
 
 * start-up: MS1 pulls vbp down until vbn runs, then MS2 holds its gate low
-* The pull-up stack is long so that it draws only about 1 uA.
+* MS1 is small, since a few uA start the loop, and leaks only fA once off.
+* MS2 is one reference unit and sinks far more than the stack's 1.2 uA.
 XMS1 vbp startup vss vss sg13_hv_nmos w=1u l=1u ng=1
 XMS2 startup vbn vss vss sg13_hv_nmos w=10u l=2u ng=1
+
+* pull-up, 40 um of channel so that it draws only 1.2 uA
 XMS3a startup vss pull_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3b pull_1 vss pull_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3c pull_2 vss pull_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1

@@ -113,19 +113,19 @@ proc measure::loop_figures {rows} {
     return [list $gain_db $ugf [expr {180 + $phase_at_ugf}] $gain_margin]
 }
 
-# Last time that |value - final| exceeded the band, interpolated, for samples from start on
-proc measure::last_outside {times values final band start} {
+# Last time that |value - final| exceeded the band, interpolated, for samples from start to stop
+proc measure::last_outside {times values final band start {stop Inf}} {
     set last $start
     set count [llength $times]
     for {set index 0} {$index < $count} {incr index} {
         set time [lindex $times $index]
-        if {$time < $start} {
+        if {$time < $start || $time > $stop} {
             continue
         }
         set error [expr {abs([lindex $values $index] - $final)}]
         if {$error > $band} {
             set last $time
-            if {$index + 1 < $count} {
+            if {$index + 1 < $count && [lindex $times [expr {$index + 1}]] <= $stop} {
                 set next_time [lindex $times [expr {$index + 1}]]
                 set next_error [expr {abs([lindex $values [expr {$index + 1}]] - $final)}]
                 if {$next_error <= $band} {
@@ -164,13 +164,7 @@ proc measure::settle_figures {rows edges window_end band} {
         set final_out [lindex $outputs $last_index]
         check_alive "settling" [lindex $inputs $last_index] $final_out
 
-        set window_times {}
-        set window_outputs {}
-        for {set index 0} {$index <= $last_index} {incr index} {
-            lappend window_times [lindex $times $index]
-            lappend window_outputs [lindex $outputs $index]
-        }
-        set settled [last_outside $window_times $window_outputs $final_out $band $edge]
+        set settled [last_outside $times $outputs $final_out $band $edge [lindex $times $last_index]]
         lappend results [expr {$settled - $edge}]
     }
     return $results
@@ -208,7 +202,6 @@ proc measure::edge_figures {rows edge window_end} {
         if {$time < $edge || $time > $window_end} {
             continue
         }
-        set progress [expr {$direction * ($vout - $start)}]
         if {$previous ne ""} {
             lassign $previous t0 v0
             foreach name {t_low t_high} level [list $low $high] {

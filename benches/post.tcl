@@ -4,6 +4,10 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set levels {1.4 1.9 2.4}
+
+# edges of the input steps in follow.sp, and the end of its run
+set follow_edges {0.2e-6 1.7e-6}
+set follow_end 3.2e-6
 lassign $argv bench folder
 if {$folder eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} {
@@ -121,12 +125,13 @@ proc run_startup {} {
 
 proc run_follow {} {
     set rows [table follow.dat 3]
-    lassign [measure::settle_figures $rows {0.2e-6 1.7e-6} 3.2e-6 1e-3] rise fall
+    lassign $::follow_edges rise_edge fall_edge
+    lassign [measure::settle_figures $rows $::follow_edges $::follow_end 1e-3] rise fall
     figure settle_us [expr {[measure::highest [list $rise $fall]] * 1e6}]
     figure settle_rise_us [expr {$rise * 1e6}]
     figure settle_fall_us [expr {$fall * 1e6}]
-    lassign [measure::edge_figures $rows 0.2e-6 1.7e-6] rise_slew rise_overshoot
-    lassign [measure::edge_figures $rows 1.7e-6 3.2e-6] fall_slew fall_overshoot
+    lassign [measure::edge_figures $rows $rise_edge $fall_edge] rise_slew rise_overshoot
+    lassign [measure::edge_figures $rows $fall_edge $::follow_end] fall_slew fall_overshoot
     figure slew_rise_v_us [expr {$rise_slew / 1e6}]
     figure slew_fall_v_us [expr {$fall_slew / 1e6}]
     figure overshoot_mv [expr {[measure::highest [list $rise_overshoot $fall_overshoot]] * 1e3}]

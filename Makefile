@@ -6,9 +6,17 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := loop cmrr offset noise startup follow
 
-.PHONY: all benches test unit signoff clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: benches
+.PHONY: all layout benches crossings test unit signoff clean
+
+all: layout benches
+
+layout: build/layout/pbuf_core.gds
+
+build/layout/pbuf_core.gds: layout/pbuf_core.tcl
+	mkdir -p build/layout && rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pbuf_core.tcl < /dev/null && test -s pbuf_core.gds
 
 # each bench once at typ, nominal devices, with its wall and CPU time
 benches:
@@ -17,6 +25,23 @@ benches:
 	  echo "== $$bench"; \
 	  time $(SIGNOFF) sim signoff/pbuf.toml $$bench --corner typ --samples 0 | head -n 1 || exit 1; \
 	done
+
+# headroom at every corner, the short benches at the crossings, outside CI
+LOCKED := typ slow fast slow_lowrc fast_highrc
+CROSSINGS := slow_hot fast_cold slow_high typ_hot_low
+
+crossings:
+	mkdir -p build/crossings
+	@for corner in $(LOCKED) $(CROSSINGS); do \
+	  $(SIGNOFF) sim corners/crossings.toml headroom --corner $$corner --schematic --samples 0 > build/crossings/headroom_$$corner.log 2>&1 || exit 1; \
+	done
+	@for corner in $(CROSSINGS); do \
+	  for bench in loop offset startup follow; do \
+	    $(SIGNOFF) sim corners/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$${bench}_$$corner.log 2>&1; \
+	    head -n 1 build/crossings/$${bench}_$$corner.log; \
+	  done; \
+	done
+	tclsh corners/table.tcl build/crossings > doc/corners.rst
 
 test: unit signoff
 

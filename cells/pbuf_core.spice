@@ -14,27 +14,28 @@ XM2c drain_n inn tail vss sg13_hv_nmos w=80u l=1.5u ng=8
 XM2d drain_n inn tail vss sg13_hv_nmos w=80u l=1.5u ng=8
 
 * mirror bottoms, four units a side
-* 38u/5.3u: 200 um2 at 0.45 V of overdrive, so gm/gm1 is 0.36 at 61 uA
-XMB1a mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XMB1b mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XMB1c mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XMB1d mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XMB2a mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XMB2b mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XMB2c mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XMB2d mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
+* 64u/3.5u: Vdsat near 0.27 V, low enough that the mirror and its cascode fit
+* below out1 at fast, and a short gate keeps the doublet on mirror_in above 20 MHz
+XMB1a mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XMB1b mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XMB1c mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XMB1d mirror_bottom_in mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XMB2a mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XMB2b mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XMB2c mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XMB2d mirror_bottom_out mirror_in vss vss sg13_hv_nmos w=16u l=3.5u ng=1
 
 * mirror cascodes
-* 40u/1u keeps Vdsat near 0.18 V, so out1 has room below M6's gate voltage
-XMC1a mirror_in vbn_casc mirror_bottom_in vss sg13_hv_nmos w=20u l=1u ng=2
-XMC1b mirror_in vbn_casc mirror_bottom_in vss sg13_hv_nmos w=20u l=1u ng=2
-XMC2a out1 vbn_casc mirror_bottom_out vss sg13_hv_nmos w=20u l=1u ng=2
-XMC2b out1 vbn_casc mirror_bottom_out vss sg13_hv_nmos w=20u l=1u ng=2
+* 80u/1u keeps Vdsat near 0.16 V, so out1 has room below M6's gate voltage
+XMC1a mirror_in vbn_casc mirror_bottom_in vss sg13_hv_nmos w=40u l=1u ng=4
+XMC1b mirror_in vbn_casc mirror_bottom_in vss sg13_hv_nmos w=40u l=1u ng=4
+XMC2a out1 vbn_casc mirror_bottom_out vss sg13_hv_nmos w=40u l=1u ng=4
+XMC2b out1 vbn_casc mirror_bottom_out vss sg13_hv_nmos w=40u l=1u ng=4
 
 * dummies at the row ends
 XD1 vss vss vss vss sg13_hv_nmos w=80u l=1.5u ng=8
 XD2 vss vss vss vss sg13_hv_nmos w=80u l=1.5u ng=8
-XD3 vss vss vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
-XD4 vss vss vss vss sg13_hv_nmos w=9.5u l=5.3u ng=1
+XD3 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XD4 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
 
 .ends pbuf_core

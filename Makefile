@@ -48,7 +48,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done

@@ -33,9 +33,16 @@ XMC2a out1 vbn_casc mirror_bottom_out vss sg13_hv_nmos w=40u l=1u ng=4
 XMC2b out1 vbn_casc mirror_bottom_out vss sg13_hv_nmos w=40u l=1u ng=4
 
 * dummies at the row ends
-XD1 vss vss vss vss sg13_hv_nmos w=80u l=1.5u ng=8
-XD2 vss vss vss vss sg13_hv_nmos w=80u l=1.5u ng=8
-XD3 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
-XD4 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+* The pair's dummies keep its finger with two fingers each.
+XD1 vss vss vss vss sg13_hv_nmos w=20u l=1.5u ng=2
+XD2 vss vss vss vss sg13_hv_nmos w=20u l=1.5u ng=2
+XD3 vss vss vss vss sg13_hv_nmos w=20u l=1.5u ng=2
+XD4 vss vss vss vss sg13_hv_nmos w=20u l=1.5u ng=2
+XD5 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XD6 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XD7 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XD8 vss vss vss vss sg13_hv_nmos w=16u l=3.5u ng=1
+XD9 vss vss vss vss sg13_hv_nmos w=40u l=1u ng=4
+XD10 vss vss vss vss sg13_hv_nmos w=40u l=1u ng=4
 
 .ends pbuf_core

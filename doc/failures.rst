@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-These are the failures met while the first cut of pbuf was brought up at the
-typical corner, each with its cause and the fix that is now in the cells.
+These are the failures met while pbuf was brought up, first at the typical
+corner and then over corners and crossings, each with its cause and its fix.
 
 Reference at 3.6 times its current
 ----------------------------------
@@ -30,7 +30,8 @@ Mirror bottoms in triode
 With vbn_casc at 1.26 V, MB1 and MB2 had 0.33 V across them against a Vdsat
 of 0.37 V, so the mirror lost its output resistance and its balance. The
 stack devices were made longer and narrower (1.75u/3u), which lifts vbn_casc
-to 1.40 V and leaves the bottoms 0.15 V above Vdsat.
+to 1.40 V and leaves the bottoms 0.15 V above Vdsat at typ. That margin held at
+typ only, as the next notes show.
 
 out1 too close to the mirror's edge
 -----------------------------------
@@ -40,5 +41,27 @@ trial with a 1.5u/3u stack, out1 (the gate voltage of M6, 0.83 V) came within
 0.11 V of that edge, against the 0.15 V that the systematic offset needs.
 M6 was narrowed from 100u to 60u, which raises its gate voltage to 0.90 V at
 260 uA, and MC1 and MC2 were widened from 28u to 40u to lower their Vdsat.
-out1 now keeps 0.23 V above MC2's Vdsat. gm6 falls from 2.3 to 1.7 mS, and
-the loop still has 80 deg of phase margin at typ (loop bench).
+At typ out1 then kept 0.23 V above MC2's Vdsat. gm6 falls from 2.3 to 1.7 mS,
+and the loop still has 80 deg of phase margin at typ (loop bench).
+
+Mirror headroom lost at the corners
+-----------------------------------
+
+The two figures above were taken at typ. The headroom bench, which prints
+VDS - VDSAT of every signal-path device, found 40 mV on MC2 at fast with in at
+2.4 V, 84 mV at fast_highrc, and 98 mV on MB2 at slow. out1 itself moves
+little (0.82 to 0.94 V over the corners), but the drains of the mirror
+bottoms moved from 0.39 V at slow to 0.61 V at fast. The narrow 1.75u/3u stack
+devices ran at a high overdrive, so vbn_casc rose with temperature much faster
+than the cascodes' Vgs did. The long mirror bottoms (9.5u/5.3u) also had a
+Vdsat of 0.41 V at fast, which left only 0.25 V between MB2 and MC2 there.
+
+Three changes re-centred the mirror. The mirror bottoms became 16u/3.5u, for
+a Vdsat about 0.1 V lower. The cascodes doubled to 80u/1u a side. The top
+stack device widened to 8u/3u, so it sits near weak inversion like the
+cascodes and vbn_casc follows their Vgs. Every signal-path device now keeps
+119 mV or more over all nine corners, inputs at 1.4 and 2.4 V (Corners and
+crossings, section Headroom, run of 2026-12-25). The shorter bottoms cost offset and noise. Offset sigma at
+typ rose from 0.60 to 0.69 mV over 40 samples, and the noise at fast_highrc
+from 22.6 to 24.2 nV/rtHz. The phase margin at slow_lowrc rose from 65.4 to
+67.4 deg, since the bottoms' gate area fell.

@@ -30,7 +30,7 @@ benches:
 LOCKED := typ slow fast slow_lowrc fast_highrc
 CROSSINGS := slow_hot fast_cold slow_high typ_hot_low
 
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	@for corner in $(LOCKED) $(CROSSINGS); do \
 	  $(SIGNOFF) sim corners/crossings.toml headroom --corner $$corner --schematic --samples 0 > build/crossings/headroom_$$corner.log 2>&1 || exit 1; \

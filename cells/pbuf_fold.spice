@@ -3,7 +3,7 @@
 .subckt pbuf_fold vdd drain_p drain_n mirror_in out1 vbp vbp_casc
 
 * folding sources, four units a side
-* 64u/2.5u: ten reference units, 100 uA (1.3 times the pair's share of the tail)
+* 64u/2.5u: ten reference units, 100 uA, 1.3 times the tail current
 * at 0.5 V of overdrive, 160 um2, so gm/gm1 is 0.46
 XMF1a drain_p vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
 XMF1b drain_p vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2

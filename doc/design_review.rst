@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan of pbuf was reviewed before design started, by reviewers who had
-only the requirements and the plan. Each finding below gives the case that
-failed on paper, how serious it is, what changed, and what covers it now.
-Figures come from the CI sign-off run (``signoff run -j 2 signoff/pbuf.toml``
-of 2026-12-25) on the schematic netlists of the six cells, unless a row names
-another run. Open items are in signoff/pending.
+only the requirements and the plan. Findings 1 to 13 come from that review.
+The first cut was reviewed again once it ran at every corner, and findings 14
+to 16 come from that second review, which ran the benches. Each finding gives
+the case that failed, how serious it is, what changed, and what covers it now.
+Figures come from the sign-off run ``signoff run -j 2 signoff/pbuf.toml`` of
+2026-12-25 with the core extracted from its layout and the other five cells
+from their schematics, unless a row names another run. Open items are in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +27,8 @@ another run. Open items are in signoff/pending.
      - Serious
      - Rz is 160 squares of rsil, about 2/gm6 at typ. The corners
        slow_lowrc and fast_highrc run every row.
-     - Row phase_margin at all five corners. Lowest 65.4 deg at
-       slow_lowrc, 90.7 deg at fast_highrc.
+     - Row phase_margin at all five corners. Lowest 66.6 deg at
+       slow_lowrc, 92.4 deg at fast_highrc.
    * - 2
      - A dead or latched buffer passes max-only rows. It settles in 0 us,
        draws 0 mW, or sits at the unstable balance point with a small
@@ -51,15 +54,15 @@ another run. Open items are in signoff/pending.
      - Serious
      - The core's row is core_sys_offset, on the follower with the
        extracted core and the other blocks from their schematics.
-     - Open. It comes with signoff/pbuf_core.toml and the drawn core,
-       listed as core_sys_offset and pbuf_core_layout in signoff/pending.
+     - Row core_sys_offset in signoff/pbuf_core.toml, 0.0023 to 0.0052 mV
+       at typ, slow and fast (run of 2026-12-25, SIGNOFF PASS pbuf_core).
    * - 5
      - Flicker noise was left out of the noise budget, which put the
        buffer near 25 nV/rtHz at 10 kHz against the plan's 10.
      - Serious
      - The pair runs at gm/Id near 20 with 480 um2 a side, and the folding
        sources have 160 um2 a side. The stretch row may stay unmet.
-     - Stretch row noise at all five corners, 18.0 to 22.6 nV/rtHz, missed
+     - Stretch row noise at all five corners, 19.2 to 24.2 nV/rtHz, missed
        at typ, fast and fast_highrc. Open in signoff/pending.
    * - 6
      - M7 shared vbp with the folding sources and went into triode with
@@ -67,7 +70,7 @@ another run. Open items are in signoff/pending.
      - Minor
      - M7 has its own gate line vbp_load from a diode in pbuf_bias, at
        0.22 V of overdrive.
-     - Row dc_gain at 2.4 V input, 118.6 dB at fast_highrc.
+     - Row dc_gain at 2.4 V input, 122.1 dB at fast_highrc.
    * - 7
      - With the folding current equal to the tail, a 1 V step starved a
        cascode branch.
@@ -89,7 +92,7 @@ another run. Open items are in signoff/pending.
      - Minor
      - The loop is broken by a voltage source in series between out and
        inn, which loads nothing because inn is a gate.
-     - Row dc_gain, 116.7 to 126.6 dB. Unit tests loop-integrator-pole and
+     - Row dc_gain, 122.1 to 124.4 dB. Unit tests loop-integrator-pole and
        loop-one-pole.
    * - 10
      - The model bench did not say which unity-gain frequency it compares,
@@ -102,14 +105,14 @@ another run. Open items are in signoff/pending.
      - Minor
      - R is on the NMOS side with its bulk at vss. The pair sits in
        moderate inversion, so R was set by simulation (6.8 kohm for 9.5 uA).
-     - Row ugf at slow, 9.35 MHz against 8 MHz.
+     - Row ugf at slow, 9.40 MHz against 8 MHz.
    * - 12
      - The kit draws a 3 nm error in w and l once per instance, which adds
        about 0.16 mV if a folding source is one instance.
      - Minor
      - Pair, mirror bottoms and folding sources are four repeated
        instances a side. No m= is used on a subcircuit of our own.
-     - Row offset_sigma, 0.60 to 0.62 mV at typ, slow and fast over 40
+     - Row offset_sigma, 0.73 to 0.74 mV at typ, slow and fast over 40
        samples.
    * - 13
      - The run-time table left out several runs.
@@ -117,3 +120,34 @@ another run. Open items are in signoff/pending.
      - The README gives the measured CPU and wall time of the CI run and of
        each bench.
      - README, Verification.
+   * - 14
+     - The mirror's headroom held at typ only. With the follower's inputs
+       at 1.4 and 2.4 V, MC2 kept 40 mV of VDS above VDSAT at fast and
+       84 mV at fast_highrc, and MB2 98 mV at slow. The vbn_casc stack did
+       not track out1, so the split between MB and MC moved by about 0.2 V
+       from slow to fast.
+     - Serious
+     - Mirror bottoms 16u/3.5u (Vdsat about 0.1 V lower), cascodes 80u/1u
+       a side, and a wider top device (8u/3u) in the vbn_casc stack, so the
+       line follows the cascodes' Vgs over temperature.
+     - The headroom bench at all nine corners (make crossings, schematic
+       netlists, outside CI), least 119 mV on MB1 at slow. Rows offset_sigma
+       and noise show the cost.
+   * - 15
+     - The drawn core adds capacitance at drain_p, drain_n and mirror_in,
+       the non-dominant poles, where phase margin (65.4 deg at slow_lowrc)
+       and the unity-gain frequency (9.35 MHz at slow) had the thinnest
+       margins.
+     - Minor
+     - None beyond finding 14, whose shorter mirror bottoms raised the
+       doublet on mirror_in. Every row now runs on the extracted core.
+     - Rows phase_margin (66.6 deg at slow_lowrc) and ugf (9.40 MHz at
+       slow) on the extracted core.
+   * - 16
+     - Nothing showed that the start-up circuit is needed. With MS1's gate
+       tied to vss the reference stays dead at typ and slow.
+     - Minor
+     - Fault startup_disabled plants that slip in pbuf_ref.
+     - Fault startup_disabled, caught by row startup. In a run of the
+       patched copy, typ and slow printed no figure and fast settled after
+       12.2 us, where leakage starts the reference late.

@@ -65,3 +65,21 @@ crossings, section Headroom, run of 2026-12-25). The shorter bottoms cost offset
 typ rose from 0.60 to 0.69 mV over 40 samples, and the noise at fast_highrc
 from 22.6 to 24.2 nV/rtHz. The phase margin at slow_lowrc rose from 65.4 to
 67.4 deg, since the bottoms' gate area fell.
+
+Metal1 notch beside the substrate ring
+--------------------------------------
+
+The first complete drawing of the core failed the kit's DRC deck with eight
+M1.b markers (Metal1 space of 0.18 um). They sat on the inner edge of the
+substrate ring, level with the Metal1 bars that tie each dummy's gate and
+fingers to vss, where a bar ended short of the ring and left a notch. The bars
+now overlap the ring's Metal1, and the deck finds no marker (signoff run of
+signoff/pbuf_core.toml, 2026-12-25).
+
+A failed layout script still built
+----------------------------------
+
+Magic leaves with status 0 even when its script stops on an error, so
+``make layout`` succeeded without writing a GDS, and an old GDS could have
+stood in for a broken script. The recipe now deletes the GDS first and checks
+that Magic wrote a new one.

@@ -5,12 +5,12 @@ pbuf is a precision unity-gain buffer for the analog input of an IHP SG13G2 data
 The first stage is a folded cascode. An NMOS input pair feeds PMOS folding sources, whose cascodes fold the two branch currents down into a low-voltage NMOS cascode mirror, so out1 carries the full differential gain at a single-ended node. The second stage is an NMOS common-source device with a PMOS current-source load, compensated by a cap_cmim capacitor and an rsil nulling resistor from out1 to out. A beta-multiplier reference with an rppd resistor and a start-up device sets every current, and plain diode stacks give the cascode and load gate lines. The buffer is non-inverting from inp, and pbuf ties out to inn.
 
 ```
- in ──▶ inp ┌────────────┐ drain_p, drain_n   ┌────────────┐
-            │ pbuf_core  │◀──────────────────▶│ pbuf_fold  │
- ┌──▶ inn   │ pair M1 M2 │ out1, mirror_in    │ MF1 MF2    │
- │          │ mirror MB  │◀──────────────────▶│ MP1 MP2    │
- │          │ and MC     │                    └────────────┘
- │          └──┬──────┬──┘
+ in ──▶ inp ╔════════════╗ drain_p, drain_n   ┌────────────┐
+            ║ pbuf_core  ║◀──────────────────▶│ pbuf_fold  │
+ ┌──▶ inn   ║ pair M1 M2 ║ out1, mirror_in    │ MF1 MF2    │
+ │          ║ mirror MB  ║◀──────────────────▶│ MP1 MP2    │
+ │          ║ and MC     ║                    └────────────┘
+ │          ╚══╤══════╤══╝
  │        tail │      │ out1   ┌─────────────┐
  │             │      ├───────▶│ pbuf_stage2 ├────────┬──▶ out (5 pF)
  │             │      │        │ M6, M7      │        │
@@ -19,29 +19,37 @@ The first stage is a folded cascode. An NMOS input pair feeds PMOS folding sourc
  └──────────── │ ─────────────────────────────────────┘
                │
  pbuf_ref ── vbp, vbn ──▶ pbuf_bias ── tail, vbp_casc, vbn_casc, vbp_load
+
+ ╔═══╗ drawn in layout/pbuf_core.tcl and simulated from its extraction
+ ┌───┐ schematic, with the kit's junction areas and estimated wire loads
 ```
 
 ## Results
 
-The table is the specification table of the sign-off run that .ci/run made on 2026-12-25 (`signoff run -j 2 signoff/pbuf.toml`, signoff 1.6c). Every figure comes from ngspice on the schematic netlists of the six cells in cells/, with the kit's junction areas and estimated wire loads. No layout is drawn yet, so nothing here is extracted. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives).
+The input pair and the cascode mirror (pbuf_core) are drawn as a common-centroid core, and every row below runs with that core extracted by Magic and the other five cells from their schematics. The table is the specification table of `signoff run -j 2 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, made after the core was drawn. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives).
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 124.8 dB | 116.7 dB | fast | schematic |
-| ugf | at least 8 MHz | 11.46 MHz | 9.35 MHz | slow | schematic |
-| phase_margin | at least 60 deg | 79.8 deg | 65.4 deg | slow_lowrc | schematic |
-| cmrr | at least 80 dB | 119.3 dB | 113.7 dB | fast | schematic |
-| offset_sigma | at most 1.5 mV | 0.616 mV | 0.624 mV | slow, 40 samples | schematic |
-| offset_sigma_goal (stretch) | at most 1.0 mV | 0.616 mV | 0.624 mV | slow, 40 samples | schematic |
-| sys_offset | at most 0.4 mV | 0.006 mV | 0.012 mV | fast | schematic |
-| noise (stretch) | at most 20 nV/rtHz | 20.5 nV/rtHz | 22.6 nV/rtHz | fast_highrc, missed | schematic |
-| power | at most 2.2 mW | 1.68 mW | | typ only | schematic |
-| startup | at most 5 us | 0.001 us | 0.029 us | slow | schematic |
-| follow_typ | at most 0.5 us | 0.200 us | | typ only | schematic |
-| follow | at most 1 us | 0.200 us | 0.258 us | slow | schematic |
+| dc_gain | at least 80 dB | 124.4 dB | 122.1 dB | fast_highrc | extracted core |
+| ugf | at least 8 MHz | 11.55 MHz | 9.40 MHz | slow | extracted core |
+| phase_margin | at least 60 deg | 81.2 deg | 66.6 deg | slow_lowrc | extracted core |
+| cmrr | at least 80 dB | 134.1 dB | 128.2 dB | slow_lowrc | extracted core |
+| offset_sigma | at most 1.5 mV | 0.736 mV | 0.737 mV | fast, 40 samples | extracted core |
+| offset_sigma_goal (stretch) | at most 1.0 mV | 0.736 mV | 0.737 mV | fast, 40 samples | extracted core |
+| sys_offset | at most 0.4 mV | 0.003 mV | 0.005 mV | fast | extracted core |
+| noise (stretch) | at most 20 nV/rtHz | 21.9 nV/rtHz | 24.2 nV/rtHz | fast_highrc, missed | extracted core |
+| power | at most 2.2 mW | 1.68 mW | | typ only | extracted core |
+| startup | at most 5 us | 0.001 us | 0.029 us | slow | extracted core |
+| follow_typ | at most 0.5 us | 0.204 us | | typ only | extracted core |
+| follow | at most 1 us | 0.204 us | 0.265 us | slow | extracted core |
 | model_ugf | at most 15% | | | not measured | no model yet |
+| core_sys_offset | at most 0.4 mV | 0.003 mV | 0.005 mV | fast | extracted core (signoff/pbuf_core.toml) |
 
-The run's verdict is SIGNOFF OPEN. Every binding row that has a bench is met at every corner on the schematic, and both planted faults are caught. The row model_ugf, the drawn core, the model and the other open items are listed in signoff/pending, which CI prints.
+"Extracted core" means pbuf_core from its layout and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the six cells are, and its note names those five. The run's verdict is SIGNOFF OPEN. Every binding row that has a bench is met at every corner, and the four planted faults of this configuration are caught. The model, the stretch noise row and the other open items are listed in signoff/pending, which CI prints.
+
+The core has its own configuration of kind analog, signoff/pbuf_core.toml, with the row core_sys_offset (0.4 mV or less at typ, slow and fast, in the project's own limits file). Its run of 2026-12-25 ends in SIGNOFF PASS pbuf_core: no DRC marker in the kit's deck, an LVS match, the row met, and the layout fault caught. The core measures 78.5 um by 85.9 um over its substrate ring.
+
+Before the corners were closed, the short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners. Every row held at every crossing, and every device keeps 119 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
 
 ## Running
 
@@ -49,15 +57,18 @@ The project needs these tools, all of which are on the design machine:
 
 - `signoff`, the sign-off command. It judges every row of the specification at its corners and runs the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- tclsh with tcllib, and GNU make.
+- Magic with the kit's magicrc, which draws the core, and Netgen and KLayout, which signoff uses for LVS and DRC.
+- tclsh with tcllib, GNU make and patch.
 
 | Command | What it does |
 |---|---|
-| `make` | runs each bench once at typ with nominal devices (`signoff sim`) and prints its figures and its time |
-| `make test` | the own tests (`tclsh tests/all.tcl`), then `signoff run` on every configuration in signoff/ |
+| `make` | draws the core, then runs each bench once at typ with nominal devices (`signoff sim`) and prints its figures and its time |
+| `make layout` | draws pbuf_core with layout/pbuf_core.tcl into build/layout/pbuf_core.gds (the GDS is not committed) |
+| `make test` | the own tests (`tclsh tests/all.tcl`), then the layout, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | the headroom bench at all nine corners and the short benches at the four crossings, outside CI, into doc/corners.rst |
 | `.ci/run` | installs what CI uses, runs `make test`, prints signoff/pending and ends with the totals |
 
-To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
+To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the core from its schematic, as the headroom bench must, since the extraction renumbers the devices that it probes. `signoff extract signoff/pbuf_core.toml pbuf_core` runs the core's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
 
 ## Cells
 
@@ -78,13 +89,29 @@ The operating point at typ with the input at 1.9 V is given below, from an ngspi
 |---|---|---|
 | Reference | 9.5 uA a branch | R of 6.8 kohm on the NMOS side |
 | Tail | 77.5 uA | gm1 of 0.80 mS (gm/Id near 20) |
-| Folding sources | 100 uA each | 1.29 times the pair's share of the tail |
+| Folding sources | 100 uA each | 1.29 times the tail |
 | Stage 2 | 261 uA | gm6 of 1.74 mS, out1 at 0.90 V |
 | Bias stacks | 10 uA each, three of them | |
 | Start-up pull-up | 1.2 uA | the injection device MS1 leaks 25 fA |
 | Supply | 510 uA | 1.68 mW at 3.3 V |
 
 The folded cascode with a cascode mirror load follows "FET Cascode Differential Amplifier with Cascode Current Mirror" in Lecture 17, Differential Amplifiers II: Current Mirror Load and Single-Ended Output, and the folded-cascode headroom follows "3. Cascode amplifiers" in Unit 4, Single-ended and differential amplifiers. The numbers here all come from simulation on the kit's models.
+
+## Layout
+
+layout/pbuf_core.tcl draws the core with Magic's generator for the kit's sg13_hv_nmos, and places and wires every unit from two tables at its top: the sizes, and each unit's drain, gate and source. Five rows run from the bottom up.
+
+| Row | Units, left to right | Dummies |
+|---|---|---|
+| pair, lower | M1a M2a M2b M1b | 20u/1.5u ng=2 at each end |
+| pair, upper | M2c M1c M1d M2d | 20u/1.5u ng=2 at each end |
+| mirror bottoms, lower | MB1a MB2a MB2b MB1b | 16u/3.5u at each end |
+| mirror bottoms, upper | MB2c MB1c MB1d MB2d | 16u/3.5u at each end |
+| cascodes | MC1a MC2a MC2b MC1b | 40u/1u ng=4 at each end |
+
+The pair and the mirror bottoms are thus each a common centroid (ABBA over BAAB), the cascodes are symmetric about the centre line, and every unit has the same orientation. Metal2 straps run along each row, one for each drain and source net, and Metal3 spines on the centre line join the rows. The tail is one strap on each pair row, joined by the spine at the centre. A substrate ring surrounds the core and a tie row runs between every two device rows, so every N+ area lies well within 20 um of a tie. The pair's pins are on Metal3 at the bottom edge, mirror_in, out1 and vbn_casc at the top edge, and vss on the ring. The units are drawn as subcells and then flattened, so that the thick-oxide marker merges into one shape.
+
+The dummies are shorted to vss, and LVS drops them. The schematic lists the same dummies.
 
 ## Verification
 
@@ -99,7 +126,16 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 | startup | settle_us, power_mw (also settled_from_ramp_us, startup_device_na) | max(0, t - 10 us), t being the last time that the supply current was outside 1% of its final value or abs(out - in) was 10 mV or more, after a 10 us ramp of vdd; power from the mean current over the run's last 5 us |
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
 
-Two faults are planted by patches in tests/faults, and signoff runs them in a copy of the project. fold_mismatch makes MF1 2% wider than MF2 and is caught by sys_offset (2.1 to 3.1 mV). feedback_to_inp feeds out back to inp and is caught by follow_typ, where the latched follower prints no figure.
+Two more benches run outside the table above. core_offset is the offset bench with the other five cells included from their schematic files, so that signoff/pbuf_core.toml simulates only the core from its layout. headroom prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners.
+
+Four faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fold_mismatch | MF1 drawn 2% wider than MF2 | sys_offset, 2.1 to 3.0 mV |
+| feedback_to_inp | out fed back to inp instead of inn | follow_typ, where the latched follower prints no figure |
+| startup_disabled | MS1's gate tied to vss | startup, no figure at four corners (the reference stays dead) |
+| core_miswire | one unit of MB2 gated from its own drain in the layout script | lvs of signoff/pbuf_core.toml |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25, which includes signoff's own start-up of about half a second.
 
@@ -115,4 +151,4 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 
 ## Documents
 
-doc/design_review.rst keeps the findings of the plan's review with the runs that now cover them, and doc/failures.rst the design failures met so far with their causes and fixes.
+The documents are in doc/. Design review keeps the findings of the plan's review and of the first cut's review, with the runs that now cover them. Design failures keeps the design and layout failures met so far, with their causes and fixes. Corners and crossings holds the headroom table at all nine corners and the crossing runs.

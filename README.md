@@ -137,17 +137,18 @@ Four faults are planted by patches in tests/faults, and signoff runs each in a c
 | startup_disabled | MS1's gate tied to vss | startup, no figure at four corners (the reference stays dead) |
 | core_miswire | one unit of MB2 gated from its own drain in the layout script | lvs of signoff/pbuf_core.toml |
 
-Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25, which includes signoff's own start-up of about half a second.
+Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with the extracted core, which includes signoff's own start-up and the core's extraction.
 
 | Run | Wall | CPU |
 |---|---|---|
-| loop, typ | 3.8 s | 4.6 s |
-| cmrr, typ | 2.2 s | 2.9 s |
-| offset, typ, nominal | 2.4 s | 3.1 s |
-| noise, typ | 1.9 s | 2.6 s |
-| startup, typ | 3.4 s | 4.1 s |
-| follow, typ | 3.4 s | 4.2 s |
-| CI (.ci/run on a clean clone with an empty HOME, `signoff run -j 2`), two runs | 90 s and 99 s | 171 s and 188 s |
+| layout (Magic draws the core) | 0.4 s | 0.3 s |
+| loop, typ | 5.3 s | 6.1 s |
+| cmrr, typ | 5.5 s | 6.2 s |
+| offset, typ, nominal | 3.3 s | 4.0 s |
+| noise, typ | 2.9 s | 3.7 s |
+| startup, typ | 4.5 s | 5.2 s |
+| follow, typ | 5.2 s | 5.9 s |
+| CI_TIMES |
 
 ## Documents
 

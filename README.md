@@ -148,7 +148,7 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | noise, typ | 2.9 s | 3.7 s |
 | startup, typ | 4.5 s | 5.2 s |
 | follow, typ | 5.2 s | 5.9 s |
-| CI_TIMES |
+| CI (.ci/run on a clean clone with an empty HOME, `signoff run -j 2` on both configurations, with the layout, DRC, LVS and the five faults), run of 2026-12-25 | 235 s (make test), 3 min 55 s in all | 7 min 22 s |
 
 ## Documents
 

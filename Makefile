@@ -29,6 +29,7 @@ benches:
 # headroom at every corner, the short benches at the crossings, outside CI
 LOCKED := typ slow fast slow_lowrc fast_highrc
 CROSSINGS := slow_hot fast_cold slow_high typ_hot_low
+SHORT_BENCHES := loop offset startup follow
 
 crossings: layout
 	mkdir -p build/crossings
@@ -36,12 +37,12 @@ crossings: layout
 	  $(SIGNOFF) sim corners/crossings.toml headroom --corner $$corner --schematic --samples 0 > build/crossings/headroom_$$corner.log 2>&1 || exit 1; \
 	done
 	@for corner in $(CROSSINGS); do \
-	  for bench in loop offset startup follow; do \
+	  for bench in $(SHORT_BENCHES); do \
 	    $(SIGNOFF) sim corners/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$${bench}_$$corner.log 2>&1; \
 	    head -n 1 build/crossings/$${bench}_$$corner.log; \
 	  done; \
 	done
-	tclsh corners/table.tcl build/crossings > doc/corners.rst
+	tclsh corners/table.tcl build/crossings "$(LOCKED)" "$(CROSSINGS)" "$(SHORT_BENCHES)" > doc/corners.rst
 
 test: unit signoff
 

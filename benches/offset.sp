@@ -1,5 +1,11 @@
 * pbuf offset of the follower at three input levels
 
+* the other five cells, for the core's own configuration, which supplies only pbuf_core
+.include cells/pbuf_fold.spice
+.include cells/pbuf_stage2.spice
+.include cells/pbuf_comp.spice
+.include cells/pbuf_ref.spice
+.include cells/pbuf_bias.spice
 .include cells/pbuf.spice
 
 Vdd vdd 0 {vdd}

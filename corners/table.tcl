@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # Writes doc/corners.rst from the logs that `make crossings` leaves in the folder given
 
-lassign $argv folder
-set locked {typ slow fast slow_lowrc fast_highrc}
-set crossings {slow_hot fast_cold slow_high typ_hot_low}
-set benches {loop offset startup follow}
-set devices {m1 m2 mt mf1 mf2 mp1 mp2 mc1 mc2 mb1 mb2 m6 m7}
+# folder, then the locked corners, the crossings and the short benches, as lists
+if {[llength $argv] != 4} {
+    puts stderr "usage: table.tcl FOLDER LOCKED CROSSINGS BENCHES"
+    exit 1
+}
+lassign $argv folder locked crossings benches
 
 # figures of one run, from the bench's own line 'bench corner: name=value, ...'
 proc figures {bench corner} {
@@ -73,6 +74,14 @@ set least {}
 foreach corner [concat $locked $crossings] {
     dict set least $corner {}
     dict set values $corner [lindex [figures headroom $corner] 0]
+}
+
+# devices in the order that the bench prints them
+set devices {}
+foreach name [dict keys [dict get $values [lindex $locked 0]]] {
+    if {[regexp {^(\w+)_lo_mv$} $name -> device]} {
+        lappend devices $device
+    }
 }
 foreach device $devices {
     set row [list [string toupper $device]]

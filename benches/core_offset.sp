@@ -1,28 +1,0 @@
-* pbuf core offset: the follower with the drawn core, the other blocks from their schematics
-
-.include cells/pbuf_fold.spice
-.include cells/pbuf_stage2.spice
-.include cells/pbuf_comp.spice
-.include cells/pbuf_ref.spice
-.include cells/pbuf_bias.spice
-.include cells/pbuf.spice
-
-Vdd vdd 0 {vdd}
-Vsrc src 0 1.9
-Rsrc src in 1k
-Cpin in 0 2p
-Xdut in out vdd 0 pbuf
-Cload out 0 5p
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-foreach level 1.4 1.9 2.4
-  alter Vsrc dc = $level
-  op
-  wrdata op_{$level}.dat v(in) v(out)
-end
-.endc
-
-.end

@@ -126,7 +126,7 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 | startup | settle_us, power_mw (also settled_from_ramp_us, startup_device_na) | max(0, t - 10 us), t being the last time that the supply current was outside 1% of its final value or abs(out - in) was 10 mV or more, after a 10 us ramp of vdd; power from the mean current over the run's last 5 us |
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
 
-Two more benches run outside the table above. core_offset is the offset bench with the other five cells included from their schematic files, so that signoff/pbuf_core.toml simulates only the core from its layout. headroom prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners.
+The offset deck includes the other five cells from their schematic files. signoff/pbuf.toml supplies all six cells and drops those includes, while signoff/pbuf_core.toml supplies only the core from its layout, so the same deck gives core_sys_offset. One more bench, headroom, runs outside the table above. It prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners.
 
 Four faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make.
 

@@ -1,0 +1,95 @@
+# Tests of the model's loop-gain crossing in model/loop.tcl and model/loop_tb.sv
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model loop.tcl]
+set cases [file join $root tests cases]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pbuf-model-tests-[pid]]
+file mkdir $scratch
+
+# the testbench's tone grid
+set tones {4.0e6 5.04e6 6.34e6 7.98e6 10.0e6 12.6e6 15.9e6 20.0e6 25.2e6 31.7e6}
+
+# Integrator loop gain sign * crossing / (j f) on the tone grid
+proc integrator_rows {crossing {sign 1}} {
+    set rows {}
+    foreach frequency $::tones {
+        lappend rows [list $frequency 0.0 [expr {-$sign * $crossing / $frequency}]]
+    }
+    return $rows
+}
+
+# pbuf_amp close to an ideal integrator: the zero cancelled (RZ = 1/GM6), out2's pole
+# near 1.5 GHz, no slew limit and no load branch, so the crossing is GM1 / (2 pi CC)
+proc integrator_parameters {gm1} {
+    return [dict create GM1 $gm1 FG1 1e10 R1 1e12 C1 1e-12 ITAIL 1.0 V1 0.9 CIN 0.0 \
+        CC 10e-12 RZ 50.0 GM6 20e-3 R2 1e12 C2 0.0 CB 1e-12 RB 1e12 I7 1.0 \
+        VOUT_REF 1.9 CLOAD 1e-12 VOS_SYS 0.0 VOS_SIGMA 0.0]
+}
+
+test unity-integrator {integrator crossing at 10 MHz reads 10 MHz with 90 deg of margin} -body {
+    lassign [loop::unity [integrator_rows 10e6]] crossing margin
+    list [format %.4f [expr {$crossing / 1e6}]] [format %.2f $margin]
+} -result {10.0000 90.00}
+
+test unity-doubled {twice the loop gain reads twice the crossing} -body {
+    lassign [loop::unity [integrator_rows 20e6]] crossing margin
+    format %.4f [expr {$crossing / 1e6}]
+} -result {20.0000}
+
+test unity-lagging-pole {a pole at the crossing: 0.786 of it and 51.8 deg} -body {
+    # 10 MHz / (j f (1 + j f / 10 MHz))
+    set rows {}
+    foreach frequency $::tones {
+        set x [expr {$frequency / 10e6}]
+        set re [expr {-10e6 / $frequency * $x / (1 + $x * $x)}]
+        set im [expr {-10e6 / $frequency / (1 + $x * $x)}]
+        lappend rows [list $frequency $re $im]
+    }
+    lassign [loop::unity $rows] crossing margin
+    list [format %.3f [expr {$crossing / 10e6}]] [format %.1f $margin]
+} -result {0.786 51.8}
+
+test unity-swapped-sign {a loop gain that leads by 90 deg is refused} -body {
+    loop::unity [integrator_rows 10e6 -1]
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test unity-no-crossing {a loop gain above 1 at every tone is refused} -body {
+    loop::unity [integrator_rows 100e6]
+} -returnCodes error -match glob -result {*does not fall through 1*}
+
+test tones-missing {a missing log fails} -body {
+    loop::read_tones [file join $cases no_such_model.log]
+} -returnCodes error -match glob -result {*missing}
+
+test tones-garbled {a tone line with a word in place of a number fails} -body {
+    loop::read_tones [file join $cases model_garbled.log]
+} -returnCodes error -match glob -result {*not a number*}
+
+test tones-unfinished {a log that stops before the testbench's last line fails} -body {
+    loop::read_tones [file join $cases model_unfinished.log]
+} -returnCodes error -match glob -result {*did not finish}
+
+test tones-known {a finished log gives its tones in order} -body {
+    set rows [loop::read_tones [file join $cases model_known.log]]
+    list [llength $rows] [lindex $rows 0 0] [lindex $rows end 0]
+} -result {3 4.000000e+06 1.000000e+07}
+
+test model-integrator {the model tuned as an integrator crosses at GM1 / (2 pi CC) = 10 MHz} -body {
+    set gm1 [expr {2 * acos(-1) * 10e6 * 10e-12}]
+    set log [loop::run [file join $scratch integrator] [integrator_parameters $gm1] 3.3]
+    lassign [loop::unity [loop::read_tones $log]] crossing margin
+    list [format %.2f [expr {$crossing / 1e6}]] [expr {$margin > 85 && $margin <= 90}]
+} -result {10.00 1}
+
+test model-inverted {the model with its pair's sign swapped latches, and no crossing is read} -body {
+    set gm1 [expr {-2 * acos(-1) * 10e6 * 10e-12}]
+    set log [loop::run [file join $scratch inverted] [integrator_parameters $gm1] 3.3]
+    loop::unity [loop::read_tones $log]
+} -returnCodes error -match regexp -result {not negative feedback|already below 1}
+
+cleanupTests
+file delete -force $scratch

@@ -4,11 +4,11 @@ SHELL := bash
 SIGNOFF ?= signoff
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := loop cmrr offset noise startup follow
+BENCHES := loop cmrr offset noise startup follow model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout benches crossings test unit signoff clean
+.PHONY: all layout benches crossings mismatch datasheet test unit signoff clean
 
 all: layout benches
 
@@ -43,6 +43,30 @@ crossings: layout
 	  done; \
 	done
 	tclsh corners/table.tcl build/crossings "$(LOCKED)" "$(CROSSINGS)" "$(SHORT_BENCHES)" > doc/corners.rst
+
+# 300 mismatch samples of the offset at typ, outside CI, recorded in doc/mismatch.rst
+mismatch: layout
+	$(SIGNOFF) sim -j $(JOBS) --out build/mismatch signoff/pbuf.toml offset --corner typ --samples 300 > build/mismatch.log 2>&1 || { cat build/mismatch.log; exit 1; }
+	tclsh doc/mismatch.tcl build/mismatch build/mismatch.log > doc/mismatch.rst
+
+# every bench at the five corners and the sign-off's 40 samples, then the plots and tables
+DATASHEET_BENCHES := loop cmrr offset noise startup follow model psrr range cin
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+datasheet: layout
+	@command -v gnuplot > /dev/null || { echo "make datasheet: gnuplot is missing, install it with apt-get install gnuplot-nox"; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "make datasheet: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	@test -f build/mismatch/spec/values.csv || { echo "make datasheet: run make mismatch first, the histogram needs its samples"; exit 1; }
+	@# signoff sim exits 1 on the first run, since --corner holds the typ-only power row at every
+	@# corner and the noise goal misses, so a run counts once it has printed its last line.
+	@# doc/tables.tcl then fails on any figure that a bench did not print.
+	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet doc/datasheet.toml $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet.log 2>&1 || grep -q '^Not a sign-off' build/datasheet.log || { cat build/datasheet.log; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_samples doc/datasheet.toml offset --corner typ,slow,fast --samples 40 > build/datasheet_samples.log 2>&1 || { cat build/datasheet_samples.log; exit 1; }
+	tclsh doc/plots.tcl build/datasheet/spec build/mismatch/spec/offset doc
+	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_core.gds doc/pbuf_core.png
+	tclsh doc/tables.tcl build/datasheet build/datasheet_samples build/mismatch > doc/characteristics.rst
 
 test: unit signoff
 

@@ -263,3 +263,76 @@ proc measure::startup_figures {rows vdd ramp_end average_span} {
     set settled [highest [list $current_settled $follow_settled]]
     return [list [highest [list 0 [expr {$settled - $ramp_end}]]] $settled [expr {$vdd * $mean_current}]]
 }
+
+# The row of a frequency table at target, which must be one of the sweep's points
+proc measure::at_frequency {rows target} {
+    foreach row $rows {
+        if {abs([lindex $row 0] / $target - 1) < 1e-3} {
+            return $row
+        }
+    }
+    error "no point at $target Hz in the sweep"
+}
+
+# Supply rejection in dB at each target frequency, from out over vdd as frequency, real, imaginary
+proc measure::psrr_figures {rows targets} {
+    set figures {}
+    foreach target $targets {
+        lassign [at_frequency $rows $target] frequency re im
+        set gain [expr {hypot($re, $im)}]
+        if {$gain <= 0} {
+            error "supply gain is exactly zero at $target Hz"
+        }
+        lappend figures [expr {-20 * log10($gain)}]
+    }
+    return $figures
+}
+
+# Lowest and highest input about center at which abs(out - in) stays within band, from a DC
+# sweep as sweep, in, out. Each edge is interpolated, or is the sweep's end, marked as open.
+proc measure::range_figures {rows center band} {
+    set inputs {}
+    set errors {}
+    foreach row $rows {
+        lassign $row sweep vin vout
+        lappend inputs $vin
+        lappend errors [expr {abs($vout - $vin)}]
+    }
+    set start ""
+    for {set index 0} {$index < [llength $inputs]} {incr index} {
+        if {[lindex $inputs $index] >= $center} {
+            set start $index
+            break
+        }
+    }
+    if {$start eq "" || [lindex $errors $start] > $band} {
+        error "out misses in by more than [format %.1f [expr {$band * 1e3}]] mV at $center V"
+    }
+
+    set edges {}
+    foreach direction {-1 1} {
+        set index $start
+        set open 0
+        while {1} {
+            set next [expr {$index + $direction}]
+            if {$next < 0 || $next >= [llength $inputs]} {
+                set open 1
+                break
+            }
+            if {[lindex $errors $next] > $band} {
+                break
+            }
+            set index $next
+        }
+        if {$open} {
+            lappend edges [list [lindex $inputs $index] open]
+            continue
+        }
+        set e0 [lindex $errors $index]
+        set e1 [lindex $errors $next]
+        set v0 [lindex $inputs $index]
+        set v1 [lindex $inputs $next]
+        lappend edges [list [expr {$v0 + ($band - $e0) / ($e1 - $e0) * ($v1 - $v0)}] closed]
+    }
+    return $edges
+}

@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata op_1.9.dat v(in) v(out)
-noise v(out) Vsrc dec 20 1k 100k
+noise v(out) Vsrc dec 20 10 10meg
 setplot noise1
 wrdata noise.dat inoise_spectrum
 .endc

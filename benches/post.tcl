@@ -137,6 +137,38 @@ proc run_follow {} {
     figure overshoot_mv [expr {[measure::highest [list $rise_overshoot $fall_overshoot]] * 1e3}]
 }
 
+proc run_psrr {} {
+    lassign [operating_point 1.9] vin vout
+    measure::check_alive "psrr" $vin $vout
+    set names {dc 10k 100k 1m}
+    set figures [measure::psrr_figures [table psrr.dat 3] {1e-3 10e3 100e3 1e6}]
+    foreach name $names value $figures {
+        figure psrr_${name}_db $value
+    }
+}
+
+proc run_range {} {
+    lassign [operating_point 1.9] vin vout
+    measure::check_alive "range" $vin $vout
+    foreach edge [measure::range_figures [table range.dat 3] 1.9 1e-3] name {in_low_v in_high_v} {
+        lassign $edge value kind
+        figure $name $value
+        if {$kind eq "open"} {
+            puts "range: out stays within 1 mV of in up to the sweep's end at [format %.3f $value] V"
+        }
+    }
+}
+
+proc run_cin {} {
+    lassign [operating_point 1.9] vin vout
+    measure::check_alive "cin" $vin $vout
+    set rows [table cin.dat 3]
+    foreach target {100e3 1e6} name {100k 1m} {
+        lassign [measure::at_frequency $rows $target] frequency re im
+        figure cin_${name}_ff [expr {$im / (2 * acos(-1) * $frequency) * 1e15}]
+    }
+}
+
 if {[info commands run_$bench] eq ""} {
     puts stderr "post.tcl: unknown bench '$bench'"
     exit 1

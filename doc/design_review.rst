@@ -98,8 +98,10 @@ signoff/pending.
      - The model bench did not say which unity-gain frequency it compares,
        and the closed-loop bandwidth would read as a 49% error.
      - Minor
-     - Both sides are to measure the unity crossing of the open loop.
-     - Open. Row model_ugf is pending until the model is written.
+     - Both sides measure the unity crossing of the open loop at 1.9 V,
+       the model by the same series injection in Icarus.
+     - Row model_ugf at all five corners, 2.6 to 4.1%, and the fault
+       miller_to_ground.
    * - 11
      - The reference formula gave 10 uA only with R on the PMOS side.
      - Minor

@@ -83,3 +83,19 @@ Magic leaves with status 0 even when its script stops on an error, so
 ``make layout`` succeeded without writing a GDS, and an old GDS could have
 stood in for a broken script. The recipe now deletes the GDS first and checks
 that Magic wrote a new one.
+
+Model crossing 9% high
+----------------------
+
+The first form of the model had the two stages, the Miller branch and the 5 pF load with
+stage 2's own capacitance, each value taken from the block runs at typ. Its loop gain,
+worked out from those values in the frequency domain, crossed unity at 13.0 MHz against
+11.9 MHz for the transistors at 1.9 V, and its phase margin was 96 deg against 82. Three
+things were missing. In the buffer, out also drives the gate of the inverting input (0.92 pF
+at typ). The output admittance of stage 2 falls from 1.17 pF to 0.11 pF between 1 kHz and
+100 MHz while its conductance rises, because M7's drain-gate capacitance couples out into
+its own gate line. Stage 1 lags by 10.6 deg at 10 MHz through the folding nodes and the
+mirror. The model now carries CIN on out, a branch CB with RB for the gate line, and one pole
+FG1 in the first stage, each taken from the same block runs. In Icarus it crosses 2.6 to
+4.1% above the transistors at the five corners, and its phase margin lies within 0.6 deg of
+theirs (make datasheet of 2026-12-25).

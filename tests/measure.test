@@ -247,5 +247,66 @@ test edge-slew {a ramp of 1 V in 100 ns reads 10 V/us both ways, with the oversh
     set result
 } -result {10.00 5.0 10.00 5.0}
 
+# out over vdd of gain (1 + j f / zero), on the sweep of psrr.sp
+proc supply_rows {gain zero} {
+    set rows {}
+    for {set decade -3} {$decade < 8} {incr decade} {
+        for {set step 0} {$step < 10} {incr step} {
+            set frequency [expr {10 ** ($decade + $step / 10.0)}]
+            lappend rows [list $frequency $gain [expr {$gain * $frequency / $zero}]]
+        }
+    }
+    return $rows
+}
+
+test psrr-known {a supply gain of 1e-5 with a zero at 10 kHz: 100, 97.0, 80.0 and 60.0 dB} -body {
+    set figures [measure::psrr_figures [supply_rows 1e-5 1e4] {1e-3 10e3 100e3 1e6}]
+    lmap value $figures {format %.1f $value}
+} -result {100.0 97.0 80.0 60.0}
+
+test psrr-doubled {twice the supply gain reads 6 dB less} -body {
+    format %.2f [lindex [measure::psrr_figures [supply_rows 2e-5 1e4] {1e-3}] 0]
+} -result {93.98}
+
+test psrr-missing-point {a frequency that is not a point of the sweep fails} -body {
+    measure::psrr_figures [supply_rows 1e-5 1e4] {15e3}
+} -returnCodes error -match glob -result {no point at *}
+
+# Follower sweep whose error grows as 0.1 V/V^2 outside low to high, so 1 mV lies 0.1 V out
+proc range_rows {low high {stop 3.3}} {
+    set rows {}
+    for {set step 0} {$step <= round($stop / 2e-3)} {incr step} {
+        set vin [expr {$step * 2e-3}]
+        set outside [expr {$vin < $low ? $low - $vin : ($vin > $high ? $vin - $high : 0.0)}]
+        lappend rows [list $vin $vin [expr {$vin - 0.1 * $outside * $outside}]]
+    }
+    return $rows
+}
+
+test range-known {edges at 0.5 and 3.0 V with 1 mV reached 0.1 V beyond each} -body {
+    set edges [measure::range_figures [range_rows 0.5 3.0] 1.9 1e-3]
+    lmap edge $edges {list [format %.3f [lindex $edge 0]] [lindex $edge 1]}
+} -result {{0.400 closed} {3.100 closed}}
+
+test range-unequal-both-orders {unequal margins are kept apart on each side} -body {
+    set first [measure::range_figures [range_rows 0.8 2.6] 1.9 1e-3]
+    set second [measure::range_figures [range_rows 1.2 2.2] 1.9 1e-3]
+    lmap edge [concat $first $second] {format %.3f [lindex $edge 0]}
+} -result {0.700 2.700 1.100 2.300}
+
+test range-open-end {a follower that holds to the end of the sweep gives the end, marked open} -body {
+    lassign [lindex [measure::range_figures [range_rows 0.5 3.5] 1.9 1e-3] 1] edge kind
+    list [format %.3f $edge] $kind
+} -result {3.300 open}
+
+test range-dead {a follower that misses at the centre gives no range} -body {
+    set rows {}
+    foreach row [range_rows 0.5 3.0] {
+        lassign $row sweep vin vout
+        lappend rows [list $sweep $vin 3.1]
+    }
+    measure::range_figures $rows 1.9 1e-3
+} -returnCodes error -match glob -result {*misses in*}
+
 cleanupTests
 file delete -force $scratch

@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# Datasheet plots from the run folders of make datasheet and make mismatch, drawn by gnuplot
+#
+# usage: tclsh doc/plots.tcl RUNS MISMATCH OUT
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches measure.tcl]
+
+lassign $argv runs mismatch out
+if {$out eq ""} {
+    puts stderr "usage: tclsh doc/plots.tcl RUNS MISMATCH OUT"
+    exit 1
+}
+if {[auto_execok gnuplot] eq ""} {
+    puts stderr "plots: gnuplot is missing; install it with apt-get install gnuplot-nox"
+    exit 1
+}
+set work [file join $runs plots]
+file mkdir $work
+
+# A run folder of one bench at one corner, which must hold its table
+proc table_path {bench corner name} {
+    set path [file join $::runs $bench $corner $name]
+    if {![file readable $path]} {
+        error "$path: missing, so the plot cannot be drawn"
+    }
+    return $path
+}
+
+proc gnuplot {name script} {
+    set path [file join $::work $name.gp]
+    set handle [open $path w]
+    puts $handle "set terminal pngcairo size 900,600 font 'Sans,11'"
+    puts $handle "set output '[file join $::out $name.png]'"
+    puts $handle "set grid"
+    puts $handle "set key top right"
+    puts $handle $script
+    close $handle
+    exec gnuplot $path 2>@1
+}
+
+proc plot_loop {} {
+    # the worst phase margin of the five corners is slow_lowrc's
+    set typ [table_path loop typ loop_1.9.dat]
+    set worst [table_path loop slow_lowrc loop_1.9.dat]
+    gnuplot loop_gain [subst -nocommands {
+set multiplot layout 2,1
+set logscale x
+set xrange [1e3:1e8]
+set format x '10^{%L}'
+set ylabel 'loop gain (dB)'
+set yrange [-40:80]
+plot '$typ' skip 1 using 1:(20*log10(sqrt(\$2**2 + \$3**2))) with lines lw 2 title 'typ', \
+     '$worst' skip 1 using 1:(20*log10(sqrt(\$2**2 + \$3**2))) with lines lw 2 title 'slow\\_lowrc'
+set xlabel 'frequency (Hz)'
+set ylabel 'phase (deg)'
+set yrange [-270:0]
+set ytics 45
+phase(re, im) = (atan2(im, re) > 0 ? atan2(im, re) - 2*pi : atan2(im, re)) * 180 / pi
+plot '$typ' skip 1 using 1:(phase(\$2, \$3)) with lines lw 2 title 'typ', \
+     '$worst' skip 1 using 1:(phase(\$2, \$3)) with lines lw 2 title 'slow\\_lowrc'
+unset multiplot
+}]
+}
+
+proc plot_follow {} {
+    set data [table_path follow typ follow.dat]
+    gnuplot follow_steps [subst -nocommands {
+set xlabel 'time (us)'
+set ylabel 'voltage (V)'
+set yrange [1.3:2.5]
+set key bottom center
+plot '$data' skip 1 using (\$1*1e6):2 with lines lw 2 title 'in (after 1 kohm and 2 pF)', \
+     '$data' skip 1 using (\$1*1e6):3 with lines lw 2 dt 2 title 'out, 5 pF'
+}]
+}
+
+proc plot_noise {} {
+    set data [table_path noise typ noise.dat]
+    gnuplot noise [subst -nocommands {
+set logscale xy
+set format x '10^{%L}'
+set xlabel 'frequency (Hz)'
+set ylabel 'input-referred noise (nV/rtHz)'
+plot '$data' skip 1 using 1:(\$2*1e9) with lines lw 2 title 'typ, 1.9 V'
+}]
+}
+
+proc plot_startup {} {
+    set data [table_path startup typ startup.dat]
+    gnuplot startup [subst -nocommands {
+set xlabel 'time (us)'
+set ylabel 'voltage (V)'
+set y2label 'supply current (uA)'
+set ytics nomirror
+set y2tics
+set key bottom right
+plot '$data' skip 1 using (\$1*1e6):4 with lines lw 2 title 'out', \
+     '$data' skip 1 using (\$1*1e6):(abs(\$2)*1e6) axes x1y2 with lines lw 2 title 'supply current'
+}]
+}
+
+# One offset a sample, from each sample's post.log
+proc plot_offsets {} {
+    set values {}
+    foreach log [lsort -dictionary [glob -nocomplain -directory $::mismatch typ_sample_*/post.log]] {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^vos_mv = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+            error "$log: no vos_mv"
+        }
+        lappend values $value
+    }
+    if {[llength $values] < 100} {
+        error "only [llength $values] mismatch samples in $::mismatch"
+    }
+    set data [file join $::work offsets.dat]
+    set handle [open $data w]
+    puts $handle [join $values \n]
+    close $handle
+    set count [llength $values]
+    gnuplot offset_histogram [subst -nocommands {
+set xlabel 'out - in at 1.9 V (mV)'
+set ylabel 'samples'
+set boxwidth 0.2
+set style fill solid 0.5
+bin(x) = 0.2 * floor(x / 0.2) + 0.1
+plot '$data' using (bin(\$1)):(1.0) smooth frequency with boxes title '$count samples, typ'
+}]
+}
+
+if {[catch {
+    plot_loop
+    plot_follow
+    plot_noise
+    plot_startup
+    plot_offsets
+} message]} {
+    puts stderr "plots: $message"
+    exit 1
+}

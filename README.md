@@ -26,7 +26,7 @@ The first stage is a folded cascode. An NMOS input pair feeds PMOS folding sourc
 
 ## Results
 
-The input pair and the cascode mirror (pbuf_core) are drawn as a common-centroid core, and every row below runs with that core extracted by Magic and the other five cells from their schematics. The table is the specification table of `signoff run -j 2 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, made after the core was drawn. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives).
+The input pair and the cascode mirror (pbuf_core) are drawn as a common-centroid core, and every row below runs with that core extracted by Magic and the other five cells from their schematics. The table is the specification table of `signoff run -j 2 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, the run of the last CI. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -42,10 +42,12 @@ The input pair and the cascode mirror (pbuf_core) are drawn as a common-centroid
 | startup | at most 5 us | 0.001 us | 0.029 us | slow | extracted core |
 | follow_typ | at most 0.5 us | 0.204 us | | typ only | extracted core |
 | follow | at most 1 us | 0.204 us | 0.265 us | slow | extracted core |
-| model_ugf | at most 15% | | | not measured | no model yet |
+| model_ugf | at most 15% | 3.32% | 4.09% | fast | model, against the extracted core |
 | core_sys_offset | at most 0.4 mV | 0.003 mV | 0.005 mV | fast | extracted core (signoff/pbuf_core.toml) |
 
-"Extracted core" means pbuf_core from its layout and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the six cells are, and its note names those five. The run's verdict is SIGNOFF OPEN. Every binding row that has a bench is met at every corner, and the four planted faults of this configuration are caught. The model, the stretch noise row and the other open items are listed in signoff/pending, which CI prints.
+"Extracted core" means pbuf_core from its layout and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the six cells are, and its note names those five. The run's verdict is SIGNOFF OPEN. Every binding row is met at every corner, and the five planted faults of this configuration are caught. The stretch noise row misses at three corners. It stands in signoff/pending with the other open items (the own kit-rule script, and a labelling fault of signoff), and CI prints that list.
+
+A 300-sample mismatch run at typ (`make mismatch`) gives an offset sigma of 0.657 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
 The core has its own configuration of kind analog, signoff/pbuf_core.toml, with the row core_sys_offset (0.4 mV or less at typ, slow and fast, in the project's own limits file). Its run of 2026-12-25 ends in SIGNOFF PASS pbuf_core: no DRC marker in the kit's deck, an LVS match, the row met, and the layout fault caught. The core measures 78.5 um by 85.9 um over its substrate ring.
 
@@ -58,7 +60,9 @@ The project needs these tools, all of which are on the design machine:
 - `signoff`, the sign-off command. It judges every row of the specification at its corners and runs the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Magic with the kit's magicrc, which draws the core, and Netgen and KLayout, which signoff uses for LVS and DRC.
+- Icarus Verilog (`iverilog` and `vvp`), which runs the real-number model.
 - tclsh with tcllib, GNU make and patch.
+- For `make datasheet` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders the core.
 
 | Command | What it does |
 |---|---|
@@ -66,6 +70,8 @@ The project needs these tools, all of which are on the design machine:
 | `make layout` | draws pbuf_core with layout/pbuf_core.tcl into build/layout/pbuf_core.gds (the GDS is not committed) |
 | `make test` | the own tests (`tclsh tests/all.tcl`), then the layout, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | the headroom bench at all nine corners and the short benches at the four crossings, outside CI, into doc/corners.rst |
+| `make mismatch` | the offset bench with 300 mismatch samples at typ, outside CI, recorded in doc/mismatch.rst |
+| `make datasheet` | every bench at the five corners and the sign-off's 40 samples, then the datasheet's tables (doc/characteristics.rst) and plots (doc/*.png), with doc/tables.tcl, doc/plots.tcl and doc/layout_png.py; it needs `make mismatch` first |
 | `.ci/run` | installs what CI uses, runs `make test`, prints signoff/pending and ends with the totals |
 
 To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the core from its schematic, as the headroom bench must, since the extraction renumbers the devices that it probes. `signoff extract signoff/pbuf_core.toml pbuf_core` runs the core's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
@@ -113,6 +119,12 @@ The pair and the mirror bottoms are thus each a common centroid (ABBA over BAAB)
 
 The dummies are shorted to vss, and LVS drops them. The schematic lists the same dummies.
 
+## Model
+
+model/pbuf.sv is a real-number SystemVerilog model for chip simulation. pbuf_amp integrates the node equations of the two stages by forward Euler at a fixed 10 ps step: the first stage's GM1 with one pole and its saturation at the tail current, R1 and C1 at out1, Cc with Rz, the second stage's GM6 and R2, out's own capacitance, the inverting input's gate that out drives in the buffer, M7's gate-line branch, the load, the output headroom, the offset (systematic plus a random part drawn from SEED) and the supply current. It warns when in leaves 1.4 to 2.4 V or the supply leaves 3.0 to 3.6 V. pbuf wraps it as the buffer. The datasheet lists the parameters at each corner.
+
+The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all six cells. It simulates three blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp, out held at 1.9 V) for GM6, R2, the gate-line branch, M7's current and the out1 level that holds out there; stage 1 alone at that level with M6's gate on out1 (model/stage1.sp) for GM1 and its lag, R1, C1, inn's capacitance, the tail current, the supply current and the systematic offset; and pbuf_comp alone (model/comp.sp) for Cc and Rz. It never reads the loop's crossing. model/loop.tcl runs the model with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, each a whole number of model steps in its period) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct with both crossings and every parameter. It exits non-zero when any simulation fails or prints no result. tests/model.test checks the crossing measurement on an integrator of known crossing, at twice the gain, with the sign swapped, and on missing, garbled and unfinished logs, and runs the model itself in Icarus tuned as an integrator (10.00 MHz) and with its pair's sign swapped, which must give no crossing.
+
 ## Verification
 
 Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm with 2 pF at the pin and 20 ns edges, out drives 5 pF, and the supply is `{vdd}`. A deck only simulates and writes its tables with `wrdata`. benches/post.tcl reads them and prints the figures, using the procedures in benches/measure.tcl, which tests/measure.test checks against signals with known answers, worst-case picks in both orders, and missing or garbled tables. A follower bench prints no figure when abs(out - in) reaches 10 mV where it measures.
@@ -125,10 +137,11 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 | noise | en_nv | input-referred noise at 10 kHz from .noise at 1.9 V, with the source resistor made noiseless |
 | startup | settle_us, power_mw (also settled_from_ramp_us, startup_device_na) | max(0, t - 10 us), t being the last time that the supply current was outside 1% of its final value or abs(out - in) was 10 mV or more, after a 10 us ramp of vdd; power from the mean current over the run's last 5 us |
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
+| model | ugf_error_pct (also both crossings and phase margins, and every model parameter) | abs(model crossing / transistor crossing - 1) of the loop gain at 1.9 V, as described under Model |
 
-The offset deck includes the other five cells from their schematic files. signoff/pbuf.toml supplies all six cells and drops those includes, while signoff/pbuf_core.toml supplies only the core from its layout, so the same deck gives core_sys_offset. One more bench, headroom, runs outside the table above. It prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners.
+The offset deck includes the other five cells from their schematic files. signoff/pbuf.toml supplies all six cells and drops those includes, while signoff/pbuf_core.toml supplies only the core from its layout, so the same deck gives core_sys_offset. The datasheet adds three benches in doc/datasheet.toml that no row judges: psrr (out over vdd at 1 mHz, 10 kHz, 100 kHz and 1 MHz), range (a DC sweep of the input from 0 V to vdd, for the inputs at which abs(out - in) stays within 1 mV) and cin (the input admittance at 100 kHz and 1 MHz). One more bench, headroom, runs outside the table above. It prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners.
 
-Four faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make.
+Five faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -136,6 +149,7 @@ Four faults are planted by patches in tests/faults, and signoff runs each in a c
 | feedback_to_inp | out fed back to inp instead of inn | follow_typ, where the latched follower prints no figure |
 | startup_disabled | MS1's gate tied to vss | startup, no figure at four corners (the reference stays dead) |
 | core_miswire | one unit of MB2 gated from its own drain in the layout script | lvs of signoff/pbuf_core.toml |
+| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 64% at typ in a `signoff sim` of the model bench with the patch applied (the transistors cross at 33.9 MHz, the model at 12.3 MHz) |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with the extracted core, which includes signoff's own start-up and the core's extraction.
 
@@ -152,4 +166,4 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 
 ## Documents
 
-The documents are in doc/. Design review keeps the findings of the plan's review and of the first cut's review, with the runs that now cover them. Design failures keeps the design and layout failures met so far, with their causes and fixes. Corners and crossings holds the headroom table at all nine corners and the crossing runs.
+The documents are in doc/. The [datasheet](doc/datasheet.rst) is written for the engineer who puts pbuf on a chip, with its generated tables and plots. Offset of 300 mismatch samples at typ is the record of `make mismatch`. Design review keeps the findings of the plan's review and of the first cut's review, with the runs that now cover them. Design failures keeps the design and layout failures met so far, with their causes and fixes. Corners and crossings holds the headroom table at all nine corners and the crossing runs.

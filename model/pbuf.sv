@@ -39,7 +39,7 @@ module pbuf_amp #(
     parameter real CLOAD = 5.0e-12,
     parameter real IDD = 510.0e-6,        // A, quiescent
     parameter real VOS_SYS = 2.9e-6,      // V, input-referred
-    parameter real VOS_SIGMA = 0.74e-3,   // V, one sigma of the mismatch run
+    parameter real VOS_SIGMA = 0.657e-3,  // V, one sigma of make mismatch, 300 samples at typ
     parameter integer SEED = 1,
 
     parameter real STEP_PS = 10.0

@@ -156,12 +156,14 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | Run | Wall | CPU |
 |---|---|---|
 | layout (Magic draws the core) | 0.4 s | 0.3 s |
-| loop, typ | 5.3 s | 6.1 s |
-| cmrr, typ | 5.5 s | 6.2 s |
-| offset, typ, nominal | 3.3 s | 4.0 s |
-| noise, typ | 2.9 s | 3.7 s |
-| startup, typ | 4.5 s | 5.2 s |
-| follow, typ | 5.2 s | 5.9 s |
+| loop, typ | 5.8 s | 6.5 s |
+| cmrr, typ | 8.7 s | 9.4 s |
+| offset, typ, nominal | 4.4 s | 5.1 s |
+| noise, typ | 4.1 s | 4.8 s |
+| startup, typ | 5.3 s | 6.0 s |
+| follow, typ | 5.6 s | 6.4 s |
+| model, typ (three block runs, Icarus and the loop bench) | 14.8 s | 15.5 s |
+| `make mismatch` then `make datasheet`, 2026-12-25 | 9 min 59 s | 19 min 38 s |
 | CI (.ci/run on a clean clone with an empty HOME, `signoff run -j 2` on both configurations, with the layout, DRC, LVS and the five faults), run of 2026-12-25 | 235 s (make test), 3 min 55 s in all | 7 min 22 s |
 
 ## Documents

@@ -50,8 +50,9 @@ proc measure::check_alive {what vin vout} {
     }
 }
 
-# Loop gain T(f) as frequency, real and imaginary parts: DC gain, unity crossing and phase margin
-proc measure::loop_figures {rows} {
+# Loop gain T(f) as frequency, real and imaginary parts, to frequency, gain in dB and phase in
+# degrees, the phase unwrapped so that a lag past -180 deg reads as such
+proc measure::loop_points {rows} {
     set previous_phase ""
     set turns 0
     set points {}
@@ -61,8 +62,6 @@ proc measure::loop_figures {rows} {
         if {$magnitude <= 0} {
             error "loop gain is zero at $frequency Hz"
         }
-
-        # unwrap the phase, so a crossing past -180 deg reads as such
         set phase [expr {atan2($im, $re) * 180 / acos(-1)}]
         if {$previous_phase ne ""} {
             set phase [expr {$phase + 360 * $turns}]
@@ -78,27 +77,37 @@ proc measure::loop_figures {rows} {
         set previous_phase $phase
         lappend points [list $frequency [expr {20 * log10($magnitude)}] $phase]
     }
+    return $points
+}
+
+# First fall of the gain through 0 dB, interpolated on log frequency, as the frequency and the
+# phase there, or nothing when the gain never falls through
+proc measure::unity_crossing {points} {
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f0 g0 p0
+        lassign [lindex $points $index] f1 g1 p1
+        if {$g0 > 0 && $g1 <= 0} {
+            set share [expr {$g0 / ($g0 - $g1)}]
+            return [list [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}] [expr {$p0 + $share * ($p1 - $p0)}]]
+        }
+    }
+    return {}
+}
+
+# Loop gain T(f) as frequency, real and imaginary parts: DC gain, unity crossing and phase margin
+proc measure::loop_figures {rows} {
+    set points [loop_points $rows]
 
     lassign [lindex $points 0] first_frequency gain_db first_phase
     if {abs($first_phase) > 90} {
         error "loop gain is not positive at $first_frequency Hz (phase $first_phase deg), so the loop is not negative feedback"
     }
 
-    # first fall through 0 dB, interpolated on log frequency
-    set ugf ""
-    for {set index 1} {$index < [llength $points]} {incr index} {
-        lassign [lindex $points [expr {$index - 1}]] f0 g0 p0
-        lassign [lindex $points $index] f1 g1 p1
-        if {$g0 > 0 && $g1 <= 0} {
-            set share [expr {$g0 / ($g0 - $g1)}]
-            set ugf [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
-            set phase_at_ugf [expr {$p0 + $share * ($p1 - $p0)}]
-            break
-        }
-    }
-    if {$ugf eq ""} {
+    set crossing [unity_crossing $points]
+    if {$crossing eq ""} {
         error "loop gain never falls through 0 dB"
     }
+    lassign $crossing ugf phase_at_ugf
 
     # gain margin where the phase first passes -180 deg, if it does in the sweep
     set gain_margin ""

@@ -10,23 +10,14 @@ if {$mismatch_folder eq ""} {
 }
 
 set corners {typ slow fast slow_lowrc fast_highrc}
-
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [info script]] rst.tcl]
 
 # Every "name = value" line that a bench printed at one corner
 proc figures {bench corner} {
     set folder [file join $::corners_folder spec $bench $corner]
     set log [file join $folder [expr {$bench eq "model" ? "command.log" : "post.log"}]]
     set values {}
-    foreach line [split [slurp $log] \n] {
+    foreach line [split [rst::slurp $log] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "$log: '$line' is not a number"
@@ -47,7 +38,7 @@ proc figure {bench corner name} {
 
 # Process, supply and temperature of a corner, from the header that signoff wrote for it
 proc conditions {corner} {
-    set text [slurp [file join $::corners_folder spec model $corner header.spice]]
+    set text [rst::slurp [file join $::corners_folder spec model $corner header.spice]]
     if {![regexp {cornerMOShv\.lib mos_(\w+)} $text -> process]
         || ![regexp -line {^\.temp (\S+)$} $text -> temp]
         || ![regexp -line {^\.param vdd=(\S+)$} $text -> vdd]
@@ -60,7 +51,7 @@ proc conditions {corner} {
 # signoff's sigma row at each corner of a mismatch run
 proc sigmas {folder} {
     set values {}
-    foreach line [split [slurp [file join $folder spec values.csv]] \n] {
+    foreach line [split [rst::slurp [file join $folder spec values.csv]] \n] {
         if {[regexp {^offset_sigma,"(\w+), sigma of (\d+) samples",([^,]+),} $line -> corner count value]} {
             dict set values $corner [list $value $count]
         }
@@ -73,39 +64,6 @@ proc sigmas {folder} {
 
 proc day {path} {
     return [clock format [file mtime $path] -format %Y-%m-%d -gmt 1]
-}
-
-proc table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list __rule__] $rows] {
-        if {$row eq "__rule__"} {
-            lappend lines $rule
-            continue
-        }
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format "%-*s" $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
-proc heading {text} {
-    return "$text\n[string repeat - [string length $text]]"
 }
 
 # min, typ and max of a figure over the five corners, with its format
@@ -171,13 +129,13 @@ proc main {} {
     lappend rows [list "Random offset sigma, $count samples at typ" "" [format %.3f $value] "" mV \
         "<= 1.5, goal 1.0" "extracted core, make mismatch of [day [file join $::mismatch_folder spec values.csv]]"]
 
-    puts [heading "Electrical characteristics"]
+    puts [rst::heading "Electrical characteristics"]
     puts ""
     puts "Min and max are over the five corners, and typ is the typ corner. Every figure comes from"
     puts "$run, with pbuf_core simulated from its extraction and the other blocks"
     puts "from their schematics, on nominal devices unless a row gives samples."
     puts ""
-    puts [table {Parameter Min Typ Max Unit Limit Source} $rows]
+    puts [rst::table {Parameter Min Typ Max Unit Limit Source} $rows]
     puts ""
 
     # each corner
@@ -194,13 +152,13 @@ proc main {} {
             [format %.3f [figure range $corner in_low_v]] \
             [format %.3f [figure range $corner in_high_v]]]
     }
-    puts [heading "At each corner"]
+    puts [rst::heading "At each corner"]
     puts ""
     puts "Supply current is the supply power over vdd. The input range is where out - in stays within"
     puts "1 mV on nominal devices, and a highest input equal to vdd means that the sweep reached the"
     puts "supply with the offset still inside. From $run."
     puts ""
-    puts [table {Corner Process "vdd (V)" "T (C)" Passives "Current (uA)" "UGF (MHz)" "PM (deg)" \
+    puts [rst::table {Corner Process "vdd (V)" "T (C)" Passives "Current (uA)" "UGF (MHz)" "PM (deg)" \
         "Rise (V/us)" "Fall (V/us)" "In low (V)" "In high (V)"} $rows]
     puts ""
 
@@ -239,12 +197,12 @@ proc main {} {
         lappend row $unit
         lappend rows $row
     }
-    puts [heading "Model parameters"]
+    puts [rst::heading "Model parameters"]
     puts ""
     puts "The crossings are those of the loop gain at 1.9 V, with the transistors' own from the loop"
     puts "bench in the same run. From $run."
     puts ""
-    puts [table [concat Parameter $corners Unit] $rows]
+    puts [rst::table [concat Parameter $corners Unit] $rows]
 }
 
 if {[catch main message]} {

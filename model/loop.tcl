@@ -3,6 +3,7 @@
 namespace eval loop {
     variable model_folder [file dirname [file normalize [info script]]]
 }
+source [file join $loop::model_folder .. benches measure.tcl]
 
 # Compile and run model/loop_tb.sv with the given pbuf_amp parameters, in folder
 proc loop::run {folder parameters vdd} {
@@ -82,26 +83,7 @@ proc loop::read_tones {path} {
 
 # Unity crossing, interpolated on log frequency, and the phase margin there
 proc loop::unity {rows} {
-    set points {}
-    set previous_phase ""
-    foreach row $rows {
-        lassign $row frequency re im
-        set magnitude [expr {hypot($re, $im)}]
-        if {$magnitude <= 0} {
-            error "loop gain is zero at $frequency Hz"
-        }
-        set phase [expr {atan2($im, $re) * 180 / acos(-1)}]
-        if {$previous_phase ne ""} {
-            while {$phase - $previous_phase > 180} {
-                set phase [expr {$phase - 360}]
-            }
-            while {$phase - $previous_phase < -180} {
-                set phase [expr {$phase + 360}]
-            }
-        }
-        set previous_phase $phase
-        lappend points [list $frequency [expr {log($magnitude)}] $phase]
-    }
+    set points [measure::loop_points $rows]
 
     # above the dominant pole a negative-feedback loop lags by 90 to 180 deg
     lassign [lindex $points 0] frequency gain phase
@@ -112,14 +94,10 @@ proc loop::unity {rows} {
         error "loop gain is already below 1 at the first tone, $frequency Hz"
     }
 
-    for {set index 1} {$index < [llength $points]} {incr index} {
-        lassign [lindex $points [expr {$index - 1}]] f0 g0 p0
-        lassign [lindex $points $index] f1 g1 p1
-        if {$g0 > 0 && $g1 <= 0} {
-            set share [expr {$g0 / ($g0 - $g1)}]
-            set crossing [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
-            return [list $crossing [expr {180 + $p0 + $share * ($p1 - $p0)}]]
-        }
+    set crossing [measure::unity_crossing $points]
+    if {$crossing eq ""} {
+        error "loop gain does not fall through 1 by the last tone, [lindex $points end 0] Hz"
     }
-    error "loop gain does not fall through 1 by the last tone, [lindex $points end 0] Hz"
+    lassign $crossing frequency phase
+    return [list $frequency [expr {180 + $phase}]]
 }

@@ -1,0 +1,39 @@
+# reStructuredText pieces for the generated documents
+
+namespace eval rst {}
+
+proc rst::slurp {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Simple table, each column as wide as its widest cell
+proc rst::table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] " "]
+    set lines [list $rule [join [lmap cell $header width $widths {format %-*s $width $cell}] " "] $rule]
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] " "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+proc rst::heading {text {mark -}} {
+    return "$text\n[string repeat $mark [string length $text]]"
+}

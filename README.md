@@ -45,7 +45,7 @@ The input pair and the cascode mirror (pbuf_core) are drawn as a common-centroid
 | model_ugf | at most 15% | 3.32% | 4.09% | fast | model, against the extracted core |
 | core_sys_offset | at most 0.4 mV | 0.003 mV | 0.005 mV | fast | extracted core (signoff/pbuf_core.toml) |
 
-"Extracted core" means pbuf_core from its layout and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the six cells are, and its note names those five. The run's verdict is SIGNOFF OPEN. Every binding row is met at every corner, and the five planted faults of this configuration are caught. The stretch noise row misses at three corners. It stands in signoff/pending with the other open items (the own kit-rule script, and a labelling fault of signoff), and CI prints that list.
+"Extracted core" means pbuf_core from its layout and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the six cells are, and its note names those five. The run's verdict is SIGNOFF PASS pbuf. Every binding row is met at every corner, and the four planted faults of this configuration are caught. The stretch noise row misses at three corners, which signoff prints as a note, since a stretch row gates nothing. It stands in signoff/pending with the project's other open items (the own kit-rule script, and a labelling fault of signoff), and CI prints that list.
 
 A 300-sample mismatch run at typ (`make mismatch`) gives an offset sigma of 0.657 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
@@ -149,7 +149,7 @@ Five faults are planted by patches in tests/faults, and signoff runs each in a c
 | feedback_to_inp | out fed back to inp instead of inn | follow_typ, where the latched follower prints no figure |
 | startup_disabled | MS1's gate tied to vss | startup, no figure at four corners (the reference stays dead) |
 | core_miswire | one unit of MB2 gated from its own drain in the layout script | lvs of signoff/pbuf_core.toml |
-| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 64% at typ in a `signoff sim` of the model bench with the patch applied (the transistors cross at 33.9 MHz, the model at 12.3 MHz) |
+| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 56.0 to 67.9% at the five corners (in a `signoff sim` at typ with the patch applied, the transistors cross at 33.9 MHz and the model at 12.3 MHz) |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with the extracted core, which includes signoff's own start-up and the core's extraction.
 
@@ -164,7 +164,7 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | follow, typ | 5.6 s | 6.4 s |
 | model, typ (three block runs, Icarus and the loop bench) | 14.8 s | 15.5 s |
 | `make mismatch` then `make datasheet`, 2026-12-25 | 9 min 59 s | 19 min 38 s |
-| CI (.ci/run on a clean clone with an empty HOME, `signoff run -j 2` on both configurations, with the layout, DRC, LVS and the five faults), run of 2026-12-25 | 235 s (make test), 3 min 55 s in all | 7 min 22 s |
+| CI (.ci/run on a clean clone with an empty HOME, the 45 own tests, then `signoff run -j 2` on both configurations with the layout, DRC, LVS, the model bench and the five faults), run of 2026-12-25 | 320 s (make test), 5 min 19 s in all | 9 min 18 s |
 
 ## Documents
 

@@ -5,14 +5,14 @@
 * tail sink, 32 units: eight times the reference at 0.14 V of Vdsat
 XMT tail vbn vss vss sg13_hv_nmos w=320u l=2u ng=32
 
-* vbn_casc stack, 1.23 V at typ, which puts the mirror bottoms' drains near 0.4 V
+* vbn_casc stack, which puts the mirror bottoms' drains about 0.15 V above their Vdsat at typ
 * one PMOS reference unit feeds it 10 uA
 * The top device is wide enough to sit near weak inversion like the cascodes, so its Vgs
 * follows theirs over temperature. The narrow bottom device in triode sets the mirror
 * bottoms' drain voltage, which then lands mid-window from slow to fast.
-XMBN_src vbn_casc vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
+XMBN_src vbn_casc vbp vdd vdd sg13_hv_pmos w=10.5u l=4.4u ng=1
 XMBN_top vbn_casc vbn_casc casc_mid vss sg13_hv_nmos w=8u l=3u ng=1
-XMBN_bot casc_mid vbn_casc vss vss sg13_hv_nmos w=1.75u l=3u ng=1
+XMBN_bot casc_mid vbn_casc vss vss sg13_hv_nmos w=1.4u l=3u ng=1
 
 * vbp_casc stack, 2.2 V below vdd, so each folding source keeps 0.55 V above Vdsat
 * two 20u/2u diodes of 0.9 and 1.3 V (the lower one has body effect)

@@ -5,8 +5,9 @@
 * 10 pF puts the unity-gain frequency near 12 MHz with gm1 of 0.8 mS
 XCc out1 comp_mid cap_cmim w=81.6u l=81.6u
 
-* 160 squares, about 1.1 kohm or 2/gm6, so the zero stays in the left half-plane
-* at slow and cold with bcs passives
-XRz comp_mid out vss rsil w=0.5u l=80u b=0
+* 240 squares, about 1.63 kohm or 2.8/gm6. The zero at gm6/(Cc (Rz gm6 - 1)) sits near
+* 15 MHz at typ, where it takes back the phase that the pair's gate on inn costs at out,
+* and Rz gm6 stays above 2 at slow and cold with bcs passives.
+XRz comp_mid out vss rsil w=0.5u l=120u b=0
 
 .ends pbuf_comp

@@ -3,16 +3,19 @@
 .subckt pbuf_fold vdd drain_p drain_n mirror_in out1 vbp vbp_casc
 
 * folding sources, four units a side
-* 64u/2.5u: ten reference units, 100 uA, 1.3 times the tail current
-* at 0.5 V of overdrive, 160 um2, so gm/gm1 is 0.46
-XMF1a drain_p vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
-XMF1b drain_p vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
-XMF1c drain_p vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
-XMF1d drain_p vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
-XMF2a drain_n vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
-XMF2b drain_n vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
-XMF2c drain_n vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
-XMF2d drain_n vbp vdd vdd sg13_hv_pmos w=16u l=2.5u ng=2
+* 112u/4.4u a side, 493 um2: three times the first cut's area at its W/L, so gm stays
+* (gm/gm1 near 0.46) and the sources' flicker and offset at the input fall by 1.75.
+* 10.67 reference units (10.5u/4.4u in pbuf_ref) give 100 uA, 1.3 times the tail.
+* The folding nodes gain junction and gate-drain charge from these and the larger pair,
+* so the first stage's lumped lag falls from 54 to 39 MHz at typ.
+XMF1a drain_p vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XMF1b drain_p vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XMF1c drain_p vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XMF1d drain_p vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XMF2a drain_n vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XMF2b drain_n vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XMF2c drain_n vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XMF2d drain_n vbp vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
 
 * cascodes
 * 60u/1u at 61 uA keeps Vdsat near 0.22 V and the folding nodes fast

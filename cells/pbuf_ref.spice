@@ -2,9 +2,9 @@
 
 .subckt pbuf_ref vdd vss vbp vbn
 
-* PMOS mirror, a tenth of each folding source, 0.5 V of overdrive like them
-XMR1 vbp vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
-XMR2 vbn vbp vdd vdd sg13_hv_pmos w=6u l=2.5u ng=1
+* PMOS mirror, one of 10.67 units in each folding source, at its length, 0.5 V of overdrive
+XMR1 vbp vbp vdd vdd sg13_hv_pmos w=10.5u l=4.4u ng=1
+XMR2 vbn vbp vdd vdd sg13_hv_pmos w=10.5u l=4.4u ng=1
 
 * NMOS pair, K = 4, at 0.5 uA a square like the input pair, so gm1 follows 1/R
 * unit 10u/2u, shared with the tail and the bias sinks

@@ -99,3 +99,57 @@ mirror. The model now carries CIN on out, a branch CB with RB for the gate line,
 FG1 in the first stage, each taken from the same block runs. In Icarus it crosses 2.6 to
 4.1% above the transistors at the five corners, and its phase margin lies within 0.6 deg of
 theirs (make datasheet of 2026-12-25).
+
+Phase margin lost to the larger pair
+------------------------------------
+
+The re-size for noise and offset first took the plan's sizes alone: the pair
+at 2.56 times its area and the same W/L (512u/2.4u a side), and the folding
+sources at three times (112u/4.4u a side). The pair's gate on inn grew from
+0.9 to 2.0 pF, and out drives it in the follower, so the second pole fell from
+about 45 to 38 MHz. The phase margin at slow_lowrc fell from 67.4 to 61.5 deg
+and the unity-gain frequency at slow from 9.44 to 8.84 MHz, both below the
+figures that the re-size had to keep (loop bench, core and fold from their
+schematics, on a scratch copy of the project). The folding sources alone
+cost 0.7 deg. Rz went from 160 to 240 squares of rsil (1.63 kohm at typ), so
+its zero sits near 15 MHz and gives the phase back. The same runs then gave
+76.7 deg at slow_lowrc and 9.76 MHz at slow. The zero costs some settling,
+since it leaves a slow doublet in the closed loop, and the 1 mV settling at
+typ rose from 0.205 to 0.220 us in the final design. A larger stage 2 (80u M6
+with 330u M7) with the first Rz gave 69.9 deg but only 9.16 MHz, and was not
+taken.
+
+Folding current short with the longer sources
+---------------------------------------------
+
+With the folding sources at 4.4 um and the reference's PMOS mirror still at
+2.5 um, each folding source carried 95.5 uA instead of 100 uA, 1.23 times the
+tail, and the mirror bottoms 57 uA. The two lengths set different threshold
+roll-off. MR1, MR2 and the vbn_casc stack's source became 10.5u/4.4u, the
+same length and W/L, and the folding sources carry 100 uA again (op at typ,
+1.9 V input).
+
+Noise at slow_hot after the planned re-size
+-------------------------------------------
+
+The stretch noise row and the noise at slow_hot had to reach 20 nV/rtHz or
+less. Three attempts were needed. The figures are from the noise bench with
+the core and the fold from their schematics, on scratch copies of the
+project. The last one is the design now in cells/.
+
+1. The plan's sizes with Rz at 240 squares gave 17.55 nV/rtHz at typ, 19.43
+   at fast_highrc and 20.77 at slow_hot. The shares bench showed that the
+   mirror bottoms, left as they were, now gave 48% of the noise power.
+2. More current and more area elsewhere. Every current 13% higher (26 to 23
+   squares in the reference) gave 20.39 at slow_hot for 1.98 mW at typ. The
+   pair at 3.5 times its first area gave 20.24, and the folding sources at 4.5
+   times gave 20.41. None reached 20.
+3. The mirror bottoms at their first gate area and half their W/L (11.2u/5u),
+   which cuts their gm and their flicker at the input while mirror_in keeps its
+   capacitance. slow_hot fell to 18.55, but the bottoms then kept only 56 mV
+   above Vdsat at slow. Narrowing the vbn_casc stack's bottom device to
+   1.35u lifted them to 100 mV, and left MC2 115 mV at fast. The bottoms became
+   12u/4.65u (the same area, W/L 2.6) with the stack's bottom device at
+   1.4u. That gives 16.07 at typ, 17.83 at fast_highrc and 19.00 at slow_hot,
+   with every mirror device 108 mV or more above Vdsat at the nine corners,
+   phase margin 74.7 deg at slow_lowrc and 9.67 MHz at slow.

@@ -12,11 +12,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: layout benches
 
-layout: build/layout/pbuf_core.gds
+layout: build/layout/pbuf_core.gds build/layout/pbuf_fold.gds
 
-build/layout/pbuf_core.gds: layout/pbuf_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout && rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pbuf_core.tcl < /dev/null && test -s pbuf_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null && test -s $*.gds
 
 # each bench once at typ, nominal devices, with its wall and CPU time
 benches:
@@ -29,7 +29,7 @@ benches:
 # headroom at every corner, the short benches at the crossings, outside CI
 LOCKED := typ slow fast slow_lowrc fast_highrc
 CROSSINGS := slow_hot fast_cold slow_high typ_hot_low
-SHORT_BENCHES := loop offset startup follow
+SHORT_BENCHES := loop offset noise startup follow
 
 crossings: layout
 	mkdir -p build/crossings
@@ -50,7 +50,7 @@ mismatch: layout
 	tclsh doc/mismatch.tcl build/mismatch build/mismatch.log > doc/mismatch.rst
 
 # every bench at the five corners and the sign-off's 40 samples, then the plots and tables
-DATASHEET_BENCHES := loop cmrr offset noise startup follow model psrr range cin
+DATASHEET_BENCHES := loop cmrr offset noise startup follow model psrr range cin levels load
 comma := ,
 empty :=
 space := $(empty) $(empty)

@@ -1,6 +1,7 @@
 * pbuf offset of the follower at three input levels
 
-* the other five cells, for the core's own configuration, which supplies only pbuf_core
+* the six cells, for the block configurations, each of which supplies only its own block
+.include cells/pbuf_core.spice
 .include cells/pbuf_fold.spice
 .include cells/pbuf_stage2.spice
 .include cells/pbuf_comp.spice

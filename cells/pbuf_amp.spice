@@ -9,7 +9,7 @@ Xcomp out1 out vss pbuf_comp
 Xref vdd vss vbp vbn pbuf_ref
 Xbias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load pbuf_bias
 
-* wire loads of the routes between blocks, the core's own wiring comes from its extraction
+* wire loads of the routes between blocks, the drawn blocks' own wiring comes from their extraction
 XCw_out1 out1 vss cparasitic c=30f
 XCw_out out vss cparasitic c=50f
 XCw_drain_p drain_p vss cparasitic c=20f

@@ -24,4 +24,12 @@ XMP1b out1 vbp_casc drain_p vdd sg13_hv_pmos w=30u l=1u ng=4
 XMP2a mirror_in vbp_casc drain_n vdd sg13_hv_pmos w=30u l=1u ng=4
 XMP2b mirror_in vbp_casc drain_n vdd sg13_hv_pmos w=30u l=1u ng=4
 
+* dummies at the row ends, tied to vdd
+XD1 vdd vdd vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XD2 vdd vdd vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XD3 vdd vdd vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XD4 vdd vdd vdd vdd sg13_hv_pmos w=28u l=4.4u ng=2
+XD5 vdd vdd vdd vdd sg13_hv_pmos w=30u l=1u ng=4
+XD6 vdd vdd vdd vdd sg13_hv_pmos w=30u l=1u ng=4
+
 .ends pbuf_fold

@@ -49,7 +49,8 @@ mismatch: layout
 	$(SIGNOFF) sim -j $(JOBS) --out build/mismatch signoff/pbuf.toml offset --corner typ --samples 300 > build/mismatch.log 2>&1 || { cat build/mismatch.log; exit 1; }
 	tclsh doc/mismatch.tcl build/mismatch build/mismatch.log > doc/mismatch.rst
 
-# every bench at the five corners and the sign-off's 40 samples, then the plots and tables
+# every bench at the five corners and the sign-off's 40 samples, then the plots and tables;
+# it needs the runs of make mismatch and make crossings
 DATASHEET_BENCHES := loop cmrr offset noise startup follow model psrr range cin levels load
 comma := ,
 empty :=
@@ -59,14 +60,17 @@ datasheet: layout
 	@command -v gnuplot > /dev/null || { echo "make datasheet: gnuplot is missing, install it with apt-get install gnuplot-nox"; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "make datasheet: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	@test -f build/mismatch/spec/values.csv || { echo "make datasheet: run make mismatch first, the histogram needs its samples"; exit 1; }
+	@test -f build/crossings/noise_slow_hot.log || { echo "make datasheet: run make crossings first, the design margins need its runs"; exit 1; }
 	@# signoff sim exits 1 on the first run, since --corner holds the typ-only power row at every
 	@# corner and the noise goal misses, so a run counts once it has printed its last line.
 	@# doc/tables.tcl then fails on any figure that a bench did not print.
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet doc/datasheet.toml $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet.log 2>&1 || grep -q '^Not a sign-off' build/datasheet.log || { cat build/datasheet.log; exit 1; }
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_samples doc/datasheet.toml offset --corner typ,slow,fast --samples 40 > build/datasheet_samples.log 2>&1 || { cat build/datasheet_samples.log; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --schematic --out build/datasheet_shares doc/datasheet.toml shares --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_shares.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_shares.log || { cat build/datasheet_shares.log; exit 1; }
 	tclsh doc/plots.tcl build/datasheet/spec build/mismatch/spec/offset doc
 	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_core.gds doc/pbuf_core.png
-	tclsh doc/tables.tcl build/datasheet build/datasheet_samples build/mismatch > doc/characteristics.rst
+	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_fold.gds doc/pbuf_fold.png
+	tclsh doc/tables.tcl build/datasheet build/datasheet_samples build/mismatch build/datasheet_shares build/crossings > doc/characteristics.rst
 
 test: unit signoff
 

@@ -345,3 +345,111 @@ proc measure::range_figures {rows center band} {
     }
     return $edges
 }
+
+# Input-referred noise of each group from the current noise of one unit, as
+# {name unit_noise} pairs, with units a side and gm1 of one side. Both sides count, so a
+# group gives sqrt(2 units) unit_noise / gm1. Returns the groups' densities and what is left
+# of the total once they are taken out. Groups that exceed the total by more than 1% mean
+# that a copy or a count is wrong, so they fail.
+proc measure::noise_shares {total groups units gm1} {
+    if {$gm1 <= 0 || $total <= 0} {
+        error "noise shares need a positive gm1 and total"
+    }
+    set shares {}
+    set taken 0.0
+    foreach {name unit_noise} $groups {
+        set density [expr {sqrt(2.0 * $units) * $unit_noise / $gm1}]
+        lappend shares $name $density
+        set taken [expr {$taken + $density ** 2}]
+    }
+    if {$taken > 1.02 * $total ** 2} {
+        error "noise shares: the groups give [format %.3g [expr {sqrt($taken)}]] against a total of [format %.3g $total]"
+    }
+    lappend shares rest [expr {sqrt(max(0.0, $total ** 2 - $taken))}]
+    return $shares
+}
+
+# A copy of a unit must carry its twin's current to within tolerance
+proc measure::check_copy {name current copy tolerance} {
+    if {$current == 0 || abs($copy / $current - 1) > $tolerance} {
+        error "$name: the copy carries $copy A against its twin's $current A, so its size or bias differs"
+    }
+}
+
+# Rows of the loop that one level misses, from its DC gain in dB, crossing in Hz and margin in
+# degrees against the lower limits of dc_gain, ugf and phase_margin in the same units
+proc measure::loop_misses {figures limits} {
+    if {[llength $figures] != 3 || [llength $limits] != 3} {
+        error "expected three figures and three limits, not '$figures' and '$limits'"
+    }
+    set misses {}
+    foreach value $figures limit $limits name {dc_gain ugf phase_margin} {
+        if {$value < $limit} {
+            lappend misses $name
+        }
+    }
+    return $misses
+}
+
+# Lowest and highest level of the unbroken run about center of levels that miss nothing, from
+# rising levels and what each misses. Each edge comes with what the next level out misses, or is
+# the last level, marked as open.
+proc measure::passing_run {levels misses center} {
+    if {[llength $levels] != [llength $misses]} {
+        error "[llength $levels] levels but [llength $misses] verdicts"
+    }
+    set start ""
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        if {$index > 0 && [lindex $levels $index] <= [lindex $levels [expr {$index - 1}]]} {
+            error "the levels do not rise at [lindex $levels $index] V"
+        }
+        if {abs([lindex $levels $index] - $center) < 1e-9} {
+            set start $index
+        }
+    }
+    if {$start eq ""} {
+        error "no level at $center V"
+    }
+    if {[llength [lindex $misses $start]] > 0} {
+        error "the loop misses [join [lindex $misses $start] { and }] at $center V"
+    }
+
+    set edges {}
+    foreach direction {-1 1} {
+        set index $start
+        while {1} {
+            set next [expr {$index + $direction}]
+            if {$next < 0 || $next >= [llength $levels]} {
+                lappend edges [list [lindex $levels $index] open {}]
+                break
+            }
+            if {[llength [lindex $misses $next]] > 0} {
+                lappend edges [list [lindex $levels $index] closed [lindex $misses $next]]
+                break
+            }
+            set index $next
+        }
+    }
+    return $edges
+}
+
+# Largest of rising loads up to which every load keeps the margin, or nothing when the lightest
+# misses it already
+proc measure::largest_load {loads margins limit} {
+    if {[llength $loads] != [llength $margins] || [llength $loads] == 0} {
+        error "[llength $loads] loads but [llength $margins] margins"
+    }
+    for {set index 1} {$index < [llength $loads]} {incr index} {
+        if {[lindex $loads $index] <= [lindex $loads [expr {$index - 1}]]} {
+            error "the loads do not rise at [lindex $loads $index]"
+        }
+    }
+    set largest ""
+    foreach load $loads margin $margins {
+        if {$margin < $limit} {
+            break
+        }
+        set largest $load
+    }
+    return $largest
+}

@@ -8,6 +8,12 @@ set levels {1.4 1.9 2.4}
 # edges of the input steps in follow.sp, and the end of its run
 set follow_edges {0.2e-6 1.7e-6}
 set follow_end 3.2e-6
+
+# loads of load.sp in pF
+set loads {1 2 5 10 20 30 50}
+
+set limits_file [file join [file dirname [info script]] .. signoff pbuf.limits.toml]
+
 lassign $argv bench folder
 if {$folder eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} {
@@ -166,6 +172,127 @@ proc run_cin {} {
     foreach target {100e3 1e6} name {100k 1m} {
         lassign [measure::at_frequency $rows $target] frequency re im
         figure cin_${name}_ff [expr {$im / (2 * acos(-1) * $frequency) * 1e15}]
+    }
+}
+
+proc run_shares {} {
+    lassign [operating_point 1.9] vin vout
+    measure::check_alive "shares" $vin $vout
+    lassign [lindex [table units.dat 8] 0] scale gm_unit id_pair copy_pair id_fold copy_fold id_mirror copy_mirror
+    measure::check_copy pair $id_pair $copy_pair 0.01
+    measure::check_copy fold $id_fold $copy_fold 0.01
+    measure::check_copy mirror $id_mirror $copy_mirror 0.01
+    lassign [lindex [table shares.dat 5] 0] frequency total pair fold mirror
+
+    # four units a side in every group
+    set shares [measure::noise_shares $total [list pair $pair fold $fold mirror $mirror] 4 [expr {4 * $gm_unit}]]
+    figure en_nv [expr {$total * 1e9}]
+    dict for {name density} $shares {
+        figure ${name}_nv [expr {$density * 1e9}]
+        figure ${name}_pct [expr {100 * ($density / $total) ** 2}]
+    }
+}
+
+# Lower limit of a row of the specification
+proc spec_minimum {row} {
+    set handle [open $::limits_file]
+    set text [read $handle]
+    close $handle
+    foreach block [lrange [split [string map {"\[\[" \x01} $text] \x01] 1 end] {
+        if {[string match {spec]]*} $block] && [regexp -line {^name = "(\w+)"$} $block -> name] && $name eq $row} {
+            if {![regexp -line {^min = (\S+)$} $block -> value] || ![string is double -strict $value]} {
+                error "$::limits_file: row $row has no numeric min"
+            }
+            return $value
+        }
+    }
+    error "$::limits_file: no row $row"
+}
+
+# The rows of the loop that each level misses, then the unbroken run about 1.9 V
+proc run_levels {} {
+    lassign [operating_point 1.9] vin vout
+    measure::check_alive "levels" $vin $vout
+    set limits [list [spec_minimum dc_gain] [expr {[spec_minimum ugf] * 1e6}] [spec_minimum phase_margin]]
+
+    set levels {}
+    set misses {}
+    set figures {}
+    foreach row [table levels.dat 2] {
+        set level [format %g [lindex $row 0]]
+        lappend levels $level
+        # ac leaves no table at a level whose operating point failed
+        if {![file exists [file join $::folder loop_$level.dat]]} {
+            lappend misses [list "no operating point"]
+            lappend figures ""
+            continue
+        }
+        set rows [table loop_$level.dat 3]
+        if {[catch {measure::loop_figures $rows} result]} {
+            lappend misses [list [expr {[string match "*never falls*" $result] ? "no crossing" : "no negative feedback"}]]
+            lappend figures ""
+            continue
+        }
+        set level_figures [lrange $result 0 2]
+        lappend misses [measure::loop_misses $level_figures $limits]
+        lappend figures $level_figures
+    }
+
+    lassign [measure::passing_run $levels $misses 1.9] low high
+    foreach edge [list $low $high] name {dyn_low_v dyn_high_v} {
+        figure $name [lindex $edge 0]
+    }
+    foreach edge [list $low $high] side {low high} direction {-1 1} way {down up} {
+        lassign $edge level kind missed
+        if {$kind eq "open"} {
+            puts "levels: the loop meets every dynamic row $way to the sweep's end at $level V"
+            continue
+        }
+        set outside [lindex $levels [expr {[lsearch -exact $levels $level] + $direction}]]
+        set line "levels: the $side edge is set by [join $missed { and }] at $outside V"
+        set values [lindex $figures [lsearch -exact $levels $outside]]
+        if {$values ne ""} {
+            lassign $values gain ugf margin
+            append line [format " (%.1f dB, %.2f MHz, %.1f deg)" $gain [expr {$ugf / 1e6}] $margin]
+        }
+        puts $line
+    }
+}
+
+# Crossing and margin at each load, the lowest of the three inputs, and the largest load that
+# keeps the phase_margin row's limit
+proc run_load {} {
+    foreach level $::levels {
+        lassign [operating_point $level] vin vout
+        measure::check_alive "load" $vin $vout
+    }
+    set limit [spec_minimum phase_margin]
+    set crossings {}
+    set margins {}
+    foreach load $::loads {
+        set load_crossings {}
+        set load_margins {}
+        foreach level $::levels {
+            lassign [measure::loop_figures [table loop_${level}_${load}p.dat 3]] gain ugf margin
+            lappend load_crossings [expr {$ugf / 1e6}]
+            lappend load_margins $margin
+        }
+        lappend crossings [measure::lowest $load_crossings]
+        lappend margins [measure::lowest $load_margins]
+    }
+
+    foreach load $::loads crossing $crossings margin $margins {
+        figure ugf_${load}p_mhz $crossing
+        figure pm_${load}p_deg $margin
+    }
+    set largest [measure::largest_load $::loads $margins $limit]
+    if {$largest eq ""} {
+        puts "load: the phase margin is under $limit deg already at [lindex $::loads 0] pF, so no largest load is printed"
+        return
+    }
+    figure max_load_pf $largest
+    if {$largest == [lindex $::loads end]} {
+        puts "load: every load up to the list's end at $largest pF keeps $limit deg"
     }
 }
 

@@ -3,7 +3,7 @@
 .subckt pbuf_amp inp inn out vdd vss
 
 Xcore inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss pbuf_core
-Xfold vdd drain_p drain_n mirror_in out1 vbp vbp_casc pbuf_fold
+Xfold vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss pbuf_fold
 Xstage2 out1 out vbp_load vdd vss pbuf_stage2
 Xcomp out1 out vss pbuf_comp
 Xref vdd vss vbp vbn pbuf_ref

@@ -1,6 +1,8 @@
 * pbuf_fold: folding sources and PMOS cascodes
 
-.subckt pbuf_fold vdd drain_p drain_n mirror_in out1 vbp vbp_casc
+.subckt pbuf_fold vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss
+
+* vss ties only the substrate ring around the n-well. No device connects to it.
 
 * folding sources, four units a side
 * 112u/4.4u a side, 493 um2: three times the first cut's area at its W/L, so gm stays

@@ -153,3 +153,77 @@ signoff/pending.
      - Fault startup_disabled, caught by row startup. In a run of the
        patched copy, typ and slow printed no figure and fast settled after
        12.2 us, where leakage starts the reference late.
+
+Review of the extended plan
+---------------------------
+
+Once the specification stood built, the plan gained three steps: the
+re-size for noise and offset with pbuf_fold drawn, the trimmed version for the
+chip's reference path, and a power-down mode. That plan was reviewed by hand
+calculation against the datasheet's model parameters and the cell netlists,
+and findings 17 to 21 come from it. Only the re-size has been built so far.
+The rows named for the trimmed version and for power-down are planned, and
+signoff/pending lists those steps as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A trim unit taken from the reference gives a step of about 101 uV at
+       typ but 82 uV at slow, so five bits reach only 2.5 mV there. A plain
+       successive approximation can stop a whole step away, and sign and
+       magnitude hold zero twice.
+     - Serious
+     - Six magnitude bits and a sign, a step of about 70 uV at typ sized at
+       slow, a search that compares the found level with its neighbour, and
+       step rows over the 127 distinct levels.
+     - Planned: rows trim_range at every corner, trim_residual on 40 samples
+       at typ, slow and fast, and trim_step at typ, in the trimmed version's
+       own configuration.
+   * - 18
+     - With en low the start-up pull-up chain still draws about 1.2 uA, 12
+       times the power-down limit, and clamping the start-up node only moves
+       that current.
+     - Serious
+     - A PMOS switch at the chain's vdd end and an NMOS from the start-up
+       node to vss, both off while en is high. Raising en restarts the
+       reference as at power-on.
+     - Planned: rows idd_off and wake at every corner, and a fault on the
+       power-down switches.
+   * - 19
+     - With en low and out1 held at vss, Cc and Rz tie out to ground through
+       about 10 pF, twice the rated load on a shared converter input.
+     - Serious
+     - A switch disconnects Cc from out1 while en is low, and its
+       on-resistance counts into Rz.
+     - Planned: row out_cap_off at every corner, and phase_margin at
+       slow_lowrc with the switch in the Miller branch.
+   * - 20
+     - gm1 follows 1/R, so a trim step from the reference is proportional
+       to absolute temperature and 19 to 22% off at -40 and 85 C, while the
+       pair's threshold mismatch is flat. Trimmed samples keep 0.27 to
+       0.37 mV over temperature.
+     - Serious
+     - The trim cell builds its own unit current with a temperature
+       coefficient set from the sample population.
+     - Planned: row trimmed_offset on 40 samples at typ, slow and fast, and
+       the step's drift in the datasheet.
+   * - 21
+     - Reaching 0.6 mV of offset sigma through the mirror bottoms' area
+       alone needs about 2.7 times that area, which drags the mirror doublet
+       from 30 to 11 MHz, the unity-gain frequency at slow to about 8.2 MHz
+       and the phase margin at slow_lowrc to about 61 deg.
+     - Serious
+     - The pair grew to 2.56 times its area and the folding sources to three
+       times, both at their W/L. The mirror bottoms kept their gate area, so
+       mirror_in keeps its capacitance, and only their W/L halved (12u/4.65u)
+       to cut their noise. Rz rose to 240 squares for the pair's gate on inn.
+     - Rows offset_sigma, ugf, phase_margin and noise at every corner, and
+       the design-margin table of the datasheet. See Design failures for the
+       three attempts at the noise.

@@ -100,6 +100,60 @@ plot '$data' skip 1 using (\$1*1e6):4 with lines lw 2 title 'out', \
 }]
 }
 
+# Phase margin against load at the five corners, from the load bench's printed figures
+proc plot_load {} {
+    set corners {typ slow fast slow_lowrc fast_highrc}
+    set margins {}
+    foreach corner $corners {
+        set log [table_path load $corner post.log]
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set values {}
+        foreach {line load value} [regexp -all -inline -line {^pm_(\d+)p_deg = (\S+)$} $text] {
+            if {![string is double -strict $value]} {
+                error "$log: '$line' is not a number"
+            }
+            dict set values $load $value
+        }
+        if {[dict size $values] == 0} {
+            error "$log: no phase margin"
+        }
+        dict set margins $corner $values
+    }
+    set loads [lsort -integer [dict keys [dict get $margins typ]]]
+
+    set data [file join $::work load_margin.dat]
+    set handle [open $data w]
+    foreach load $loads {
+        set row [list $load]
+        foreach corner $corners {
+            if {![dict exists $margins $corner $load]} {
+                error "load at $corner printed no margin at $load pF"
+            }
+            lappend row [dict get $margins $corner $load]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+
+    set curves {}
+    foreach corner $corners column {2 3 4 5 6} {
+        lappend curves "'$data' using 1:$column with linespoints lw 2 pt 7 title '[string map {_ {\_}} $corner]'"
+    }
+    lappend curves "60 with lines dt 2 lc rgb 'gray40' title '60 deg, phase\\_margin row'"
+    set curves [join $curves ", \\\n     "]
+    set tics [join $loads ", "]
+    gnuplot load_margin [subst -nocommands {
+set logscale x
+set xrange [0.8:60]
+set xtics ($tics)
+set xlabel 'load on out (pF)'
+set ylabel 'phase margin (deg)'
+plot $curves
+}]
+}
+
 # One offset a sample, from each sample's post.log
 proc plot_offsets {} {
     set values {}
@@ -136,6 +190,7 @@ if {[catch {
     plot_noise
     plot_startup
     plot_offsets
+    plot_load
 } message]} {
     puts stderr "plots: $message"
     exit 1

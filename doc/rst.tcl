@@ -37,3 +37,19 @@ proc rst::table {header rows} {
 proc rst::heading {text {mark -}} {
     return "$text\n[string repeat $mark [string length $text]]"
 }
+
+# Figures of a signoff sim log, from the bench's own line 'BENCH CORNER: name=value, ...'
+proc rst::bench_line {path bench corner} {
+    set text [slurp $path]
+    if {![regexp -line "^$bench $corner: (.*)\$" $text -> line]} {
+        error "$path: no figure line, so the run gave no figures"
+    }
+    set result {}
+    foreach pair [split $line ,] {
+        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
+            error "$path: unreadable figure '$pair'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
-# Datasheet tables as reStructuredText, from the run folders of make datasheet and make mismatch
+# Datasheet tables as reStructuredText, from the run folders of make datasheet, make mismatch
+# and make crossings
 #
-# usage: tclsh doc/tables.tcl CORNERS SAMPLES MISMATCH
+# usage: tclsh doc/tables.tcl CORNERS SAMPLES MISMATCH SHARES CROSSINGS
 
-lassign $argv corners_folder samples_folder mismatch_folder
-if {$mismatch_folder eq ""} {
-    puts stderr "usage: tclsh doc/tables.tcl CORNERS SAMPLES MISMATCH"
+lassign $argv corners_folder samples_folder mismatch_folder shares_folder crossings_folder
+if {$crossings_folder eq ""} {
+    puts stderr "usage: tclsh doc/tables.tcl CORNERS SAMPLES MISMATCH SHARES CROSSINGS"
     exit 1
 }
 
@@ -13,8 +14,11 @@ set corners {typ slow fast slow_lowrc fast_highrc}
 source [file join [file dirname [info script]] rst.tcl]
 
 # Every "name = value" line that a bench printed at one corner
-proc figures {bench corner} {
-    set folder [file join $::corners_folder spec $bench $corner]
+proc figures {bench corner {run ""}} {
+    if {$run eq ""} {
+        set run $::corners_folder
+    }
+    set folder [file join $run spec $bench $corner]
     set log [file join $folder [expr {$bench eq "model" ? "command.log" : "post.log"}]]
     set values {}
     foreach line [split [rst::slurp $log] \n] {
@@ -28,12 +32,40 @@ proc figures {bench corner} {
     return $values
 }
 
-proc figure {bench corner name} {
-    set values [figures $bench $corner]
+proc figure {bench corner name {run ""}} {
+    set values [figures $bench $corner $run]
     if {![dict exists $values $name]} {
         error "$bench at $corner printed no $name"
     }
     return [dict get $values $name]
+}
+
+# What set one edge of the dynamic input range at a corner, from the levels bench's own line
+proc edge_cause {corner side} {
+    set log [file join $::corners_folder spec levels $corner post.log]
+    set text [rst::slurp $log]
+    if {[regexp -line "^levels: the $side edge is set by (.+) at \\S+ V" $text -> cause]} {
+        return $cause
+    }
+    set way [dict get {low down high up} $side]
+    if {[regexp -line "^levels: the loop meets every dynamic row $way to the sweep's end" $text]} {
+        return "end of sweep"
+    }
+    error "$log: no line on the $side edge"
+}
+
+# Loads of the load bench in pF, from the margins that it printed at typ
+proc printed_loads {} {
+    set loads {}
+    dict for {name value} [figures load typ] {
+        if {[regexp {^pm_(\d+)p_deg$} $name -> load]} {
+            lappend loads $load
+        }
+    }
+    if {[llength $loads] == 0} {
+        error "load at typ printed no phase margin"
+    }
+    return [lsort -integer $loads]
 }
 
 # Process, supply and temperature of a corner, from the header that signoff wrote for it
@@ -110,7 +142,7 @@ proc main {} {
         "Start-up, settled after the 10 us ramp" startup settle_us %.3f us "<= 5"
         "Model unity-gain frequency against transistors" model ugf_error_pct %.2f % "<= 15"
     } {
-        set source [expr {$bench eq "model" ? "model and extracted core" : "extracted core"}]
+        set source [expr {$bench eq "model" ? "model and extracted blocks" : "extracted blocks"}]
         lappend rows [concat [list $label] [spread $bench $name $format] [list $unit $limit $source]]
     }
     set sigma40 [sigmas $::samples_folder]
@@ -124,16 +156,16 @@ proc main {} {
     }
     lappend rows [list "Random offset sigma, $count samples at typ, slow and fast" \
         [format %.3f [tcl::mathfunc::min {*}$values]] [format %.3f [lindex [dict get $sigma40 typ] 0]] \
-        [format %.3f [tcl::mathfunc::max {*}$values]] mV "<= 1.5, goal 1.0" "extracted core"]
+        [format %.3f [tcl::mathfunc::max {*}$values]] mV "<= 1.5, goal 1.0" "extracted blocks"]
     lassign [dict get [sigmas $::mismatch_folder] typ] value count
     lappend rows [list "Random offset sigma, $count samples at typ" "" [format %.3f $value] "" mV \
-        "<= 1.5, goal 1.0" "extracted core, make mismatch of [day [file join $::mismatch_folder spec values.csv]]"]
+        "<= 1.5, goal 1.0" "extracted blocks, make mismatch of [day [file join $::mismatch_folder spec values.csv]]"]
 
     puts [rst::heading "Electrical characteristics"]
     puts ""
     puts "Min and max are over the five corners, and typ is the typ corner. Every figure comes from"
-    puts "$run, with pbuf_core simulated from its extraction and the other blocks"
-    puts "from their schematics, on nominal devices unless a row gives samples."
+    puts "$run, with pbuf_core and pbuf_fold simulated from their extraction (extracted blocks)"
+    puts "and the other blocks from their schematics, on nominal devices unless a row gives samples."
     puts ""
     puts [rst::table {Parameter Min Typ Max Unit Limit Source} $rows]
     puts ""
@@ -160,6 +192,132 @@ proc main {} {
     puts ""
     puts [rst::table {Corner Process "vdd (V)" "T (C)" Passives "Current (uA)" "UGF (MHz)" "PM (deg)" \
         "Rise (V/us)" "Fall (V/us)" "In low (V)" "In high (V)"} $rows]
+    puts ""
+
+    # input range by the loop's rows and by the offset
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner \
+            [format %.2f [figure levels $corner dyn_low_v]] [edge_cause $corner low] \
+            [format %.2f [figure levels $corner dyn_high_v]] [edge_cause $corner high] \
+            [format %.3f [figure range $corner in_low_v]] \
+            [format %.3f [figure range $corner in_high_v]]]
+    }
+    puts [rst::heading "Input range"]
+    puts ""
+    puts "The dynamic edges bound the unbroken run of input levels about 1.9 V, in 100 mV steps from"
+    puts "0.1 V to vdd - 0.1 V, at which the loop gain into 5 pF still meets the rows for DC gain,"
+    puts "unity-gain frequency and phase margin. \"Set by\" names what the next level out misses, and"
+    puts "\"end of sweep\" means that the run reaches the last level, 0.1 V from the rail. The DC-offset"
+    puts "edges are those of the range bench, where out - in stays within 1 mV. From $run."
+    puts ""
+    puts [rst::table {Corner "Dynamic low (V)" "Set by" "Dynamic high (V)" "Set by" \
+        "DC-offset low (V)" "DC-offset high (V)"} $rows]
+    puts ""
+
+    # phase margin and crossing against load
+    set loads [printed_loads]
+    set rows {}
+    foreach label {"PM (deg)" "UGF (MHz)"} prefix {pm ugf} unit {deg mhz} format {%.1f %.2f} {
+        foreach load $loads {
+            set row [list $label $load]
+            foreach corner $corners {
+                lappend row [format $format [figure load $corner ${prefix}_${load}p_$unit]]
+            }
+            lappend rows $row
+        }
+    }
+    set row [list "Largest load with 60 deg (pF)" "[lindex $loads 0] to [lindex $loads end]"]
+    set largest {}
+    foreach corner $corners {
+        set value [figure load $corner max_load_pf]
+        lappend row [format %g $value]
+        lappend largest $value
+    }
+    lappend rows $row
+    puts [rst::heading "Load"]
+    puts ""
+    puts "Phase margin and unity-gain frequency of the loop gain against the load on out, each the"
+    puts "lowest of the inputs at 1.4, 1.9 and 2.4 V. The largest load is the heaviest in the list up to"
+    puts "which every load keeps 60 deg, so [format %g [tcl::mathfunc::min {*}$largest]] pF keeps it at every corner. From $run."
+    puts ""
+    puts [rst::table [concat {Figure "Load (pF)"} $corners] $rows]
+    puts ""
+
+    # noise by device group
+    set shares_day [day [file join $::shares_folder spec shares typ post.log]]
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner [format %.1f [figure shares $corner en_nv $::shares_folder]]]
+        foreach group {pair fold mirror rest} {
+            lappend row [format "%.1f (%.0f%%)" [figure shares $corner ${group}_nv $::shares_folder] \
+                [figure shares $corner ${group}_pct $::shares_folder]]
+        }
+        lappend rows $row
+    }
+    puts [rst::heading "Noise by device group"]
+    puts ""
+    puts "Input-referred noise at 10 kHz in nV/rtHz, with each group's share of the noise power. Each"
+    puts "group is one unit copied at its twin's operating point, whose drain-current noise is scaled to"
+    puts "both sides and referred to the input by gm1. The rest is what the total leaves once the three"
+    puts "groups are taken out. Schematic netlists (the extraction renumbers the devices that the bench"
+    puts "reads), make datasheet, $shares_day."
+    puts ""
+    puts [rst::table {Corner Total "Pair M1, M2" "Folding sources MF" "Mirror bottoms MB" Rest} $rows]
+    puts ""
+
+    # design margins, the project's own targets
+    set noises {}
+    foreach corner $corners {
+        lappend noises [figure noise $corner en_nv]
+    }
+    set hot_log [file join $::crossings_folder noise_slow_hot.log]
+    set hot [dict get [rst::bench_line $hot_log noise slow_hot] en_nv]
+    set least {}
+    foreach log [glob -nocomplain -directory $::crossings_folder headroom_*.log] {
+        regexp {headroom_(\w+)\.log$} $log -> corner
+        dict for {name value} [rst::bench_line $log headroom $corner] {
+            lappend least $value
+        }
+    }
+    if {[llength [glob -nocomplain -directory $::crossings_folder headroom_*.log]] != 9} {
+        error "$::crossings_folder: the headroom bench did not run at nine corners"
+    }
+    set least [tcl::mathfunc::min {*}$least]
+    set sigma_values [lmap corner {typ slow fast} {lindex [dict get $sigma40 $corner] 0}]
+    set sigma_low [tcl::mathfunc::min {*}$sigma_values]
+    set sigma_high [tcl::mathfunc::max {*}$sigma_values]
+    lassign [dict get [sigmas $::mismatch_folder] typ] sigma300 count300
+    set crossings_run "make crossings, [day $hot_log]"
+    set mismatch_run "make mismatch, [day [file join $::mismatch_folder spec values.csv]]"
+    set rows {}
+    foreach {label target limit sense figure unit source} [list \
+        "Noise at 10 kHz, five corners" "20 or less" 20 max \
+            [list [tcl::mathfunc::min {*}$noises] [tcl::mathfunc::max {*}$noises]] nV/rtHz $run \
+        "Noise at 10 kHz, slow_hot" "20 or less" 20 max [list $hot] nV/rtHz $crossings_run \
+        "Offset sigma, 40 samples at typ, slow and fast" "0.6 or less, goal 0.5" 0.6 max \
+            [list $sigma_low $sigma_high] mV $run \
+        "Offset sigma, $count300 samples at typ" "recorded" "" "" [list $sigma300] mV $mismatch_run \
+        "Unity-gain frequency at slow" "9.40 or more" 9.40 min [list [figure loop slow ugf_mhz]] MHz $run \
+        "Phase margin at slow_lowrc" "66.6 or more" 66.6 min [list [figure loop slow_lowrc pm_deg]] deg $run \
+        "Least VDS - VDSAT, signal path, nine corners" "100 or more" 100 min [list $least] mV $crossings_run \
+        "Supply power at typ" "2.0 or less" 2.0 max [list [figure startup typ power_mw]] mW $run] {
+        set text [join [lmap value $figure {format %.3g $value}] " to "]
+        switch $sense {
+            max {set met [expr {[tcl::mathfunc::max {*}$figure] <= $limit ? "yes" : "no"}]}
+            min {set met [expr {[tcl::mathfunc::min {*}$figure] >= $limit ? "yes" : "no"}]}
+            default {set met ""}
+        }
+        lappend rows [list $label $target $text $unit $met $source]
+    }
+    puts [rst::heading "Design margins"]
+    puts ""
+    puts "These targets are the design's own, set when the pair, the folding sources and the mirror"
+    puts "bottoms were re-sized for noise and offset. They gate nothing, and the limits of the"
+    puts "specification stand apart from them. The unity-gain frequency and phase-margin targets are"
+    puts "the figures before that re-size, which it must not lower."
+    puts ""
+    puts [rst::table {Figure Target Result Unit Met Run} $rows]
     puts ""
 
     # the model

@@ -5,6 +5,14 @@ snap internal
 
 set via_inset 0.06
 
+# Spacing of both blocks
+set unit_gap      1.0
+set clearance     1.0
+set strap_space   0.6
+set gate_track    0.8
+set tie_height    0.6
+set ring_width    1.0
+
 # Generator geometry
 set rules $sg13g2::ruleset
 set gate_to_diff  [dict get $rules gate_to_diffcont]
@@ -83,6 +91,14 @@ proc unit_cells {type} {
     }
 }
 
+# Unit cells, then the empty cell that the block is placed in
+proc open_block {cell type} {
+    unit_cells $type
+    cellname create ${cell}_placed
+    load ${cell}_placed
+    box values 0 0 0 0
+}
+
 # Port labels in port order, each pin given as {x1 y1 x2 y2 layer}
 proc label_ports {pins port_order} {
     set index 1
@@ -94,4 +110,257 @@ proc label_ports {pins port_order} {
         port make $index
         incr index
     }
+}
+
+# Unit table rows: unit size drain gate source
+proc unit_lookup {units} {
+    set unit_of {}
+    foreach {name size drain gate source} $units {
+        dict set unit_of $name [dict create size $size drain $drain gate $gate source $source]
+    }
+    return $unit_of
+}
+
+# Vertical plan, bottom up, with a tie row between every two device rows.
+# Returns the rows' plan, the tie rows' bottoms and the inner box (top, half width).
+proc plan_rows {rows} {
+    global unit_of unit_gap clearance strap_space gate_track tie_height
+    set y $clearance
+    set row_index 0
+    set ties {}
+    set plan {}
+    foreach row $rows {
+        lassign $row dummy_size names
+        if {$row_index > 0} {
+            set y [expr {$y + $strap_space}]
+            lappend ties $y
+            set y [expr {$y + $tie_height + $clearance}]
+        }
+
+        set slots {}
+        foreach slot [concat [list dummy] $names [list dummy]] {
+            set size [expr {$slot eq "dummy" ? $dummy_size : [dict get $unit_of $slot size]}]
+            lappend slots [list $slot $size]
+        }
+        set height 0
+        set total [expr {([llength $slots] - 1) * $unit_gap}]
+        foreach slot $slots {
+            set s [shape [lindex $slot 1]]
+            set height [expr {max($height, [dict get $s height])}]
+            set total [expr {$total + [dict get $s width]}]
+        }
+        set center [expr {$y + $height / 2.0}]
+
+        set x [expr {-$total / 2.0}]
+        set placed {}
+        foreach slot $slots {
+            set width [dict get [shape [lindex $slot 1]] width]
+            lappend placed [list {*}$slot [expr {$x + $width / 2.0}]]
+            set x [expr {$x + $width + $unit_gap}]
+        }
+
+        set gate_nets {}
+        set strap_nets {}
+        foreach name $names {
+            set unit [dict get $unit_of $name]
+            foreach net [list [dict get $unit drain] [dict get $unit source]] {
+                if {$net ni $strap_nets} {lappend strap_nets $net}
+            }
+            if {[dict get $unit gate] ni $gate_nets} {lappend gate_nets [dict get $unit gate]}
+        }
+
+        set band_bottom [expr {$y + $height + 0.3}]
+        set band_top [expr {$band_bottom + [llength $gate_nets] * ($gate_track + $strap_space) - $strap_space}]
+        dict set plan $row_index [dict create center $center half_width [expr {$total / 2.0}] \
+            names $names placed $placed gate_nets $gate_nets strap_nets $strap_nets \
+            band_bottom $band_bottom band_top $band_top]
+        set y $band_top
+        incr row_index
+    }
+
+    set inner_half 0
+    dict for {index row} $plan {
+        set inner_half [expr {max($inner_half, [dict get $row half_width] + $clearance)}]
+    }
+    return [list $plan $ties [expr {$y + $clearance}] $inner_half]
+}
+
+# Tap ring of the given width around an inner box, with tie rows across it.
+# Returns the outer half width, bottom and top.
+proc tap_ring {inner_half bottom top width type {ties {}}} {
+    global tie_height
+    set outer_half [expr {$inner_half + $width}]
+    set outer_bottom [expr {$bottom - $width}]
+    set outer_top [expr {$top + $width}]
+    tap -$outer_half $outer_bottom $outer_half $bottom $type
+    tap -$outer_half $top $outer_half $outer_top $type
+    tap -$outer_half $outer_bottom -$inner_half $outer_top $type
+    tap $inner_half $outer_bottom $outer_half $outer_top $type
+    foreach tie $ties {
+        tap -$outer_half $tie $outer_half [expr {$tie + $tie_height}] $type
+    }
+    return [list $outer_half $outer_bottom $outer_top]
+}
+
+# Units with their finger vias, Metal2 straps over the fingers and gate
+# tracks above each row. Dummies are tied to the ring at inner_half in Metal1.
+# Returns the tracks as {net low high half_width}.
+proc place_units {plan inner_half} {
+    global unit_of strap_space gate_track stripe_half bar_half
+    set tracks {}
+    dict for {index row} $plan {
+        set center [dict get $row center]
+        set half [dict get $row half_width]
+
+        # Straps only span the finger length that every unit of the row shares.
+        set band_low -1e9
+        set band_high 1e9
+        foreach name [dict get $row names] {
+            lassign [levels [shape [dict get $unit_of $name size]] $center] low high
+            set band_low [expr {max($band_low, $low + 0.1)}]
+            set band_high [expr {min($band_high, $high - 0.1)}]
+        }
+        set strap_nets [dict get $row strap_nets]
+        set count [llength $strap_nets]
+        set strap [expr {($band_high - $band_low - ($count - 1) * $strap_space) / $count}]
+        if {$strap < 0.5} {
+            error "row $index: fingers too short for $count straps"
+        }
+        set strap_y {}
+        set i 0
+        foreach net $strap_nets {
+            set low [expr {$band_low + $i * ($strap + $strap_space)}]
+            dict set strap_y $net [list $low [expr {$low + $strap}]]
+            lappend tracks [list $net $low [expr {$low + $strap}] $half]
+            incr i
+        }
+
+        # Gate tracks
+        set gate_y {}
+        set i 0
+        foreach net [dict get $row gate_nets] {
+            set low [expr {[dict get $row band_bottom] + $i * ($gate_track + $strap_space)}]
+            dict set gate_y $net [list $low [expr {$low + $gate_track}]]
+            lappend tracks [list $net $low [expr {$low + $gate_track}] $half]
+            incr i
+        }
+
+        foreach slot [dict get $row placed] {
+            lassign $slot name size x
+            box values [um $x] [um $center] [um $x] [um $center]
+            getcell unit_$size child 0 0
+            set s [shape $size]
+            set fingers [dict get $s nf]
+            set pitch [dict get $s pitch]
+            lassign [levels $s $center] stripe_low stripe_high bar
+            set left [expr {$x - $fingers * $pitch / 2.0}]
+            set right [expr {$x + $fingers * $pitch / 2.0}]
+
+            if {$name eq "dummy"} {
+                set edge [expr {$x < 0 ? -$inner_half - 0.1 : $inner_half + 0.1}]
+                rect m1 [expr {min($edge, $left - $stripe_half)}] [expr {$bar - $bar_half}] \
+                    [expr {max($edge, $right + $stripe_half)}] [expr {$bar + $bar_half}]
+                for {set k 0} {$k <= $fingers} {incr k} {
+                    set sx [expr {$left + $k * $pitch}]
+                    rect m1 [expr {$sx - $stripe_half}] $stripe_high [expr {$sx + $stripe_half}] $bar
+                }
+                continue
+            }
+
+            set unit [dict get $unit_of $name]
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set sx [expr {$left + $k * $pitch}]
+                set net [dict get $unit [expr {$k % 2 ? "source" : "drain"}]]
+                lassign [dict get $strap_y $net] low high
+                via via1 [expr {$sx - 0.16}] $low [expr {$sx + 0.16}] $high
+            }
+            lassign [dict get $gate_y [dict get $unit gate]] low high
+            rect m1 [expr {$x - 0.15}] $bar [expr {$x + 0.15}] [dict get $row band_top]
+            via via1 [expr {$x - 0.16}] $low [expr {$x + 0.16}] $high
+        }
+    }
+    return $tracks
+}
+
+# Metal2 over every track, out to its spine. The supply's tracks instead
+# cross the whole ring at ring_half and drop into it on both sides.
+proc track_wires {tracks spines supply ring_half ring_width} {
+    foreach {net x width edge} $spines {
+        dict set spine_of $net [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]]
+    }
+    foreach track $tracks {
+        lassign $track net low high half
+        if {$net eq $supply} {
+            set x1 [expr {-$ring_half + 0.1}]
+            set x2 [expr {$ring_half - 0.1}]
+            via via1 $x1 $low [expr {$x1 + $ring_width - 0.2}] $high
+            via via1 [expr {$x2 - $ring_width + 0.2}] $low $x2 $high
+        } else {
+            lassign [dict get $spine_of $net] spine_left spine_right
+            set x1 [expr {min(-$half, $spine_left)}]
+            set x2 [expr {max($half, $spine_right)}]
+        }
+        rect m2 $x1 $low $x2 $high
+    }
+}
+
+# Metal3 spines over each net's tracks, out to the ring at the edge that
+# carries the net's pin (bottom, top or none). Matched nets span the union
+# of their tracks, so their spines are equally long. Returns the pins.
+proc draw_spines {spines tracks ring_bottom ring_top ring_width {matched {}}} {
+    set reach {}
+    foreach track $tracks {
+        lassign $track net low high
+        if {[dict exists $reach $net]} {
+            lassign [dict get $reach $net] old_low old_high
+            set low [expr {min($low, $old_low)}]
+            set high [expr {max($high, $old_high)}]
+        }
+        dict set reach $net [list $low $high]
+    }
+
+    # Matched nets
+    if {[llength $matched]} {
+        lassign [dict get $reach [lindex $matched 0]] low high
+        foreach net $matched {
+            lassign [dict get $reach $net] net_low net_high
+            set low [expr {min($low, $net_low)}]
+            set high [expr {max($high, $net_high)}]
+        }
+        foreach net $matched {
+            dict set reach $net [list $low $high]
+        }
+    }
+
+    set pins {}
+    foreach {net x width edge} $spines {
+        set x1 [expr {$x - $width / 2.0}]
+        set x2 [expr {$x + $width / 2.0}]
+        lassign [dict get $reach $net] low high
+        if {$edge eq "bottom"} {
+            set low $ring_bottom
+            dict set pins $net [list $x1 $ring_bottom $x2 [expr {$ring_bottom + $ring_width}] m3]
+        } elseif {$edge eq "top"} {
+            set high $ring_top
+            dict set pins $net [list $x1 [expr {$ring_top - $ring_width}] $x2 $ring_top m3]
+        }
+        rect m3 $x1 $low $x2 $high
+        foreach track $tracks {
+            lassign $track track_net track_low track_high
+            if {$track_net eq $net} {
+                via via2 $x1 $track_low $x2 $track_high
+            }
+        }
+    }
+    return $pins
+}
+
+# Flatten first, so that the thick-oxide marker is generated over the whole
+# block at once, then label the ports and write the GDS.
+proc write_block {cell pins port_order width height} {
+    flatten $cell
+    load $cell
+    label_ports $pins $port_order
+    puts [format "%s size: %.2f x %.2f um" $cell $width $height]
+    gds write $cell.gds
 }

@@ -308,5 +308,264 @@ test range-dead {a follower that misses at the centre gives no range} -body {
     measure::range_figures $rows 1.9 1e-3
 } -returnCodes error -match glob -result {*misses in*}
 
+test loop-misses-known {each row is missed below its own limit, at half the crossing and with the margin's sign swapped} -body {
+    set limits {80 8e6 60}
+    lmap figures {{85 9e6 65} {79 9e6 65} {85 4e6 65} {85 16e6 65} {85 9e6 -65} {40 4e6 -65}} {
+        measure::loop_misses $figures $limits
+    }
+} -result {{} dc_gain ugf {} phase_margin {dc_gain ugf phase_margin}}
+
+test loop-misses-short {a level with two figures is refused} -body {
+    measure::loop_misses {85 9e6} {80 8e6 60}
+} -returnCodes error -match glob -result {expected three figures*}
+
+# Levels from 1.0 to 2.8 V in 0.1 V steps, passing except where a verdict is given
+proc level_verdicts {given} {
+    set levels {}
+    set misses {}
+    for {set step 10} {$step <= 28} {incr step} {
+        set level [format %g [expr {$step / 10.0}]]
+        lappend levels $level
+        lappend misses [expr {[dict exists $given $level] ? [dict get $given $level] : {}}]
+    }
+    return [list $levels $misses]
+}
+
+test passing-run-unequal-both-orders {a wide low side and a narrow high side, then the other way round, each with what the next level misses} -body {
+    set result {}
+    foreach given {{1.2 ugf 2.5 phase_margin} {1.6 dc_gain 2.2 {ugf phase_margin}}} {
+        lassign [level_verdicts $given] levels misses
+        lappend result {*}[measure::passing_run $levels $misses 1.9]
+    }
+    set result
+} -result {{1.3 closed ugf} {2.4 closed phase_margin} {1.7 closed dc_gain} {2.1 closed {ugf phase_margin}}}
+
+test passing-run-unbroken {a passing level beyond a missing one does not widen the run} -body {
+    lassign [level_verdicts {1 dc_gain 1.5 {{no crossing}} 2.7 ugf}] levels misses
+    measure::passing_run $levels $misses 1.9
+} -result {{1.6 closed {{no crossing}}} {2.6 closed ugf}}
+
+test passing-run-open {a loop that passes everywhere gives the ends of the levels, marked open} -body {
+    lassign [level_verdicts {}] levels misses
+    measure::passing_run $levels $misses 1.9
+} -result {{1 open {}} {2.8 open {}}}
+
+test passing-run-centre-misses {a loop that misses at 1.9 V gives no run} -body {
+    lassign [level_verdicts {1.9 phase_margin}] levels misses
+    measure::passing_run $levels $misses 1.9
+} -returnCodes error -match glob -result {*misses phase_margin at 1.9 V}
+
+test passing-run-no-centre {levels without 1.9 V are refused} -body {
+    measure::passing_run {1.0 1.5 2.0} {{} {} {}} 1.9
+} -returnCodes error -match glob -result {no level at 1.9 V}
+
+test passing-run-not-rising {levels out of order are refused} -body {
+    measure::passing_run {1.0 1.9 1.5 2.0} {{} {} {} {}} 1.9
+} -returnCodes error -match glob -result {*do not rise*}
+
+test passing-run-lengths {a verdict short is refused} -body {
+    measure::passing_run {1.0 1.9 2.0} {{} {}} 1.9
+} -returnCodes error -match glob -result {3 levels but 2 verdicts}
+
+test largest-load-known {margins falling through 60 deg between 20 and 30 pF give 20 pF} -body {
+    measure::largest_load {1 2 5 10 20 30 50} {102.1 99.3 91.2 80.1 65.6 56.8 46.4} 60
+} -result 20
+
+test largest-load-unbroken {a margin that recovers past a miss does not count, whichever load misses} -body {
+    list [measure::largest_load {1 2 5 10} {70 65 59 61} 60] [measure::largest_load {1 2 5 10} {70 59 65 61} 60]
+} -result {2 1}
+
+test largest-load-ends {every load keeps the margin, then none does at half or with the sign swapped} -body {
+    set margins {102.1 99.3 91.2 80.1 65.6 56.8 46.4}
+    list [measure::largest_load {1 2 5 10 20 30 50} $margins 40] \
+        [measure::largest_load {1 2 5 10 20 30 50} [lmap margin $margins {expr {$margin / 2}}] 60] \
+        [measure::largest_load {1 2 5 10 20 30 50} [lmap margin $margins {expr {-$margin}}] 60]
+} -result {50 {} {}}
+
+test largest-load-refused {loads out of order or without their margins are refused} -body {
+    list [catch {measure::largest_load {1 5 2} {70 70 70} 60}] [catch {measure::largest_load {1 2 5} {70 70} 60}]
+} -result {1 1}
+
+# A levels folder as levels.sp leaves it, from 1.0 to 2.8 V in 0.1 V steps: pass, or the kind
+# of loop given for a level (dc_gain, ugf, phase_margin, crossing, feedback, missing or garbled)
+proc levels_folder {name given {out 1.9}} {
+    set folder [makeDirectory $name]
+    write_table [file join $folder op_1.9.dat] " vdd v(in) v(out)" [list [list 3.3 1.9 $out]]
+    set rows {}
+    for {set step 10} {$step <= 28} {incr step} {
+        set level [format %g [expr {$step / 10.0}]]
+        lappend rows [list $level $level]
+        set kind [expr {[dict exists $given $level] ? [dict get $given $level] : "pass"}]
+        set path [file join $folder loop_$level.dat]
+        switch $kind {
+            pass {set loop [loop_rows 1e6 {10 2e7}]}
+            dc_gain {set loop [loop_rows 5e3 {2e3 2e7}]}
+            ugf {set loop [loop_rows 5e5 {10 2e7}]}
+            phase_margin {set loop [loop_rows 2e6 {10 8e6}]}
+            crossing {set loop [loop_rows 1e6 {1e9}]}
+            feedback {set loop [loop_rows 1e6 {10 2e7} -1]}
+            missing {continue}
+            garbled {
+                file copy [file join $::cases garbled.dat] $path
+                continue
+            }
+        }
+        write_table $path " frequency loop_gain loop_gain" $loop
+    }
+    write_table [file join $folder levels.dat] " v-sweep v(in)" $rows
+    return $folder
+}
+
+proc post_in {bench folder} {
+    set script [file join $::root benches post.tcl]
+    set code [catch {exec tclsh $script $bench $folder 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $code $output]
+}
+
+test post-levels-known {edges at 1.3 and 2.4 V, set by the crossing at 1.2 V and the margin at 2.5 V, with passing levels beyond} -setup {
+    set folder [levels_folder levels_known {1 dc_gain 1.2 ugf 2.5 phase_margin}]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_known
+} -match glob -result {0 {dyn_low_v = 1.3
+dyn_high_v = 2.4
+levels: the low edge is set by ugf at 1.2 V (114.0 dB, 4.* MHz, *)
+levels: the high edge is set by phase_margin at 2.5 V (126.0 dB, 11.4* MHz, 34.* deg)}}
+
+test post-levels-other-order {a narrow low side set by the DC gain and a wide high side with no crossing} -setup {
+    set folder [levels_folder levels_other {1.7 dc_gain 2.7 crossing}]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_other
+} -match glob -result {0 {dyn_low_v = 1.8
+dyn_high_v = 2.6
+levels: the low edge is set by dc_gain at 1.7 V (74.0 dB, 9.1* MHz, 65.* deg)
+levels: the high edge is set by no crossing at 2.7 V}}
+
+test post-levels-failed-levels {a level with no table and a level of positive feedback count as misses} -setup {
+    set folder [levels_folder levels_failed {1.4 missing 2.2 feedback}]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_failed
+} -result {0 {dyn_low_v = 1.5
+dyn_high_v = 2.1
+levels: the low edge is set by no operating point at 1.4 V
+levels: the high edge is set by no negative feedback at 2.2 V}}
+
+test post-levels-open {a loop that passes at every level reaches both ends of the sweep} -setup {
+    set folder [levels_folder levels_open {}]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_open
+} -result {0 {dyn_low_v = 1
+dyn_high_v = 2.8
+levels: the loop meets every dynamic row down to the sweep's end at 1 V
+levels: the loop meets every dynamic row up to the sweep's end at 2.8 V}}
+
+test post-levels-dead {a latched follower prints no figure} -setup {
+    set folder [levels_folder levels_dead {} 3.2]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_dead
+} -match glob -result {0 {levels: no figure*}}
+
+test post-levels-garbled {a garbled loop table fails, however far out its level is} -setup {
+    set folder [levels_folder levels_garbled {1.2 ugf 1 garbled}]
+} -body {
+    lindex [post_in levels $folder] 0
+} -cleanup {
+    removeDirectory levels_garbled
+} -result 1
+
+test post-levels-unfinished {a run without its list of levels fails} -setup {
+    set folder [levels_folder levels_unfinished {}]
+    file delete [file join $folder levels.dat]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_unfinished
+} -match glob -result {1 {*levels.dat: missing}}
+
+test post-levels-centre-misses {a loop that misses at 1.9 V fails} -setup {
+    set folder [levels_folder levels_centre {1.9 ugf}]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_centre
+} -match glob -result {1 {*misses ugf at 1.9 V}}
+
+# A load folder as load.sp leaves it, with a crossing of A0 f1 = gbw and a second pole at
+# 100 MHz / load in pF, over the inputs 1.4, 1.9 and 2.4 V
+proc load_folder {name gbws pole_scales {missing ""}} {
+    set folder [makeDirectory $name]
+    foreach level {1.4 1.9 2.4} gbw $gbws scale $pole_scales {
+        write_table [file join $folder op_$level.dat] " vdd v(in) v(out)" [list [list 3.3 $level $level]]
+        foreach load {1 2 5 10 20 30 50} {
+            set name loop_${level}_${load}p.dat
+            if {$name ne $missing} {
+                write_table [file join $folder $name] " frequency loop_gain loop_gain" \
+                    [loop_rows [expr {$gbw / 10.0}] [list 10 [expr {$scale * 1e8 / $load}]]]
+            }
+        }
+    }
+    return $folder
+}
+
+proc post_figures {output} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+test post-load-both-orders {the lowest crossing and margin at each load, whichever input they come from, and 5 pF as the largest load with 60 deg} -setup {
+    set first [load_folder load_first {0.9e7 1e7 1e7} {1 1 0.9}]
+    set second [load_folder load_second {1e7 1e7 0.9e7} {0.9 1 1}]
+} -body {
+    # analytic values for one pole at 10 Hz and the second at 0.9 times 100 MHz / load
+    set expected {1 8.964 83.70 5 8.311 63.55 10 7.277 49.72 50 4.014 23.93}
+    set result {}
+    foreach folder [list $first $second] {
+        lassign [post_in load $folder] code output
+        set values [post_figures $output]
+        set good [expr {$code == 0 && [dict size $values] == 15 && [dict get $values max_load_pf] == 5}]
+        foreach {load ugf margin} $expected {
+            set good [expr {$good && abs([dict get $values ugf_${load}p_mhz] / $ugf - 1) < 2e-3
+                && abs([dict get $values pm_${load}p_deg] - $margin) < 0.05}]
+        }
+        lappend result $good
+    }
+    set result
+} -cleanup {
+    removeDirectory load_first
+    removeDirectory load_second
+} -result {1 1}
+
+test post-load-missing {a missing loop table fails} -setup {
+    set folder [load_folder load_missing {1e7 1e7 1e7} {1 1 1} loop_2.4_20p.dat]
+} -body {
+    post_in load $folder
+} -cleanup {
+    removeDirectory load_missing
+} -match glob -result {1 {*loop_2.4_20p.dat: missing}}
+
+test post-load-dead {a follower latched at one input prints no figure} -setup {
+    set folder [load_folder load_dead {1e7 1e7 1e7} {1 1 1}]
+    write_table [file join $folder op_2.4.dat] " vdd v(in) v(out)" {{3.3 2.4 0.1}}
+} -body {
+    post_in load $folder
+} -cleanup {
+    removeDirectory load_dead
+} -match glob -result {0 {load: no figure*}}
+
 cleanupTests
 file delete -force $scratch

@@ -29,7 +29,7 @@ puts "Headroom"
 puts "--------"
 puts ""
 puts "VDS - VDSAT of one unit of each signal-path device in mV, with in at 1.4 V and at 2.4 V."
-puts "The bench reads the devices' own operating point, which the extracted core renumbers, so"
+puts "The bench reads the devices' own operating point, which the extraction renumbers, so"
 puts "it runs on the schematic netlists (--schematic). The extraction adds only capacitance."
 puts ""
 set header [list Device {*}$locked {*}$crossings]

@@ -13,10 +13,11 @@ Inside is a two-stage Miller amplifier with out tied to its inverting input. The
 is an NMOS pair folded into a PMOS cascode branch and an NMOS cascode mirror, which gives
 the whole differential gain at one node (out1). The second stage is an NMOS common-source
 device with a PMOS current-source load. A 10 pF cap_cmim capacitor with an rsil nulling
-resistor from out1 to out sets the unity-gain frequency near 12 MHz. A beta-multiplier
-reference with a start-up device sets every current. The input pair and the cascode mirror
-are drawn as a common-centroid core, shown at the end, and every figure here was simulated
-with that core extracted from its layout.
+resistor from out1 to out sets the unity-gain frequency near 13 MHz. A beta-multiplier
+reference with a start-up device sets every current. The input pair with the cascode mirror
+(pbuf_core) and the folding sources with their cascodes (pbuf_fold) are drawn as two
+common-centroid blocks, shown at the end, and every figure here was simulated with both
+blocks extracted from their layouts and the other four from their schematics.
 
 Pins
 ----
@@ -38,14 +39,14 @@ Condition                  Range           Note
 =========================  ==============  ======================================================
 Supply, vdd to vss         3.0 to 3.6 V    The model warns outside this range
 Junction temperature       -40 to 85 C
-Input                      1.4 to 2.4 V    The offset holds to 1 mV over a wider range, below
-Load on out                5 pF            The only load that was simulated
+Input                      1.4 to 2.4 V    The loop keeps its rows from 0.8 to 2.8 V, see below
+Load on out                5 pF            Up to 10 pF keeps 60 deg of phase margin, see below
 Source at in               1 kohm, 2 pF    As in every bench
 =========================  ==============  ======================================================
 
 Every bench drives in through 1 kohm with 2 pF at the pin and 20 ns edges, loads out with
-5 pF, and runs at the five corners of the specification, which are given in the table at
-each corner. Other loads and sources were not simulated.
+5 pF (the load bench apart), and runs at the five corners of the specification, which are
+given in the table at each corner. Other sources were not simulated.
 
 .. include:: characteristics.rst
 
@@ -53,19 +54,59 @@ Notes on the figures
 --------------------
 
 The power limit of 2.2 mW applies at typ, where the buffer draws 1.68 mW. At the fast corner
-(ff, 3.6 V, 85 C) it draws 2.43 mW, because every branch current rises with the reference's.
-The model parameters below show it in the tail, which carries 103 uA there against 77 uA at
+(ff, 3.6 V, 85 C) it draws 2.42 mW, because every branch current rises with the reference's.
+The model parameters below show it in the tail, which carries 102 uA there against 77 uA at
 typ.
 
-The stretch goal for noise (20 nV/rtHz at 10 kHz) is met at slow and slow_lowrc and missed at
-typ, fast and fast_highrc. Flicker noise still dominates at 10 kHz, as the spectrum below
-shows.
+The input range is set by the loop, not by the offset. The range bench sweeps the input
+at DC and finds out within 1 mV of in from 0.30 to 0.55 V up to the supply itself. Down there,
+though, the tail sink has left saturation and the loop has lost most of its bandwidth, so that
+edge only says where the DC offset holds. The levels bench runs the loop gain into 5 pF at
+every 100 mV of input and keeps the unbroken run about 1.9 V at which DC gain, unity-gain
+frequency and phase margin all still meet the specification's rows (80 dB, 8 MHz, 60 deg).
+That run is 0.8 to 2.8 V at every corner and 0.7 to 3.1 V at typ, so the specified 1.4 to
+2.4 V keeps 0.6 V at the bottom and 0.4 V at the top. The unity-gain frequency sets nearly
+every edge. In the follower the output range is the same as the input range, since out
+follows in.
 
-The offset stays within 1 mV of in from about 0.2 to 0.5 V up to the supply itself at every
-corner, so the input range of the specification has wide margins at both ends. In the
-follower the output range is the same as the input range, since out follows in.
+The locked rows hold at 5 pF. The load bench repeats the loop gain at 1 to 50 pF with the
+lowest of the inputs at 1.4, 1.9 and 2.4 V, and its 5 pF figures are those of the loop bench.
+Every corner keeps 60 deg of phase margin up to 10 pF, and typ, slow and fast up to 20 pF.
+slow_lowrc has least, 62.5 deg at 10 pF and 49.2 deg at 20 pF. The unity-gain frequency stays
+at 8 MHz or more up to 20 pF at every corner, so the phase margin limits the load.
 
-Falling edges slew 15 to 18% more slowly than rising ones at every corner. The model has one
+The phase margin exceeds 90 deg at several corners. Rz is 2.8/gm6 at typ, so the Miller
+zero sits near 15 MHz, close to the crossing, where it cancels the pole that the input pair's
+gate puts on out. The zero leaves a small doublet in the closed loop, which shows as a slow
+tail in the 1 mV settling (0.22 us at typ) rather than as overshoot.
+
+The input capacitance (1.3 pF at 100 kHz) is mostly the pair's gate, which is large for
+the sake of offset and noise.
+
+Noise
+-----
+
+At 10 kHz the input noise is mostly flicker from three groups: the input pair, the folding
+sources and the mirror bottoms. Each reaches the input as its drain-current noise over gm1,
+and flicker current noise goes as gm squared over gate area, so a group's share falls with
+its area at a fixed gm and with its gm at a fixed area. ngspice gives no noise per device for
+the kit's OSDI models, so the shares bench measures them. It copies one unit of each group
+beside the follower, biases the copy from the follower's operating point, and reads the
+copy's drain-current noise with .noise. A group then gives sqrt(8) times that over gm1 at the
+input, with four units a side. The copies carry their twins' currents within 1%, which the
+bench checks, and the three groups leave only 0.5 to 0.8 nV/rtHz of the .noise total
+unexplained at every corner (table Noise by device group).
+
+On the first cut's schematics at typ the same method gave 14.0 nV/rtHz from the pair, 12.0
+from the folding sources and 11.9 from the mirror bottoms, of 21.9 in all. Scaled by hand
+(flicker power over gate area at a fixed gm, the thermal part kept), the pair at 2.56 times
+its area and the folding sources at three times predicted about 17.1 nV/rtHz, and the run of
+those sizes gave 17.1. At fast_highrc and slow_hot that still left the mirror bottoms with half
+the noise power and the total near 20, so they were given half their W/L at the same gate
+area (Design failures has the attempts). Now the pair and the mirror bottoms each give 37 to
+40% of the noise power and the folding sources 23 to 25%, at every corner.
+
+Falling edges slew 13 to 17% more slowly than rising ones at every corner. The model has one
 slew rate for both edges, ITAIL / CC, which lies between the two.
 
 Plots
@@ -76,38 +117,52 @@ Plots
 
    Loop gain and phase of the follower with the input at 1.9 V, by a source in series
    between out and inn, at typ and at slow_lowrc, the corner with the lowest phase margin.
-   Extracted core, make datasheet of 2026-12-25.
+   Extracted blocks, make datasheet of 2026-12-25.
 
 .. figure:: follow_steps.png
    :width: 90%
 
-   The follower's response to 1 V steps of the source, at typ. Extracted core, make
+   The follower's response to 1 V steps of the source, at typ. Extracted blocks, make
    datasheet of 2026-12-25.
 
 .. figure:: offset_histogram.png
    :width: 90%
 
    Offset (out - in at 1.9 V) of 300 mismatch samples at typ, in bins of 0.2 mV.
-   Extracted core, make mismatch of 2026-12-25.
+   Extracted blocks, make mismatch of 2026-12-25.
 
 .. figure:: noise.png
    :width: 90%
 
    Input-referred noise of the follower at typ with the source resistor made noiseless.
-   Extracted core, make datasheet of 2026-12-25.
+   Extracted blocks, make datasheet of 2026-12-25.
+
+.. figure:: load_margin.png
+   :width: 90%
+
+   Phase margin against the load on out at the five corners, the lowest of the inputs at
+   1.4, 1.9 and 2.4 V. Extracted blocks, make datasheet of 2026-12-25.
 
 .. figure:: startup.png
    :width: 90%
 
    Start-up at typ. The supply ramps from 0 to 3.3 V in 10 us with the source at 1.9 V.
-   Extracted core, make datasheet of 2026-12-25.
+   Extracted blocks, make datasheet of 2026-12-25.
 
 .. figure:: pbuf_core.png
    :width: 70%
 
-   The drawn core, 78.5 um by 85.9 um: the pair as two rows of ABBA over BAAB at the
+   The drawn core, 110.9 um by 89.9 um: the pair as two rows of ABBA over BAAB at the
    bottom, the mirror bottoms in the same pattern above, and the cascodes at the top, with
    a substrate ring and tie rows. Drawn by make layout and rendered by make datasheet.
+
+.. figure:: pbuf_fold.png
+   :width: 70%
+
+   The drawn folding block, 74.2 um by 54.9 um: the cascodes at the bottom, symmetric about
+   the centre line, and the folding sources as two rows of ABBA over BAAB above, in one
+   n-well with tap rows, inside a substrate ring. The vdd straps and the vdd spine are
+   symmetric about the centre. Drawn by make layout and rendered by make datasheet.
 
 Real-number model
 -----------------
@@ -142,6 +197,13 @@ loop gain in Icarus with the same series injection as the loop bench, ten tones 
 32 MHz, and compares the crossing with the transistors' loop at the same corner. The table
 of model parameters above gives both crossings, and the row model_ugf holds them within 15%.
 
+The model crosses 6.4 to 11.1% above the transistors at the five corners, against 2.6 to 4.1%
+before the pair was re-sized. The fit drives stage 1 at inp and takes its lag from the phase
+at 10 MHz alone, while the loop drives inn, and with the larger pair the two differ more. A
+trial fit that drove inn instead came within about 5% on the crossing at typ, fast and fast_highrc,
+but moved the model's phase margin 6 to 8 deg from the transistors' (core and fold from their
+schematics), so the fit still drives inp.
+
 The model leaves out noise, supply and common-mode rejection, the input stage's own range,
 start-up (out begins at its operating point) and any dependence of the parameters on the
 input level. Give each instance its own SEED, or all copies draw the same offset.
@@ -151,10 +213,10 @@ Open items
 
 These items are listed in signoff/pending, which CI prints.
 
-- The stretch row for noise is missed at three corners, as noted above.
 - The own script that measures the kit's LU.b rule and the wide-metal spacing is not written.
-  The sign-off's DRC runs the kit's deck, which holds both rules, and the layout script keeps
+  The sign-off's DRC runs the kit's deck, which holds both rules, and the layout scripts keep
   both by construction.
 - signoff labels every row of the buffer's configuration 'schematic' in its tables, although
-  pbuf_core is simulated from its extraction. This is a fault of the tool, and the tables here
-  give the netlist instead.
+  pbuf_core and pbuf_fold are simulated from their extraction. This is a fault of the tool,
+  and the tables here give the netlist instead.
+- The trimmed version for the chip's reference path is not built yet.

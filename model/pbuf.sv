@@ -2,44 +2,44 @@
 //
 // pbuf_amp integrates its node equations by forward Euler at a fixed step of STEP_PS.
 // The fastest time constant is the nulling resistor against out1 (RZ times C1, about
-// 0.3 ns), so the step must stay far below it. At the typ parameters a 10 ps step gives
+// 0.47 ns), so the step must stay far below it. At the typ parameters a 10 ps step gives
 // the loop gain at 10 MHz within 0.01% of a 5 ps run. The defaults are the typ set that
-// model/fit.tcl printed (signoff sim of the model bench at typ, 2026-12-25), and the fit
-// prints the set for every corner. Give each instance its own SEED, or every copy draws
+// model/fit.tcl printed (make datasheet, 2026-12-25), and the fit prints the set for
+// every corner. Give each instance its own SEED, or every copy draws
 // the same random offset.
 
 `timescale 1ps / 1fs
 
 module pbuf_amp #(
     // first stage: folded-cascode pair with its mirror
-    parameter real GM1 = 0.7895e-3,       // S
-    parameter real FG1 = 53.5e6,          // Hz, lag of the folding nodes and the mirror
-    parameter real R1 = 21.6e6,           // ohm at out1
-    parameter real C1 = 0.2775e-12,       // F at out1, M6's gate included
-    parameter real ITAIL = 77.5e-6,       // A, the most stage 1 can deliver
-    parameter real V1 = 0.9002,           // V, out1 where M6 carries M7's current
-    parameter real CIN = 0.921e-12,       // F, inn's gate, which out drives in the buffer
+    parameter real GM1 = 0.7721e-3,       // S
+    parameter real FG1 = 35.6e6,          // Hz, lag of the folding nodes and the mirror
+    parameter real R1 = 27.94e6,          // ohm at out1
+    parameter real C1 = 0.2876e-12,       // F at out1, M6's gate included
+    parameter real ITAIL = 77.3e-6,       // A, the most stage 1 can deliver
+    parameter real V1 = 0.8998,           // V, out1 where M6 carries M7's current
+    parameter real CIN = 2.181e-12,       // F, inn's gate, which out drives in the buffer
 
     // Miller branch
     parameter real CC = 10.0e-12,
-    parameter real RZ = 1095.0,
+    parameter real RZ = 1633.5,
 
     // second stage
-    parameter real GM6 = 1.737e-3,        // S
-    parameter real R2 = 61.7e3,           // ohm at out
+    parameter real GM6 = 1.734e-3,        // S
+    parameter real R2 = 61.83e3,          // ohm at out
     parameter real C2 = 0.115e-12,        // F at out, stage 2's own
     parameter real CB = 1.051e-12,        // F and ohm: M7's gate line, seen from out
-    parameter real RB = 11.33e3,
-    parameter real I7 = 260.6e-6,         // A, M7's fixed current
+    parameter real RB = 11.35e3,
+    parameter real I7 = 259.8e-6,         // A, M7's fixed current
     parameter real VOUT_REF = 1.9,        // V, out where stage 2 was characterised
     parameter real VSAT6 = 0.249,         // V, out's headroom to vss and to vdd
     parameter real VSAT7 = 0.206,
 
     // load, supply and offset
     parameter real CLOAD = 5.0e-12,
-    parameter real IDD = 510.0e-6,        // A, quiescent
-    parameter real VOS_SYS = 2.9e-6,      // V, input-referred
-    parameter real VOS_SIGMA = 0.657e-3,  // V, one sigma of make mismatch, 300 samples at typ
+    parameter real IDD = 509.1e-6,        // A, quiescent
+    parameter real VOS_SYS = -1.9e-6,     // V, input-referred
+    parameter real VOS_SIGMA = 0.434e-3,  // V, one sigma of make mismatch, 300 samples at typ
     parameter integer SEED = 1,
 
     parameter real STEP_PS = 10.0

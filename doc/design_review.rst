@@ -7,8 +7,8 @@ The first cut was reviewed again once it ran at every corner, and findings 14
 to 16 come from that second review, which ran the benches. Each finding gives
 the case that failed, how serious it is, what changed, and what covers it now.
 Figures come from the sign-off run ``signoff run -j 2 signoff/pbuf.toml`` of
-2026-12-25 with the core extracted from its layout and the other five cells
-from their schematics, unless a row names another run. Open items are in
+2026-12-25 in CI, with pbuf_core and pbuf_fold extracted from their layouts and
+the other four cells from their schematics, unless a row names another run. Open items are in
 signoff/pending.
 
 .. list-table::
@@ -27,8 +27,8 @@ signoff/pending.
      - Serious
      - Rz is 160 squares of rsil, about 2/gm6 at typ. The corners
        slow_lowrc and fast_highrc run every row.
-     - Row phase_margin at all five corners. Lowest 66.6 deg at
-       slow_lowrc, 92.4 deg at fast_highrc.
+     - Row phase_margin at all five corners. Lowest 72.7 deg at
+       slow_lowrc, 101.2 deg at fast_highrc.
    * - 2
      - A dead or latched buffer passes max-only rows. It settles in 0 us,
        draws 0 mW, or sits at the unstable balance point with a small
@@ -46,7 +46,7 @@ signoff/pending.
      - settle_us is max(0, t - 10 us), t being the last time in the run
        that either condition was broken. The time from the ramp's start
        and the start-up device's current are printed as well.
-     - Row startup at all five corners, 0 to 0.029 us. Unit test
+     - Row startup at all five corners, 0 to 0.010 us. Unit test
        startup-early.
    * - 4
      - The core's own row (0.7 mV sigma) sat within 10% of the core's
@@ -54,30 +54,32 @@ signoff/pending.
      - Serious
      - The core's row is core_sys_offset, on the follower with the
        extracted core and the other blocks from their schematics.
-     - Row core_sys_offset in signoff/pbuf_core.toml, 0.0023 to 0.0052 mV
-       at typ, slow and fast (run of 2026-12-25, SIGNOFF PASS pbuf_core).
+     - Row core_sys_offset in signoff/pbuf_core.toml, 0.0018 to 0.0029 mV
+       at typ, slow and fast (CI run of 2026-12-25, SIGNOFF PASS
+       pbuf_core), and fold_sys_offset in signoff/pbuf_fold.toml, the same.
    * - 5
      - Flicker noise was left out of the noise budget, which put the
        buffer near 25 nV/rtHz at 10 kHz against the plan's 10.
      - Serious
-     - The pair runs at gm/Id near 20 with 480 um2 a side, and the folding
-       sources have 160 um2 a side. The stretch row may stay unmet.
-     - Stretch row noise at all five corners, 19.2 to 24.2 nV/rtHz, missed
-       at typ, fast and fast_highrc. Open in signoff/pending.
+     - The pair runs at gm/Id near 20 with 1230 um2 a side, the folding
+       sources have 493 um2 a side, and the mirror bottoms half their first
+       W/L at the same gate area (finding 21).
+     - Stretch row noise at all five corners, 14.0 to 17.8 nV/rtHz, met.
+       19.0 nV/rtHz at slow_hot (make crossings of 2026-12-25).
    * - 6
      - M7 shared vbp with the folding sources and went into triode with
        out at 2.4 V and vdd at 3.0 V.
      - Minor
      - M7 has its own gate line vbp_load from a diode in pbuf_bias, at
        0.22 V of overdrive.
-     - Row dc_gain at 2.4 V input, 122.1 dB at fast_highrc.
+     - Row dc_gain at 2.4 V input, 123.2 dB at fast.
    * - 7
      - With the folding current equal to the tail, a 1 V step starved a
        cascode branch.
      - Minor
-     - Each folding source carries 100 uA against a 77.5 uA tail at typ
+     - Each folding source carries 100 uA against a 77.3 uA tail at typ
        (op, 1.9 V input), 1.29 times its share.
-     - Rows follow and follow_typ, 0.15 to 0.26 us. Overshoot is printed
+     - Rows follow and follow_typ, 0.16 to 0.28 us. Overshoot is printed
        (0 mV at typ, make).
    * - 8
      - The second-pole budget left out the loads on out and the
@@ -92,7 +94,7 @@ signoff/pending.
      - Minor
      - The loop is broken by a voltage source in series between out and
        inn, which loads nothing because inn is a gate.
-     - Row dc_gain, 122.1 to 124.4 dB. Unit tests loop-integrator-pole and
+     - Row dc_gain, 123.2 to 127.0 dB. Unit tests loop-integrator-pole and
        loop-one-pole.
    * - 10
      - The model bench did not say which unity-gain frequency it compares,
@@ -100,21 +102,21 @@ signoff/pending.
      - Minor
      - Both sides measure the unity crossing of the open loop at 1.9 V,
        the model by the same series injection in Icarus.
-     - Row model_ugf at all five corners, 2.6 to 4.1%, and the fault
+     - Row model_ugf at all five corners, 6.4 to 11.1%, and the fault
        miller_to_ground.
    * - 11
      - The reference formula gave 10 uA only with R on the PMOS side.
      - Minor
      - R is on the NMOS side with its bulk at vss. The pair sits in
-       moderate inversion, so R was set by simulation (6.8 kohm for 9.5 uA).
-     - Row ugf at slow, 9.40 MHz against 8 MHz.
+       moderate inversion, so R was set by simulation (6.8 kohm for 9.4 uA).
+     - Row ugf at slow, 9.56 MHz against 8 MHz.
    * - 12
      - The kit draws a 3 nm error in w and l once per instance, which adds
        about 0.16 mV if a folding source is one instance.
      - Minor
      - Pair, mirror bottoms and folding sources are four repeated
        instances a side. No m= is used on a subcircuit of our own.
-     - Row offset_sigma, 0.73 to 0.74 mV at typ, slow and fast over 40
+     - Row offset_sigma, 0.455 to 0.466 mV at typ, slow and fast over 40
        samples.
    * - 13
      - The run-time table left out several runs.
@@ -133,8 +135,9 @@ signoff/pending.
        a side, and a wider top device (8u/3u) in the vbn_casc stack, so the
        line follows the cascodes' Vgs over temperature.
      - The headroom bench at all nine corners (make crossings, schematic
-       netlists, outside CI), least 119 mV on MB1 at slow. Rows offset_sigma
-       and noise show the cost.
+       netlists, outside CI). The mirror bottoms are now 12u/4.65u with the
+       stack's bottom device at 1.4u (finding 21), least 108 mV on MB2 at
+       slow (run of 2026-12-25).
    * - 15
      - The drawn core adds capacitance at drain_p, drain_n and mirror_in,
        the non-dominant poles, where phase margin (65.4 deg at slow_lowrc)
@@ -143,16 +146,17 @@ signoff/pending.
      - Minor
      - None beyond finding 14, whose shorter mirror bottoms raised the
        doublet on mirror_in. Every row now runs on the extracted core.
-     - Rows phase_margin (66.6 deg at slow_lowrc) and ugf (9.40 MHz at
-       slow) on the extracted core.
+     - Rows phase_margin (72.7 deg at slow_lowrc) and ugf (9.56 MHz at
+       slow), now with pbuf_fold extracted as well.
    * - 16
      - Nothing showed that the start-up circuit is needed. With MS1's gate
        tied to vss the reference stays dead at typ and slow.
      - Minor
      - Fault startup_disabled plants that slip in pbuf_ref.
-     - Fault startup_disabled, caught by row startup. In a run of the
-       patched copy, typ and slow printed no figure and fast settled after
-       12.2 us, where leakage starts the reference late.
+     - Fault startup_disabled, caught by row startup. In the CI run of
+       2026-12-25 none of the five corners printed a figure. An earlier run
+       of the first design had fast settle after 12.2 us, where leakage
+       starts the reference late.
 
 Review of the extended plan
 ---------------------------
@@ -224,6 +228,7 @@ signoff/pending lists those steps as not built.
        times, both at their W/L. The mirror bottoms kept their gate area, so
        mirror_in keeps its capacitance, and only their W/L halved (12u/4.65u)
        to cut their noise. Rz rose to 240 squares for the pair's gate on inn.
-     - Rows offset_sigma, ugf, phase_margin and noise at every corner, and
-       the design-margin table of the datasheet. See Design failures for the
-       three attempts at the noise.
+     - Rows offset_sigma (0.455 to 0.466 mV), ugf (9.56 MHz at slow),
+       phase_margin (72.7 deg at slow_lowrc) and noise (14.0 to 17.8
+       nV/rtHz), and the design-margin table of the datasheet. Design
+       failures has the three attempts at the noise.

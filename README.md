@@ -5,11 +5,11 @@ pbuf is a precision unity-gain buffer for the analog input of an IHP SG13G2 data
 The first stage is a folded cascode. An NMOS input pair feeds PMOS folding sources, whose cascodes fold the two branch currents down into a low-voltage NMOS cascode mirror, so out1 carries the full differential gain at a single-ended node. The second stage is an NMOS common-source device with a PMOS current-source load, compensated by a cap_cmim capacitor and an rsil nulling resistor from out1 to out. A beta-multiplier reference with an rppd resistor and a start-up device sets every current, and plain diode stacks give the cascode and load gate lines. The buffer is non-inverting from inp, and pbuf ties out to inn.
 
 ```
- in ──▶ inp ╔════════════╗ drain_p, drain_n   ┌────────────┐
-            ║ pbuf_core  ║◀──────────────────▶│ pbuf_fold  │
- ┌──▶ inn   ║ pair M1 M2 ║ out1, mirror_in    │ MF1 MF2    │
- │          ║ mirror MB  ║◀──────────────────▶│ MP1 MP2    │
- │          ║ and MC     ║                    └────────────┘
+ in ──▶ inp ╔════════════╗ drain_p, drain_n   ╔════════════╗
+            ║ pbuf_core  ║◀──────────────────▶║ pbuf_fold  ║
+ ┌──▶ inn   ║ pair M1 M2 ║ out1, mirror_in    ║ MF1 MF2    ║
+ │          ║ mirror MB  ║◀──────────────────▶║ MP1 MP2    ║
+ │          ║ and MC     ║                    ╚════════════╝
  │          ╚══╤══════╤══╝
  │        tail │      │ out1   ┌─────────────┐
  │             │      ├───────▶│ pbuf_stage2 ├────────┬──▶ out (5 pF)
@@ -20,38 +20,58 @@ The first stage is a folded cascode. An NMOS input pair feeds PMOS folding sourc
                │
  pbuf_ref ── vbp, vbn ──▶ pbuf_bias ── tail, vbp_casc, vbn_casc, vbp_load
 
- ╔═══╗ drawn in layout/pbuf_core.tcl and simulated from its extraction
+ ╔═══╗ drawn in layout/pbuf_core.tcl or layout/pbuf_fold.tcl and simulated from its extraction
  ┌───┐ schematic, with the kit's junction areas and estimated wire loads
 ```
 
 ## Results
 
-The input pair and the cascode mirror (pbuf_core) are drawn as a common-centroid core, and every row below runs with that core extracted by Magic and the other five cells from their schematics. The table is the specification table of `signoff run -j 2 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, the run of the last CI. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
+The input pair with the cascode mirror (pbuf_core) and the folding sources with their cascodes (pbuf_fold) are drawn as two common-centroid blocks, and every row below runs with both blocks extracted by Magic and the other four cells from their schematics. The table is the specification table of `signoff run -j 2 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, the run of the last CI. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 124.4 dB | 122.1 dB | fast_highrc | extracted core |
-| ugf | at least 8 MHz | 11.55 MHz | 9.40 MHz | slow | extracted core |
-| phase_margin | at least 60 deg | 81.2 deg | 66.6 deg | slow_lowrc | extracted core |
-| cmrr | at least 80 dB | 134.1 dB | 128.2 dB | slow_lowrc | extracted core |
-| offset_sigma | at most 1.5 mV | 0.736 mV | 0.737 mV | fast, 40 samples | extracted core |
-| offset_sigma_goal (stretch) | at most 1.0 mV | 0.736 mV | 0.737 mV | fast, 40 samples | extracted core |
-| sys_offset | at most 0.4 mV | 0.003 mV | 0.005 mV | fast | extracted core |
-| noise (stretch) | at most 20 nV/rtHz | 21.9 nV/rtHz | 24.2 nV/rtHz | fast_highrc, missed | extracted core |
-| power | at most 2.2 mW | 1.68 mW | | typ only | extracted core |
-| startup | at most 5 us | 0.001 us | 0.029 us | slow | extracted core |
-| follow_typ | at most 0.5 us | 0.204 us | | typ only | extracted core |
-| follow | at most 1 us | 0.204 us | 0.265 us | slow | extracted core |
-| model_ugf | at most 15% | 3.32% | 4.09% | fast | model, against the extracted core |
-| core_sys_offset | at most 0.4 mV | 0.003 mV | 0.005 mV | fast | extracted core (signoff/pbuf_core.toml) |
+| dc_gain | at least 80 dB | 126.3 dB | 123.2 dB | fast | extracted blocks |
+| ugf | at least 8 MHz | 12.57 MHz | 9.56 MHz | slow | extracted blocks |
+| phase_margin | at least 60 deg | 90.5 deg | 72.7 deg | slow_lowrc | extracted blocks |
+| cmrr | at least 80 dB | 124.9 dB | 122.8 dB | fast | extracted blocks |
+| offset_sigma | at most 1.5 mV | 0.463 mV | 0.466 mV | slow, 40 samples | extracted blocks |
+| offset_sigma_goal (stretch) | at most 1.0 mV | 0.463 mV | 0.466 mV | slow, 40 samples | extracted blocks |
+| sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
+| noise (stretch) | at most 20 nV/rtHz | 16.1 nV/rtHz | 17.8 nV/rtHz | fast_highrc | extracted blocks |
+| power | at most 2.2 mW | 1.68 mW | | typ only | extracted blocks |
+| startup | at most 5 us | 0 us | 0.010 us | slow | extracted blocks |
+| follow_typ | at most 0.5 us | 0.219 us | | typ only | extracted blocks |
+| follow | at most 1 us | 0.219 us | 0.283 us | slow | extracted blocks |
+| model_ugf | at most 15% | 8.78% | 11.07% | fast_highrc | model, against the extracted blocks |
+| core_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted core (signoff/pbuf_core.toml) |
+| fold_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted fold (signoff/pbuf_fold.toml) |
 
-"Extracted core" means pbuf_core from its layout and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the six cells are, and its note names those five. The run's verdict is SIGNOFF PASS pbuf. Every binding row is met at every corner, and the four planted faults of this configuration are caught. The stretch noise row misses at three corners, which signoff prints as a note, since a stretch row gates nothing. It stands in signoff/pending with the project's other open items (the own kit-rule script, and a labelling fault of signoff), and CI prints that list.
+"Extracted blocks" means pbuf_core and pbuf_fold from their layouts and the other cells from their schematics. signoff's own table labels these rows "schematic", since four of the six cells are, and its note names those four. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script, a labelling fault of signoff, and the trimmed version, not built yet) stand in signoff/pending, and CI prints that list.
 
-A 300-sample mismatch run at typ (`make mismatch`) gives an offset sigma of 0.657 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
+The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% now. The datasheet's model section says why and what a trial fit gave.
 
-The core has its own configuration of kind analog, signoff/pbuf_core.toml, with the row core_sys_offset (0.4 mV or less at typ, slow and fast, in the project's own limits file). Its run of 2026-12-25 ends in SIGNOFF PASS pbuf_core: no DRC marker in the kit's deck, an LVS match, the row met, and the layout fault caught. The core measures 78.5 um by 85.9 um over its substrate ring.
+A 300-sample mismatch run at typ (`make mismatch` of 2026-12-25) gives an offset sigma of 0.434 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
-Before the corners were closed, the short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners. Every row held at every crossing, and every device keeps 119 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
+Each drawn block has its own configuration of kind analog with one row in the project's own limits file, 0.4 mV or less at typ, slow and fast: core_sys_offset in signoff/pbuf_core.toml and fold_sys_offset in signoff/pbuf_fold.toml, each the follower's largest abs(out - in) over the input range with that block extracted and the others from their schematics. In the same CI run both end in SIGNOFF PASS (pbuf_core and pbuf_fold): no DRC marker in the kit's deck, an LVS match, the row met, and each block's layout fault caught. The core measures 110.9 um by 89.9 um over its substrate ring, and the fold 74.2 um by 54.9 um.
+
+The short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners (`make crossings` of 2026-12-25, both blocks extracted, the headroom bench on the schematic netlists). Every row held at every crossing, the noise at slow_hot is 19.0 nV/rtHz, and every device keeps 108 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
+
+### Noise and offset
+
+The pair, the folding sources and the mirror bottoms set both the input noise and the random offset. Against the first design, the pair grew to 2.56 times its gate area and the folding sources to three times, each at its W/L, and the mirror bottoms kept their gate area at half their W/L. The larger pair's gate on inn loads out, so Rz grew from 160 to 240 squares to keep the phase margin. The project's own targets for that re-size, each met, follow (design margins of the datasheet).
+
+| Figure | Before | Target | Now | Run |
+|---|---|---|---|---|
+| noise at 10 kHz, five corners | 19.2 to 24.2 nV/rtHz | 20 or less | 14.0 to 17.8 nV/rtHz | make datasheet |
+| noise at 10 kHz, slow_hot | 24.2 nV/rtHz | 20 or less | 19.0 nV/rtHz | make crossings |
+| offset sigma, 40 samples at typ, slow and fast | 0.73 to 0.74 mV | 0.6 mV or less, goal 0.5 | 0.455 to 0.466 mV | make datasheet |
+| offset sigma, 300 samples at typ | 0.657 mV | recorded | 0.434 mV | make mismatch |
+| UGF at slow | 9.40 MHz | no lower | 9.56 MHz | make datasheet |
+| phase margin at slow_lowrc | 66.6 deg | no lower | 72.7 deg | make datasheet |
+| least VDS - VDSAT, signal path, nine corners | 119 mV | 100 mV or more | 108 mV | make crossings |
+| supply power at typ | 1.68 mW | 2.0 mW or less | 1.68 mW | make datasheet |
+
+The figures before the re-size are those of the previous design's sign-off, mismatch and crossing runs, with the core extracted. The runs named for the figures now are of 2026-12-25 with both blocks extracted. The noise shares of each group at every corner, and how they were measured, are in the datasheet. Design failures records the three attempts that the noise at slow_hot took.
 
 ## Running
 
@@ -59,65 +79,73 @@ The project needs these tools, all of which are on the design machine:
 
 - `signoff`, the sign-off command. It judges every row of the specification at its corners and runs the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Magic with the kit's magicrc, which draws the core, and Netgen and KLayout, which signoff uses for LVS and DRC.
+- Magic with the kit's magicrc, which draws the core and the fold, and Netgen and KLayout, which signoff uses for LVS and DRC.
 - Icarus Verilog (`iverilog` and `vvp`), which runs the real-number model.
 - tclsh with tcllib, GNU make and patch.
-- For `make datasheet` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders the core.
+- For `make datasheet` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders both drawn blocks.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, then runs each bench once at typ with nominal devices (`signoff sim`) and prints its figures and its time |
-| `make layout` | draws pbuf_core with layout/pbuf_core.tcl into build/layout/pbuf_core.gds (the GDS is not committed) |
+| `make` | draws both blocks, then runs each bench once at typ with nominal devices (`signoff sim`) and prints its figures and its time |
+| `make layout` | draws pbuf_core and pbuf_fold with layout/pbuf_core.tcl and layout/pbuf_fold.tcl into build/layout/ (the GDS is not committed) |
 | `make test` | the own tests (`tclsh tests/all.tcl`), then the layout, then `signoff run` on every configuration in signoff/ |
-| `make crossings` | the headroom bench at all nine corners and the short benches at the four crossings, outside CI, into doc/corners.rst |
+| `make crossings` | the headroom bench at all nine corners and the short benches (noise among them) at the four crossings, outside CI, into doc/corners.rst |
 | `make mismatch` | the offset bench with 300 mismatch samples at typ, outside CI, recorded in doc/mismatch.rst |
-| `make datasheet` | every bench at the five corners and the sign-off's 40 samples, then the datasheet's tables (doc/characteristics.rst) and plots (doc/*.png), with doc/tables.tcl, doc/plots.tcl and doc/layout_png.py; it needs `make mismatch` first |
+| `make datasheet` | every bench at the five corners, the sign-off's 40 samples and the noise shares, then the datasheet's tables (doc/characteristics.rst) and plots (doc/*.png), with doc/tables.tcl, doc/plots.tcl and doc/layout_png.py; it needs `make mismatch` and `make crossings` first |
 | `.ci/run` | installs what CI uses, runs `make test`, prints signoff/pending and ends with the totals |
 
-To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the core from its schematic, as the headroom bench must, since the extraction renumbers the devices that it probes. `signoff extract signoff/pbuf_core.toml pbuf_core` runs the core's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
+To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the drawn blocks from their schematics, as the headroom and shares benches must, since the extraction renumbers the devices that they probe. `signoff extract signoff/pbuf_core.toml pbuf_core` (or pbuf_fold.toml and pbuf_fold) runs a block's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
 
 ## Cells
 
 | Cell | Contents | Ports |
 |---|---|---|
 | pbuf_core | M1, M2, MB1, MB2, MC1, MC2 and dummies | inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss |
-| pbuf_fold | MF1, MF2, MP1, MP2 | vdd drain_p drain_n mirror_in out1 vbp vbp_casc |
+| pbuf_fold | MF1, MF2, MP1, MP2 and dummies | vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss |
 | pbuf_stage2 | M6, M7 | out1 out vbp_load vdd vss |
-| pbuf_comp | Cc (cap_cmim, 10 pF), Rz (rsil, 160 squares) | out1 out vss |
+| pbuf_comp | Cc (cap_cmim, 10 pF), Rz (rsil, 240 squares) | out1 out vss |
 | pbuf_ref | beta multiplier (rppd), start-up | vdd vss vbp vbn |
 | pbuf_bias | tail sink, cascode bias stacks, M7's gate diode | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load |
 | pbuf_amp | the six blocks and the wire loads between them | inp inn out vdd vss |
 | pbuf | pbuf_amp with out tied to inn | in out vdd vss |
 
-The operating point at typ with the input at 1.9 V is given below, from an ngspice op of the follower bench circuit.
+pbuf_fold's vss port only ties its substrate ring, since its devices all sit in one n-well at vdd. The operating point at typ with the input at 1.9 V is given below, from an ngspice op of the follower bench circuit on the schematic netlists.
 
 | Branch | Current | Note |
 |---|---|---|
-| Reference | 9.5 uA a branch | R of 6.8 kohm on the NMOS side |
-| Tail | 77.5 uA | gm1 of 0.80 mS (gm/Id near 20) |
+| Reference | 9.4 uA a branch | R of 6.8 kohm on the NMOS side |
+| Tail | 77.3 uA | gm1 of 0.78 mS (gm/Id near 20) |
 | Folding sources | 100 uA each | 1.29 times the tail |
-| Stage 2 | 261 uA | gm6 of 1.74 mS, out1 at 0.90 V |
-| Bias stacks | 10 uA each, three of them | |
+| Stage 2 | 260 uA | gm6 of 1.73 mS, out1 at 0.90 V |
+| Bias stacks | 9.4 to 10.3 uA each, three of them | |
 | Start-up pull-up | 1.2 uA | the injection device MS1 leaks 25 fA |
-| Supply | 510 uA | 1.68 mW at 3.3 V |
+| Supply | 509 uA | 1.68 mW at 3.3 V |
 
 The folded cascode with a cascode mirror load follows "FET Cascode Differential Amplifier with Cascode Current Mirror" in Lecture 17, Differential Amplifiers II: Current Mirror Load and Single-Ended Output, and the folded-cascode headroom follows "3. Cascode amplifiers" in Unit 4, Single-ended and differential amplifiers. The numbers here all come from simulation on the kit's models.
 
 ## Layout
 
-layout/pbuf_core.tcl draws the core with Magic's generator for the kit's sg13_hv_nmos, and places and wires every unit from two tables at its top: the sizes, and each unit's drain, gate and source. Five rows run from the bottom up.
+layout/pbuf_core.tcl draws the core with Magic's generator for the kit's sg13_hv_nmos, and layout/pbuf_fold.tcl draws the fold with the one for sg13_hv_pmos. Each places and wires every unit from three tables at its top: the sizes, each unit's drain, gate and source, and the rows. The procedures that both use (the row plan, the unit placement with its straps and gate tracks, the tap rings, the spines and the pins) are in layout/common.tcl. The core has five rows from the bottom up.
 
 | Row | Units, left to right | Dummies |
 |---|---|---|
-| pair, lower | M1a M2a M2b M1b | 20u/1.5u ng=2 at each end |
-| pair, upper | M2c M1c M1d M2d | 20u/1.5u ng=2 at each end |
-| mirror bottoms, lower | MB1a MB2a MB2b MB1b | 16u/3.5u at each end |
-| mirror bottoms, upper | MB2c MB1c MB1d MB2d | 16u/3.5u at each end |
+| pair, lower | M1a M2a M2b M1b | 32u/2.4u ng=2 at each end |
+| pair, upper | M2c M1c M1d M2d | 32u/2.4u ng=2 at each end |
+| mirror bottoms, lower | MB1a MB2a MB2b MB1b | 12u/4.65u at each end |
+| mirror bottoms, upper | MB2c MB1c MB1d MB2d | 12u/4.65u at each end |
 | cascodes | MC1a MC2a MC2b MC1b | 40u/1u ng=4 at each end |
 
-The pair and the mirror bottoms are thus each a common centroid (ABBA over BAAB), the cascodes are symmetric about the centre line, and every unit has the same orientation. Metal2 straps run along each row, one for each drain and source net, and Metal3 spines on the centre line join the rows. The tail is one strap on each pair row, joined by the spine at the centre. A substrate ring surrounds the core and a tie row runs between every two device rows, so every N+ area lies well within 20 um of a tie. The pair's pins are on Metal3 at the bottom edge, mirror_in, out1 and vbn_casc at the top edge, and vss on the ring. The units are drawn as subcells and then flattened, so that the thick-oxide marker merges into one shape.
+The fold has three.
 
-The dummies are shorted to vss, and LVS drops them. The schematic lists the same dummies.
+| Row | Units, left to right | Dummies |
+|---|---|---|
+| cascodes | MP1a MP2a MP2b MP1b | 30u/1u ng=4 at each end |
+| folding sources, lower | MF1a MF2a MF2b MF1b | 28u/4.4u ng=2 at each end |
+| folding sources, upper | MF2c MF1c MF1d MF2d | 28u/4.4u ng=2 at each end |
+
+The pair, the mirror bottoms and the folding sources are thus each a common centroid (ABBA over BAAB), the cascodes are symmetric about the centre line, and every unit has the same orientation. Metal2 straps run along each row, one for each drain and source net, and Metal3 spines join the rows. The drain_p and drain_n spines of each block run the same length, so the two folding nodes see the same wiring. In the core the tail is one strap on each pair row, joined by the spine at the centre, a substrate ring surrounds the block, and a tie row runs between every two device rows, so every N+ area lies well within 20 um of a tie. In the fold every device sits in one n-well with an n+ ring and tie rows at vdd, and the substrate ring lies outside the well. The folding sources carry the whole stage-1 current from vdd, so their vdd straps are 4.15 um wide, reach the well ring at both ends, and run the same length either side of a 3 um vdd spine on the centre line. Pins are on Metal3 at the block edges and vss on each substrate ring. The units are drawn as subcells and then flattened, so that the thick-oxide marker merges into one shape.
+
+The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops them. The schematics list the same dummies.
 
 ## Model
 
@@ -139,33 +167,49 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
 | model | ugf_error_pct (also both crossings and phase margins, and every model parameter) | abs(model crossing / transistor crossing - 1) of the loop gain at 1.9 V, as described under Model |
 
-The offset deck includes the other five cells from their schematic files. signoff/pbuf.toml supplies all six cells and drops those includes, while signoff/pbuf_core.toml supplies only the core from its layout, so the same deck gives core_sys_offset. The datasheet adds three benches in doc/datasheet.toml that no row judges: psrr (out over vdd at 1 mHz, 10 kHz, 100 kHz and 1 MHz), range (a DC sweep of the input from 0 V to vdd, for the inputs at which abs(out - in) stays within 1 mV) and cin (the input admittance at 100 kHz and 1 MHz). One more bench, headroom, runs outside the table above. It prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners.
+The offset deck includes all six cells from their schematic files. signoff drops the includes of the cells that a configuration supplies: signoff/pbuf.toml supplies all six, while signoff/pbuf_core.toml and signoff/pbuf_fold.toml each supply only their block from its layout, so the same deck gives core_sys_offset and fold_sys_offset.
 
-Five faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make.
+The datasheet adds benches in doc/datasheet.toml that no row judges.
+
+| Bench | What is measured |
+|---|---|
+| psrr | out over vdd at 1 mHz, 10 kHz, 100 kHz and 1 MHz |
+| range | a DC sweep of the input from 0 V to vdd, for the inputs at which abs(out - in) stays within 1 mV |
+| cin | the input admittance at 100 kHz and 1 MHz |
+| levels | the loop gain at every 100 mV of input from 0.1 V to vdd - 0.1 V, for the unbroken run of levels about 1.9 V that meets dc_gain, ugf and phase_margin (the limits are read from the locked limits file) |
+| load | the loop gain at loads of 1 to 50 pF, the lowest of the three inputs, and the largest load that keeps 60 deg |
+| shares | the drain-current noise of one unit of the pair, the folding sources and the mirror bottoms, each copied at its twin's operating point, referred to the input at 10 kHz against the .noise total (run with `--schematic`) |
+
+One more bench, headroom, prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners. tests/measure.test and tests/shares.test check the procedures of every bench, each on made-up tables with a known answer.
+
+Six faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. The figures are those of the CI run of 2026-12-25.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fold_mismatch | MF1 drawn 2% wider than MF2 | sys_offset, 2.1 to 3.0 mV |
+| fold_mismatch | MF1's units drawn 2% wider than MF2's in the fold's layout script (the fold is simulated from its extraction, so a schematic slip would change nothing) | sys_offset, 2.17 to 3.13 mV at the five corners |
 | feedback_to_inp | out fed back to inp instead of inn | follow_typ, where the latched follower prints no figure |
-| startup_disabled | MS1's gate tied to vss | startup, no figure at four corners (the reference stays dead) |
-| core_miswire | one unit of MB2 gated from its own drain in the layout script | lvs of signoff/pbuf_core.toml |
-| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 56.0 to 67.9% at the five corners (in a `signoff sim` at typ with the patch applied, the transistors cross at 33.9 MHz and the model at 12.3 MHz) |
+| startup_disabled | MS1's gate tied to vss | startup, no figure at the five corners (the reference stays dead) |
+| core_miswire | one unit of MB2 gated from its own drain in the core's layout script | lvs of signoff/pbuf_core.toml |
+| fold_miswire | one unit of MF1 strapped to drain_n in the fold's layout script | lvs of signoff/pbuf_fold.toml |
+| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 52.4 to 62.1% at the five corners |
 
-Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with the extracted core, which includes signoff's own start-up and the core's extraction.
+Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with both blocks extracted, which includes signoff's own start-up and the blocks' extraction.
 
 | Run | Wall | CPU |
 |---|---|---|
-| layout (Magic draws the core) | 0.4 s | 0.3 s |
-| loop, typ | 5.8 s | 6.5 s |
-| cmrr, typ | 8.7 s | 9.4 s |
-| offset, typ, nominal | 4.4 s | 5.1 s |
-| noise, typ | 4.1 s | 4.8 s |
-| startup, typ | 5.3 s | 6.0 s |
-| follow, typ | 5.6 s | 6.4 s |
-| model, typ (three block runs, Icarus and the loop bench) | 14.8 s | 15.5 s |
-| `make mismatch` then `make datasheet`, 2026-12-25 | 9 min 59 s | 19 min 38 s |
-| CI (.ci/run on a clean clone with an empty HOME, the 45 own tests, then `signoff run -j 2` on both configurations with the layout, DRC, LVS, the model bench and the five faults), run of 2026-12-25 | 320 s (make test), 5 min 19 s in all | 9 min 18 s |
+| layout (Magic draws both blocks) | 0.9 s | 0.8 s |
+| loop, typ | 6.5 s | 7.1 s |
+| cmrr, typ | 6.6 s | 7.3 s |
+| offset, typ, nominal | 4.2 s | 5.0 s |
+| noise, typ | 5.2 s | 5.9 s |
+| startup, typ | 8.1 s | 8.8 s |
+| follow, typ | 7.8 s | 8.5 s |
+| model, typ (three block runs, Icarus and the loop bench) | 19.9 s | 20.6 s |
+| `make crossings`, 2026-12-25 | 2 min 32 s | 2 min 41 s |
+| `make mismatch JOBS=4`, 2026-12-25 | 3 min 49 s | 14 min 57 s |
+| `make datasheet JOBS=6`, 2026-12-25 | 2 min 40 s | 14 min 10 s |
+| CI (.ci/run on a clean clone with an empty HOME, the 80 own tests, then `signoff run -j 2` on the three configurations with the layout, DRC, LVS, the model bench and the six faults), run of 2026-12-25 | 423 s (make test), 7 min 4 s in all | 12 min 11 s |
 
 ## Documents
 
-The documents are in doc/. The [datasheet](doc/datasheet.rst) is written for the engineer who puts pbuf on a chip, with its generated tables and plots. Offset of 300 mismatch samples at typ is the record of `make mismatch`. Design review keeps the findings of the plan's review and of the first cut's review, with the runs that now cover them. Design failures keeps the design and layout failures met so far, with their causes and fixes. Corners and crossings holds the headroom table at all nine corners and the crossing runs.
+The documents are in doc/. The [datasheet](doc/datasheet.rst) is written for the engineer who puts pbuf on a chip, with its generated tables and plots. Offset of 300 mismatch samples at typ is the record of `make mismatch`. Design review keeps the findings of the plan's review, of the first cut's review and of the extended plan's review, with the runs that now cover them (or, for steps not built yet, the rows planned for them). Design failures keeps the design and layout failures met so far, with their causes and fixes. Corners and crossings holds the headroom table at all nine corners and the crossing runs.

@@ -228,8 +228,15 @@ proc run_levels {} {
             continue
         }
         set rows [table loop_$level.dat 3]
+        # a level without a crossing or with positive feedback misses, any other error stops the bench
         if {[catch {measure::loop_figures $rows} result]} {
-            lappend misses [list [expr {[string match "*never falls*" $result] ? "no crossing" : "no negative feedback"}]]
+            if {[string match "*never falls*" $result]} {
+                lappend misses [list "no crossing"]
+            } elseif {[string match "*not negative feedback*" $result]} {
+                lappend misses [list "no negative feedback"]
+            } else {
+                error "levels: $result at $level V"
+            }
             lappend figures ""
             continue
         }

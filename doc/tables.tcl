@@ -271,15 +271,16 @@ proc main {} {
     }
     set hot_log [file join $::crossings_folder noise_slow_hot.log]
     set hot [dict get [rst::bench_line $hot_log noise slow_hot] en_nv]
+    set headroom_logs [glob -nocomplain -directory $::crossings_folder headroom_*.log]
+    if {[llength $headroom_logs] != 9} {
+        error "$::crossings_folder: the headroom bench did not run at nine corners"
+    }
     set least {}
-    foreach log [glob -nocomplain -directory $::crossings_folder headroom_*.log] {
+    foreach log $headroom_logs {
         regexp {headroom_(\w+)\.log$} $log -> corner
         dict for {name value} [rst::bench_line $log headroom $corner] {
             lappend least $value
         }
-    }
-    if {[llength [glob -nocomplain -directory $::crossings_folder headroom_*.log]] != 9} {
-        error "$::crossings_folder: the headroom bench did not run at nine corners"
     }
     set least [tcl::mathfunc::min {*}$least]
     set sigma_values [lmap corner {typ slow fast} {lindex [dict get $sigma40 $corner] 0}]

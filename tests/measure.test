@@ -387,7 +387,7 @@ test largest-load-refused {loads out of order or without their margins are refus
 } -result {1 1}
 
 # A levels folder as levels.sp leaves it, from 1.0 to 2.8 V in 0.1 V steps: pass, or the kind
-# of loop given for a level (dc_gain, ugf, phase_margin, crossing, feedback, missing or garbled)
+# of loop given for a level (dc_gain, ugf, phase_margin, crossing, feedback, zero, missing or garbled)
 proc levels_folder {name given {out 1.9}} {
     set folder [makeDirectory $name]
     write_table [file join $folder op_1.9.dat] " vdd v(in) v(out)" [list [list 3.3 1.9 $out]]
@@ -404,6 +404,7 @@ proc levels_folder {name given {out 1.9}} {
             phase_margin {set loop [loop_rows 2e6 {10 8e6}]}
             crossing {set loop [loop_rows 1e6 {1e9}]}
             feedback {set loop [loop_rows 1e6 {10 2e7} -1]}
+            zero {set loop [loop_rows 0.0 {10 2e7}]}
             missing {continue}
             garbled {
                 file copy [file join $::cases garbled.dat] $path
@@ -455,6 +456,14 @@ test post-levels-failed-levels {a level with no table and a level of positive fe
 dyn_high_v = 2.1
 levels: the low edge is set by no operating point at 1.4 V
 levels: the high edge is set by no negative feedback at 2.2 V}}
+
+test post-levels-zero {a loop gain of exactly zero at one level stops the bench rather than counting as a miss} -setup {
+    set folder [levels_folder levels_zero {2.2 zero}]
+} -body {
+    post_in levels $folder
+} -cleanup {
+    removeDirectory levels_zero
+} -match glob -result {1 {levels: loop gain is zero at * Hz at 2.2 V}}
 
 test post-levels-open {a loop that passes at every level reaches both ends of the sweep} -setup {
     set folder [levels_folder levels_open {}]

@@ -208,7 +208,8 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | `make crossings`, 2026-12-25 | 2 min 32 s | 2 min 41 s |
 | `make mismatch JOBS=4`, 2026-12-25 | 3 min 49 s | 14 min 57 s |
 | `make datasheet JOBS=6`, 2026-12-25 | 2 min 40 s | 14 min 10 s |
-| CI (.ci/run on a clean clone with an empty HOME, the 80 own tests, then `signoff run -j 2` on the three configurations with the layout, DRC, LVS, the model bench and the six faults), run of 2026-12-25 | 423 s (make test), 7 min 4 s in all | 12 min 11 s |
+| CI (.ci/run on a clean clone with an empty HOME, the own tests, then `signoff run -j 2` on the three configurations with the layout, DRC, LVS, the model bench and the six faults), first run of 2026-12-25 (80 own tests) | 423 s (make test), 7 min 4 s in all | 12 min 11 s |
+| the same, last run of 2026-12-25 (81 own tests), timed by CI's own line only | 393 s (make test) | not measured |
 
 ## Documents
 

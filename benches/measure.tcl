@@ -453,3 +453,32 @@ proc measure::largest_load {loads margins limit} {
     }
     return $largest
 }
+
+# Trim DAC from out - in at every level from -N to N (a dict of level to offset): the mean step,
+# and each step as a share of it, the share farthest from 1 and the lowest and highest
+proc measure::trim_figures {offsets} {
+    set levels [lsort -integer [dict keys $offsets]]
+    set low [lindex $levels 0]
+    set high [lindex $levels end]
+    if {[llength $levels] < 3 || $low != -$high} {
+        error "expected levels from -N to N, not [llength $levels] from $low to $high"
+    }
+    if {[llength $levels] != $high - $low + 1} {
+        error "[expr {$high - $low + 1 - [llength $levels]}] levels missing between $low and $high"
+    }
+    set mean [expr {([dict get $offsets $high] - [dict get $offsets $low]) / double($high - $low)}]
+    if {$mean == 0} {
+        error "the end codes give the same offset"
+    }
+
+    set shares {}
+    set worst ""
+    for {set level $low} {$level < $high} {incr level} {
+        set share [expr {([dict get $offsets [expr {$level + 1}]] - [dict get $offsets $level]) / $mean}]
+        lappend shares $share
+        if {$worst eq "" || abs($share - 1) > abs($worst - 1)} {
+            set worst $share
+        }
+    }
+    return [list $mean $worst [lowest $shares] [highest $shares]]
+}

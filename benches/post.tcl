@@ -193,6 +193,54 @@ proc run_shares {} {
     }
 }
 
+# Out - in of the follower at a trim code (0 to 127, trim6 the sign) from a table row, and the
+# code's level, which is positive where it raises out
+proc trim_point {row} {
+    lassign $row code vin vout
+    measure::check_alive "trim" $vin $vout
+    set code [expr {round($code)}]
+    set magnitude [expr {$code % 64}]
+    return [list [expr {$code >= 64 ? -$magnitude : $magnitude}] [expr {$vout - $vin}]]
+}
+
+# The offset moved by each end code
+proc run_trim_range {} {
+    foreach code {0 63 127} {
+        set row [lindex [table code_$code.dat 3] 0]
+        lassign [trim_point [lreplace $row 0 0 $code]] level offset($code)
+    }
+    set down [expr {$offset(0) - $offset(127)}]
+    set up [expr {$offset(63) - $offset(0)}]
+    figure range_mv [expr {[measure::lowest [list $down $up]] * 1e3}]
+    figure range_down_mv [expr {$down * 1e3}]
+    figure range_up_mv [expr {$up * 1e3}]
+    figure step_uv [expr {($up + $down) / 126 * 1e6}]
+}
+
+# Every step over the 127 levels. Sign and magnitude hold zero twice, so the negative zero is
+# only compared with the positive one.
+proc run_trim_steps {} {
+    set rows [table codes.dat 3]
+    if {[llength $rows] != 128} {
+        error "trim_steps: [llength $rows] codes instead of 128"
+    }
+    set offsets {}
+    foreach row $rows {
+        lassign [trim_point $row] level offset
+        if {$level == 0 && [dict exists $offsets 0]} {
+            set negative_zero $offset
+        } else {
+            dict set offsets $level $offset
+        }
+    }
+    lassign [measure::trim_figures $offsets] mean worst lowest highest
+    figure step_uv [expr {$mean * 1e6}]
+    figure step_worst $worst
+    figure step_lowest $lowest
+    figure step_highest $highest
+    figure zero_split_uv [expr {abs($negative_zero - [dict get $offsets 0]) * 1e6}]
+}
+
 # Lower limit of a row of the specification
 proc spec_minimum {row} {
     set handle [open $::limits_file]

@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
+source [file join $root benches ngspice.tcl]
 source [file join $root model loop.tcl]
 
 # the level at which the blocks are characterised and both loops are compared
@@ -34,19 +35,7 @@ proc simulate {name deck {parameters {}}} {
     }
     close $handle
 
-    set log [file join $folder run.log]
-    if {[catch {exec sh -c {cd "$1" && ngspice -b run.sp} sh $folder > $log 2>@1}]} {
-        error "$deck: ngspice failed, see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line] || [string match "*simulation(s) aborted*" $line]} {
-            error "$deck: '$line', see $log"
-        }
-    }
-    return [list $folder $text]
+    return [list $folder [ngspice::run $folder run.sp]]
 }
 
 # The "result NAME VALUE" lines that a block deck echoes, every one of names present

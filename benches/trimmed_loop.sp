@@ -1,0 +1,29 @@
+* pbuf_trimmed, code zero: loop gain by series voltage injection between out and inn
+
+.include cells/pbuf_amp_trimmed.spice
+
+Vdd vdd 0 {vdd}
+Vsrc src 0 1.9
+Rsrc src in 1k
+Cpin in 0 2p
+
+* inn is a gate, so the source between out and inn loads nothing
+Xdut in inn out vdd 0 0 0 0 0 0 0 0 pbuf_amp_trimmed
+Vinj inn out dc 0 ac 1
+Cload out 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach level 1.4 1.9 2.4
+  alter Vsrc dc = $level
+  op
+  wrdata op_{$level}.dat v(in) v(out)
+  ac dec 40 1m 1G
+  let loop_gain = -v(out) / v(inn)
+  wrdata loop_{$level}.dat loop_gain
+end
+.endc
+
+.end

@@ -1,0 +1,299 @@
+# Trim search of pbuf_trimmed: the deck that searches one sample, and the figures from its log
+
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
+namespace eval trim {
+    # the search
+    variable search_temp 27
+    variable search_supply 3.3
+    variable search_level 1.9
+    variable weights {32 16 8 4 2 1}
+    variable largest 63
+
+    # where the found code is held
+    variable temps {-40 27 85}
+    variable supplies {3.0 3.3 3.6}
+    variable levels {1.4 1.9 2.4}
+}
+
+# ngspice lines that put the code SIGN MAGNITUDE (variables or numbers) on the pins, which
+# copy vdd through a gain of 0 or 1, so that a one follows the supply
+proc trim::apply {sign magnitude} {
+    set lines [list "alter Etrim6 gain = $sign"]
+    set bit 0
+    foreach weight {1 2 4 8 16 32} {
+        lappend lines "let gain = floor($magnitude / $weight) - 2 * floor($magnitude / [expr {2 * $weight}])"
+        lappend lines "alter Etrim$bit gain = \$&gain"
+        incr bit
+    }
+    return [join $lines \n]
+}
+
+# The deck: the includes, the follower with its pins on sources, and the control block that
+# searches at 27 C and 3.3 V and then holds the code over temperature, supply and input.
+# Every search point echoes 'trim search SIGN MAGNITUDE ERROR', the search ends with
+# 'trim code SIGN MAGNITUDE', and the held code leaves hold_TEMP.dat for each temperature
+# (sweep, vdd, in, out).
+proc trim::deck {title includes} {
+    variable search_temp
+    variable search_supply
+    variable search_level
+    variable weights
+    variable largest
+    variable temps
+    variable supplies
+    variable levels
+
+    set text "* $title\n"
+    foreach path $includes {
+        append text ".include $path\n"
+    }
+    append text {
+Vdd vdd 0 {vdd}
+Vsrc src 0 1.9
+Rsrc src in 1k
+Cpin in 0 2p
+Xdut in out vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 pbuf_trimmed
+Cload out 0 5p
+Etrim0 trim0 0 vdd 0 0
+Etrim1 trim1 0 vdd 0 0
+Etrim2 trim2 0 vdd 0 0
+Etrim3 trim3 0 vdd 0 0
+Etrim4 trim4 0 vdd 0 0
+Etrim5 trim5 0 vdd 0 0
+Etrim6 trim6 0 vdd 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+}
+    lassign $levels level_low
+    set level_step [expr {([lindex $levels end] - $level_low) / ([llength $levels] - 1)}]
+    set supply_step [expr {([lindex $supplies end] - [lindex $supplies 0]) / ([llength $supplies] - 1)}]
+    append text "
+* search
+option temp=$search_temp
+alter Vdd dc = $search_supply
+alter Vsrc dc = $search_level
+op
+let error = v(out) - v(in)
+echo trim search 0 0 \$&error
+set start = \"\$&error\"
+set found = \"\$&error\"
+
+* out above in wants current into drain_p, the negative sign
+set sign = 0
+if \$start > 0
+  set sign = 1
+end
+set magnitude = 0
+
+* keep each bit while out - in keeps the sign it had at code zero
+foreach weight $weights
+  let next = \$magnitude + \$weight
+  set trial = \"\$&next\"
+[trim::apply {$sign} {$trial}]
+  op
+  let error = v(out) - v(in)
+  echo trim search \$sign \$trial \$&error
+  set trial_error = \"\$&error\"
+  if (v(out) - v(in)) * \$start > 0
+    set magnitude = \$trial
+    set found = \$trial_error
+  end
+end
+
+* the level found lies a whole step short of the crossing at most, so try the next one too
+if \$magnitude < $largest
+  let next = \$magnitude + 1
+  set trial = \"\$&next\"
+[trim::apply {$sign} {$trial}]
+  op
+  let error = v(out) - v(in)
+  echo trim search \$sign \$trial \$&error
+  if abs(v(out) - v(in)) < abs(\$found)
+    set magnitude = \$trial
+  end
+end
+echo trim code \$sign \$magnitude
+
+* hold
+[trim::apply {$sign} {$magnitude}]
+foreach temperature $temps
+  option temp=\$temperature
+  dc Vsrc $level_low [lindex $levels end] $level_step Vdd [lindex $supplies 0] [lindex $supplies end] $supply_step
+  wrdata hold_{\$temperature}.dat v(vdd) v(in) v(out)
+end
+.endc
+
+.end
+"
+    return $text
+}
+
+# The trim lines of a log: the search as {sign magnitude error} and the code as
+# {sign magnitude}, each checked for shape and numbers
+proc trim::read_log {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set search {}
+    set code {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "trim"} {
+            continue
+        }
+        set kind [lindex $words 1]
+        set values [lrange $words 2 end]
+        set counts {search 3 code 2}
+        if {![dict exists $counts $kind] || [llength $values] != [dict get $counts $kind]} {
+            error "$path: unreadable line '$line'"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "$path: not a number in '$line'"
+            }
+        }
+        if {$kind eq "search"} {
+            lappend search $values
+        } elseif {$code ne ""} {
+            error "$path: two code lines"
+        } else {
+            set code $values
+        }
+    }
+    if {[llength $search] == 0} {
+        error "$path: no search"
+    }
+    if {$code eq ""} {
+        error "$path: the search did not end"
+    }
+    return [list $search $code]
+}
+
+# The held points of a run folder as {temp supply input error}, every one present once
+proc trim::read_hold {folder} {
+    variable temps
+    variable supplies
+    variable levels
+    set points {}
+    foreach temp $temps {
+        set rows [measure::read_table [file join $folder hold_$temp.dat] 4]
+        foreach row $rows {
+            lassign $row sweep supply vin vout
+            set key [format "%g %.2f %.2f" $temp $supply $sweep]
+            if {[dict exists $points $key]} {
+                error "$folder: $key held twice"
+            }
+            dict set points $key [list $temp $supply $sweep [expr {$vout - $vin}]]
+        }
+    }
+    foreach temp $temps {
+        foreach supply $supplies {
+            foreach level $levels {
+                set key [format "%g %.2f %.2f" $temp $supply $level]
+                if {![dict exists $points $key]} {
+                    error "$folder: no held point at $temp C, $supply V and $level V"
+                }
+            }
+        }
+    }
+    if {[dict size $points] != [llength $temps] * [llength $supplies] * [llength $levels]} {
+        error "$folder: held points off the grid"
+    }
+    return [dict values $points]
+}
+
+# Successive approximation over the magnitude bits on the sign of out - in, then the neighbour
+# comparison, replayed from the errors of the search lines. Returns {sign magnitude} and fails
+# where the log tried another code than the search would have.
+proc trim::replay {search} {
+    variable weights
+    variable largest
+    set lines $search
+    set next_line {
+        if {[llength $lines] == 0} {
+            error "the search stops early"
+        }
+        set lines [lassign $lines line]
+    }
+
+    eval $next_line
+    lassign $line sign magnitude start
+    if {$sign != 0 || $magnitude != 0} {
+        error "the search does not start at code zero"
+    }
+    set sign [expr {$start > 0 ? 1 : 0}]
+    set magnitude 0
+    set found $start
+    foreach weight $weights {
+        eval $next_line
+        lassign $line trial_sign trial error
+        if {$trial_sign != $sign || $trial != $magnitude + $weight} {
+            error "the search tried $trial_sign $trial where $sign [expr {$magnitude + $weight}] was due"
+        }
+        if {$error * $start > 0} {
+            set magnitude $trial
+            set found $error
+        }
+    }
+    if {$magnitude < $largest} {
+        eval $next_line
+        lassign $line trial_sign trial error
+        if {$trial_sign != $sign || $trial != $magnitude + 1} {
+            error "the neighbour tried is $trial_sign $trial, not $sign [expr {$magnitude + 1}]"
+        }
+        if {abs($error) < abs($found)} {
+            set magnitude $trial
+        }
+    }
+    if {[llength $lines] > 0} {
+        error "the search tried [llength $lines] more codes than it needs"
+    }
+    return [list $sign $magnitude]
+}
+
+# Figures of one sample: the level (positive raises out), the code on trim6 to trim0, out - in
+# at code zero, the residual at the search's own point and the largest held abs(out - in), in V
+proc trim::figures {folder} {
+    variable search_temp
+    variable search_supply
+    variable search_level
+    set path [file join $folder run.log]
+    lassign [read_log $path] search code
+    set hold [read_hold $folder]
+    if {[catch {replay $search} replayed]} {
+        error "$path: $replayed"
+    }
+    lassign $code sign magnitude
+    if {$replayed ne [list [expr {int($sign)}] [expr {int($magnitude)}]]} {
+        error "$path: the search ended on $sign $magnitude, but its own errors lead to $replayed"
+    }
+    set sign [expr {int($sign)}]
+    set magnitude [expr {int($magnitude)}]
+
+    set residual ""
+    set largest 0.0
+    foreach point $hold {
+        lassign $point temp supply level error
+        set largest [expr {max($largest, abs($error))}]
+        if {$temp == $search_temp && abs($supply - $search_supply) < 1e-6 && abs($level - $search_level) < 1e-6} {
+            set residual [expr {abs($error)}]
+        }
+    }
+    if {$residual eq ""} {
+        error "$folder: the code was not held at the search's own point"
+    }
+    return [dict create \
+        level [expr {$sign ? -$magnitude : $magnitude}] \
+        code [expr {64 * $sign + $magnitude}] \
+        untrimmed [lindex $search 0 2] \
+        residual $residual \
+        trimmed $largest]
+}

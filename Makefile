@@ -2,13 +2,14 @@
 
 SHELL := bash
 SIGNOFF ?= signoff
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := loop cmrr offset noise startup follow model
+TRIMMED_BENCHES := search trim_range trim_steps loop offset noise
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout benches crossings mismatch datasheet test unit signoff clean
+.PHONY: all layout benches crossings mismatch trim datasheet test unit signoff clean
 
 all: layout benches
 
@@ -24,6 +25,10 @@ benches:
 	for bench in $(BENCHES); do \
 	  echo "== $$bench"; \
 	  time $(SIGNOFF) sim signoff/pbuf.toml $$bench --corner typ --samples 0 | head -n 1 || exit 1; \
+	done; \
+	for bench in $(TRIMMED_BENCHES); do \
+	  echo "== pbuf_trimmed $$bench"; \
+	  time $(SIGNOFF) sim signoff/pbuf_trimmed.toml $$bench --corner typ --samples 0 | head -n 1 || exit 1; \
 	done
 
 # headroom at every corner, the short benches at the crossings, outside CI
@@ -48,6 +53,15 @@ crossings: layout
 mismatch: layout
 	$(SIGNOFF) sim -j $(JOBS) --out build/mismatch signoff/pbuf.toml offset --corner typ --samples 300 > build/mismatch.log 2>&1 || { cat build/mismatch.log; exit 1; }
 	tclsh doc/mismatch.tcl build/mismatch build/mismatch.log > doc/mismatch.rst
+
+# the trim search on 200 mismatch samples at typ, outside CI, recorded in doc/trim.rst
+# signoff sim exits 1 when a sample misses the stretch row, so the run counts once it has
+# printed its last line, and doc/trim.tcl fails on any sample without its figures.
+TRIM_SAMPLES := 200
+
+trim: layout
+	$(SIGNOFF) sim -j $(JOBS) --out build/trim signoff/pbuf_trimmed.toml search --corner typ --samples $(TRIM_SAMPLES) > build/trim.log 2>&1 || grep -q '^Not a sign-off' build/trim.log || { cat build/trim.log; exit 1; }
+	tclsh doc/trim.tcl build/trim build/trim.log $(TRIM_SAMPLES) > doc/trim.rst
 
 # every bench at the five corners and the sign-off's 40 samples, then the plots and tables;
 # it needs the runs of make mismatch and make crossings

@@ -1,4 +1,5 @@
-* pbuf_trimmed: offset of the follower at code zero and at both end codes, input at 1.9 V
+* pbuf_trimmed: offset of the follower at code zero and at both end codes, input at 1.9 V,
+* at the corner and from -40 to 85 C
 
 .include cells/pbuf_trimmed.spice
 
@@ -24,14 +25,20 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata code_0.dat v(in) v(out)
+dc temp -40 85 62.5
+wrdata drift_0.dat v(in) v(out)
 foreach bit 0 1 2 3 4 5
   alter Etrim{$bit} gain = 1
 end
 op
 wrdata code_63.dat v(in) v(out)
+dc temp -40 85 62.5
+wrdata drift_63.dat v(in) v(out)
 alter Etrim6 gain = 1
 op
 wrdata code_127.dat v(in) v(out)
+dc temp -40 85 62.5
+wrdata drift_127.dat v(in) v(out)
 .endc
 
 .end

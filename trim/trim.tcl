@@ -267,7 +267,6 @@ proc trim::figures {folder} {
     variable search_level
     set path [file join $folder run.log]
     lassign [read_log $path] search code
-    set hold [read_hold $folder]
     if {[catch {replay $search} replayed]} {
         error "$path: $replayed"
     }
@@ -278,6 +277,7 @@ proc trim::figures {folder} {
     set sign [expr {int($sign)}]
     set magnitude [expr {int($magnitude)}]
 
+    set hold [read_hold $folder]
     set residual ""
     set largest 0.0
     foreach point $hold {

@@ -1,0 +1,123 @@
+# Tests of the trim search in trim/trim.tcl, on made-up logs and on a stand-in in ngspice
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root trim trim.tcl]
+source [file join $root benches ngspice.tcl]
+set cases [file join $root tests cases trim]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] pbuf-trim-tests-[pid]]
+file mkdir $scratch
+
+# Search lines of an ideal DAC: out - in = offset + level * step, as the search would try them
+proc search_lines {offset step} {
+    set sign [expr {$offset > 0 ? 1 : 0}]
+    set direction [expr {$sign ? -1 : 1}]
+    set lines [list [list 0 0 $offset]]
+    set magnitude 0
+    set found $offset
+    foreach weight {32 16 8 4 2 1} {
+        set trial [expr {$magnitude + $weight}]
+        set error [expr {$offset + $direction * $trial * $step}]
+        lappend lines [list $sign $trial $error]
+        if {$error * $offset > 0} {
+            set magnitude $trial
+            set found $error
+        }
+    }
+    if {$magnitude < 63} {
+        set trial [expr {$magnitude + 1}]
+        lappend lines [list $sign $trial [expr {$offset + $direction * $trial * $step}]]
+    }
+    return $lines
+}
+
+# The search on the stand-in in ngspice, in a folder of its own, and its figures
+proc run_standin {name offset step {drift 0}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set handle [open [file join $folder header.spice] w]
+    puts $handle ".param vdd=3.3 offset=$offset step=$step drift=$drift"
+    close $handle
+    set handle [open [file join $folder run.sp] w]
+    puts -nonewline $handle [trim::deck "trim search on the stand-in" \
+        [list [file join $folder header.spice] [file join $::cases standin.spice]]]
+    close $handle
+    ngspice::run $folder run.sp
+    return [trim::figures $folder]
+}
+
+proc rounded {figures} {
+    dict with figures {}
+    list $level $code [format %.1f [expr {$untrimmed * 1e6}]] [format %.1f [expr {$residual * 1e6}]] \
+        [format %.1f [expr {$trimmed * 1e6}]]
+}
+
+test replay-known {out 1 mV above in with a 70 uV step ends on the negative level 14} -body {
+    trim::replay [search_lines 1.0e-3 70e-6]
+} -result {1 14}
+
+test replay-neighbour {the neighbour is kept where it lies closer} -body {
+    # level 7 leaves -55 uV and level 8 +15 uV
+    trim::replay [search_lines -0.545e-3 70e-6]
+} -result {0 8}
+
+test replay-swapped-sign {an offset of the other sign gives the mirrored code} -body {
+    list [trim::replay [search_lines 0.545e-3 70e-6]] [trim::replay [search_lines -1.0e-3 70e-6]]
+} -result {{1 8} {0 14}}
+
+test replay-wrong-trial {a log that tried another code than the search would have fails} -body {
+    set lines [search_lines 1.0e-3 70e-6]
+    trim::replay [lreplace $lines 3 3 [list 1 20 1e-5]]
+} -returnCodes error -match glob -result {*tried 1 20 where 1 8 was due}
+
+test replay-short {a search that stops early fails} -body {
+    trim::replay [lrange [search_lines 1.0e-3 70e-6] 0 3]
+} -returnCodes error -match glob -result {*stops early}
+
+test log-missing {a missing log fails} -body {
+    trim::read_log [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*missing}
+
+test log-garbled {a search line with a word in place of a number fails} -body {
+    trim::read_log [file join $cases garbled.log]
+} -returnCodes error -match glob -result {*not a number*}
+
+test log-unfinished {a log without its code line fails} -body {
+    trim::read_log [file join $cases unfinished.log]
+} -returnCodes error -match glob -result {*did not end}
+
+test figures-short-search {a log whose code the search lines do not support fails} -body {
+    set folder [file join $scratch short]
+    file mkdir $folder
+    file copy -force [file join $cases short.log] [file join $folder run.log]
+    trim::figures $folder
+} -returnCodes error -match glob -result {*stops early}
+
+test standin-known {the stand-in 1 mV high with a 70 uV step trims to -14, 20 uV left} -body {
+    rounded [run_standin known 1.0e-3 70e-6]
+} -result {-14 78 1000.0 20.0 20.0}
+
+test standin-both-directions {-0.545 mV walks up and down and keeps the neighbour, level 8} -body {
+    # trials 32, 16 and 8 overshoot, 4, 6 and 7 do not, and 8 is nearer than 7
+    rounded [run_standin both -0.545e-3 70e-6]
+} -result {8 8 -545.0 15.0 15.0}
+
+test standin-drift {1 uV/K of drift after the trim leaves 73 uV at 85 C} -body {
+    rounded [run_standin drift -0.545e-3 70e-6 1e-6]
+} -result {8 8 -545.0 15.0 73.0}
+
+test standin-swapped-dac {a DAC that moves out the wrong way runs to the end code, 5.41 mV left} -body {
+    rounded [run_standin swapped 1.0e-3 -70e-6]
+} -result {-63 127 1000.0 5410.0 5410.0}
+
+test hold-missing {a missing hold table fails} -body {
+    set folder [file join $scratch known]
+    file delete [file join $folder hold_85.dat]
+    trim::figures $folder
+} -returnCodes error -match glob -result {*hold_85.dat: missing}
+
+cleanupTests
+file delete -force $scratch

@@ -482,3 +482,74 @@ proc measure::trim_figures {offsets} {
     }
     return [list $mean $worst [lowest $shares] [highest $shares]]
 }
+
+# Time in us, for messages
+proc measure::us {time} {
+    return [format %.4g [expr {$time * 1e6}]]
+}
+
+# Recovery of the follower after a capacitor is switched onto out at connect, from rows of time,
+# in and out: how far out dips below its value at the connect, and for each band the time from the
+# connect until out - in stays within that band of its value before the connect. We compare with
+# out - in before the connect rather than with zero, so that a sample's own offset is not counted.
+proc measure::kick_figures {rows connect bands} {
+    set times {}
+    set errors {}
+    set outputs {}
+    set before ""
+    foreach row $rows {
+        lassign $row time vin vout
+        lappend times $time
+        lappend errors [expr {$vout - $vin}]
+        lappend outputs $vout
+        if {$time <= $connect} {
+            set before [list $vin $vout]
+        }
+    }
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    if {$before eq "" || $end <= $connect} {
+        error "kick: the run from [us $start] to [us $end] us does not hold the connect at [us $connect] us"
+    }
+    lassign $before vin vout
+    check_alive "kick" $vin $vout
+    set reference [expr {$vout - $vin}]
+    set start_out $vout
+
+    # quiet before the connect
+    set quiet [expr {0.1 * [lowest $bands]}]
+    foreach time $times error $errors {
+        if {$time > $connect} {
+            break
+        }
+        if {abs($error - $reference) > $quiet} {
+            error "kick: out - in moves by [format %.4f [expr {($error - $reference) * 1e3}]] mV at [us $time] us, before the connect"
+        }
+    }
+
+    set dip 0.0
+    foreach time $times vout $outputs {
+        if {$time > $connect} {
+            set dip [expr {max($dip, $start_out - $vout)}]
+        }
+    }
+    if {$dip <= [highest $bands]} {
+        error "kick: out dips by only [format %.4f [expr {$dip * 1e3}]] mV after the connect, so the capacitor took no charge"
+    }
+    lassign [lindex $rows end] time vin vout
+    check_alive "kick" $vin $vout
+
+    # Every band must hold over the last fifth of the run. A later crossing could be the start
+    # of a slow tail that the run cuts off, so it gives no figure.
+    set results [list $dip]
+    set deltas [lmap error $errors {expr {$error - $reference}}]
+    set latest [expr {$start + 0.8 * ($end - $start)}]
+    foreach band $bands {
+        set settled [last_outside $times $deltas 0 $band $connect]
+        if {$settled > $latest} {
+            error "kick: out - in is outside [format %g [expr {$band * 1e3}]] mV at [us $settled] us, too close to the run's end at [us $end] us"
+        }
+        lappend results [expr {$settled - $connect}]
+    }
+    return $results
+}

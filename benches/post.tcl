@@ -9,6 +9,9 @@ set levels {1.4 1.9 2.4}
 set follow_edges {0.2e-6 1.7e-6}
 set follow_end 3.2e-6
 
+# connect edge of kick.sp and trimmed_kick.sp
+set kick_connect 0.5e-6
+
 # loads of load.sp in pF
 set loads {1 2 5 10 20 30 50}
 
@@ -143,6 +146,26 @@ proc run_follow {} {
     figure overshoot_mv [expr {[measure::highest [list $rise_overshoot $fall_overshoot]] * 1e3}]
 }
 
+# Recovery after the kick at each input, named as 1v4 for 1.4 V, and the worst of the three
+proc run_kick {} {
+    set dips {}
+    set fine {}
+    set coarse {}
+    foreach level $::levels {
+        lassign [measure::kick_figures [table kick_$level.dat 3] $::kick_connect {1e-4 1e-3}] dip settle_fine settle_coarse
+        set name [string map {. v} $level]
+        figure dip_${name}_mv [expr {$dip * 1e3}]
+        figure settle_100uv_${name}_ns [expr {$settle_fine * 1e9}]
+        figure settle_1mv_${name}_ns [expr {$settle_coarse * 1e9}]
+        lappend dips $dip
+        lappend fine $settle_fine
+        lappend coarse $settle_coarse
+    }
+    figure dip_mv [expr {[measure::highest $dips] * 1e3}]
+    figure settle_100uv_ns [expr {[measure::highest $fine] * 1e9}]
+    figure settle_1mv_ns [expr {[measure::highest $coarse] * 1e9}]
+}
+
 proc run_psrr {} {
     lassign [operating_point 1.9] vin vout
     measure::check_alive "psrr" $vin $vout
@@ -215,6 +238,27 @@ proc run_trim_range {} {
     figure range_down_mv [expr {$down * 1e3}]
     figure range_up_mv [expr {$up * 1e3}]
     figure step_uv [expr {($up + $down) / 126 * 1e6}]
+
+    # the mean step from -40 to 85 C, and its change over that range against its value at 27 C
+    foreach code {0 63 127} {
+        set rows [table drift_$code.dat 3]
+        if {[llength $rows] != 3} {
+            error "trim_range: [llength $rows] temperatures for code $code instead of 3"
+        }
+        set drift($code) {}
+        foreach row $rows {
+            lassign $row temp vin vout
+            measure::check_alive "trim_range" $vin $vout
+            lappend drift($code) [expr {$vout - $vin}]
+        }
+    }
+    foreach name {cold room hot} index {0 1 2} {
+        set step($name) [expr {([lindex $drift(63) $index] - [lindex $drift(127) $index]) / 126}]
+    }
+    figure step_cold_uv [expr {$step(cold) * 1e6}]
+    figure step_room_uv [expr {$step(room) * 1e6}]
+    figure step_hot_uv [expr {$step(hot) * 1e6}]
+    figure step_drift_pct [expr {($step(hot) - $step(cold)) / $step(room) * 100}]
 }
 
 # Every step over the 127 levels. Sign and magnitude hold zero twice, so the negative zero is

@@ -576,5 +576,65 @@ test post-load-dead {a follower latched at one input prints no figure} -setup {
     removeDirectory load_dead
 } -match glob -result {0 {load: no figure*}}
 
+# Follower at level with its own offset, kicked by dip at landing (5 ns after the connect at
+# 0.5 us) and recovering with tau, on a 1 ns grid
+proc kick_rows {level offset dip tau end} {
+    set landing 505e-9
+    set rows {}
+    for {set step 0} {$step <= round($end / 1e-9)} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set vout [expr {$level + $offset}]
+        if {$time >= $landing - 1e-15} {
+            set vout [expr {$vout - $dip * exp(-($time - $landing) / $tau)}]
+        }
+        lappend rows [list $time $level $vout]
+    }
+    return $rows
+}
+
+test kick-exponential {a 0.5 V dip with tau 20 ns is back within 0.1 and 1 mV at 5 ns + tau ln(5000) and ln(500), whatever the offset} -body {
+    lassign [measure::kick_figures [kick_rows 1.9 0.4e-3 0.5 20e-9 3e-6] 0.5e-6 {1e-4 1e-3}] dip fine coarse
+    list [format %.1f [expr {$dip * 1e3}]] [format %.1f [expr {$fine * 1e9}]] [format %.1f [expr {$coarse * 1e9}]]
+} -result {500.0 175.3 129.3}
+
+test kick-short-run {a run that ends before the connect gives no figure} -body {
+    measure::kick_figures [kick_rows 1.9 0 0.5 20e-9 0.4e-6] 0.5e-6 {1e-4 1e-3}
+} -returnCodes error -match glob -result {*does not hold the connect*}
+
+test kick-no-dip {a capacitor that takes no charge gives no figure} -body {
+    measure::kick_figures [kick_rows 1.9 0 0 20e-9 3e-6] 0.5e-6 {1e-4 1e-3}
+} -returnCodes error -match glob -result {*took no charge}
+
+test kick-late {out that enters the 0.1 mV band only in the run's last fifth gives no figure} -body {
+    # tau 250 ns: within 1 mV at 2.06 us, within 0.1 mV at 2.63 us, after 2.4 us
+    measure::kick_figures [kick_rows 1.9 0 0.5 250e-9 3e-6] 0.5e-6 {1e-4 1e-3}
+} -returnCodes error -match glob -result {*outside 0.1 mV at 2.63* us, too close to the run's end at 3 us}
+
+test kick-moves-before {out that moves by 50 uV before the connect gives no figure} -body {
+    set rows {}
+    foreach row [kick_rows 1.9 0 0.5 20e-9 3e-6] {
+        lassign $row time vin vout
+        if {$time > 0.3e-6 && $time < 0.32e-6} {
+            set vout [expr {$vout + 50e-6}]
+        }
+        lappend rows [list $time $vin $vout]
+    }
+    measure::kick_figures $rows 0.5e-6 {1e-4 1e-3}
+} -returnCodes error -match glob -result {*moves by 0.0500 mV at 0.3 us, before the connect}
+
+test post-kick {each input's figures under its own name, then the worst of the three} -setup {
+    set folder [makeDirectory kick_known]
+    foreach level {1.4 1.9 2.4} dip {0.3 0.5 0.4} tau {20e-9 10e-9 30e-9} {
+        write_table [file join $folder kick_$level.dat] " time v(in) v(out)" [kick_rows $level -0.2e-3 $dip $tau 3e-6]
+    }
+} -body {
+    set values [post_figures [lindex [post_in kick $folder] 1]]
+    lmap name {dip_1v4_mv settle_100uv_1v9_ns settle_1mv_2v4_ns dip_mv settle_100uv_ns settle_1mv_ns} {
+        format %.1f [dict get $values $name]
+    }
+} -cleanup {
+    removeDirectory kick_known
+} -result {300.0 90.2 184.7 500.0 253.8 184.7}
+
 cleanupTests
 file delete -force $scratch

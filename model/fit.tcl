@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# pbuf model bench: block runs at one corner, then the model's loop gain against the transistors'
+# pbuf model bench: block runs at one corner, then the model's loop gain and trim step against the transistors'
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
@@ -63,6 +63,47 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# Whether the corner's netlist holds the offset-trim DAC, as the trimmed version's does
+proc holds_trim {} {
+    global env
+    set handle [open $env(SIGNOFF_NETLIST)]
+    set text [read $handle]
+    close $handle
+    return [regexp -line -nocase {^\s*\.subckt\s+pbuf_trim\s} $text]
+}
+
+# The DAC alone at full magnitude, then the transistors' mean step by the range bench, as its
+# post does: the end codes 63 and 127 are 126 steps apart.
+proc fit_trim {gm1 v_drain} {
+    set trim [results [simulate trim model/trim.sp [list v_drain $v_drain]] \
+        {i_n_low i_p_low idd_low i_n_high i_p_high idd_high}]
+    dict with trim {}
+
+    # trim6 low must feed drain_n, which raises out, as the model has it
+    if {$i_n_low <= 0 || $i_p_high <= 0 || abs($i_p_low) > 0.01 * $i_n_low || abs($i_n_high) > 0.01 * $i_p_high} {
+        error "the DAC does not steer by trim6 as the model has it (drain_n and drain_p take $i_n_low and $i_p_low A with trim6 low, $i_n_high and $i_p_high A with it high)"
+    }
+    set unit [expr {($i_n_low + $i_p_high) / 126}]
+    set step [expr {$unit / $gm1}]
+
+    set folder [lindex [simulate trim_range benches/trim_range.sp] 0]
+    foreach code {0 63 127} {
+        lassign [lindex [measure::read_table [file join $folder code_$code.dat] 3] 0] scale vin vout
+        measure::check_alive "trim_range" $vin $vout
+        set offset($code) [expr {$vout - $vin}]
+    }
+    if {!($offset(63) > $offset(0) && $offset(0) > $offset(127))} {
+        error "the transistors' end codes do not move out as the model has it (out - in [format %.4f [expr {$offset(127) * 1e3}]], [format %.4f [expr {$offset(0) * 1e3}]] and [format %.4f [expr {$offset(63) * 1e3}]] mV at codes 127, 0 and 63)"
+    }
+    set transistor_step [expr {($offset(63) - $offset(127)) / 126}]
+
+    figure trim_step_error_pct [expr {100 * abs($step / $transistor_step - 1)}]
+    figure trim_step_uv [expr {$step * 1e6}]
+    figure transistor_step_uv [expr {$transistor_step * 1e6}]
+    figure trim_unit_na [expr {$unit * 1e9}]
+    figure idd_trim_ua [expr {($idd_low + $idd_high) / 2 * 1e6}]
+}
+
 proc main {} {
     global env level root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
@@ -71,11 +112,13 @@ proc main {} {
         }
     }
 
+    set trimmed [holds_trim]
+
     # stage 2 first, since it sets the out1 level that stage 1 and pbuf_comp sit at
     set stage2 [results [simulate stage2 model/stage2.sp] {v1 i7 vsat6 vsat7 gm6 g2 c2_low g2_high c2_high}]
     set v1 [dict get $stage2 v1]
     set stage1 [results [simulate stage1 model/stage1.sp [list v1 $v1]] \
-        {i_out1 itail idd gm1 gm1_high_re gm1_high_im g1 c1 cin}]
+        {i_out1 itail idd v_drain_p gm1 gm1_high_re gm1_high_im g1 c1 cin}]
     set comp [results [simulate comp model/comp.sp [list v1 $v1]] {rz cc}]
 
     dict with stage1 {}
@@ -117,8 +160,8 @@ proc main {} {
     set log [loop::run [file join $env(SIGNOFF_DIR) model] $parameters $env(SIGNOFF_VDD)]
     lassign [loop::unity [loop::read_tones $log]] model_ugf model_pm
 
-    # the transistors' loop, by the loop bench itself
-    set loop [lindex [simulate loop benches/loop.sp] 0]
+    # the transistors' loop, by the loop bench itself, the trimmed version's at code zero
+    set loop [lindex [simulate loop [expr {$trimmed ? "benches/trimmed_loop.sp" : "benches/loop.sp"}]] 0]
     lassign [lindex [measure::read_table [file join $loop op_$level.dat] 3] 0] scale vin vout
     measure::check_alive "loop" $vin $vout
     lassign [measure::loop_figures [measure::read_table [file join $loop loop_$level.dat] 3]] gain ugf pm
@@ -150,6 +193,10 @@ proc main {} {
     figure idd_ua [expr {$IDD * 1e6}]
     figure vos_sys_uv [expr {$VOS_SYS * 1e6}]
     figure slew_v_per_us [expr {$ITAIL / $CC * 1e-6}]
+
+    if {$trimmed} {
+        fit_trim $GM1 $v_drain_p
+    }
 }
 
 if {[catch main message]} {

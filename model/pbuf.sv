@@ -1,11 +1,13 @@
-// pbuf real-number model: the two-stage amplifier and the unity-gain buffer around it
+// pbuf real-number model: the two-stage amplifier, the unity-gain buffer around it and the
+// trimmed buffer
 //
 // pbuf_amp integrates its node equations by forward Euler at a fixed step of STEP_PS.
 // The fastest time constant is the nulling resistor against out1 (RZ times C1, about
 // 0.47 ns), so the step must stay far below it. At the typ parameters a 10 ps step gives
 // the loop gain at 10 MHz within 0.01% of a 5 ps run. The defaults are the typ set that
 // model/fit.tcl printed (make datasheet, 2026-12-25), and the fit prints the set for
-// every corner. Give each instance its own SEED, or every copy draws
+// every corner. pbuf_trimmed's TRIM_STEP and IDD_TRIM are the typ figures of the same fit on
+// the trimmed version's netlist. Give each instance its own SEED, or every copy draws
 // the same random offset.
 
 `timescale 1ps / 1fs
@@ -139,6 +141,100 @@ module pbuf #(
 
     pbuf_amp #(.CLOAD(CLOAD), .SEED(SEED)) amp (
         .inp(in), .inn(out), .vdd(vdd), .vss(vss), .out(out), .idd(idd)
+    );
+
+endmodule
+
+
+// one trim pin's buffer, a Schmitt trigger whose thresholds follow the supply
+// (2.03 V rising and 1.17 V falling at 3.3 V)
+module pbuf_trim_pin #(
+    parameter string NAME = "trim"
+) (
+    input real pin,
+    input real vdd,
+    input real vss,
+    output logic on
+);
+
+    localparam real RISE = 2.03 / 3.3;
+    localparam real FALL = 1.17 / 3.3;
+
+    bit mid_warned = 0;
+
+    initial
+        on = 0;
+
+    // An unpowered trigger holds its state, so the pins may be set before the supply.
+    always @(pin or vdd or vss) begin
+        if (vdd > vss) begin
+            if (pin - vss >= RISE * (vdd - vss)) begin
+                on = 1;
+                mid_warned = 0;
+            end else if (pin - vss <= FALL * (vdd - vss)) begin
+                on = 0;
+                mid_warned = 0;
+            end else begin
+                if (!mid_warned)
+                    $warning("pbuf_trimmed: %s at %0.3f V sits between the thresholds and holds %0d", NAME, pin - vss, on);
+                mid_warned = 1;
+            end
+        end
+    end
+
+endmodule
+
+
+// the trimmed buffer: pbuf with the offset-trim DAC's pins, trim6 the sign and trim0 to trim5
+// the magnitude, so out - in moves by the code times TRIM_STEP
+module pbuf_trimmed #(
+    parameter real CLOAD = 5.0e-12,
+    parameter integer SEED = 1,
+    parameter real TRIM_STEP = 73.95e-6,  // V, input-referred, the DAC's unit current over GM1
+    parameter real IDD_TRIM = 16.86e-6    // A, the DAC's own, the same at every code
+) (
+    input real in,
+    input real vdd,
+    input real vss,
+    input real trim0,
+    input real trim1,
+    input real trim2,
+    input real trim3,
+    input real trim4,
+    input real trim5,
+    input real trim6,
+    output real out,
+    output real idd
+);
+
+    wire [6:0] code;
+
+    pbuf_trim_pin #(.NAME("trim0")) pin0 (.pin(trim0), .vdd(vdd), .vss(vss), .on(code[0]));
+    pbuf_trim_pin #(.NAME("trim1")) pin1 (.pin(trim1), .vdd(vdd), .vss(vss), .on(code[1]));
+    pbuf_trim_pin #(.NAME("trim2")) pin2 (.pin(trim2), .vdd(vdd), .vss(vss), .on(code[2]));
+    pbuf_trim_pin #(.NAME("trim3")) pin3 (.pin(trim3), .vdd(vdd), .vss(vss), .on(code[3]));
+    pbuf_trim_pin #(.NAME("trim4")) pin4 (.pin(trim4), .vdd(vdd), .vss(vss), .on(code[4]));
+    pbuf_trim_pin #(.NAME("trim5")) pin5 (.pin(trim5), .vdd(vdd), .vss(vss), .on(code[5]));
+    pbuf_trim_pin #(.NAME("trim6")) pin6 (.pin(trim6), .vdd(vdd), .vss(vss), .on(code[6]));
+
+    // The DAC's current at a folding node is placed as an input-referred shift at the pair's
+    // inverting input, where the model checks no range, so a trimmed input at 1.4 V does not
+    // warn. Current into drain_n (trim6 low) raises out.
+    real shift = 0.0;
+    real inn;
+    real idd_amp;
+
+    always @(code)
+        shift = (code[6] ? -1.0 : 1.0) * code[5:0] * TRIM_STEP;
+
+    always @(out or shift)
+        inn = out - shift;
+
+    always @(idd_amp)
+        idd = idd_amp + IDD_TRIM;
+
+    pbuf_amp #(.CLOAD(CLOAD), .SEED(SEED)) amp (
+        .inp(in), .inn(inn), .vdd(vdd), .vss(vss), .out(out), .idd(idd_amp)
     );
 
 endmodule

@@ -20,9 +20,11 @@ op
 let i_out1 = i(vgate)
 let itail = @n.xbias.xmt.nsg13_hv_nmos[ids]
 let idd = -i(vdd)
+let v_drain_p = v(drain_p)
 echo result i_out1 $&i_out1
 echo result itail $&itail
 echo result idd $&idd
+echo result v_drain_p $&v_drain_p
 
 * transconductance at 1 kHz and at 10 MHz, where the folding nodes and the mirror lag
 alter Vsrc ac = 1

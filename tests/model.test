@@ -1,4 +1,4 @@
-# Tests of the model's loop-gain crossing in model/loop.tcl and model/loop_tb.sv
+# Tests of the model's loop-gain crossing in model/loop.tcl and model/loop_tb.sv, and of its trim pins
 
 package require tcltest
 namespace import ::tcltest::*
@@ -90,6 +90,47 @@ test model-inverted {the model with its pair's sign swapped latches, and no cros
     set log [loop::run [file join $scratch inverted] [integrator_parameters $gm1] 3.3]
     loop::unity [loop::read_tones $log]
 } -returnCodes error -match regexp -result {not negative feedback|already below 1}
+
+# trim_tb in Icarus in a folder of its own, with parameters set by defparam: vvp's exit code
+# and its log
+proc run_trim_tb {name parameters} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set handle [open [file join $folder parameters.sv] w]
+    puts $handle "module trim_parameters;"
+    dict for {parameter value} $parameters {
+        puts $handle "    defparam $parameter = $value;"
+    }
+    puts $handle "endmodule"
+    close $handle
+
+    set image [file join $folder trim.vvp]
+    set log [file join $folder trim.log]
+    exec iverilog -g2012 -s trim_tb -s trim_parameters -o $image \
+        [file join $::root model pbuf.sv] [file join $::root model trim_tb.sv] \
+        [file join $folder parameters.sv]
+    set failed [catch {exec vvp -n $image > $log 2>@1}]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [list $failed $text]
+}
+
+test trim-codes {the trimmed model moves out - in by the level times TRIM_STEP, and a slow pin warns once each way} -body {
+    lassign [run_trim_tb codes {}] failed text
+    list $failed [regexp -line {^trim_tb: pass, 9 codes within} $text] \
+        [regexp -all {trim0 at \S+ V sits between the thresholds} $text]
+} -result {0 1 2}
+
+test trim-wrong-step {the testbench fails on an expected step 5% above the model's} -body {
+    lassign [run_trim_tb wrong_step {trim_tb.dut.TRIM_STEP 70e-6 trim_tb.EXPECTED_STEP 73.5e-6}] failed text
+    list $failed [regexp {FATAL.*code 1 moves out - in by 70.000 uV instead of 73.500 uV} $text] [regexp {trim_tb: pass} $text]
+} -result {1 1 0}
+
+test trim-swapped-sign {the testbench fails when the expected step has the other sign} -body {
+    lassign [run_trim_tb swapped_sign {trim_tb.dut.TRIM_STEP 70e-6 trim_tb.EXPECTED_STEP -70e-6}] failed text
+    list $failed [regexp {FATAL} $text] [regexp {trim_tb: pass} $text]
+} -result {1 1 0}
 
 cleanupTests
 file delete -force $scratch

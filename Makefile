@@ -9,7 +9,7 @@ TRIMMED_BENCHES := search trim_range trim_steps loop offset noise
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout benches crossings mismatch trim datasheet test unit signoff clean
+.PHONY: all layout benches crossings mismatch trim datasheet datasheet_trimmed test unit signoff clean
 
 all: layout benches
 
@@ -81,10 +81,22 @@ datasheet: layout
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet doc/datasheet.toml $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet.log 2>&1 || grep -q '^Not a sign-off' build/datasheet.log || { cat build/datasheet.log; exit 1; }
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_samples doc/datasheet.toml offset --corner typ,slow,fast --samples 40 > build/datasheet_samples.log 2>&1 || { cat build/datasheet_samples.log; exit 1; }
 	$(SIGNOFF) sim -j $(JOBS) --schematic --out build/datasheet_shares doc/datasheet.toml shares --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_shares.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_shares.log || { cat build/datasheet_shares.log; exit 1; }
-	tclsh doc/plots.tcl build/datasheet/spec build/mismatch/spec/offset doc
+	tclsh doc/plots.tcl pbuf build/datasheet/spec build/mismatch/spec/offset doc
 	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_core.gds doc/pbuf_core.png
 	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_fold.gds doc/pbuf_fold.png
 	tclsh doc/tables.tcl build/datasheet build/datasheet_samples build/mismatch build/datasheet_shares build/crossings > doc/characteristics.rst
+
+# the trimmed version's benches and the kick of both buffers at the five corners, then their
+# plots and tables; it needs the run of make trim
+TRIMMED_DATASHEET_BENCHES := trim_range trim_steps loop offset noise model kick
+
+datasheet_trimmed: layout
+	@command -v gnuplot > /dev/null || { echo "make datasheet_trimmed: gnuplot is missing, install it with apt-get install gnuplot-nox"; exit 1; }
+	@test -f build/trim.log || { echo "make datasheet_trimmed: run make trim first, the histogram needs its samples"; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_kick doc/datasheet.toml kick --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_kick.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_kick.log || { cat build/datasheet_kick.log; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_trimmed doc/datasheet_trimmed.toml $(TRIMMED_DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_trimmed.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_trimmed.log || { cat build/datasheet_trimmed.log; exit 1; }
+	tclsh doc/plots.tcl trimmed build/datasheet_kick/spec build/datasheet_trimmed/spec build/trim/spec/search doc
+	tclsh doc/trimmed.tcl build/datasheet_trimmed build/datasheet_kick build/trim > doc/trimmed.rst
 
 test: unit signoff
 

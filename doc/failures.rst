@@ -153,3 +153,46 @@ project. The last one is the design now in cells/.
    1.4u. That gives 16.07 at typ, 17.83 at fast_highrc and 19.00 at slow_hot,
    with every mirror device 108 mV or more above Vdsat at the nine corners,
    phase margin 74.7 deg at slow_lowrc and 9.67 MHz at slow.
+
+Trim unit current with no CTAT part
+-----------------------------------
+
+In the first draft of pbuf_trim the follower MV2 had its gate on a net of its
+own instead of MV1's drain, so the loop that puts MV1's Vsg across RV never
+closed. MV2 carried 0.1 pA, and the whole unit current came from the reference
+share MQ, which rose by 14% from 27 to 85 C like the reference itself. With
+MV2's gate on ctat_drive, RV carries 8.0 uA at typ and the unit current moves
+by +3.3% at -40 C and -2.9% at 85 C, which is what the flat step needs (DAC
+block with pbuf_ref on the schematics, typ, three temperatures).
+
+Unit-current loop at 25 deg of phase margin
+-------------------------------------------
+
+The MOS capacitor that compensates the MV1 and MV2 loop was first written with
+its gate on vdd and its drain on ctat_drive, so it was only a drain junction.
+Opened at MV2's gate in a design-time copy of the cell, the loop crossed at
+130 to 180 MHz with 22 to 27 deg of phase margin at the five corners. With the
+capacitor's gate on ctat_drive (0.47 pF of inverted PMOS gate) it crosses at
+4.5 to 6.0 MHz with 88 deg.
+
+Trim pins drawing 94 uA at mid-supply
+-------------------------------------
+
+The first pin buffer was a Schmitt trigger of 0.5 um devices, which drew up to
+94 uA from the supply while its pin sat between the thresholds (DC sweep of the
+pin at typ). A fuse that is read before it has settled can leave a pin there,
+and there are seven pins. The trigger's devices are now 4 and 8 um long, which
+holds the current to 5.6 uA at worst and keeps 0.9 V of hysteresis (thresholds
+2.03 and 1.17 V at 3.3 V).
+
+128 operating points in three minutes
+-------------------------------------
+
+The first DAC bench set each of the 128 codes with alter and ran op, and took
+2 min 56 s at typ with the core and the fold extracted. Every op starts from
+zero and needs dynamic gmin stepping, about 1.4 s each. The code is now the
+swept source of one DC sweep, decoded into the seven pins, so each code starts
+from the last one's solution, and the bench takes 62 s. The trim search keeps
+separate operating points for its eight search steps, since each depends on the
+last, and holds the found code with three DC sweeps of input and supply, one at
+each temperature.

@@ -1,14 +1,23 @@
 #!/usr/bin/env tclsh
-# Datasheet plots from the run folders of make datasheet and make mismatch, drawn by gnuplot
+# Datasheet plots from the run folders of make datasheet, make mismatch and make trim, drawn
+# by gnuplot
 #
-# usage: tclsh doc/plots.tcl RUNS MISMATCH OUT
+# usage: tclsh doc/plots.tcl pbuf RUNS MISMATCH OUT
+#        tclsh doc/plots.tcl trimmed KICK TRIMMED SEARCH OUT
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
 
-lassign $argv runs mismatch out
-if {$out eq ""} {
-    puts stderr "usage: tclsh doc/plots.tcl RUNS MISMATCH OUT"
+set choice [lindex $argv 0]
+if {$choice eq "pbuf" && [llength $argv] == 4} {
+    lassign $argv choice runs mismatch out
+    set plots {plot_loop plot_follow plot_noise plot_startup plot_offsets plot_load}
+} elseif {$choice eq "trimmed" && [llength $argv] == 5} {
+    lassign $argv choice runs trimmed search out
+    set plots {plot_trim plot_kick}
+} else {
+    puts stderr "usage: tclsh doc/plots.tcl pbuf RUNS MISMATCH OUT"
+    puts stderr "       tclsh doc/plots.tcl trimmed KICK TRIMMED SEARCH OUT"
     exit 1
 }
 if {[auto_execok gnuplot] eq ""} {
@@ -19,8 +28,11 @@ set work [file join $runs plots]
 file mkdir $work
 
 # A run folder of one bench at one corner, which must hold its table
-proc table_path {bench corner name} {
-    set path [file join $::runs $bench $corner $name]
+proc table_path {bench corner name {runs ""}} {
+    if {$runs eq ""} {
+        set runs $::runs
+    }
+    set path [file join $runs $bench $corner $name]
     if {![file readable $path]} {
         error "$path: missing, so the plot cannot be drawn"
     }
@@ -184,13 +196,71 @@ plot '$data' using (bin(\$1)):(1.0) smooth frequency with boxes title '$count sa
 }]
 }
 
+# Untrimmed and trimmed offset of every sample of make trim, from each sample's command.log
+proc plot_trim {} {
+    set untrimmed {}
+    set trimmed {}
+    foreach log [lsort -dictionary [glob -nocomplain -directory $::search typ_sample_*/command.log]] {
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        foreach name {untrimmed_mv trimmed_mv} {
+            if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+                error "$log: no $name"
+            }
+            set $name $value
+        }
+        lappend untrimmed [expr {abs($untrimmed_mv)}]
+        lappend trimmed $trimmed_mv
+    }
+    set count [llength $trimmed]
+    if {$count < 100} {
+        error "only $count samples of the trim search in $::search"
+    }
+    set data [file join $::work trim.dat]
+    set handle [open $data w]
+    foreach before $untrimmed after $trimmed {
+        puts $handle "$before $after"
+    }
+    close $handle
+    gnuplot trim_histogram [subst -nocommands {
+set multiplot layout 2,1
+set ylabel 'samples'
+set style fill solid 0.5
+set xlabel 'untrimmed abs(out - in) at 1.9 V, 27 C, 3.3 V (mV)'
+set boxwidth 0.1
+bin(x, width) = width * floor(x / width) + width / 2
+plot '$data' using (bin(\$1, 0.1)):(1.0) smooth frequency with boxes title '$count samples, typ'
+set xlabel 'trimmed, largest abs(out - in) over -40 to 85 C, 3.0 to 3.6 V, 1.4 to 2.4 V (mV)'
+set boxwidth 0.005
+set xrange [0:*]
+set arrow from 0.1, graph 0 to 0.1, graph 1 nohead dt 2 lc rgb 'gray40'
+plot '$data' using (bin(\$2, 0.005)):(1.0) smooth frequency with boxes lc rgb 'dark-green' title '$count samples, typ'
+unset multiplot
+}]
+}
+
+# abs(out - in) after the kick at typ, both buffers, with the input at 1.9 V
+proc plot_kick {} {
+    set pbuf [table_path kick typ kick_1.9.dat]
+    set trimmed [table_path kick typ kick_1.9.dat $::trimmed]
+    gnuplot kick [subst -nocommands {
+set xlabel 'time after the connect (ns)'
+set ylabel 'abs(out - in) (mV)'
+set logscale y
+set format y '10^{%L}'
+set xrange [0:*]
+set yrange [1e-3:1e3]
+plot 1 with lines dt 2 lc rgb 'gray40' title '1 mV', 0.1 with lines dt 3 lc rgb 'gray40' title '0.1 mV', \
+     '$pbuf' skip 1 using ((\$1 - 0.5e-6)*1e9):(abs(\$3 - \$2)*1e3) with lines lw 2 title 'pbuf', \
+     '$trimmed' skip 1 using ((\$1 - 0.5e-6)*1e9):(abs(\$3 - \$2)*1e3) with lines lw 2 dt 2 title 'pbuf\\_trimmed, code zero'
+}]
+}
+
 if {[catch {
-    plot_loop
-    plot_follow
-    plot_noise
-    plot_startup
-    plot_offsets
-    plot_load
+    foreach plot $plots {
+        $plot
+    }
 } message]} {
     puts stderr "plots: $message"
     exit 1

@@ -167,9 +167,9 @@ Plots
 Real-number model
 -----------------
 
-model/pbuf.sv holds a real-number SystemVerilog model for chip simulation, in two modules.
-pbuf_amp has the amplifier's ports (inp, inn, out, vdd, vss) and an idd output for the supply
-current. pbuf wraps it with out tied to inn and has the buffer's ports (in, out, vdd, vss,
+model/pbuf.sv holds a real-number SystemVerilog model for chip simulation, in two modules for
+pbuf and a third for the trimmed version. pbuf_amp has the amplifier's ports (inp, inn, out,
+vdd, vss) and an idd output for the supply current. pbuf wraps it with out tied to inn and has the buffer's ports (in, out, vdd, vss,
 idd). All ports are real, so Icarus takes the model with ``iverilog -g2012`` and needs no
 wreal.
 
@@ -204,9 +204,132 @@ trial fit that drove inn instead came within about 5% on the crossing at typ, fa
 but moved the model's phase margin 6 to 8 deg from the transistors' (core and fold from their
 schematics), so the fit still drives inp.
 
+The third module, pbuf_trimmed, adds the seven trim pins. Each pin is a real input read by a
+trigger at 2.03 V rising and 1.17 V falling (scaled with the supply), which warns once while a
+pin sits between the two and then holds its last state. The code moves out - in by its level
+times TRIM_STEP, the DAC's unit current over GM1, and adds IDD_TRIM to the supply current.
+The fit runs pbuf_trim alone (model/trim.sp) at the same corner for both, and compares the
+step with the transistors' mean step from the trim range bench (row model_trim_step, 5% or
+less). model/trim_tb.sv sets codes of +1, +63, -63, -1, +42, -21 and both zeros and checks
+each shift against the level times the step within 0.5 uV.
+
 The model leaves out noise, supply and common-mode rejection, the input stage's own range,
 start-up (out begins at its operating point) and any dependence of the parameters on the
 input level. Give each instance its own SEED, or all copies draw the same offset.
+
+Trimmed version
+---------------
+
+pbuf_trimmed is the buffer for the chip's reference path, where the input is a slow reference
+and what counts is the offset left after one trim at 27 C. It is pbuf with one more block,
+pbuf_trim, a current DAC that steers up to 63 unit currents into one of the two folding nodes
+(drain_p or drain_n). A current there unbalances the first stage exactly as an input offset
+does, so the DAC moves the offset by the current over gm1. At code zero every unit runs into
+vss, and the buffer's own figures stay as they are (table Trimmed version at code zero).
+
+The seven trim pins take static CMOS levels from the chip's trim register or fuses.
+
+======  ======  =======================================================================
+Pin     Type    Function
+======  ======  =======================================================================
+in      input   As pbuf
+out     output  As pbuf
+vdd     supply  As pbuf
+vss     ground  As pbuf
+trim0   input   Magnitude, 1 unit
+trim1   input   Magnitude, 2 units
+trim2   input   Magnitude, 4 units
+trim3   input   Magnitude, 8 units
+trim4   input   Magnitude, 16 units
+trim5   input   Magnitude, 32 units
+trim6   input   Sign: low raises out, high lowers it
+======  ======  =======================================================================
+
+The code is sign and magnitude, so it gives the 127 levels from -63 to +63 steps, and level
+zero twice.
+
+============  ==================  ==========================================
+trim6         trim5 to trim0      out - in moves by
+============  ==================  ==========================================
+low           magnitude m         +m steps
+high          magnitude m         -m steps
+low or high   0                   nothing (code zero)
+============  ==================  ==========================================
+
+A pin must sit at vdd or vss. Each pin has its own buffer inside pbuf_trim, a Schmitt trigger
+with 0.9 V of hysteresis (it switches at about 2.03 V rising and 1.17 V falling at 3.3 V), so
+a slow edge or a pin left at mid-supply never leaves a steering switch half on. A pin parked
+at mid-supply draws about 6 uA through its trigger. The DAC adds about 17 uA to the supply
+current at typ.
+
+Step and its temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step is sized at the slow corner, where gm1 over the tail current is highest, so that the
+end codes still move the offset by more than 3 mV there (table Trim DAC at each corner).
+
+The step's drift over temperature sets what the trim leaves at -40 and 85 C. gm1 follows
+1/R, because the reference is a beta multiplier and the pair runs near weak inversion, so a
+unit current taken straight from the reference would give a step proportional to absolute
+temperature, about 20% off at the ends of the range. The samples' own offset, on the other
+hand, hardly moves. In a 32-sample mismatch run at tt on the schematics, made while the DAC
+was designed, the offset at -40 and 85 C stayed within 1% of its value at 27 C on average and
+within 39 uV on every sample. We therefore made the step flat. pbuf_trim builds its own unit
+from a PMOS Vsg (MV1) across an rppd of the reference's kind, which falls with temperature,
+plus a fifth from the reference, which rises, and mirrors the sum down to the unit sources.
+The step then moves by under 1% from -40 to 85 C at every corner (the drift column). MV1
+and its follower MV2 form a local loop, which a 0.47 pF gate capacitor (XCL) sets at about
+5 MHz with 88 deg of margin at the five corners. That figure comes from a loop-gain run of a
+scratch copy with the loop broken at MV2's gate, made while the cell was designed, and no
+bench of the project repeats it.
+
+Trimming on the chip
+~~~~~~~~~~~~~~~~~~~~
+
+Trim once, at 27 C and 3.3 V, with the reference itself (or 1.9 V) at in:
+
+1. Set code zero and note the sign of out - in, for example with the converter that the
+   buffer drives. If out is above in, set trim6 high, otherwise low.
+2. From trim5 down to trim0, set each bit, and keep it only while out - in keeps the sign
+   that it had at code zero.
+3. Try the magnitude one above the result and keep whichever of the two leaves the smaller
+   abs(out - in), because the search can stop a whole step short.
+4. Store the seven bits in the trim register's fuses.
+
+For example, sample 1 of make trim starts at out - in = -0.494 mV. trim6 stays low, the search
+ends at magnitude 7 (about 0.52 mV), and the residual is 0.036 mV. Over -40 to 85 C, 3.0 to
+3.6 V and inputs from 1.4 to 2.4 V the largest offset with that code is 0.079 mV.
+
+The trim search bench (trim/search.tcl) runs exactly these steps on every mismatch sample of
+the sign-off, at typ, slow and fast, and the rows trim_residual and trimmed_offset judge what
+it leaves. make trim repeats it on 200 samples at typ, and its record is Trim search on 200
+mismatch samples at typ.
+
+Converter kick
+~~~~~~~~~~~~~~
+
+In the reference path the buffer drives a converter's capacitor array, which takes charge at
+every conversion. The kick bench resets a 2 pF capacitor to 0 V with a kit transmission gate,
+then switches it onto out through a second gate with 3 ns edges, and measures how long out
+takes to come back to within 1 mV and within 0.1 mV of in. out first dips by a few hundred
+millivolts as the array shares the load's charge, far outside the pair's linear range. The loop
+slews it back in about 20 ns, overshoots by about 75 mV at typ and 1.9 V, and then settles
+linearly (see the plot). pbuf_trimmed at code zero recovers as pbuf does, within 1 ns.
+
+.. include:: trimmed.rst
+
+.. figure:: trim_histogram.png
+   :width: 90%
+
+   Offset of the 200 mismatch samples of make trim at typ before the trim (abs(out - in) at
+   1.9 V, 27 C, 3.3 V) and after it (the largest abs(out - in) with the found code over
+   temperature, supply and input), with the 0.1 mV goal dashed. Extracted blocks.
+
+.. figure:: kick.png
+   :width: 90%
+
+   abs(out - in) after an empty 2 pF capacitor is switched onto out at typ with the input at
+   1.9 V, for pbuf and for pbuf_trimmed at code zero. Extracted blocks, make datasheet_trimmed.
 
 Open items
 ----------
@@ -219,4 +342,3 @@ These items are listed in signoff/pending, which CI prints.
 - signoff labels every row of the buffer's configuration 'schematic' in its tables, although
   pbuf_core and pbuf_fold are simulated from their extraction. This is a fault of the tool,
   and the tables here give the netlist instead.
-- The trimmed version for the chip's reference path is not built yet.

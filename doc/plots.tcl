@@ -249,7 +249,7 @@ set xlabel 'time after the connect (ns)'
 set ylabel 'abs(out - in) (mV)'
 set logscale y
 set format y '10^{%L}'
-set xrange [0:*]
+set xrange [0:400]
 set yrange [1e-3:1e3]
 plot 1 with lines dt 2 lc rgb 'gray40' title '1 mV', 0.1 with lines dt 3 lc rgb 'gray40' title '0.1 mV', \
      '$pbuf' skip 1 using ((\$1 - 0.5e-6)*1e9):(abs(\$3 - \$2)*1e3) with lines lw 2 title 'pbuf', \

@@ -129,9 +129,9 @@ proc main {} {
     }
     puts [rst::heading "Offset before and after trim" ~]
     puts ""
-    puts "Over the [llength $samples] mismatch samples of make trim at typ, of [day [file join $trim_folder spec search typ_sample_1 command.log]]"
-    puts "(doc/trim.rst has the record). The levels found run from [tcl::mathfunc::min {*}$levels] to"
-    puts "[tcl::mathfunc::max {*}$levels]."
+    puts "Over the [llength $samples] mismatch samples of make trim at typ, of [day [file join $trim_folder spec search typ_sample_1 command.log]], whose record is"
+    puts "Trim search on [llength $samples] mismatch samples at typ. The search found levels"
+    puts "from [tcl::mathfunc::min {*}$levels] to [tcl::mathfunc::max {*}$levels]."
     puts ""
     puts [rst::table {Offset "Median (mV)" "Largest (mV)"} $rows]
     puts ""

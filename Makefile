@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := loop cmrr offset noise startup follow model
-TRIMMED_BENCHES := search trim_range trim_steps loop offset noise
+TRIMMED_BENCHES := search trim_range trim_steps loop offset noise model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -15,7 +15,7 @@ Xpin6 vdd vss trim6 sign sign_n pbuf_trim_pin
 * gm1 follows 1/R and barely moves with temperature, and so does a sample's offset, so the
 * unit is a voltage over an rppd of the reference's kind. MV1's Vsg (0.81 V, -0.8 mV/K) sits
 * across RV, and MQ adds a fifth of the sum from the reference, whose PTAT slope cancels the
-* rest. The step then moves by under 1% from -40 to 85 C at every process corner.
+* rest. The step then moves by 1.2% or less from -40 to 85 C at the five corners.
 * one NMOS reference unit, 2.35 uA for MV1
 XMB ctat_drive vbn vss vss sg13_hv_nmos w=10u l=2u ng=1
 XMV1 ctat_drive ctat_top vdd vdd sg13_hv_pmos w=10u l=2u ng=1

@@ -277,7 +277,7 @@ was designed, the offset at -40 and 85 C stayed within 1% of its value at 27 C o
 within 39 uV on every sample. We therefore made the step flat. pbuf_trim builds its own unit
 from a PMOS Vsg (MV1) across an rppd of the reference's kind, which falls with temperature,
 plus a fifth from the reference, which rises, and mirrors the sum down to the unit sources.
-The step then moves by under 1% from -40 to 85 C at every corner (the drift column). MV1
+The step then moves by 1.2% or less from -40 to 85 C at every corner (the drift column). MV1
 and its follower MV2 form a local loop, which a 0.47 pF gate capacitor (XCL) sets at about
 5 MHz with 88 deg of margin at the five corners. That figure comes from a loop-gain run of a
 scratch copy with the loop broken at MV2's gate, made while the cell was designed, and no

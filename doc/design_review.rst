@@ -165,9 +165,8 @@ Once the specification stood built, the plan gained three steps: the
 re-size for noise and offset with pbuf_fold drawn, the trimmed version for the
 chip's reference path, and a power-down mode. That plan was reviewed by hand
 calculation against the datasheet's model parameters and the cell netlists,
-and findings 17 to 21 come from it. Only the re-size has been built so far.
-The rows named for the trimmed version and for power-down are planned, and
-signoff/pending lists those steps as not built.
+and findings 17 to 21 come from it. The re-size and the trimmed version have
+been built. The rows named for power-down are planned.
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +186,12 @@ signoff/pending lists those steps as not built.
      - Six magnitude bits and a sign, a step of about 70 uV at typ sized at
        slow, a search that compares the found level with its neighbour, and
        step rows over the 127 distinct levels.
-     - Planned: rows trim_range at every corner, trim_residual on 40 samples
-       at typ, slow and fast, and trim_step at typ, in the trimmed version's
-       own configuration.
+     - Rows of signoff/pbuf_trimmed.toml: trim_range at every corner (4.19
+       to 4.99 mV, the least at fast_highrc, with a step of 66.6 to 79.2 uV),
+       trim_step at typ (the step farthest from the mean at 1.001 of it), and
+       trim_residual on 40 samples at typ, slow and fast (CI_RESIDUAL). On
+       200 samples at typ (make trim) the largest residual is 0.040 mV.
+       Range and steps are from make datasheet_trimmed.
    * - 18
      - With en low the start-up pull-up chain still draws about 1.2 uA, 12
        times the power-down limit, and clamping the start-up node only moves
@@ -216,8 +218,10 @@ signoff/pending lists those steps as not built.
      - Serious
      - The trim cell builds its own unit current with a temperature
        coefficient set from the sample population.
-     - Planned: row trimmed_offset on 40 samples at typ, slow and fast, and
-       the step's drift in the datasheet.
+     - Row trimmed_offset on 40 samples at typ, slow and fast (CI_TRIMMED),
+       and the step's drift from -40 to 85 C in the datasheet (-1.14 to
+       +0.53% at the five corners, make datasheet_trimmed). On 200 samples
+       at typ (make trim) the largest trimmed offset is 0.102 mV.
    * - 21
      - Reaching 0.6 mV of offset sigma through the mirror bottoms' area
        alone needs about 2.7 times that area, which drags the mirror doublet

@@ -4,6 +4,8 @@ pbuf is a precision unity-gain buffer for the analog input of an IHP SG13G2 data
 
 The first stage is a folded cascode. An NMOS input pair feeds PMOS folding sources, whose cascodes fold the two branch currents down into a low-voltage NMOS cascode mirror, so out1 carries the full differential gain at a single-ended node. The second stage is an NMOS common-source device with a PMOS current-source load, compensated by a cap_cmim capacitor and an rsil nulling resistor from out1 to out. A beta-multiplier reference with an rppd resistor and a start-up device sets every current, and plain diode stacks give the cascode and load gate lines. The buffer is non-inverting from inp, and pbuf ties out to inn.
 
+pbuf_trimmed is the version for the chip's reference path, where a slow reference must keep a small offset after one trim at 27 C. It adds one block, pbuf_trim, a 7-bit sign-magnitude current DAC that steers up to 63 unit currents of about 58 nA into one folding node and so moves the offset by about 74 uV a step at typ. Its unit current is built from a PMOS Vsg over an rppd plus a fifth from the reference, which keeps the step flat over temperature, as a sample's offset is. The seven pins take static levels from the chip's trim register or fuses.
+
 ```
  in ──▶ inp ╔════════════╗ drain_p, drain_n   ╔════════════╗
             ║ pbuf_core  ║◀──────────────────▶║ pbuf_fold  ║
@@ -19,6 +21,10 @@ The first stage is a folded cascode. An NMOS input pair feeds PMOS folding sourc
  └──────────── │ ─────────────────────────────────────┘
                │
  pbuf_ref ── vbp, vbn ──▶ pbuf_bias ── tail, vbp_casc, vbn_casc, vbp_load
+             │
+             └─────────▶ ┌─────────────┐ unit currents into drain_p or drain_n
+ trim0 ... trim6 ──────▶ │ pbuf_trim   ├──────────▶ (pbuf_trimmed only)
+                         └─────────────┘
 
  ╔═══╗ drawn in layout/pbuf_core.tcl or layout/pbuf_fold.tcl and simulated from its extraction
  ┌───┐ schematic, with the kit's junction areas and estimated wire loads
@@ -82,7 +88,7 @@ The project needs these tools, all of which are on the design machine:
 - Magic with the kit's magicrc, which draws the core and the fold, and Netgen and KLayout, which signoff uses for LVS and DRC.
 - Icarus Verilog (`iverilog` and `vvp`), which runs the real-number model.
 - tclsh with tcllib, GNU make and patch.
-- For `make datasheet` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders both drawn blocks.
+- For `make datasheet` and `make datasheet_trimmed` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders both drawn blocks.
 
 | Command | What it does |
 |---|---|
@@ -92,6 +98,8 @@ The project needs these tools, all of which are on the design machine:
 | `make crossings` | the headroom bench at all nine corners and the short benches (noise among them) at the four crossings, outside CI, into doc/corners.rst |
 | `make mismatch` | the offset bench with 300 mismatch samples at typ, outside CI, recorded in doc/mismatch.rst |
 | `make datasheet` | every bench at the five corners, the sign-off's 40 samples and the noise shares, then the datasheet's tables (doc/characteristics.rst) and plots (doc/*.png), with doc/tables.tcl, doc/plots.tcl and doc/layout_png.py; it needs `make mismatch` and `make crossings` first |
+| `make trim` | the trim search of pbuf_trimmed on 200 mismatch samples at typ, outside CI, recorded in doc/trim.rst with doc/trim.tcl |
+| `make datasheet_trimmed` | the trimmed version's benches and the kick of both buffers at the five corners, then doc/trimmed.rst (doc/trimmed.tcl) and the plots doc/trim_histogram.png and doc/kick.png; it needs `make trim` first |
 | `.ci/run` | installs what CI uses, runs `make test`, prints signoff/pending and ends with the totals |
 
 To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the drawn blocks from their schematics, as the headroom and shares benches must, since the extraction renumbers the devices that they probe. `signoff extract signoff/pbuf_core.toml pbuf_core` (or pbuf_fold.toml and pbuf_fold) runs a block's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
@@ -108,6 +116,9 @@ To look at one bench at one corner while designing, run for example `signoff sim
 | pbuf_bias | tail sink, cascode bias stacks, M7's gate diode | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load |
 | pbuf_amp | the six blocks and the wire loads between them | inp inn out vdd vss |
 | pbuf | pbuf_amp with out tied to inn | in out vdd vss |
+| pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 |
+| pbuf_amp_trimmed | pbuf_amp's six blocks and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss trim0 ... trim6 |
+| pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss trim0 ... trim6 |
 
 pbuf_fold's vss port only ties its substrate ring, since its devices all sit in one n-well at vdd. The operating point at typ with the input at 1.9 V is given below, from an ngspice op of the follower bench circuit on the schematic netlists.
 
@@ -153,6 +164,8 @@ model/pbuf.sv is a real-number SystemVerilog model for chip simulation. pbuf_amp
 
 The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all six cells. It simulates three blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp, out held at 1.9 V) for GM6, R2, the gate-line branch, M7's current and the out1 level that holds out there; stage 1 alone at that level with M6's gate on out1 (model/stage1.sp) for GM1 and its lag, R1, C1, inn's capacitance, the tail current, the supply current and the systematic offset; and pbuf_comp alone (model/comp.sp) for Cc and Rz. It never reads the loop's crossing. model/loop.tcl runs the model with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, each a whole number of model steps in its period) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct with both crossings and every parameter. It exits non-zero when any simulation fails or prints no result. tests/model.test checks the crossing measurement on an integrator of known crossing, at twice the gain, with the sign swapped, and on missing, garbled and unfinished logs, and runs the model itself in Icarus tuned as an integrator (10.00 MHz) and with its pair's sign swapped, which must give no crossing.
 
+pbuf_trimmed in the same file adds the seven trim pins, each read by a trigger at the pin buffer's own thresholds (2.03 V rising, 1.17 V falling at 3.3 V) that warns while a pin sits between them. The code moves the offset by its level times TRIM_STEP and adds IDD_TRIM to the supply current. With the trimmed netlist the fit also runs pbuf_trim alone (model/trim.sp) for the unit current, prints the step as that current over GM1, compares it with the mean step of benches/trim_range.sp (row model_trim_step, 5% or less) and takes the transistors' loop from the code-zero deck. model/trim_tb.sv is a self-checking testbench that sets seven codes and checks each shift of out - in against the level times the step, and tests/model.test runs it as it stands and with a step 5% too large or of the wrong sign, which must fail.
+
 ## Verification
 
 Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm with 2 pF at the pin and 20 ns edges, out drives 5 pF, and the supply is `{vdd}`. A deck only simulates and writes its tables with `wrdata`. benches/post.tcl reads them and prints the figures, using the procedures in benches/measure.tcl, which tests/measure.test checks against signals with known answers, worst-case picks in both orders, and missing or garbled tables. A follower bench prints no figure when abs(out - in) reaches 10 mV where it measures.
@@ -179,6 +192,17 @@ The datasheet adds benches in doc/datasheet.toml that no row judges.
 | levels | the loop gain at every 100 mV of input from 0.1 V to vdd - 0.1 V, for the unbroken run of levels about 1.9 V that meets dc_gain, ugf and phase_margin (the limits are read from the locked limits file) |
 | load | the loop gain at loads of 1 to 50 pF, the lowest of the three inputs, and the largest load that keeps 60 deg |
 | shares | the drain-current noise of one unit of the pair, the folding sources and the mirror bottoms, each copied at its twin's operating point, referred to the input at 10 kHz against the .noise total (run with `--schematic`) |
+| kick | an empty 2 pF capacitor switched onto out by a kit transmission gate with 3 ns edges, at inputs of 1.4, 1.9 and 2.4 V: out's dip, and the time until out - in stays within 1 mV and within 0.1 mV of its value before the connect (doc/datasheet_trimmed.toml runs the same bench on pbuf_trimmed at code zero) |
+
+signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (pbuf_core and pbuf_fold from their layouts) and its own limits file, which copies the five corners.
+
+| Bench | Figures | What is measured |
+|---|---|---|
+| search | untrimmed_mv, residual_mv, trimmed_mv (also level and code) | trim/search.tcl, one command on each mismatch sample: at 27 C, 3.3 V and 1.9 V a successive approximation over the magnitude bits on the sign of out - in at code zero, then the level above the found one, keeping the smaller abs(out - in); then the code held at -40, 27 and 85 C, 3.0, 3.3 and 3.6 V and inputs of 1.4, 1.9 and 2.4 V in one ngspice run; trim/trim.tcl replays the search from the log and fails where the run tried another code |
+| trim_range | range_mv (also each side, the mean step and the step at -40, 27 and 85 C with its drift) | out - in at the end codes against code zero, and a temperature sweep at codes 0, 63 and 127 |
+| trim_steps | step_worst (also the lowest and highest step and the split of the two zero codes) | a DC sweep of the follower through all 128 codes, each step as a share of the mean step over the 127 levels |
+| loop, offset, noise | as for pbuf | the same decks on pbuf_trimmed with every trim pin at vss |
+| model | trim_step_error_pct (also pbuf's model figures and the DAC's unit current) | model/fit.tcl with pbuf_trim's own block run (model/trim.sp), against trim_range's mean step |
 
 One more bench, headroom, prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners. tests/measure.test and tests/shares.test check the procedures of every bench, each on made-up tables with a known answer.
 

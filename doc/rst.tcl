@@ -53,3 +53,19 @@ proc rst::bench_line {path bench corner} {
     }
     return $result
 }
+
+# Every "name = value" line that a bench printed at one corner of a signoff sim folder
+proc rst::figures {run bench corner} {
+    set folder [file join $run spec $bench $corner]
+    set log [file join $folder [expr {$bench eq "model" ? "command.log" : "post.log"}]]
+    set values {}
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$log: '$line' is not a number"
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}

@@ -13,23 +13,11 @@ if {$crossings_folder eq ""} {
 set corners {typ slow fast slow_lowrc fast_highrc}
 source [file join [file dirname [info script]] rst.tcl]
 
-# Every "name = value" line that a bench printed at one corner
 proc figures {bench corner {run ""}} {
     if {$run eq ""} {
         set run $::corners_folder
     }
-    set folder [file join $run spec $bench $corner]
-    set log [file join $folder [expr {$bench eq "model" ? "command.log" : "post.log"}]]
-    set values {}
-    foreach line [split [rst::slurp $log] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "$log: '$line' is not a number"
-            }
-            dict set values $name $value
-        }
-    }
-    return $values
+    return [rst::figures $run $bench $corner]
 }
 
 proc figure {bench corner name {run ""}} {

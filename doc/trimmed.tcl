@@ -12,24 +12,8 @@ if {$trim_folder eq ""} {
 set corners {typ slow fast slow_lowrc fast_highrc}
 source [file join [file dirname [info script]] rst.tcl]
 
-# Every "name = value" line that a bench printed at one corner of a run folder
-proc figures {run bench corner} {
-    set folder [file join $run spec $bench $corner]
-    set log [file join $folder [expr {$bench eq "model" ? "command.log" : "post.log"}]]
-    set values {}
-    foreach line [split [rst::slurp $log] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "$log: '$line' is not a number"
-            }
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
 proc figure {run bench corner name} {
-    set values [figures $run $bench $corner]
+    set values [rst::figures $run $bench $corner]
     if {![dict exists $values $name]} {
         error "$bench at $corner in $run printed no $name"
     }

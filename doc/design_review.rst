@@ -189,7 +189,8 @@ been built. The rows named for power-down are planned.
      - Rows of signoff/pbuf_trimmed.toml: trim_range at every corner (4.19
        to 4.99 mV, the least at fast_highrc, with a step of 66.6 to 79.2 uV),
        trim_step at typ (the step farthest from the mean at 1.001 of it), and
-       trim_residual on 40 samples at typ, slow and fast (CI_RESIDUAL). On
+       trim_residual on 40 samples at typ, slow and fast (largest 0.041 mV,
+       slow sample 37, CI run of 2026-12-25). On
        200 samples at typ (make trim) the largest residual is 0.040 mV.
        Range and steps are from make datasheet_trimmed.
    * - 18
@@ -218,7 +219,8 @@ been built. The rows named for power-down are planned.
      - Serious
      - The trim cell builds its own unit current with a temperature
        coefficient set from the sample population.
-     - Row trimmed_offset on 40 samples at typ, slow and fast (CI_TRIMMED),
+     - Row trimmed_offset on 40 samples at typ, slow and fast (largest
+       0.086 mV, typ sample 38, CI run of 2026-12-25),
        and the step's drift from -40 to 85 C in the datasheet (-1.14 to
        +0.53% at the five corners, make datasheet_trimmed). On 200 samples
        at typ (make trim) the largest trimmed offset is 0.102 mV.

@@ -32,7 +32,7 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
 
 ## Results
 
-The input pair with the cascode mirror (pbuf_core) and the folding sources with their cascodes (pbuf_fold) are drawn as two common-centroid blocks, and every row below runs with both blocks extracted by Magic and the other four cells from their schematics. The table is the specification table of `signoff run -j 2 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, the run of the last CI. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
+The input pair with the cascode mirror (pbuf_core) and the folding sources with their cascodes (pbuf_fold) are drawn as two common-centroid blocks, and every row below runs with both blocks extracted by Magic and the other four cells from their schematics. The table is the specification table of `signoff run -j 8 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, the run of the last CI, and is unchanged by the trimmed version. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -52,7 +52,26 @@ The input pair with the cascode mirror (pbuf_core) and the folding sources with 
 | core_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted core (signoff/pbuf_core.toml) |
 | fold_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted fold (signoff/pbuf_fold.toml) |
 
-"Extracted blocks" means pbuf_core and pbuf_fold from their layouts and the other cells from their schematics. signoff's own table labels these rows "schematic", since four of the six cells are, and its note names those four. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script, a labelling fault of signoff, and the trimmed version, not built yet) stand in signoff/pending, and CI prints that list.
+"Extracted blocks" means pbuf_core and pbuf_fold from their layouts and the other cells from their schematics. signoff's own table labels these rows "schematic", since four of the six cells are, and its note names those four. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script and a labelling fault of signoff) stand in signoff/pending, and CI prints that list.
+
+### Trimmed version
+
+signoff/pbuf_trimmed.toml judges pbuf_trimmed with the same two blocks extracted, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_trimmed. The trim rows run the search on signoff's 40 mismatch samples at typ, slow and fast, and the buffer's own rows run at code zero.
+
+| Row | Limit | Typical | Worst | Worst at | Netlist |
+|---|---|---|---|---|---|
+| trim_residual | at most 0.06 mV | 0.037 mV (largest of 40 at typ) | 0.041 mV | slow, sample 37 | extracted blocks |
+| trimmed_offset | at most 0.3 mV | 0.086 mV (largest of 40 at typ) | 0.086 mV | typ, sample 38 | extracted blocks |
+| trimmed_offset_goal (stretch) | at most 0.1 mV | 0.086 mV | 0.086 mV | typ, sample 38 | extracted blocks |
+| trim_range | at least 3 mV | 4.64 mV | 4.19 mV | fast_highrc | extracted blocks |
+| trim_step | 0.5 to 1.5 of the mean step | 1.0012 | | typ only | extracted blocks |
+| model_trim_step | at most 5% | 0.45% | 0.50% | fast | model, against the extracted blocks |
+| ugf | at least 8 MHz | 12.56 MHz | 9.56 MHz | slow | extracted blocks |
+| phase_margin | at least 60 deg | 90.4 deg | 72.6 deg | slow_lowrc | extracted blocks |
+| noise | at most 20 nV/rtHz | 16.1 nV/rtHz | 17.8 nV/rtHz | fast_highrc | extracted blocks |
+| sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
+
+The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ: the untrimmed offset has a sigma of 0.449 mV and reaches 1.35 mV, and with the found code the largest offset over temperature, supply and input is 0.102 mV (one sample of 200 above the 0.1 mV goal), with every residual at 0.040 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
 
 The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% now. The datasheet's model section says why and what a trial fit gave.
 
@@ -206,7 +225,7 @@ signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (
 
 One more bench, headroom, prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners. tests/measure.test and tests/shares.test check the procedures of every bench, each on made-up tables with a known answer.
 
-Six faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. The figures are those of the CI run of 2026-12-25.
+Seven faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. The figures are those of the CI run of 2026-12-25.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -216,6 +235,7 @@ Six faults are planted by patches in tests/faults, and signoff runs each in a co
 | core_miswire | one unit of MB2 gated from its own drain in the core's layout script | lvs of signoff/pbuf_core.toml |
 | fold_miswire | one unit of MF1 strapped to drain_n in the fold's layout script | lvs of signoff/pbuf_fold.toml |
 | miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 52.4 to 62.1% at the five corners |
+| dac_bit_swap | pbuf_trim's two largest groups given each other's unit counts (32 and 16) | trim_step, -31.0 of the mean step at typ |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with both blocks extracted, which includes signoff's own start-up and the blocks' extraction.
 
@@ -234,6 +254,9 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | `make datasheet JOBS=6`, 2026-12-25 | 2 min 40 s | 14 min 10 s |
 | CI (.ci/run on a clean clone with an empty HOME, the own tests, then `signoff run -j 2` on the three configurations with the layout, DRC, LVS, the model bench and the six faults), first run of 2026-12-25 (80 own tests) | 423 s (make test), 7 min 4 s in all | 12 min 11 s |
 | the same, last run of 2026-12-25 (81 own tests), timed by CI's own line only | 393 s (make test) | not measured |
+| `make trim JOBS=4`, 2026-12-25 (200 samples at typ) | 14 min 16 s | 55 min 44 s |
+| the signoff sim runs of `make datasheet_trimmed JOBS=4`, 2026-12-25 | 7 min 29 s | 25 min 51 s |
+| CI with the trimmed version (the four configurations and seven faults), 2026-12-25 (108 own tests and configurations passed) | 484 s (make test), 8 min 4 s in all | 49 min 39 s |
 
 ## Documents
 

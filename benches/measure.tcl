@@ -553,3 +553,53 @@ proc measure::kick_figures {rows connect bands} {
     }
     return $results
 }
+
+# Phases of the recovery after the kick, from the same rows as kick_figures: the slew phase from
+# the connect until abs(out - in - reference) first falls back below linear, the linear phase
+# from there to the last exit from the coarse band, and the tail from there to the last exit
+# from the fine band. The three add up to the fine band's settling time.
+proc measure::kick_phases {rows connect linear bands} {
+    if {[llength $bands] != 2} {
+        error "kick: expected a fine and a coarse band, not '$bands'"
+    }
+    lassign [lsort -real $bands] fine coarse
+    if {$fine <= 0 || $linear <= $coarse} {
+        error "kick: the linear range of [format %g [expr {$linear * 1e3}]] mV must lie above both bands"
+    }
+    lassign [kick_figures $rows $connect [list $fine $coarse]] dip settle_fine settle_coarse
+
+    foreach row $rows {
+        lassign $row time vin vout
+        if {$time <= $connect} {
+            set reference [expr {$vout - $vin}]
+        }
+    }
+
+    # First sample past the linear range, then the first one back inside it. kick_figures has
+    # already seen out - in settle within the coarse band, so the return is always found.
+    set outside ""
+    set previous ""
+    foreach row $rows {
+        lassign $row time vin vout
+        if {$time <= $connect} {
+            continue
+        }
+        set error [expr {abs($vout - $vin - $reference)}]
+        if {$outside eq ""} {
+            if {$error > $linear} {
+                set outside $time
+            }
+        } elseif {$error <= $linear} {
+            lassign $previous t0 e0
+            set inside [expr {$t0 + ($e0 - $linear) / ($e0 - $error) * ($time - $t0)}]
+            break
+        }
+        set previous [list $time $error]
+    }
+    if {$outside eq ""} {
+        error "kick: out - in never leaves the linear range of [format %g [expr {$linear * 1e3}]] mV, so there is no slew phase"
+    }
+
+    set slew [expr {$inside - $connect}]
+    return [list $slew [expr {$settle_coarse - $slew}] [expr {$settle_fine - $settle_coarse}]]
+}

@@ -148,11 +148,16 @@ proc run_follow {} {
 
 # Recovery after the kick at each input, named as 1v4 for 1.4 V, and the worst of the three
 proc run_kick {} {
+    # edge of the input pair's linear range, out - in beyond it counts as slewing
+    set linear 0.1
+
     set dips {}
     set fine {}
     set coarse {}
+    set phases {slew {} linear {} tail {}}
     foreach level $::levels {
-        lassign [measure::kick_figures [table kick_$level.dat 3] $::kick_connect {1e-4 1e-3}] dip settle_fine settle_coarse
+        set rows [table kick_$level.dat 3]
+        lassign [measure::kick_figures $rows $::kick_connect {1e-4 1e-3}] dip settle_fine settle_coarse
         set name [string map {. v} $level]
         figure dip_${name}_mv [expr {$dip * 1e3}]
         figure settle_100uv_${name}_ns [expr {$settle_fine * 1e9}]
@@ -160,10 +165,18 @@ proc run_kick {} {
         lappend dips $dip
         lappend fine $settle_fine
         lappend coarse $settle_coarse
+
+        foreach phase {slew linear tail} time [measure::kick_phases $rows $::kick_connect $linear {1e-4 1e-3}] {
+            figure ${phase}_${name}_ns [expr {$time * 1e9}]
+            dict lappend phases $phase $time
+        }
     }
     figure dip_mv [expr {[measure::highest $dips] * 1e3}]
     figure settle_100uv_ns [expr {[measure::highest $fine] * 1e9}]
     figure settle_1mv_ns [expr {[measure::highest $coarse] * 1e9}]
+    dict for {phase times} $phases {
+        figure ${phase}_ns [expr {[measure::highest $times] * 1e9}]
+    }
 }
 
 proc run_psrr {} {

@@ -636,5 +636,123 @@ test post-kick {each input's figures under its own name, then the worst of the t
     removeDirectory kick_known
 } -result {300.0 90.2 184.7 500.0 253.8 184.7}
 
+# Follower at level with its own offset, knocked down by dip at landing (5 ns after the connect
+# at 0.5 us), climbing back at rate in V/s to 0.1 V below its value, then settling with tau
+proc slew_rows {level offset dip rate tau end} {
+    set landing 505e-9
+    set ramp [expr {($dip - 0.1) / $rate}]
+    set rows {}
+    for {set step 0} {$step <= round($end / 1e-9)} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set vout [expr {$level + $offset}]
+        if {$time >= $landing - 1e-15} {
+            set since [expr {$time - $landing}]
+            if {$since < $ramp - 1e-15} {
+                set vout [expr {$vout - $dip + $rate * $since}]
+            } else {
+                set vout [expr {$vout - 0.1 * exp(-($since - $ramp) / $tau)}]
+            }
+        }
+        lappend rows [list $time $level $vout]
+    }
+    return $rows
+}
+
+proc phases_ns {phases} {
+    lmap time $phases {format %.1f [expr {$time * 1e9}]}
+}
+
+test kick-phases-exponential {a 0.5 V dip with tau 20 ns: 5 ns + tau ln(5), then tau ln(100) and tau ln(10), adding up to the 0.1 mV time} -body {
+    set rows [kick_rows 1.9 0.4e-3 0.5 20e-9 3e-6]
+    set phases [measure::kick_phases $rows 0.5e-6 0.1 {1e-4 1e-3}]
+    set total [expr {[tcl::mathop::+ {*}$phases] - [lindex [measure::kick_figures $rows 0.5e-6 {1e-4}] 1]}]
+    list {*}[phases_ns $phases] [format %.3f [expr {$total * 1e9}]]
+} -result {37.2 92.1 46.1 0.000}
+
+test kick-phases-ramp {a 0.5 V dip climbing at 20 V/us to the linear range, then tau 15 ns: 25 ns of slew, tau ln(100) and tau ln(10)} -body {
+    phases_ns [measure::kick_phases [slew_rows 1.4 -0.3e-3 0.5 20e6 15e-9 3e-6] 0.5e-6 0.1 {1e-4 1e-3}]
+} -result {25.0 69.1 34.5}
+
+test kick-phases-bands-either-order {the bands give the same phases in either order} -body {
+    set rows [slew_rows 1.4 0 0.4 10e6 25e-9 3e-6]
+    list [phases_ns [measure::kick_phases $rows 0.5e-6 0.1 {1e-4 1e-3}]] \
+        [phases_ns [measure::kick_phases $rows 0.5e-6 0.1 {1e-3 1e-4}]]
+} -result {{35.0 115.1 57.6} {35.0 115.1 57.6}}
+
+test kick-phases-first-return {a second excursion past the linear range counts in the linear phase, not the slew} -body {
+    set rows {}
+    foreach row [kick_rows 1.9 0 0.5 20e-9 3e-6] {
+        lassign $row time vin vout
+        if {$time >= 0.55e-6 && $time <= 0.56e-6} {
+            set vout [expr {$vin - 0.2}]
+        }
+        lappend rows [list $time $vin $vout]
+    }
+    phases_ns [measure::kick_phases $rows 0.5e-6 0.1 {1e-4 1e-3}]
+} -result {37.2 92.1 46.1}
+
+test kick-phases-no-slew {a dip inside the linear range gives no phases} -body {
+    measure::kick_phases [kick_rows 1.9 0 0.08 20e-9 3e-6] 0.5e-6 0.1 {1e-4 1e-3}
+} -returnCodes error -match glob -result {*never leaves the linear range of 100 mV*}
+
+test kick-phases-linear-below-band {a linear range inside the coarse band gives no phases} -body {
+    measure::kick_phases [kick_rows 1.9 0 0.5 20e-9 3e-6] 0.5e-6 0.5e-3 {1e-4 1e-3}
+} -returnCodes error -match glob -result {*linear range of 0.5 mV must lie above both bands}
+
+test kick-phases-one-band {one band gives no phases} -body {
+    measure::kick_phases [kick_rows 1.9 0 0.5 20e-9 3e-6] 0.5e-6 0.1 {1e-4}
+} -returnCodes error -match glob -result {*expected a fine and a coarse band*}
+
+test kick-phases-late {a tail that the run cuts off gives no phases} -body {
+    measure::kick_phases [kick_rows 1.9 0 0.5 250e-9 3e-6] 0.5e-6 0.1 {1e-4 1e-3}
+} -returnCodes error -match glob -result {*too close to the run's end*}
+
+# Kick tables whose slew, linear and tail phases are each worst at a different input
+proc phases_folder {name parameters} {
+    set folder [makeDirectory $name]
+    foreach level {1.4 1.9 2.4} {dip rate tau} $parameters {
+        write_table [file join $folder kick_$level.dat] " time v(in) v(out)" [slew_rows $level 0.1e-3 $dip $rate $tau 3e-6]
+    }
+    return $folder
+}
+
+test post-kick-phases-both-orders {each input's phases under its own name, and the worst of each phase from whichever input holds it} -setup {
+    set first [phases_folder phases_first {0.5 10e6 10e-9 0.3 20e6 25e-9 0.4 20e6 15e-9}]
+    set second [phases_folder phases_second {0.4 20e6 15e-9 0.3 20e6 25e-9 0.5 10e6 10e-9}]
+} -body {
+    set result {}
+    foreach folder [list $first $second] {
+        lassign [post_in kick $folder] code output
+        set values [post_figures $output]
+        lappend result $code [lmap name {slew_1v4_ns linear_1v9_ns tail_2v4_ns slew_ns linear_ns tail_ns settle_100uv_ns} {
+            format %.1f [dict get $values $name]
+        }]
+    }
+    set result
+} -cleanup {
+    removeDirectory phases_first
+    removeDirectory phases_second
+} -result {0 {45.0 115.1 34.5 45.0 115.1 57.6 187.7} 0 {20.0 115.1 23.0 45.0 115.1 57.6 187.7}}
+
+test post-kick-missing-table {a missing table stops the kick bench} -setup {
+    set folder [phases_folder phases_missing {0.5 10e6 10e-9 0.3 20e6 25e-9 0.4 20e6 15e-9}]
+    file delete [file join $folder kick_2.4.dat]
+} -body {
+    post_in kick $folder
+} -cleanup {
+    removeDirectory phases_missing
+} -match glob -result {1 {*kick_2.4.dat: missing}}
+
+test post-kick-garbled-table {a garbled row stops the kick bench} -setup {
+    set folder [phases_folder phases_garbled {0.5 10e6 10e-9 0.3 20e6 25e-9 0.4 20e6 15e-9}]
+    set handle [open [file join $folder kick_1.9.dat] a]
+    puts $handle "3.001e-06 1.9 1.9x"
+    close $handle
+} -body {
+    post_in kick $folder
+} -cleanup {
+    removeDirectory phases_garbled
+} -match glob -result {1 {*kick_1.9.dat: not a number in '3.001e-06 1.9 1.9x'}}
+
 cleanupTests
 file delete -force $scratch

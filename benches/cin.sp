@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vsrc src 0 dc 1.9 ac 1
 Rsrc src in 1k
-Xdut in out vdd 0 pbuf
+Xdut in out vdd 0 vdd pbuf
 Cload out 0 5p
 
 .control

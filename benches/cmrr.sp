@@ -13,7 +13,7 @@ Cpin_p inp 0 2p
 Rsrc_n cm inn 1k
 Cpin_n inn 0 2p
 
-Xdut inp inn out vdd 0 pbuf_amp
+Xdut inp inn out vdd 0 vdd pbuf_amp
 Cload out 0 5p
 
 * Integrating servo that holds out at 1.9 V. At 1 mHz its gain G/(2 pi f C) is 1.6e-10,

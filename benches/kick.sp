@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vsrc src 0 1.9
 Rsrc src in 1k
 Cpin in 0 2p
-Xdut in out vdd 0 pbuf
+Xdut in out vdd 0 vdd pbuf
 Cload out 0 5p
 
 * converter's capacitor array

@@ -8,7 +8,7 @@ Rsrc src in 1k
 Cpin in 0 2p
 
 * inn is a gate, so the source between out and inn loads nothing
-Xdut in inn out vdd 0 pbuf_amp
+Xdut in inn out vdd 0 vdd pbuf_amp
 Vinj inn out dc 0 ac 1
 Cload out 0 5p
 

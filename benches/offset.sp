@@ -7,13 +7,14 @@
 .include cells/pbuf_comp.spice
 .include cells/pbuf_ref.spice
 .include cells/pbuf_bias.spice
+.include cells/pbuf_pin.spice
 .include cells/pbuf.spice
 
 Vdd vdd 0 {vdd}
 Vsrc src 0 1.9
 Rsrc src in 1k
 Cpin in 0 2p
-Xdut in out vdd 0 pbuf
+Xdut in out vdd 0 vdd pbuf
 Cload out 0 5p
 
 .control

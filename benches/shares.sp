@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vsrc src 0 dc 1.9 ac 1
 Rsrc src in 1k noisy=0
 Cpin in 0 2p
-Xdut in out vdd 0 pbuf
+Xdut in out vdd 0 vdd pbuf
 Cload out 0 5p
 
 * One unit of each group, biased from the follower's operating point, with its drain current

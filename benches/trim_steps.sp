@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vsrc src 0 1.9
 Rsrc src in 1k
 Cpin in 0 2p
-Xdut in out vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 pbuf_trimmed
+Xdut in out vdd 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 pbuf_trimmed
 Cload out 0 5p
 
 * The trim register, as the bits of the swept code at vdd or vss. One DC sweep carries each

@@ -7,7 +7,7 @@ Vsrc src 0 dc 1.9 ac 1
 * the source resistor is kept out of the figure
 Rsrc src in 1k noisy=0
 Cpin in 0 2p
-Xdut in out vdd 0 0 0 0 0 0 0 0 pbuf_trimmed
+Xdut in out vdd 0 vdd 0 0 0 0 0 0 0 pbuf_trimmed
 Cload out 0 5p
 
 .control

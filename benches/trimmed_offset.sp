@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vsrc src 0 1.9
 Rsrc src in 1k
 Cpin in 0 2p
-Xdut in out vdd 0 0 0 0 0 0 0 0 pbuf_trimmed
+Xdut in out vdd 0 vdd 0 0 0 0 0 0 0 pbuf_trimmed
 Cload out 0 5p
 
 .control

@@ -2,6 +2,6 @@
 
 .include pbuf_amp.spice
 
-.subckt pbuf in out vdd vss
-Xamp in out out vdd vss pbuf_amp
+.subckt pbuf in out vdd vss en
+Xamp in out out vdd vss en pbuf_amp
 .ends pbuf

@@ -1,6 +1,6 @@
 * pbuf_bias: tail sink, cascode bias stacks and the load gate line
 
-.subckt pbuf_bias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load
+.subckt pbuf_bias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n
 
 * tail sink, 32 units: eight times the reference at 0.14 V of Vdsat
 XMT tail vbn vss vss sg13_hv_nmos w=320u l=2u ng=32
@@ -24,5 +24,10 @@ XMBP_sink vbp_casc vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
 * load gate diode, a 25th of M7, over a sink of four reference units
 XML_diode vbp_load vbp_load vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 XML_sink vbp_load vbn vss vss sg13_hv_nmos w=40u l=2u ng=4
+
+* power-down: every gate line to the rail that turns its devices off
+XMD_vbn_casc vbn_casc run_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMD_vbp_casc vbp_casc run vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMD_vbp_load vbp_load run vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 
 .ends pbuf_bias

@@ -1,6 +1,6 @@
 * pbuf_ref: beta-multiplier current reference with start-up
 
-.subckt pbuf_ref vdd vss vbp vbn
+.subckt pbuf_ref vdd vss vbp vbn run run_n
 
 * PMOS mirror, one of 10.67 units in each folding source, at its length, 0.5 V of overdrive
 XMR1 vbp vbp vdd vdd sg13_hv_pmos w=10.5u l=4.4u ng=1
@@ -25,6 +25,15 @@ XMS2 startup vbn vss vss sg13_hv_nmos w=10u l=2u ng=1
 XMS3a startup vss pull_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3b pull_1 vss pull_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XMS3c pull_2 vss pull_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-XMS3d pull_3 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+XMS3d pull_3 vss pull_4 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+
+* power-down
+* The pull-up chain would still draw 1.2 uA into a clamped start-up node, so it is opened at
+* its vdd end, and the start-up node is held low. Raising run then starts the loop through
+* MS1 exactly as at power-on.
+XMD_pull pull_4 run_n vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+XMD_startup startup run_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMD_vbp vbp run vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMD_vbn vbn run_n vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 .ends pbuf_ref

@@ -3,13 +3,13 @@
 .subckt pbuf_trim vdd vss vbp vbn drain_p drain_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
 
 * pin buffers
-Xpin0 vdd vss trim0 on0 off0 pbuf_trim_pin
-Xpin1 vdd vss trim1 on1 off1 pbuf_trim_pin
-Xpin2 vdd vss trim2 on2 off2 pbuf_trim_pin
-Xpin3 vdd vss trim3 on3 off3 pbuf_trim_pin
-Xpin4 vdd vss trim4 on4 off4 pbuf_trim_pin
-Xpin5 vdd vss trim5 on5 off5 pbuf_trim_pin
-Xpin6 vdd vss trim6 sign sign_n pbuf_trim_pin
+Xpin0 vdd vss trim0 on0 off0 pbuf_pin
+Xpin1 vdd vss trim1 on1 off1 pbuf_pin
+Xpin2 vdd vss trim2 on2 off2 pbuf_pin
+Xpin3 vdd vss trim3 on3 off3 pbuf_pin
+Xpin4 vdd vss trim4 on4 off4 pbuf_pin
+Xpin5 vdd vss trim5 on5 off5 pbuf_pin
+Xpin6 vdd vss trim6 sign sign_n pbuf_pin
 
 * unit current, flat over temperature
 * gm1 follows 1/R and barely moves with temperature, and so does a sample's offset, so the
@@ -69,19 +69,3 @@ XD3 vdd vdd vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 XD4 vdd vdd vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 
 .ends pbuf_trim
-
-* pin buffer: a Schmitt trigger and two inverters, on follows the pin and off is its complement
-* The trigger's 0.9 V of hysteresis keeps a slow or mid-level pin from leaving a switch half
-* on, and its long devices hold the current of a pin parked at mid-supply to a few uA.
-.subckt pbuf_trim_pin vdd vss pin on off
-XP1 p_mid pin vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1
-XP2 pin_n pin p_mid vdd sg13_hv_pmos w=0.5u l=4u ng=1
-XN2 pin_n pin n_mid vss sg13_hv_nmos w=0.5u l=8u ng=1
-XN1 n_mid pin vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-XP3 p_mid pin_n vss vdd sg13_hv_pmos w=0.5u l=4u ng=1
-XN3 n_mid pin_n vdd vss sg13_hv_nmos w=0.5u l=8u ng=1
-XPA on pin_n vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-XNA on pin_n vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-XPB off on vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-XNB off on vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-.ends pbuf_trim_pin

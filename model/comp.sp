@@ -1,6 +1,7 @@
 * pbuf model fit: pbuf_comp alone at the buffer's DC levels
 
-Xcomp out1 out 0 pbuf_comp
+Xcomp out1 out 0 vdd pbuf_comp
+Vdd vdd 0 {vdd}
 Vgate out1 0 dc {v1} ac 1
 Vout out 0 dc 1.9
 

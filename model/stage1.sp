@@ -7,9 +7,9 @@ Cpin inp 0 2p
 Vinn inn 0 dc 1.9 ac 0
 Xcore inp inn tail drain_p drain_n mirror_in out1 vbn_casc 0 pbuf_core
 Xfold vdd drain_p drain_n mirror_in out1 vbp vbp_casc 0 pbuf_fold
-Xref vdd 0 vbp vbn pbuf_ref
-Xbias vdd 0 vbp vbn tail vbp_casc vbn_casc vbp_load pbuf_bias
-Xstage2 out1 out vbp_load vdd 0 pbuf_stage2
+Xref vdd 0 vbp vbn vdd 0 pbuf_ref
+Xbias vdd 0 vbp vbn tail vbp_casc vbn_casc vbp_load vdd 0 pbuf_bias
+Xstage2 out1 out vbp_load vdd 0 0 pbuf_stage2
 Vout out 0 1.9
 Vgate out1 0 dc {v1} ac 0
 

@@ -1,13 +1,13 @@
 * pbuf model fit: stage 2 alone, out held at 1.9 V and out1 driven
 
 Vdd vdd 0 {vdd}
-Xref vdd 0 vbp vbn pbuf_ref
-Xbias vdd 0 vbp vbn tail vbp_casc vbn_casc vbp_load pbuf_bias
+Xref vdd 0 vbp vbn vdd 0 pbuf_ref
+Xbias vdd 0 vbp vbn tail vbp_casc vbn_casc vbp_load vdd 0 pbuf_bias
 
 * the pair's place on the tail line
 Vtail tail 0 0.6
 
-Xstage2 out1 out vbp_load vdd 0 pbuf_stage2
+Xstage2 out1 out vbp_load vdd 0 0 pbuf_stage2
 Vgate out1 0 dc 0.9 ac 0
 Vout out 0 dc 1.9 ac 0
 

@@ -1,7 +1,7 @@
 * pbuf model fit: pbuf_trim alone at full magnitude, its outputs held at the folding nodes' level
 
 Vdd vdd 0 {vdd}
-Xref vdd 0 vbp vbn pbuf_ref
+Xref vdd 0 vbp vbn vdd 0 pbuf_ref
 
 * The DAC runs from a supply source of its own, so its current is read in one run and not
 * as the small difference of two supply currents taken with and without it.

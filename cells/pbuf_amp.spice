@@ -5,7 +5,7 @@
 Xcore inp inn_gate tail drain_p drain_n mirror_in out1 vbn_casc vss pbuf_core
 Xfold vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss pbuf_fold
 Xstage2 out1 out vbp_load vdd vss run_n pbuf_stage2
-Xcomp out1 out vss run pbuf_comp
+Xcomp out1 out vdd vss vbp_load run_n pbuf_comp
 Xref vdd vss vbp vbn run run_n pbuf_ref
 Xbias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n pbuf_bias
 Xen vdd vss en run run_n pbuf_pin

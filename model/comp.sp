@@ -1,7 +1,10 @@
 * pbuf model fit: pbuf_comp alone at the buffer's DC levels
 
-Xcomp out1 out 0 vdd pbuf_comp
 Vdd vdd 0 {vdd}
+Xref vdd 0 vbp vbn vdd 0 pbuf_ref
+Xbias vdd 0 vbp vbn tail vbp_casc vbn_casc vbp_load vdd 0 pbuf_bias
+Vtail tail 0 0.6
+Xcomp out1 out vdd 0 vbp_load 0 pbuf_comp
 Vgate out1 0 dc {v1} ac 1
 Vout out 0 dc 1.9
 

@@ -9,7 +9,7 @@ TRIMMED_BENCHES := search trim_range trim_steps loop offset noise model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout benches crossings mismatch trim datasheet datasheet_trimmed test unit signoff clean
+.PHONY: all layout benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown test unit signoff clean
 
 all: layout benches
 
@@ -97,6 +97,20 @@ datasheet_trimmed: layout
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_trimmed doc/datasheet_trimmed.toml $(TRIMMED_DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_trimmed.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_trimmed.log || { cat build/datasheet_trimmed.log; exit 1; }
 	tclsh doc/plots.tcl trimmed build/datasheet_kick/spec build/datasheet_trimmed/spec build/trim/spec/search doc
 	tclsh doc/trimmed.tcl build/datasheet_trimmed build/datasheet_kick build/trim > doc/trimmed.rst
+
+# power-down at the five corners and the kick's budget, then their table and the wake plot; the
+# budget needs the model runs of make datasheet and the kick runs of make datasheet_trimmed
+POWERDOWN_BENCHES := off off_out wake
+
+datasheet_powerdown: layout
+	@command -v gnuplot > /dev/null || { echo "make datasheet_powerdown: gnuplot is missing, install it with apt-get install gnuplot-nox"; exit 1; }
+	@test -f build/datasheet/spec/model/typ/command.log || { echo "make datasheet_powerdown: run make datasheet first, the kick budget needs its model runs"; exit 1; }
+	@test -f build/datasheet_kick/spec/kick/typ/post.log || { echo "make datasheet_powerdown: run make datasheet_trimmed first, the kick budget needs its kick runs"; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_powerdown signoff/pbuf_powerdown.toml $(POWERDOWN_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_powerdown.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_powerdown.log || { cat build/datasheet_powerdown.log; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_enable doc/datasheet.toml enable --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_enable.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_enable.log || { cat build/datasheet_enable.log; exit 1; }
+	tclsh doc/plots.tcl powerdown build/datasheet_powerdown/spec doc
+	tclsh doc/powerdown.tcl build/datasheet_powerdown build/datasheet_enable > doc/powerdown.rst
+	tclsh doc/kick_budget.tcl build/datasheet build/datasheet_kick > doc/kick_budget.rst
 
 test: unit signoff
 

@@ -7,7 +7,7 @@ SG13G2. It takes a signal between 1.4 and 2.4 V from a source of about 1 kohm an
 it onto a 5 pF load, with a small untrimmed offset. It runs from a single 3.0 to 3.6 V
 supply on the 3.3 V devices (sg13_hv_nmos and sg13_hv_pmos) and biases itself, so the chip
 supplies neither a reference voltage nor a bias current. It starts on its own as the supply
-comes up, and it has no enable pin.
+comes up, and an enable pin (en) switches it off, leaving out high impedance.
 
 Inside is a two-stage Miller amplifier with out tied to its inverting input. The first stage
 is an NMOS pair folded into a PMOS cascode branch and an NMOS cascode mirror, which gives
@@ -29,6 +29,7 @@ in    input      Signal input, the gate of the input pair's M1 side
 out   output     Buffered copy of in, for a load of 5 pF
 vdd   supply     3.0 to 3.6 V
 vss   ground     Ground and substrate
+en    input      Enable, a CMOS level: high runs the buffer, low powers it down
 ====  =========  ==========================================================================
 
 Operating conditions
@@ -82,6 +83,39 @@ tail in the 1 mV settling (0.22 us at typ) rather than as overshoot.
 
 The input capacitance (1.3 pF at 100 kHz) is mostly the pair's gate, which is large for
 the sake of offset and noise.
+
+Power-down
+----------
+
+en is buffered inside by a Schmitt trigger of long devices (pbuf_pin), so a slow edge is
+harmless and a pin left at mid-supply draws only a few uA. With en low the reference's gate
+lines go to their rails, which turns off the tail, the folding sources, the bias stacks and
+M7, and out1 is held at vss, which turns off M6. Two paths need switches of their own. The
+start-up pull-up chain always conducts about 1.2 uA, so it is opened at its vdd end and the
+start-up node is held low; raising en then restarts the reference through MS1 exactly as at
+power-on. Out must be high impedance for a shared converter input, but the follower ties it
+to inn, whose gate alone is about 2.2 pF, and to Cc. A transmission gate therefore joins the
+inn port to the pair's gate and parks the gate at vss while en is low, and a switch opens the
+Miller branch at out1.
+
+Both switches sit in the loop. The inn switch is 280 ohm at most from 1.4 to 2.4 V, which puts
+its pole with the pair's gate above 250 MHz. The Miller switch is part of Rz. Its gate is held
+one replica Vgs above a copy of M6's Vgs, so its on-resistance follows 1/gm6 over process and
+temperature, and 140 squares of rsil make up the rest of Rz. Rz gm6 then stays between about
+2.1 and 2.3 at the five corners, where 240 squares of rsil alone ran from 2.1 to 3.4 because
+rsil rises by 3100 ppm/K while gm6 follows the reference's rppd. That spread had left a slow
+tail in the settling after a converter's kick (see Converter kick).
+
+The rows idd_off, wake, out_leak and out_cap_off of signoff/pbuf_powerdown.toml judge this mode
+at every corner.
+
+.. include:: powerdown.rst
+
+.. figure:: wake.png
+   :width: 90%
+
+   Wake at typ from a powered-down start: en rises at 2 us with a 20 ns edge, with the input at
+   1.4 and at 2.4 V. Extracted blocks, make datasheet_powerdown.
 
 Noise
 -----
@@ -317,6 +351,8 @@ slews it back in about 20 ns, overshoots by about 75 mV at typ and 1.9 V, and th
 linearly (see the plot). pbuf_trimmed at code zero recovers as pbuf does, within 1 ns.
 
 .. include:: trimmed.rst
+
+.. include:: kick_budget.rst
 
 .. figure:: trim_histogram.png
    :width: 90%

@@ -4,6 +4,7 @@
 #
 # usage: tclsh doc/plots.tcl pbuf RUNS MISMATCH OUT
 #        tclsh doc/plots.tcl trimmed KICK TRIMMED SEARCH OUT
+#        tclsh doc/plots.tcl powerdown POWERDOWN OUT
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches measure.tcl]
@@ -15,9 +16,13 @@ if {$choice eq "pbuf" && [llength $argv] == 4} {
 } elseif {$choice eq "trimmed" && [llength $argv] == 5} {
     lassign $argv choice runs trimmed search out
     set plots {plot_trim plot_kick}
+} elseif {$choice eq "powerdown" && [llength $argv] == 3} {
+    lassign $argv choice runs out
+    set plots {plot_wake}
 } else {
     puts stderr "usage: tclsh doc/plots.tcl pbuf RUNS MISMATCH OUT"
     puts stderr "       tclsh doc/plots.tcl trimmed KICK TRIMMED SEARCH OUT"
+    puts stderr "       tclsh doc/plots.tcl powerdown POWERDOWN OUT"
     exit 1
 }
 if {[auto_execok gnuplot] eq ""} {
@@ -254,6 +259,25 @@ set yrange [1e-3:1e3]
 plot 1 with lines dt 2 lc rgb 'gray40' title '1 mV', 0.1 with lines dt 3 lc rgb 'gray40' title '0.1 mV', \
      '$pbuf' skip 1 using ((\$1 - 0.5e-6)*1e9):(abs(\$3 - \$2)*1e3) with lines lw 2 title 'pbuf', \
      '$trimmed' skip 1 using ((\$1 - 0.5e-6)*1e9):(abs(\$3 - \$2)*1e3) with lines lw 2 dt 2 title 'pbuf\\_trimmed, code zero'
+}]
+}
+
+# A wake at typ from a powered-down start, both inputs, with the supply current
+proc plot_wake {} {
+    set low [table_path wake typ wake_1.4.dat]
+    set high [table_path wake typ wake_2.4.dat]
+    gnuplot wake [subst -nocommands {
+set xlabel 'time (us)'
+set ylabel 'voltage (V)'
+set y2label 'supply current (uA)'
+set ytics nomirror
+set y2tics
+set yrange [0:3.5]
+set key bottom right
+set arrow from 2, graph 0 to 2, graph 1 nohead dt 2 lc rgb 'gray40'
+plot '$low' skip 1 using (\$1*1e6):4 with lines lw 2 title 'out, in at 1.4 V', \
+     '$high' skip 1 using (\$1*1e6):4 with lines lw 2 title 'out, in at 2.4 V', \
+     '$high' skip 1 using (\$1*1e6):(abs(\$2)*1e6) axes x1y2 with lines lw 2 dt 2 title 'supply current, 2.4 V'
 }]
 }
 

@@ -61,7 +61,7 @@ proc rst::figures {run bench corner} {
     set values {}
     foreach line [split [slurp $log] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
                 error "$log: '$line' is not a number"
             }
             dict set values $name $value

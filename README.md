@@ -9,7 +9,7 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
 ```
  in ──▶ inp ╔════════════╗ drain_p, drain_n   ╔════════════╗
             ║ pbuf_core  ║◀──────────────────▶║ pbuf_fold  ║
- ┌──▶ inn   ║ pair M1 M2 ║ out1, mirror_in    ║ MF1 MF2    ║
+ ┌─S─▶ inn  ║ pair M1 M2 ║ out1, mirror_in    ║ MF1 MF2    ║
  │          ║ mirror MB  ║◀──────────────────▶║ MP1 MP2    ║
  │          ║ and MC     ║                    ╚════════════╝
  │          ╚══╤══════╤══╝
@@ -17,7 +17,7 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
  │             │      ├───────▶│ pbuf_stage2 ├────────┬──▶ out (5 pF)
  │             │      │        │ M6, M7      │        │
  │             │      │        └─────────────┘        │
- │             │      └──── pbuf_comp (Rz, Cc) ───────┤
+ │             │      └─S── pbuf_comp (Rz, Cc) ───────┤
  └──────────── │ ─────────────────────────────────────┘
                │
  pbuf_ref ── vbp, vbn ──▶ pbuf_bias ── tail, vbp_casc, vbn_casc, vbp_load
@@ -25,9 +25,11 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
              └─────────▶ ┌─────────────┐ unit currents into drain_p or drain_n
  trim0 ... trim6 ──────▶ │ pbuf_trim   ├──────────▶ (pbuf_trimmed only)
                          └─────────────┘
+ en ──▶ pbuf_pin ── run, run_n ──▶ every block's power-down switches, and the switches S
 
  ╔═══╗ drawn in layout/pbuf_core.tcl or layout/pbuf_fold.tcl and simulated from its extraction
  ┌───┐ schematic, with the kit's junction areas and estimated wire loads
+ S     switch, open while en is low
 ```
 
 ## Results
@@ -129,15 +131,16 @@ To look at one bench at one corner while designing, run for example `signoff sim
 |---|---|---|
 | pbuf_core | M1, M2, MB1, MB2, MC1, MC2 and dummies | inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss |
 | pbuf_fold | MF1, MF2, MP1, MP2 and dummies | vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss |
-| pbuf_stage2 | M6, M7 | out1 out vbp_load vdd vss |
-| pbuf_comp | Cc (cap_cmim, 10 pF), Rz (rsil, 240 squares) | out1 out vss |
-| pbuf_ref | beta multiplier (rppd), start-up | vdd vss vbp vbn |
-| pbuf_bias | tail sink, cascode bias stacks, M7's gate diode | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load |
-| pbuf_amp | the six blocks and the wire loads between them | inp inn out vdd vss |
-| pbuf | pbuf_amp with out tied to inn | in out vdd vss |
+| pbuf_stage2 | M6, M7, out1's power-down pull-down | out1 out vbp_load vdd vss run_n |
+| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (140 squares) | out1 out vdd vss vbp_load run_n |
+| pbuf_ref | beta multiplier (rppd), start-up, power-down switches | vdd vss vbp vbn run run_n |
+| pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n |
+| pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off |
+| pbuf_amp | the six blocks, pbuf_pin for en, the inn switch and the wire loads between them | inp inn out vdd vss en |
+| pbuf | pbuf_amp with out tied to inn | in out vdd vss en |
 | pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 |
-| pbuf_amp_trimmed | pbuf_amp's six blocks and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss trim0 ... trim6 |
-| pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss trim0 ... trim6 |
+| pbuf_amp_trimmed | pbuf_amp's blocks, switches and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss en trim0 ... trim6 |
+| pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss en trim0 ... trim6 |
 
 pbuf_fold's vss port only ties its substrate ring, since its devices all sit in one n-well at vdd. The operating point at typ with the input at 1.9 V is given below, from an ngspice op of the follower bench circuit on the schematic netlists.
 

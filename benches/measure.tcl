@@ -603,3 +603,118 @@ proc measure::kick_phases {rows connect linear bands} {
     set slew [expr {$inside - $connect}]
     return [list $slew [expr {$settle_coarse - $slew}] [expr {$settle_fine - $settle_coarse}]]
 }
+
+# Time-weighted mean of values from the time from to the last sample
+proc measure::mean_from {times values from} {
+    set end [lindex $times end]
+    if {$from >= $end} {
+        error "nothing to average after [us $from] us, the run ends at [us $end] us"
+    }
+    set area 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        if {$t1 <= $from} {
+            continue
+        }
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        if {$t0 < $from} {
+            set v0 [expr {$v0 + ($v1 - $v0) * ($from - $t0) / ($t1 - $t0)}]
+            set t0 $from
+        }
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ($end - $from)}]
+}
+
+# Supply current with en low, from rows of time, supply current, in and out with en falling at
+# edge: the mean magnitude over the run's last span. The follower must run before the edge, so
+# that a buffer that never started cannot pass as one powered down.
+proc measure::off_figure {rows edge span} {
+    set times {}
+    set currents {}
+    set before ""
+    foreach row $rows {
+        lassign $row time current vin vout
+        lappend times $time
+        lappend currents [expr {abs($current)}]
+        if {$time <= $edge} {
+            set before [list $vin $vout]
+        }
+    }
+    set end [lindex $times end]
+    if {$before eq "" || $end <= $edge} {
+        error "off: the run from [us [lindex $times 0]] to [us $end] us does not hold en falling at [us $edge] us"
+    }
+    if {$end - $span < $edge} {
+        error "off: the run ends at [us $end] us, so its last [us $span] us start before en falls at [us $edge] us"
+    }
+    check_alive "off" {*}$before
+    return [mean_from $times $currents [expr {$end - $span}]]
+}
+
+# Current into a port held by a source, and the port's capacitance, from the source's current
+# at the operating point and in an AC run of 1 V at one frequency, as scale and current, and
+# frequency, real and imaginary parts. The source's current flows into its positive node, so
+# the port takes the opposite.
+proc measure::port_figures {op_rows ac_rows} {
+    if {[llength $op_rows] != 1 || [llength $ac_rows] != 1} {
+        error "port: expected one operating point and one frequency, not [llength $op_rows] and [llength $ac_rows]"
+    }
+    set current [expr {-[lindex $op_rows 0 1]}]
+    lassign [lindex $ac_rows 0] frequency re im
+    if {$frequency <= 0} {
+        error "port: the AC point is at $frequency Hz"
+    }
+    set capacitance [expr {-$im / (2 * acos(-1) * $frequency)}]
+    if {$capacitance <= 0} {
+        error "port: the port reads [format %.4g $capacitance] F at $frequency Hz, which is not a capacitance"
+    }
+    return [list $current $capacitance]
+}
+
+# Wake after en rises at edge, from rows of time, in and out: the time from the edge until out
+# stays within band of in, up to stop or the run's end. Out must miss in at the edge, or the
+# buffer was never powered down. It must settle before the last fifth of the window, since a
+# later crossing could be the start of a slow tail that the window cuts off.
+proc measure::wake_figure {rows edge band {stop ""}} {
+    set times {}
+    set errors {}
+    set at_edge ""
+    foreach row $rows {
+        lassign $row time vin vout
+        lappend times $time
+        lappend errors [expr {$vout - $vin}]
+        if {$time <= $edge} {
+            set at_edge [expr {$vout - $vin}]
+        }
+    }
+    set end [lindex $times end]
+    if {$at_edge eq "" || $end <= $edge} {
+        error "wake: the run from [us [lindex $times 0]] to [us $end] us does not hold en rising at [us $edge] us"
+    }
+    if {$stop eq ""} {
+        set stop $end
+    } elseif {$end < $stop} {
+        error "wake: the run ends at [us $end] us, before the window's end at [us $stop] us"
+    }
+    if {abs($at_edge) <= $band} {
+        error "wake: out is already within [format %g [expr {$band * 1e3}]] mV of in when en rises at [us $edge] us, so the buffer was not powered down"
+    }
+
+    set last_error ""
+    foreach time $times error $errors {
+        if {$time <= $stop} {
+            set last_error $error
+        }
+    }
+    if {abs($last_error) > $band} {
+        error "wake: out never settles within [format %g [expr {$band * 1e3}]] mV of in, it misses by [format %.4g [expr {$last_error * 1e3}]] mV at [us $stop] us"
+    }
+    set settled [last_outside $times $errors 0 $band $edge $stop]
+    if {$settled > $edge + 0.8 * ($stop - $edge)} {
+        error "wake: out - in is outside [format %g [expr {$band * 1e3}]] mV at [us $settled] us, too close to the window's end at [us $stop] us"
+    }
+    return [expr {$settled - $edge}]
+}

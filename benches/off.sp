@@ -9,7 +9,7 @@ Cpin in 0 2p
 Xdut in out vdd 0 en pbuf
 Cload out 0 5p
 
-* en falls at 1 us with a 20 ns edge (also in post.tcl)
+* en falls at 1 us with a 20 ns edge, and post.tcl averages the run's last 10 us
 Ven en 0 pwl(0 {vdd} 1u {vdd} 1.02u 0)
 
 .control

@@ -408,6 +408,79 @@ proc run_load {} {
     }
 }
 
+# Supply current with en low at each input, named as 1v4 for 1.4 V, and the largest
+proc run_off {} {
+    # en starts to fall at 1 us in off.sp
+    set edge 1e-6
+    set span 10e-6
+
+    set currents {}
+    foreach level $::levels {
+        set rows [table off_$level.dat 4]
+        set current [measure::off_figure $rows $edge $span]
+        figure idd_off_[string map {. v} $level]_ua [expr {$current * 1e6}]
+        lappend currents $current
+    }
+    figure idd_off_ua [expr {[measure::highest $currents] * 1e6}]
+}
+
+# Current into out and capacitance at out with en low, out held at 1.4 and 2.4 V
+proc run_off_out {} {
+    set leaks {}
+    set capacitances {}
+    foreach level {1.4 2.4} {
+        lassign [measure::port_figures [table leak_$level.dat 2] [table cap_$level.dat 3]] current capacitance
+        set name [string map {. v} $level]
+        figure out_leak_${name}_na [expr {$current * 1e9}]
+        figure out_cap_off_${name}_pf [expr {$capacitance * 1e12}]
+        lappend leaks [expr {abs($current)}]
+        lappend capacitances $capacitance
+    }
+    figure out_leak_na [expr {[measure::highest $leaks] * 1e9}]
+    figure out_cap_off_pf [expr {[measure::highest $capacitances] * 1e12}]
+}
+
+# The columns at these places of every row
+proc pick_columns {rows columns} {
+    return [lmap row $rows {lmap column $columns {lindex $row $column}}]
+}
+
+# Wake at each input, and the slower
+proc run_wake {} {
+    # en starts to rise at 2 us in wake.sp
+    set edge 2e-6
+
+    set times {}
+    foreach level {1.4 2.4} {
+        set rows [pick_columns [table wake_$level.dat 4] {0 2 3}]
+        set time [measure::wake_figure $rows $edge 1e-3]
+        figure wake_[string map {. v} $level]_us [expr {$time * 1e6}]
+        lappend times $time
+    }
+    figure wake_us [expr {[measure::highest $times] * 1e6}]
+}
+
+# Wake after the supply ramp, then after each of three toggles of en while in ramps
+proc run_enable {} {
+    # edges of en in enable.sp, each window ending where en next falls or the run ends
+    set supply_edge 20e-6
+    set falls {40e-6 70e-6 100e-6}
+    set rises {43e-6 73e-6 103e-6}
+    set end 130e-6
+
+    set rows [pick_columns [table enable.dat 4] {0 2 3}]
+    set time [measure::wake_figure $rows $supply_edge 1e-3 [lindex $falls 0]]
+    figure wake_after_supply_us [expr {$time * 1e6}]
+
+    set times {}
+    foreach rise $rises stop [concat [lrange $falls 1 end] $end] number {1 2 3} {
+        set time [measure::wake_figure $rows $rise 1e-3 $stop]
+        figure wake_${number}_us [expr {$time * 1e6}]
+        lappend times $time
+    }
+    figure wake_spread_us [expr {([measure::highest $times] - [measure::lowest $times]) * 1e6}]
+}
+
 if {[info commands run_$bench] eq ""} {
     puts stderr "post.tcl: unknown bench '$bench'"
     exit 1

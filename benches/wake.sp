@@ -12,6 +12,10 @@ Cload out 0 5p
 * en rises at 2 us with a 20 ns edge (also in post.tcl)
 Ven en 0 pwl(0 0 2u 0 2.02u {vdd})
 
+* Out floats while en is low, and its level then depends on the corner's leakage, so we start
+* it discharged, as a shared converter input may leave it, for the full step up to in.
+.ic v(out)=0
+
 .control
 set num_threads=1
 set wr_singlescale

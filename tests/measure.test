@@ -754,5 +754,306 @@ test post-kick-garbled-table {a garbled row stops the kick bench} -setup {
     removeDirectory phases_garbled
 } -match glob -result {1 {*kick_1.9.dat: not a number in '3.001e-06 1.9 1.9x'}}
 
+# Powered-down follower: in and out at level until en falls at 1 us, then a supply current that
+# falls from 1 mA to off with tau 100 ns and steps to step_to at step_at, on a 100 ns grid
+proc off_rows {level off {step_at Inf} {step_to 0} {end 40e-6} {vout ""}} {
+    if {$vout eq ""} {
+        set vout $level
+    }
+    set rows {}
+    for {set step 0} {$step <= round($end / 100e-9)} {incr step} {
+        set time [expr {$step * 100e-9}]
+        set current 1e-3
+        if {$time > 1e-6} {
+            set current [expr {($time >= $step_at ? $step_to : $off) + 1e-3 * exp(-($time - 1e-6) / 100e-9)}]
+        }
+        lappend rows [list $time [expr {-$current}] $level $vout]
+    }
+    return $rows
+}
+
+test mean-from-ramp {a ramp from 0 to 1 over 10 s averages 0.75 from 5 s and 0.9 from 8 s, between samples too} -body {
+    set times {0 2 4 6 8 10}
+    set values {0 0.2 0.4 0.6 0.8 1.0}
+    list [measure::mean_from $times $values 5] [measure::mean_from $times $values 8]
+} -result {0.75 0.9}
+
+test mean-from-late {nothing to average after the last sample fails} -body {
+    measure::mean_from {0 1 2} {1 1 1} 2
+} -returnCodes error -match glob -result {nothing to average*}
+
+test off-known {2 nA once off, after a 1 mA supply current that falls with tau 100 ns} -body {
+    format %.4f [expr {[measure::off_figure [off_rows 1.9 2e-9] 1e-6 10e-6] * 1e9}]
+} -result 2.0000
+
+test off-step {1 nA that steps to 3 nA at 35 us averages 2.01 nA over the last 10 us, the 100 ns before the step read as a ramp} -body {
+    format %.4f [expr {[measure::off_figure [off_rows 1.9 1e-9 35e-6 3e-9] 1e-6 10e-6] * 1e9}]
+} -result 2.0100
+
+test off-short-run {a run that ends before en falls gives no figure} -body {
+    measure::off_figure [off_rows 1.9 2e-9 Inf 0 0.9e-6] 1e-6 10e-6
+} -returnCodes error -match glob -result {*does not hold en falling at 1 us}
+
+test off-span-before-edge {a run whose last stretch starts before en falls gives no figure} -body {
+    measure::off_figure [off_rows 1.9 2e-9 Inf 0 8e-6] 1e-6 10e-6
+} -returnCodes error -match glob -result {*its last 10 us start before en falls at 1 us}
+
+test off-dead {a follower that never started gives no figure, however small its current} -body {
+    measure::off_figure [off_rows 1.9 2e-9 Inf 0 40e-6 0.0] 1e-6 10e-6
+} -returnCodes error -match glob -result {off: no figure*}
+
+test port-known {0.61 nA out of the source and 0.17 pF at 1 MHz} -body {
+    lassign [measure::port_figures {{3.6 -0.61e-9}} [list [list 1e6 -1e-9 [expr {-2 * acos(-1) * 1e6 * 0.17e-12}]]]] current capacitance
+    list [format %.3f [expr {$current * 1e9}]] [format %.3f [expr {$capacitance * 1e12}]]
+} -result {0.610 0.170}
+
+test port-not-capacitive {a current that leads the wrong way is not a capacitance} -body {
+    measure::port_figures {{3.6 0}} {{1e6 0 1e-6}}
+} -returnCodes error -match glob -result {*which is not a capacitance}
+
+test port-two-points {a sweep of two frequencies is refused} -body {
+    measure::port_figures {{3.6 0}} {{1e6 0 -1e-6} {2e6 0 -2e-6}}
+} -returnCodes error -match glob -result {*one operating point and one frequency, not 1 and 2}
+
+# Out from start before en rises at edge, then after delay settling to in with tau, on a 5 ns grid
+proc wake_rows {level start edge delay tau end} {
+    set rows {}
+    for {set step 0} {$step <= round($end / 5e-9)} {incr step} {
+        set time [expr {$step * 5e-9}]
+        set vout $start
+        if {$time >= $edge + $delay} {
+            set vout [expr {$level + ($start - $level) * exp(-($time - $edge - $delay) / $tau)}]
+        }
+        lappend rows [list $time $level $vout]
+    }
+    return $rows
+}
+
+test wake-exponential {out from 0 V to 1.4 V with tau 100 ns after 0.5 us is within 1 mV at 0.5 us + tau ln(1400)} -body {
+    format %.3f [expr {[measure::wake_figure [wake_rows 1.4 0 2e-6 0.5e-6 100e-9 12e-6] 2e-6 1e-3] * 1e6}]
+} -result 1.224
+
+test wake-from-above {out falling from 3.3 V to 2.4 V with tau 200 ns after 1 us: 1 us + tau ln(900)} -body {
+    format %.3f [expr {[measure::wake_figure [wake_rows 2.4 3.3 2e-6 1e-6 200e-9 12e-6] 2e-6 1e-3] * 1e6}]
+} -result 2.360
+
+test wake-window {a window that ends before the run's end bounds the search} -body {
+    set rows [wake_rows 1.4 0 2e-6 0.5e-6 100e-9 12e-6]
+    lappend rows {12.1e-6 1.4 0.0}
+    format %.3f [expr {[measure::wake_figure $rows 2e-6 1e-3 12e-6] * 1e6}]
+} -result 1.224
+
+test wake-short-run {a run that ends before en rises gives no figure} -body {
+    measure::wake_figure [wake_rows 1.4 0 2e-6 0.5e-6 100e-9 1.5e-6] 2e-6 1e-3
+} -returnCodes error -match glob -result {*does not hold en rising at 2 us}
+
+test wake-short-window {a run that ends before its window does gives no figure} -body {
+    measure::wake_figure [wake_rows 1.4 0 2e-6 0.5e-6 100e-9 10e-6] 2e-6 1e-3 12e-6
+} -returnCodes error -match glob -result {*ends at 10 us, before the window's end at 12 us}
+
+test wake-never {out that never reaches in gives no figure} -body {
+    measure::wake_figure [wake_rows 1.4 0 2e-6 20e-6 100e-9 12e-6] 2e-6 1e-3
+} -returnCodes error -match glob -result {*never settles within 1 mV of in, it misses by -1400 mV at 12 us}
+
+test wake-late {out that settles only in the window's last fifth gives no figure} -body {
+    # within 1 mV at 7.5 us + 0.1 us ln(1400), after 10 us
+    measure::wake_figure [wake_rows 1.4 0 2e-6 7.5e-6 100e-9 12e-6] 2e-6 1e-3
+} -returnCodes error -match glob -result {*outside 1 mV at 10.2* us, too close to the window's end at 12 us}
+
+test wake-never-off {out already at in when en rises means the buffer was never powered down} -body {
+    measure::wake_figure [wake_rows 1.4 1.4 2e-6 0.5e-6 100e-9 12e-6] 2e-6 1e-3
+} -returnCodes error -match glob -result {*already within 1 mV of in when en rises at 2 us*}
+
+test post-off {each input's current under its own name, then the largest} -setup {
+    set folder [makeDirectory off_known]
+    foreach level {1.4 1.9 2.4} off {2e-9 3e-9 1e-9} {
+        write_table [file join $folder off_$level.dat] " time i(vdd) v(in) v(out)" [off_rows $level $off]
+    }
+} -body {
+    set values [post_figures [lindex [post_in off $folder] 1]]
+    lmap name {idd_off_1v4_ua idd_off_1v9_ua idd_off_2v4_ua idd_off_ua} {
+        format %.4f [expr {[dict get $values $name] * 1e3}]
+    }
+} -cleanup {
+    removeDirectory off_known
+} -result {2.0000 3.0000 1.0000 3.0000}
+
+test post-off-missing {a missing table stops the off bench} -setup {
+    set folder [makeDirectory off_missing]
+    foreach level {1.4 2.4} {
+        write_table [file join $folder off_$level.dat] " time i(vdd) v(in) v(out)" [off_rows $level 2e-9]
+    }
+} -body {
+    post_in off $folder
+} -cleanup {
+    removeDirectory off_missing
+} -match glob -result {1 {*off_1.9.dat: missing}}
+
+test post-off-garbled {a garbled row stops the off bench} -setup {
+    set folder [makeDirectory off_garbled]
+    foreach level {1.4 1.9 2.4} {
+        write_table [file join $folder off_$level.dat] " time i(vdd) v(in) v(out)" [off_rows $level 2e-9]
+    }
+    set handle [open [file join $folder off_2.4.dat] a]
+    puts $handle "4.01e-05 -2e-09 2.4"
+    close $handle
+} -body {
+    post_in off $folder
+} -cleanup {
+    removeDirectory off_garbled
+} -match glob -result {1 {*off_2.4.dat: expected 4 columns in '4.01e-05 -2e-09 2.4'}}
+
+# Tables of off_out.sp with the source's current at the operating point and at 1 MHz
+proc off_out_folder {name points} {
+    set folder [makeDirectory $name]
+    foreach level {1.4 2.4} {current capacitance} $points {
+        write_table [file join $folder leak_$level.dat] " vdd i(vout)" [list [list 3.6 $current]]
+        write_table [file join $folder cap_$level.dat] " frequency i(vout) i(vout)" \
+            [list [list 1e6 -1e-9 [expr {-2 * acos(-1) * 1e6 * $capacitance}]]]
+    }
+    return $folder
+}
+
+test post-off-out-both-orders {the larger leak by magnitude and the larger capacitance, whichever level holds them} -setup {
+    set first [off_out_folder off_out_first {0.61e-9 0.17e-12 -0.34e-9 0.18e-12}]
+    set second [off_out_folder off_out_second {0.34e-9 0.18e-12 -0.72e-9 0.17e-12}]
+} -body {
+    set result {}
+    foreach folder [list $first $second] {
+        lassign [post_in off_out $folder] code output
+        set values [post_figures $output]
+        lappend result $code [lmap name {out_leak_1v4_na out_leak_2v4_na out_leak_na out_cap_off_pf} {
+            format %.3f [dict get $values $name]
+        }]
+    }
+    set result
+} -cleanup {
+    removeDirectory off_out_first
+    removeDirectory off_out_second
+} -result {0 {-0.610 0.340 0.610 0.180} 0 {-0.340 0.720 0.720 0.180}}
+
+test post-off-out-missing {a missing AC table stops the bench} -setup {
+    set folder [off_out_folder off_out_missing {0.61e-9 0.17e-12 -0.34e-9 0.18e-12}]
+    file delete [file join $folder cap_2.4.dat]
+} -body {
+    post_in off_out $folder
+} -cleanup {
+    removeDirectory off_out_missing
+} -match glob -result {1 {*cap_2.4.dat: missing}}
+
+test post-off-out-garbled {a garbled operating point stops the bench} -setup {
+    set folder [off_out_folder off_out_garbled {0.61e-9 0.17e-12 -0.34e-9 0.18e-12}]
+    write_table [file join $folder leak_1.4.dat] " vdd i(vout)" {{3.6 nan}}
+} -body {
+    post_in off_out $folder
+} -cleanup {
+    removeDirectory off_out_garbled
+} -match glob -result {1 {*leak_1.4.dat: not a number in '3.6 nan'}}
+
+# Wake tables with a supply current column in front of in and out
+proc wake_folder {name parameters} {
+    set folder [makeDirectory $name]
+    foreach level {1.4 2.4} {delay tau} $parameters {
+        set rows [lmap row [wake_rows $level 0 2e-6 $delay $tau 12e-6] {linsert $row 1 -1e-4}]
+        write_table [file join $folder wake_$level.dat] " time i(vdd) v(in) v(out)" $rows
+    }
+    return $folder
+}
+
+test post-wake-both-orders {each input's wake, and the slower from whichever input holds it} -setup {
+    set first [wake_folder wake_first {0.5e-6 100e-9 0.3e-6 100e-9}]
+    set second [wake_folder wake_second {0.3e-6 100e-9 0.5e-6 100e-9}]
+} -body {
+    set result {}
+    foreach folder [list $first $second] {
+        lassign [post_in wake $folder] code output
+        set values [post_figures $output]
+        lappend result $code [lmap name {wake_1v4_us wake_2v4_us wake_us} {format %.3f [dict get $values $name]}]
+    }
+    set result
+} -cleanup {
+    removeDirectory wake_first
+    removeDirectory wake_second
+} -result {0 {1.224 1.078 1.224} 0 {1.024 1.278 1.278}}
+
+test post-wake-never {out that never settles at one input stops the bench} -setup {
+    set folder [wake_folder wake_never {0.5e-6 100e-9 20e-6 100e-9}]
+} -body {
+    post_in wake $folder
+} -cleanup {
+    removeDirectory wake_never
+} -match glob -result {1 {wake_1v4_us = 1.22444
+wake: out never settles within 1 mV of in, it misses by -2400 mV at 12 us}}
+
+test post-wake-unfinished {a run that stops before en rises fails} -setup {
+    set folder [makeDirectory wake_unfinished]
+    foreach level {1.4 2.4} {
+        set rows [lmap row [wake_rows $level 0 2e-6 0.5e-6 100e-9 1.5e-6] {linsert $row 1 -1e-4}]
+        write_table [file join $folder wake_$level.dat] " time i(vdd) v(in) v(out)" $rows
+    }
+} -body {
+    post_in wake $folder
+} -cleanup {
+    removeDirectory wake_unfinished
+} -match glob -result {1 {*does not hold en rising at 2 us}}
+
+# The run of enable.sp: in at 1.4 V, then ramping to 2.4 V from 40 to 130 us. Out starts at 0,
+# and 40 mV below in at each of the three rises, and once each wake's delay has passed it
+# settles with its tau, on a 10 ns grid. The first pair is the wake after the supply ramp.
+proc enable_rows {wakes} {
+    set rises {20e-6 43e-6 73e-6 103e-6}
+    set rows {}
+    for {set step 0} {$step <= 13000} {incr step} {
+        set time [expr {$step * 10e-9}]
+        set vin [expr {$time <= 40e-6 ? 1.4 : 1.4 + ($time - 40e-6) / 90e-6}]
+        set error [expr {-$vin}]
+        foreach rise $rises {delay tau} $wakes start [list [expr {-$vin}] -0.04 -0.04 -0.04] {
+            if {$time >= $rise} {
+                set error $start
+                if {$time >= $rise + $delay} {
+                    set error [expr {$start * exp(-($time - $rise - $delay) / $tau)}]
+                }
+            }
+        }
+        lappend rows [list $time -1e-4 $vin [expr {$vin + $error}]]
+    }
+    return $rows
+}
+
+test post-enable {the wake after the supply, then each toggle's wake and their spread} -setup {
+    set folder [makeDirectory enable_known]
+    write_table [file join $folder enable.dat] " time i(vdd) v(in) v(out)" \
+        [enable_rows {1e-6 200e-9 0.5e-6 100e-9 0.5e-6 150e-9 0.5e-6 200e-9}]
+} -body {
+    lassign [post_in enable $folder] code output
+    set values [post_figures $output]
+    list $code [lmap name {wake_after_supply_us wake_1_us wake_2_us wake_3_us wake_spread_us} {
+        format %.3f [dict get $values $name]
+    }]
+} -cleanup {
+    removeDirectory enable_known
+} -result {0 {2.449 0.869 1.053 1.238 0.369}}
+
+test post-enable-never {a toggle after which out never settles stops the bench} -setup {
+    set folder [makeDirectory enable_never]
+    write_table [file join $folder enable.dat] " time i(vdd) v(in) v(out)" \
+        [enable_rows {1e-6 200e-9 0.5e-6 100e-9 40e-6 150e-9 0.5e-6 200e-9}]
+} -body {
+    post_in enable $folder
+} -cleanup {
+    removeDirectory enable_never
+} -match glob -result {1 {*wake_1_us = 0.86*
+wake: out never settles within 1 mV of in, it misses by -40 mV at 100 us}}
+
+test post-enable-short {a run cut off before its last window ends fails} -setup {
+    set folder [makeDirectory enable_short]
+    write_table [file join $folder enable.dat] " time i(vdd) v(in) v(out)" \
+        [lrange [enable_rows {1e-6 200e-9 0.5e-6 100e-9 0.5e-6 150e-9 0.5e-6 200e-9}] 0 12000]
+} -body {
+    post_in enable $folder
+} -cleanup {
+    removeDirectory enable_short
+} -match glob -result {1 {*ends at 120 us, before the window's end at 130 us}}
+
 cleanupTests
 file delete -force $scratch

@@ -54,8 +54,8 @@ given in the table at each corner. Other sources were not simulated.
 Notes on the figures
 --------------------
 
-The power limit of 2.2 mW applies at typ, where the buffer draws 1.68 mW. At the fast corner
-(ff, 3.6 V, 85 C) it draws 2.42 mW, because every branch current rises with the reference's.
+The power limit of 2.2 mW applies at typ, where the buffer draws 1.71 mW. At the fast corner
+(ff, 3.6 V, 85 C) it draws 2.47 mW, because every branch current rises with the reference's.
 The model parameters below show it in the tail, which carries 102 uA there against 77 uA at
 typ.
 
@@ -72,14 +72,19 @@ follows in.
 
 The locked rows hold at 5 pF. The load bench repeats the loop gain at 1 to 50 pF with the
 lowest of the inputs at 1.4, 1.9 and 2.4 V, and its 5 pF figures are those of the loop bench.
-Every corner keeps 60 deg of phase margin up to 10 pF, and typ, slow and fast up to 20 pF.
-slow_lowrc has least, 62.5 deg at 10 pF and 49.2 deg at 20 pF. The unity-gain frequency stays
-at 8 MHz or more up to 20 pF at every corner, so the phase margin limits the load.
+Every corner keeps 60 deg of phase margin up to 10 pF, and slow up to 20 pF. fast has least,
+61.9 deg at 10 pF. The unity-gain frequency stays at 8 MHz or more up to 10 pF at every corner
+and up to 20 pF at all but fast_highrc (7.87 MHz).
 
-The phase margin exceeds 90 deg at several corners. Rz is 2.8/gm6 at typ, so the Miller
-zero sits near 15 MHz, close to the crossing, where it cancels the pole that the input pair's
-gate puts on out. The zero leaves a small doublet in the closed loop, which shows as a slow
-tail in the 1 mV settling (0.22 us at typ) rather than as overshoot.
+Rz is about 2.2/gm6 at every corner, because part of it is the Miller switch, whose
+on-resistance follows 1/gm6 (see Power-down). The Miller zero then sits just above the
+crossing at every corner, where it takes back most of the phase that the pair's gate on inn
+costs at out, and the phase margin stays between 72 and 83 deg. The lowest crossing, 9.15 MHz,
+is now at fast_highrc, where gm1 is lowest and Cc highest. Before the switch was added, Rz was
+240 squares of rsil alone, and at hot corners with wcs passives its zero sat well below the
+crossing. That raised the crossing there (13.1 MHz at fast_highrc) and the phase margin (101
+deg), but it left a slow doublet in the closed loop, which showed as a long tail after a
+converter's kick.
 
 The input capacitance (1.3 pF at 100 kHz) is mostly the pair's gate, which is large for
 the sake of offset and noise.
@@ -231,12 +236,13 @@ loop gain in Icarus with the same series injection as the loop bench, ten tones 
 32 MHz, and compares the crossing with the transistors' loop at the same corner. The table
 of model parameters above gives both crossings, and the row model_ugf holds them within 15%.
 
-The model crosses 6.4 to 11.1% above the transistors at the five corners, against 2.6 to 4.1%
-before the pair was re-sized. The fit drives stage 1 at inp and takes its lag from the phase
-at 10 MHz alone, while the loop drives inn, and with the larger pair the two differ more. A
-trial fit that drove inn instead came within about 5% on the crossing at typ, fast and fast_highrc,
-but moved the model's phase margin 6 to 8 deg from the transistors' (core and fold from their
-schematics), so the fit still drives inp.
+The model crosses 5.5 to 6.3% above the transistors at the five corners, with its phase margin
+within 2.3 deg of theirs. Before the Miller switch was added the error was 6.4 to 11.1%, and
+2.6 to 4.1% before the pair was re-sized. The fit drives stage 1 at inp and takes its lag from
+the phase at 10 MHz alone, while the loop drives inn, and with the larger pair the two differ
+more. A trial fit that drove inn instead, on the design before the Miller switch, came within
+about 5% on the crossing at typ, fast and fast_highrc, but moved the model's phase margin 6 to
+8 deg from the transistors' (core and fold from their schematics), so the fit still drives inp.
 
 The third module, pbuf_trimmed, adds the seven trim pins. Each pin is a real input read by a
 trigger at 2.03 V rising and 1.17 V falling (scaled with the supply), which warns once while a
@@ -330,9 +336,10 @@ Trim once, at 27 C and 3.3 V, with the reference itself (or 1.9 V) at in:
    abs(out - in), because the search can stop a whole step short.
 4. Store the seven bits in the trim register's fuses.
 
-For example, sample 1 of make trim starts at out - in = -0.494 mV. trim6 stays low, the search
-ends at magnitude 7 (about 0.52 mV), and the residual is 0.036 mV. Over -40 to 85 C, 3.0 to
-3.6 V and inputs from 1.4 to 2.4 V the largest offset with that code is 0.079 mV.
+For example, sample 1 of make trim starts at out - in = -0.495 mV. trim6 stays low, and the
+search ends between magnitudes 6 and 7, which leave -0.034 and +0.045 mV, so it keeps 6. Over
+-40 to 85 C, 3.0 to 3.6 V and inputs from 1.4 to 2.4 V the largest offset with that code is
+0.071 mV.
 
 The trim search bench (trim/search.tcl) runs exactly these steps on every mismatch sample of
 the sign-off, at typ, slow and fast, and the rows trim_residual and trimmed_offset judge what
@@ -349,6 +356,16 @@ takes to come back to within 1 mV and within 0.1 mV of in. out first dips by a f
 millivolts as the array shares the load's charge, far outside the pair's linear range. The loop
 slews it back in about 20 ns, overshoots by about 75 mV at typ and 1.9 V, and then settles
 linearly (see the plot). pbuf_trimmed at code zero recovers as pbuf does, within 1 ns.
+
+The budget below takes the slew at ITAIL/CC and the linear part at the crossing's time
+constant. The bench recovers faster than that at every corner, because the dip couples
+through Cc into out1, so M6 turns off and M7 pulls out back at once, and the slew phase takes
+about half its budget. The tail from 1 mV to 0.1 mV is outside the budget. It was what made
+the kick slow before the Miller switch was added (Design failures has the runs). The slowest
+recovery, 160 ns at slow with the input at 2.4 V, is no slower than the design before the
+noise re-size at its worst corner (161.5 ns at fast_highrc), but the goal of 100 ns at every
+corner is met only at typ, fast and slow_lowrc below 2.4 V. It needs more slew than the tail
+current gives, for example a boost that adds tail current only during a large step.
 
 .. include:: trimmed.rst
 

@@ -191,7 +191,7 @@ been built. The rows named for power-down are planned.
        trim_step at typ (the step farthest from the mean at 1.001 of it), and
        trim_residual on 40 samples at typ, slow and fast (largest 0.041 mV,
        slow sample 37, CI run of 2026-12-25). On
-       200 samples at typ (make trim) the largest residual is 0.040 mV.
+       200 samples at typ (make trim) the largest residual is 0.039 mV.
        Range and steps are from make datasheet_trimmed.
    * - 18
      - With en low the start-up pull-up chain still draws about 1.2 uA, 12
@@ -223,7 +223,7 @@ been built. The rows named for power-down are planned.
        0.086 mV, typ sample 38, CI run of 2026-12-25),
        and the step's drift from -40 to 85 C in the datasheet (-1.14 to
        +0.53% at the five corners, make datasheet_trimmed). On 200 samples
-       at typ (make trim) the largest trimmed offset is 0.102 mV.
+       at typ (make trim) the largest trimmed offset is 0.087 mV.
    * - 21
      - Reaching 0.6 mV of offset sigma through the mirror bottoms' area
        alone needs about 2.7 times that area, which drags the mirror doublet

@@ -273,6 +273,7 @@ set y2label 'supply current (uA)'
 set ytics nomirror
 set y2tics
 set yrange [0:3.5]
+set xrange [1.5:5]
 set key bottom right
 set arrow from 2, graph 0 to 2, graph 1 nohead dt 2 lc rgb 'gray40'
 plot '$low' skip 1 using (\$1*1e6):4 with lines lw 2 title 'out, in at 1.4 V', \

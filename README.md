@@ -73,9 +73,9 @@ signoff/pbuf_trimmed.toml judges pbuf_trimmed with the same two blocks extracted
 | noise | at most 20 nV/rtHz | 16.1 nV/rtHz | 17.8 nV/rtHz | fast_highrc | extracted blocks |
 | sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
 
-The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ: the untrimmed offset has a sigma of 0.449 mV and reaches 1.35 mV, and with the found code the largest offset over temperature, supply and input is 0.102 mV (one sample of 200 above the 0.1 mV goal), with every residual at 0.040 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
+The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ: the untrimmed offset has a sigma of 0.449 mV and reaches 1.33 mV, and with the found code the largest offset over temperature, supply and input is 0.087 mV, with every residual at 0.039 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
 
-The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% now. The datasheet's model section says why and what a trial fit gave.
+The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it, and is 5.5 to 6.3% with the Miller switch of power-down (make datasheet of 2026-12-25). The datasheet's model section says why and what a trial fit gave.
 
 A 300-sample mismatch run at typ (`make mismatch` of 2026-12-25) gives an offset sigma of 0.434 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
@@ -89,16 +89,16 @@ The pair, the folding sources and the mirror bottoms set both the input noise an
 
 | Figure | Before | Target | Now | Run |
 |---|---|---|---|---|
-| noise at 10 kHz, five corners | 19.2 to 24.2 nV/rtHz | 20 or less | 14.0 to 17.8 nV/rtHz | make datasheet |
-| noise at 10 kHz, slow_hot | 24.2 nV/rtHz | 20 or less | 19.0 nV/rtHz | make crossings |
-| offset sigma, 40 samples at typ, slow and fast | 0.73 to 0.74 mV | 0.6 mV or less, goal 0.5 | 0.455 to 0.466 mV | make datasheet |
+| noise at 10 kHz, five corners | 19.2 to 24.2 nV/rtHz | 20 or less | 14.1 to 17.9 nV/rtHz | make datasheet |
+| noise at 10 kHz, slow_hot | 24.2 nV/rtHz | 20 or less | 19.1 nV/rtHz | make crossings |
+| offset sigma, 40 samples at typ, slow and fast | 0.73 to 0.74 mV | 0.6 mV or less, goal 0.5 | 0.457 to 0.470 mV | make datasheet |
 | offset sigma, 300 samples at typ | 0.657 mV | recorded | 0.434 mV | make mismatch |
-| UGF at slow | 9.40 MHz | no lower | 9.56 MHz | make datasheet |
-| phase margin at slow_lowrc | 66.6 deg | no lower | 72.7 deg | make datasheet |
+| UGF at slow | 9.40 MHz | no lower | 9.54 MHz | make datasheet |
+| phase margin at slow_lowrc | 66.6 deg | no lower | 72.6 deg | make datasheet |
 | least VDS - VDSAT, signal path, nine corners | 119 mV | 100 mV or more | 108 mV | make crossings |
-| supply power at typ | 1.68 mW | 2.0 mW or less | 1.68 mW | make datasheet |
+| supply power at typ | 1.68 mW | 2.0 mW or less | 1.71 mW | make datasheet |
 
-The figures before the re-size are those of the previous design's sign-off, mismatch and crossing runs, with the core extracted. The runs named for the figures now are of 2026-12-25 with both blocks extracted. The noise shares of each group at every corner, and how they were measured, are in the datasheet. Design failures records the three attempts that the noise at slow_hot took.
+The figures before the re-size are those of the previous design's sign-off, mismatch and crossing runs, with the core extracted. The runs named for the figures now are of 2026-12-25 with both blocks extracted, on the design with power-down and its Miller switch. The noise shares of each group at every corner, and how they were measured, are in the datasheet. Design failures records the three attempts that the noise at slow_hot took.
 
 ## Running
 
@@ -152,7 +152,8 @@ pbuf_fold's vss port only ties its substrate ring, since its devices all sit in 
 | Stage 2 | 260 uA | gm6 of 1.73 mS, out1 at 0.90 V |
 | Bias stacks | 9.4 to 10.3 uA each, three of them | |
 | Start-up pull-up | 1.2 uA | the injection device MS1 leaks 25 fA |
-| Supply | 509 uA | 1.68 mW at 3.3 V |
+| Miller switch's gate bias | 10.4 uA | a 25th of M7, through a copy of M6 |
+| Supply | 519 uA | 1.71 mW at 3.3 V (startup bench, make datasheet) |
 
 The folded cascode with a cascode mirror load follows "FET Cascode Differential Amplifier with Cascode Current Mirror" in Lecture 17, Differential Amplifiers II: Current Mirror Load and Single-Ended Output, and the folded-cascode headroom follows "3. Cascode amplifiers" in Unit 4, Single-ended and differential amplifiers. The numbers here all come from simulation on the kit's models.
 
@@ -214,7 +215,8 @@ The datasheet adds benches in doc/datasheet.toml that no row judges.
 | levels | the loop gain at every 100 mV of input from 0.1 V to vdd - 0.1 V, for the unbroken run of levels about 1.9 V that meets dc_gain, ugf and phase_margin (the limits are read from the locked limits file) |
 | load | the loop gain at loads of 1 to 50 pF, the lowest of the three inputs, and the largest load that keeps 60 deg |
 | shares | the drain-current noise of one unit of the pair, the folding sources and the mirror bottoms, each copied at its twin's operating point, referred to the input at 10 kHz against the .noise total (run with `--schematic`) |
-| kick | an empty 2 pF capacitor switched onto out by a kit transmission gate with 3 ns edges, at inputs of 1.4, 1.9 and 2.4 V: out's dip, and the time until out - in stays within 1 mV and within 0.1 mV of its value before the connect (doc/datasheet_trimmed.toml runs the same bench on pbuf_trimmed at code zero) |
+| kick | an empty 2 pF capacitor switched onto out by a kit transmission gate with 3 ns edges, at inputs of 1.4, 1.9 and 2.4 V: out's dip, the time until out - in stays within 1 mV and within 0.1 mV of its value before the connect, and the three phases of that recovery (slew until out - in is back within 0.1 V, linear to 1 mV, tail to 0.1 mV); doc/datasheet_trimmed.toml runs the same bench on pbuf_trimmed at code zero |
+| enable | the supply ramped with en low and en raised once it has settled, then en toggled three times while the input ramps from 1.4 to 2.4 V, with each wake time |
 
 signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (pbuf_core and pbuf_fold from their layouts) and its own limits file, which copies the five corners.
 
@@ -226,9 +228,17 @@ signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (
 | loop, offset, noise | as for pbuf | the same decks on pbuf_trimmed with every trim pin at vss |
 | model | trim_step_error_pct (also pbuf's model figures and the DAC's unit current) | model/fit.tcl with pbuf_trim's own block run (model/trim.sp), against trim_range's mean step |
 
+signoff/pbuf_powerdown.toml judges the power-down mode with the same cells and its own limits file, which copies the five corners.
+
+| Bench | Figures | What is measured |
+|---|---|---|
+| off | idd_off_ua | the mean supply current over the last 10 us of a 40 us run after en falls, the largest of the inputs at 1.4, 1.9 and 2.4 V |
+| off_out | out_leak_na, out_cap_off_pf | with en low and out held at 1.4 and 2.4 V by a source: the current into out (op) and the capacitance at out (AC at 1 MHz), the larger of the two levels |
+| wake | wake_us | en rises with a 20 ns edge after a powered-down start with out at 0 V: the time until out stays within 1 mV of in, the slower of the inputs at 1.4 and 2.4 V |
+
 One more bench, headroom, prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners. tests/measure.test and tests/shares.test check the procedures of every bench, each on made-up tables with a known answer.
 
-Seven faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. The figures are those of the CI run of 2026-12-25.
+Eight faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. The figures are those of the CI run of 2026-12-25.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -239,6 +249,7 @@ Seven faults are planted by patches in tests/faults, and signoff runs each in a 
 | fold_miswire | one unit of MF1 strapped to drain_n in the fold's layout script | lvs of signoff/pbuf_fold.toml |
 | miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 52.4 to 62.1% at the five corners |
 | dac_bit_swap | pbuf_trim's two largest groups given each other's unit counts (32 and 16) | trim_step, -31.0 of the mean step at typ |
+| enable_stuck | the switch at the vdd end of the start-up chain driven from run instead of run_n, so the chain conducts into the held start-up node while powered down | idd_off, FAULT_FIGURE |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with both blocks extracted, which includes signoff's own start-up and the blocks' extraction.
 

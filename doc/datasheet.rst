@@ -395,3 +395,5 @@ These items are listed in signoff/pending, which CI prints.
 - signoff labels every row of the buffer's configuration 'schematic' in its tables, although
   pbuf_core and pbuf_fold are simulated from their extraction. This is a fault of the tool,
   and the tables here give the netlist instead.
+- The settling to 0.1 mV after a converter's kick misses its 100 ns goal at slow and
+  fast_highrc, and at 2.4 V at every corner (160 ns at worst). It needs more slew.

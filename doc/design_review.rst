@@ -6,9 +6,9 @@ only the requirements and the plan. Findings 1 to 13 come from that review.
 The first cut was reviewed again once it ran at every corner, and findings 14
 to 16 come from that second review, which ran the benches. Each finding gives
 the case that failed, how serious it is, what changed, and what covers it now.
-Figures come from the sign-off run ``signoff run -j 2 signoff/pbuf.toml`` of
+Figures come from the sign-off run ``signoff run -j 8 signoff/pbuf.toml`` of
 2026-12-25 in CI, with pbuf_core and pbuf_fold extracted from their layouts and
-the other four cells from their schematics, unless a row names another run. Open items are in
+the other cells from their schematics, unless a row names another run. Open items are in
 signoff/pending.
 
 .. list-table::
@@ -27,8 +27,9 @@ signoff/pending.
      - Serious
      - Rz is 160 squares of rsil, about 2/gm6 at typ. The corners
        slow_lowrc and fast_highrc run every row.
-     - Row phase_margin at all five corners. Lowest 72.7 deg at
-       slow_lowrc, 101.2 deg at fast_highrc.
+     - Row phase_margin at all five corners. Lowest 72.1 deg at fast and
+       72.6 deg at slow_lowrc, highest 83.1 deg at slow. Rz is now 140
+       squares of rsil with the Miller switch of finding 19.
    * - 2
      - A dead or latched buffer passes max-only rows. It settles in 0 us,
        draws 0 mW, or sits at the unstable balance point with a small
@@ -64,7 +65,7 @@ signoff/pending.
      - The pair runs at gm/Id near 20 with 1230 um2 a side, the folding
        sources have 493 um2 a side, and the mirror bottoms half their first
        W/L at the same gate area (finding 21).
-     - Stretch row noise at all five corners, 14.0 to 17.8 nV/rtHz, met.
+     - Stretch row noise at all five corners, 14.1 to 17.9 nV/rtHz, met.
        19.0 nV/rtHz at slow_hot (make crossings of 2026-12-25).
    * - 6
      - M7 shared vbp with the folding sources and went into triode with
@@ -102,21 +103,21 @@ signoff/pending.
      - Minor
      - Both sides measure the unity crossing of the open loop at 1.9 V,
        the model by the same series injection in Icarus.
-     - Row model_ugf at all five corners, 6.4 to 11.1%, and the fault
+     - Row model_ugf at all five corners, 5.4 to 6.3%, and the fault
        miller_to_ground.
    * - 11
      - The reference formula gave 10 uA only with R on the PMOS side.
      - Minor
      - R is on the NMOS side with its bulk at vss. The pair sits in
        moderate inversion, so R was set by simulation (6.8 kohm for 9.4 uA).
-     - Row ugf at slow, 9.56 MHz against 8 MHz.
+     - Row ugf, 9.54 MHz at slow and 9.15 MHz at fast_highrc against 8 MHz.
    * - 12
      - The kit draws a 3 nm error in w and l once per instance, which adds
        about 0.16 mV if a folding source is one instance.
      - Minor
      - Pair, mirror bottoms and folding sources are four repeated
        instances a side. No m= is used on a subcircuit of our own.
-     - Row offset_sigma, 0.455 to 0.466 mV at typ, slow and fast over 40
+     - Row offset_sigma, 0.457 to 0.470 mV at typ, slow and fast over 40
        samples.
    * - 13
      - The run-time table left out several runs.
@@ -146,7 +147,7 @@ signoff/pending.
      - Minor
      - None beyond finding 14, whose shorter mirror bottoms raised the
        doublet on mirror_in. Every row now runs on the extracted core.
-     - Rows phase_margin (72.7 deg at slow_lowrc) and ugf (9.56 MHz at
+     - Rows phase_margin (72.6 deg at slow_lowrc) and ugf (9.54 MHz at
        slow), now with pbuf_fold extracted as well.
    * - 16
      - Nothing showed that the start-up circuit is needed. With MS1's gate
@@ -165,8 +166,8 @@ Once the specification stood built, the plan gained three steps: the
 re-size for noise and offset with pbuf_fold drawn, the trimmed version for the
 chip's reference path, and a power-down mode. That plan was reviewed by hand
 calculation against the datasheet's model parameters and the cell netlists,
-and findings 17 to 21 come from it. The re-size and the trimmed version have
-been built. The rows named for power-down are planned.
+and findings 17 to 21 come from it. The re-size, the trimmed version and
+power-down have been built.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +190,8 @@ been built. The rows named for power-down are planned.
      - Rows of signoff/pbuf_trimmed.toml: trim_range at every corner (4.19
        to 4.99 mV, the least at fast_highrc, with a step of 66.6 to 79.2 uV),
        trim_step at typ (the step farthest from the mean at 1.001 of it), and
-       trim_residual on 40 samples at typ, slow and fast (largest 0.041 mV,
-       slow sample 37, CI run of 2026-12-25). On
+       trim_residual on 40 samples at typ, slow and fast (largest 0.038 mV,
+       slow sample 22, CI run of 2026-12-25). On
        200 samples at typ (make trim) the largest residual is 0.039 mV.
        Range and steps are from make datasheet_trimmed.
    * - 18
@@ -201,16 +202,22 @@ been built. The rows named for power-down are planned.
      - A PMOS switch at the chain's vdd end and an NMOS from the start-up
        node to vss, both off while en is high. Raising en restarts the
        reference as at power-on.
-     - Planned: rows idd_off and wake at every corner, and a fault on the
-       power-down switches.
+     - Rows idd_off (0.09 to 2.6 nA, the most at fast) and wake (0.68 to
+       0.93 us) of signoff/pbuf_powerdown.toml at every corner, and fault
+       enable_stuck, which drives the chain's switch from the wrong phase
+       (caught by idd_off, 0.87 to 1.29 uA at the
+       five corners, CI run of 2026-12-25).
    * - 19
      - With en low and out1 held at vss, Cc and Rz tie out to ground through
        about 10 pF, twice the rated load on a shared converter input.
      - Serious
      - A switch disconnects Cc from out1 while en is low, and its
        on-resistance counts into Rz.
-     - Planned: row out_cap_off at every corner, and phase_margin at
-       slow_lowrc with the switch in the Miller branch.
+     - Row out_cap_off at every corner (0.18 to 0.20 pF), and phase_margin
+       at slow_lowrc with the switch in the Miller branch (72.6 deg,
+       CI run of 2026-12-25).
+       The switch's on-resistance follows 1/gm6, which also answers
+       finding 23.
    * - 20
      - gm1 follows 1/R, so a trim step from the reference is proportional
        to absolute temperature and 19 to 22% off at -40 and 85 C, while the
@@ -220,7 +227,7 @@ been built. The rows named for power-down are planned.
      - The trim cell builds its own unit current with a temperature
        coefficient set from the sample population.
      - Row trimmed_offset on 40 samples at typ, slow and fast (largest
-       0.086 mV, typ sample 38, CI run of 2026-12-25),
+       0.087 mV, typ sample 14, CI run of 2026-12-25),
        and the step's drift from -40 to 85 C in the datasheet (-1.14 to
        +0.53% at the five corners, make datasheet_trimmed). On 200 samples
        at typ (make trim) the largest trimmed offset is 0.087 mV.
@@ -234,7 +241,51 @@ been built. The rows named for power-down are planned.
        times, both at their W/L. The mirror bottoms kept their gate area, so
        mirror_in keeps its capacitance, and only their W/L halved (12u/4.65u)
        to cut their noise. Rz rose to 240 squares for the pair's gate on inn.
-     - Rows offset_sigma (0.455 to 0.466 mV), ugf (9.56 MHz at slow),
-       phase_margin (72.7 deg at slow_lowrc) and noise (14.0 to 17.8
+     - Rows offset_sigma (0.457 to 0.470 mV), ugf (9.54 MHz at slow),
+       phase_margin (72.6 deg at slow_lowrc) and noise (14.1 to 17.9
        nV/rtHz), and the design-margin table of the datasheet. Design
        failures has the three attempts at the noise.
+
+Review of the later steps
+-------------------------
+
+The plan for the steps after the re-size was reviewed once more against the
+extracted runs, and findings 22 and 23 come from that review. Both concern
+power-down and the Miller branch, and both are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - out_cap_off cannot hold 2 pF. pbuf ties out to inn, and inn's gate
+       alone is 2.15 to 2.25 pF since the pair grew.
+     - Serious
+     - A transmission gate in pbuf_amp joins the inn port to the pair's gate
+       and opens while en is low, with the gate parked at vss. It is 280 ohm
+       at most from 1.4 to 2.4 V (slow, 1.9 V), so its pole with the gate
+       stays above 250 MHz, and its noise counts in the noise row.
+     - Row out_cap_off at every corner (0.18 to 0.20 pF, make
+       datasheet_powerdown), and phase_margin and noise at every corner with
+       the switch in (noise 14.1 to 17.9
+       nV/rtHz, CI run of 2026-12-25).
+   * - 23
+     - The kick-settling goal of 100 ns cannot be reached by re-choosing Rz.
+       The kick drops out by 0.25 to 0.47 V, far outside the pair's linear
+       range, and rsil's spread against gm6 left a slow doublet tail at hot
+       corners with wcs passives (212 ns at fast_highrc).
+     - Serious
+     - The kick was budgeted first. The Miller switch's on-resistance now
+       follows 1/gm6 and 140 squares of rsil make up the rest of Rz, so Rz
+       gm6 stays at 2.1 to 2.3. The 100 ns goal needs more slew and stays
+       open in signoff/pending.
+     - The kick bench at the five corners in the datasheet (worst 160 ns at
+       slow, against 161.5 ns for the design before the re-size at its worst
+       corner), and the kick budget table. Design failures has the three
+       attempts.
+

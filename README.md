@@ -39,22 +39,35 @@ The input pair with the cascode mirror (pbuf_core) and the folding sources with 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
 | dc_gain | at least 80 dB | 126.3 dB | 123.2 dB | fast | extracted blocks |
-| ugf | at least 8 MHz | 12.57 MHz | 9.56 MHz | slow | extracted blocks |
-| phase_margin | at least 60 deg | 90.5 deg | 72.7 deg | slow_lowrc | extracted blocks |
-| cmrr | at least 80 dB | 124.9 dB | 122.8 dB | fast | extracted blocks |
-| offset_sigma | at most 1.5 mV | 0.463 mV | 0.466 mV | slow, 40 samples | extracted blocks |
-| offset_sigma_goal (stretch) | at most 1.0 mV | 0.463 mV | 0.466 mV | slow, 40 samples | extracted blocks |
+| ugf | at least 8 MHz | 10.92 MHz | 9.15 MHz | fast_highrc | extracted blocks |
+| phase_margin | at least 60 deg | 76.9 deg | 72.1 deg | fast | extracted blocks |
+| cmrr | at least 80 dB | 124.9 dB | 122.7 dB | fast | extracted blocks |
+| offset_sigma | at most 1.5 mV | 0.466 mV | 0.470 mV | slow, 40 samples | extracted blocks |
+| offset_sigma_goal (stretch) | at most 1.0 mV | 0.466 mV | 0.470 mV | slow, 40 samples | extracted blocks |
 | sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
-| noise (stretch) | at most 20 nV/rtHz | 16.1 nV/rtHz | 17.8 nV/rtHz | fast_highrc | extracted blocks |
-| power | at most 2.2 mW | 1.68 mW | | typ only | extracted blocks |
+| noise (stretch) | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted blocks |
+| power | at most 2.2 mW | 1.71 mW | | typ only | extracted blocks |
 | startup | at most 5 us | 0 us | 0.010 us | slow | extracted blocks |
-| follow_typ | at most 0.5 us | 0.219 us | | typ only | extracted blocks |
-| follow | at most 1 us | 0.219 us | 0.283 us | slow | extracted blocks |
-| model_ugf | at most 15% | 8.78% | 11.07% | fast_highrc | model, against the extracted blocks |
+| follow_typ | at most 0.5 us | 0.200 us | | typ only | extracted blocks |
+| follow | at most 1 us | 0.200 us | 0.285 us | slow | extracted blocks |
+| model_ugf | at most 15% | 5.65% | 6.34% | slow_lowrc | model, against the extracted blocks |
 | core_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted core (signoff/pbuf_core.toml) |
 | fold_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted fold (signoff/pbuf_fold.toml) |
 
-"Extracted blocks" means pbuf_core and pbuf_fold from their layouts and the other cells from their schematics. signoff's own table labels these rows "schematic", since four of the six cells are, and its note names those four. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script and a labelling fault of signoff) stand in signoff/pending, and CI prints that list.
+"Extracted blocks" means pbuf_core and pbuf_fold from their layouts and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the seven cells are, and its note names those five. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script, a labelling fault of signoff and the 100 ns goal for the kick) stand in signoff/pending, and CI prints that list.
+
+### Power-down
+
+signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, with the same two blocks extracted, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_powerdown, with the fault enable_stuck caught.
+
+| Row | Limit | Typical | Worst | Worst at | Netlist |
+|---|---|---|---|---|---|
+| idd_off | at most 0.1 uA | 0.15 nA | 2.6 nA | fast | extracted blocks |
+| out_leak | at most 1 nA | 0.011 nA | 0.59 nA | fast | extracted blocks |
+| out_cap_off | at most 2 pF | 0.18 pF | 0.19 pF | slow | extracted blocks |
+| wake | at most 5 us | 0.79 us | 0.93 us | fast_highrc | extracted blocks |
+
+With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 140 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick is now 160 ns at worst (slow), against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed and a run of the same kick bench on commit 7975c8b). The price is a lower crossing at hot corners with wcs passives (9.15 MHz at fast_highrc, from 13.1). The 100 ns goal for the kick is not met, and Design failures records the three attempts.
 
 ### Trimmed version
 
@@ -62,15 +75,15 @@ signoff/pbuf_trimmed.toml judges pbuf_trimmed with the same two blocks extracted
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| trim_residual | at most 0.06 mV | 0.037 mV (largest of 40 at typ) | 0.041 mV | slow, sample 37 | extracted blocks |
-| trimmed_offset | at most 0.3 mV | 0.086 mV (largest of 40 at typ) | 0.086 mV | typ, sample 38 | extracted blocks |
-| trimmed_offset_goal (stretch) | at most 0.1 mV | 0.086 mV | 0.086 mV | typ, sample 38 | extracted blocks |
+| trim_residual | at most 0.06 mV | 0.038 mV (largest of 40 at typ) | 0.038 mV | slow, sample 22 | extracted blocks |
+| trimmed_offset | at most 0.3 mV | 0.087 mV (largest of 40 at typ) | 0.087 mV | typ, sample 14 | extracted blocks |
+| trimmed_offset_goal (stretch) | at most 0.1 mV | 0.087 mV | 0.087 mV | typ, sample 14 | extracted blocks |
 | trim_range | at least 3 mV | 4.64 mV | 4.19 mV | fast_highrc | extracted blocks |
 | trim_step | 0.5 to 1.5 of the mean step | 1.0012 | | typ only | extracted blocks |
 | model_trim_step | at most 5% | 0.45% | 0.50% | fast | model, against the extracted blocks |
-| ugf | at least 8 MHz | 12.56 MHz | 9.56 MHz | slow | extracted blocks |
-| phase_margin | at least 60 deg | 90.4 deg | 72.6 deg | slow_lowrc | extracted blocks |
-| noise | at most 20 nV/rtHz | 16.1 nV/rtHz | 17.8 nV/rtHz | fast_highrc | extracted blocks |
+| ugf | at least 8 MHz | 10.92 MHz | 9.15 MHz | fast_highrc | extracted blocks |
+| phase_margin | at least 60 deg | 76.7 deg | 72.0 deg | fast | extracted blocks |
+| noise | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted blocks |
 | sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
 
 The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ: the untrimmed offset has a sigma of 0.449 mV and reaches 1.33 mV, and with the found code the largest offset over temperature, supply and input is 0.087 mV, with every residual at 0.039 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
@@ -109,7 +122,7 @@ The project needs these tools, all of which are on the design machine:
 - Magic with the kit's magicrc, which draws the core and the fold, and Netgen and KLayout, which signoff uses for LVS and DRC.
 - Icarus Verilog (`iverilog` and `vvp`), which runs the real-number model.
 - tclsh with tcllib, GNU make and patch.
-- For `make datasheet` and `make datasheet_trimmed` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders both drawn blocks.
+- For `make datasheet`, `make datasheet_trimmed` and `make datasheet_powerdown` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders both drawn blocks.
 
 | Command | What it does |
 |---|---|
@@ -121,6 +134,7 @@ The project needs these tools, all of which are on the design machine:
 | `make datasheet` | every bench at the five corners, the sign-off's 40 samples and the noise shares, then the datasheet's tables (doc/characteristics.rst) and plots (doc/*.png), with doc/tables.tcl, doc/plots.tcl and doc/layout_png.py; it needs `make mismatch` and `make crossings` first |
 | `make trim` | the trim search of pbuf_trimmed on 200 mismatch samples at typ, outside CI, recorded in doc/trim.rst with doc/trim.tcl |
 | `make datasheet_trimmed` | the trimmed version's benches and the kick of both buffers at the five corners, then doc/trimmed.rst (doc/trimmed.tcl) and the plots doc/trim_histogram.png and doc/kick.png; it needs `make trim` first |
+| `make datasheet_powerdown` | the power-down benches at the five corners and the enable bench, then doc/powerdown.rst, the kick budget (doc/kick_budget.rst, from the model runs of `make datasheet` and the kick runs of `make datasheet_trimmed`) and doc/wake.png; it needs both first |
 | `.ci/run` | installs what CI uses, runs `make test`, prints signoff/pending and ends with the totals |
 
 To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the drawn blocks from their schematics, as the headroom and shares benches must, since the extraction renumbers the devices that they probe. `signoff extract signoff/pbuf_core.toml pbuf_core` (or pbuf_fold.toml and pbuf_fold) runs a block's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
@@ -247,9 +261,9 @@ Eight faults are planted by patches in tests/faults, and signoff runs each in a 
 | startup_disabled | MS1's gate tied to vss | startup, no figure at the five corners (the reference stays dead) |
 | core_miswire | one unit of MB2 gated from its own drain in the core's layout script | lvs of signoff/pbuf_core.toml |
 | fold_miswire | one unit of MF1 strapped to drain_n in the fold's layout script | lvs of signoff/pbuf_fold.toml |
-| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 52.4 to 62.1% at the five corners |
+| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 54.3 to 61.8% at the five corners |
 | dac_bit_swap | pbuf_trim's two largest groups given each other's unit counts (32 and 16) | trim_step, -31.0 of the mean step at typ |
-| enable_stuck | the switch at the vdd end of the start-up chain driven from run instead of run_n, so the chain conducts into the held start-up node while powered down | idd_off, FAULT_FIGURE |
+| enable_stuck | the switch at the vdd end of the start-up chain driven from run instead of run_n, so the chain conducts into the held start-up node while powered down | idd_off, 0.87 to 1.29 uA at the five corners |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with both blocks extracted, which includes signoff's own start-up and the blocks' extraction.
 
@@ -269,8 +283,14 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | CI (.ci/run on a clean clone with an empty HOME, the own tests, then `signoff run -j 2` on the three configurations with the layout, DRC, LVS, the model bench and the six faults), first run of 2026-12-25 (80 own tests) | 423 s (make test), 7 min 4 s in all | 12 min 11 s |
 | the same, last run of 2026-12-25 (81 own tests), timed by CI's own line only | 393 s (make test) | not measured |
 | `make trim JOBS=4`, 2026-12-25 (200 samples at typ) | 14 min 16 s | 55 min 44 s |
+| `make mismatch JOBS=5` then `make crossings`, with power-down, 2026-12-25 | 5 min 40 s | not measured |
+| `make datasheet JOBS=7`, with power-down, 2026-12-25 | 2 min 46 s | 16 min 7 s |
+| `make trim JOBS=7`, with power-down, 2026-12-25 | 9 min 24 s | 63 min 57 s |
+| `make datasheet_trimmed JOBS=7`, 2026-12-25 | 5 min 49 s | 29 min 33 s |
+| `make datasheet_powerdown JOBS=7`, 2026-12-25 | 53 s | 3 min 54 s |
 | the signoff sim runs of `make datasheet_trimmed JOBS=4`, 2026-12-25 | 7 min 29 s | 25 min 51 s |
 | CI with the trimmed version (the four configurations and seven faults), 2026-12-25 (108 own tests and configurations passed) | 484 s (make test), 8 min 4 s in all | 49 min 39 s |
+| CI with power-down (the five configurations and eight faults), 2026-12-25 (150 own tests and configurations passed), timed by CI's own line only | 612 s (make test) | not measured |
 
 ## Documents
 

@@ -114,6 +114,13 @@ tail in the settling after a converter's kick (see Converter kick).
 The rows idd_off, wake, out_leak and out_cap_off of signoff/pbuf_powerdown.toml judge this mode
 at every corner.
 
+Note that the wake is not clean at the pins. As en rises, M7 turns on before the Miller switch
+has closed, so out rises faster than the loop's slew and overshoots in by 0.12 to 0.26 V with
+the input at 1.4 V (up to 0.05 V at 2.4 V). The pair's gate charge also kicks in itself, by
+0.07 to 0.38 V through the 1 kohm source of the benches. Both are gone well within the wake time
+(make datasheet_powerdown, from the wake bench's tables at the five corners). A converter must
+not sample during the wake.
+
 .. include:: powerdown.rst
 
 .. figure:: wake.png

@@ -69,3 +69,16 @@ proc rst::figures {run bench corner} {
     }
     return $values
 }
+
+proc rst::figure {run bench corner name} {
+    set values [figures $run $bench $corner]
+    if {![dict exists $values $name]} {
+        error "$bench at $corner in $run printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+# Day of a run, from the time its file was written
+proc rst::day {path} {
+    return [clock format [file mtime $path] -format %Y-%m-%d -gmt 1]
+}

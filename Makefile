@@ -9,7 +9,7 @@ TRIMMED_BENCHES := search trim_range trim_steps loop offset noise model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown test unit signoff clean
+.PHONY: all layout benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown model-speed test unit signoff clean
 
 all: layout benches
 
@@ -111,6 +111,10 @@ datasheet_powerdown: layout
 	tclsh doc/plots.tcl powerdown build/datasheet_powerdown/spec doc
 	tclsh doc/powerdown.tcl build/datasheet_powerdown build/datasheet_enable > doc/powerdown.rst
 	tclsh doc/kick_budget.tcl build/datasheet build/datasheet_kick > doc/kick_budget.rst
+
+# the old and the new form of the model on the same Icarus bench, and the ratio of their CPU times
+model-speed:
+	tclsh tests/model_reference/speed.tcl build/model_speed
 
 test: unit signoff
 

@@ -9,8 +9,51 @@ source [file join $root model loop.tcl]
 # the level at which the blocks are characterised and both loops are compared
 set level 1.9
 
-# One ngspice run of a deck with the corner's header and cells, in a folder of its own
-proc simulate {name deck {parameters {}}} {
+# en rises at 2 us in benches/wake.sp
+set wake_edge 2e-6
+
+# The lines of pbuf_amp's own devices and wire loads that a block deck needs, taken from
+# cells/pbuf_amp.spice so that the decks follow it. Block instances are never copied, so a
+# fault in how pbuf_amp joins the blocks stays out of the fit.
+proc amp_lines {names} {
+    global root
+    set path [file join $root cells pbuf_amp.spice]
+    set handle [open $path]
+    set body {}
+    set inside 0
+    foreach line [split [read $handle] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq "pbuf_amp"} {
+            set inside 1
+        } elseif {[string equal -nocase [lindex $words 0] .ends]} {
+            set inside 0
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    close $handle
+    if {[llength $body] == 0} {
+        error "$path: no subcircuit pbuf_amp"
+    }
+    set lines {}
+    foreach name $names {
+        set found ""
+        foreach line $body {
+            if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
+                set found $line
+            }
+        }
+        if {$found eq ""} {
+            error "$path: pbuf_amp has no $name"
+        }
+        lappend lines $found
+    }
+    return $lines
+}
+
+# One ngspice run of a deck with the corner's header and cells, in a folder of its own, with
+# parameters and any lines of pbuf_amp's own
+proc simulate {name deck {parameters {}} {devices {}}} {
     global env root
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
@@ -25,6 +68,9 @@ proc simulate {name deck {parameters {}}} {
     puts $handle ".include $env(SIGNOFF_NETLIST)"
     dict for {parameter value} $parameters {
         puts $handle ".param $parameter=$value"
+    }
+    foreach line [amp_lines $devices] {
+        puts $handle $line
     }
     foreach line $lines {
         # the deck's own includes are relative to the project
@@ -61,6 +107,180 @@ proc results {run names} {
 
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
+}
+
+# complex numbers as {re im}
+proc add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc subtract {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc scale {a factor} {
+    return [list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]]
+}
+
+# Real unknowns k from complex equations sum(k_i a_i) = r, each given as {a_1 ... a_n r}, in
+# least squares over their real and imaginary parts
+proc least_squares {equations} {
+    set n [expr {[llength [lindex $equations 0]] - 1}]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    foreach equation $equations {
+        foreach part {0 1} {
+            set row [lmap value $equation {lindex $value $part}]
+            for {set i 0} {$i < $n} {incr i} {
+                for {set j 0} {$j <= $n} {incr j} {
+                    set normal($i,$j) [expr {$normal($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+                }
+            }
+        }
+    }
+    for {set col 0} {$col < $n} {incr col} {
+        if {$normal($col,$col) == 0} {
+            error "least squares: no information on unknown $col"
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            if {$i == $col} {
+                continue
+            }
+            set factor [expr {$normal($i,$col) / $normal($col,$col)}]
+            for {set j 0} {$j <= $n} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($col,$j)}]
+            }
+        }
+    }
+    set unknowns {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend unknowns [expr {$normal($i,$n) / $normal($i,$i)}]
+    }
+    return $unknowns
+}
+
+# The complex columns of a wrdata table of an AC run: frequency, then one {re im} per vector
+proc ac_rows {path vectors} {
+    set rows {}
+    foreach row [measure::read_table $path [expr {1 + 2 * $vectors}]] {
+        set values [list [lindex $row 0]]
+        for {set k 0} {$k < $vectors} {incr k} {
+            lappend values [lrange $row [expr {1 + 2 * $k}] [expr {2 + 2 * $k}]]
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+# Stage 1 from its block run: the pair, its tail and the folding paths, with inn driven
+# through the inn switch as the loop drives it. In the model inp is held, so the tail and
+# MP1's path take up what the benches' source at inp adds. Each fit runs over the tones of
+# 1 to 25 MHz, about the crossing.
+proc fit_stage1 {folder} {
+    set pi [expr {acos(-1)}]
+
+    # vg vs vp idirect imirror imirror_in igate iinn at 1 kHz
+    lassign [lindex [ac_rows [file join $folder inn_low.dat] 8] 0] frequency vg vs vp direct mirror mirror_in gate
+    # GM1 = Re(igate / vg)
+    set gm1 [lindex [over $gate $vg] 0]
+    # GMS = GM1 Re((vp + vg) / 2 vs), since the tail settles where both devices' currents balance
+    set gms [expr {$gm1 * [lindex [over [add $vp $vg] [scale $vs 2]] 0]}]
+    if {$gm1 <= 0 || $gms <= 0} {
+        error "stage 1 does not raise out1 with inn as the model has it (GM1 $gm1 S, GMS $gms S)"
+    }
+
+    # inn's capacitance and the switch at 1 MHz
+    lassign [lindex [ac_rows [file join $folder inn_port.dat] 2] 0] frequency vg iinn
+    set port [scale $iinn -1]
+    # CIN = Im(-iinn) / w
+    set cin [expr {[lindex $port 1] / (2 * $pi * $frequency)}]
+    # RSW = Re((1 - vg) / -iinn)
+    set rsw [lindex [over [subtract {1 0} $vg] $port] 0]
+
+    set tail {}
+    set direct_path {}
+    set fold {}
+    set mirror_path {}
+    foreach row [ac_rows [file join $folder inn_tones.dat] 8] {
+        lassign $row frequency vg vs vp direct mirror mirror_in
+        set s [list 0 [expr {2 * $pi * $frequency}]]
+        set i2 [subtract [scale $vg $gm1] [scale $vs $gms]]
+
+        # tail: T = 2 GMS vs / (GM1 vg) and T (1 + s b) = 1 + s a, with a = CGS / GM1 and
+        # b = (CGS + CTAIL / 2) / GMS
+        set ratio [over [scale $vs [expr {2 * $gms / $gm1}]] $vg]
+        lappend tail [list $s [scale [times $s $ratio] -1] [subtract $ratio {1 0}]]
+
+        # MP1: idirect = GMS vs / (1 + s / wp)
+        set through [over $direct [scale $vs $gms]]
+        lappend direct_path [list [times $s $through] [subtract {1 0} $through]]
+
+        # MP2: imirror_in (1 + s / wn) = -i2 + s CGD vg
+        lappend fold [list [times $s $mirror_in] [scale [times $s $vg] -1] [scale [add $i2 $mirror_in] -1]]
+
+        # mirror: M = imirror / imirror_in and M (1 + s / wm) = 1 - s / wmz
+        set gain [over $mirror $mirror_in]
+        lappend mirror_path [list [times $s $gain] $s [subtract {1 0} $gain]]
+    }
+    lassign [least_squares $tail] a b
+    lassign [least_squares $direct_path] tau_p
+    lassign [least_squares $fold] tau_n cgd
+    lassign [least_squares $mirror_path] tau_m tau_z
+    set cgs [expr {$a * $gm1}]
+    set ctail [expr {2 * ($b * $gms - $cgs)}]
+    foreach {name value} [list CGS $cgs "CTAIL + 2 CGS" [expr {$ctail + 2 * $cgs}] "1 / FP" $tau_p "1 / FN" $tau_n "1 / FM" $tau_m "1 / FMZ" $tau_z] {
+        if {$value <= 0} {
+            error "stage 1's fit gives $name = [format %.4g $value], which the model cannot take"
+        }
+    }
+
+    return [dict create \
+        GM1 $gm1 \
+        GMS $gms \
+        CGS $cgs \
+        CTAIL $ctail \
+        CGD $cgd \
+        FP [expr {1 / (2 * $pi * $tau_p)}] \
+        FN [expr {1 / (2 * $pi * $tau_n)}] \
+        FM [expr {1 / (2 * $pi * $tau_m)}] \
+        FMZ [expr {1 / (2 * $pi * $tau_z)}] \
+        CIN $cin \
+        RSW $rsw]
+}
+
+# Wake from benches/wake.sp as its post does: en's rising edge until out stays within 1 mV
+# of in, the slower of the inputs at 1.4 and 2.4 V
+proc fit_wake {} {
+    global wake_edge
+    set folder [lindex [simulate wake benches/wake.sp] 0]
+    set times {}
+    foreach input {1.4 2.4} {
+        set rows [lmap row [measure::read_table [file join $folder wake_$input.dat] 4] {
+            lassign $row time current vin vout
+            list $time $vin $vout
+        }]
+        lappend times [measure::wake_figure $rows $wake_edge 1e-3]
+    }
+    return [measure::highest $times]
 }
 
 # Whether the corner's netlist holds the offset-trim DAC, as the trimmed version's does
@@ -115,33 +335,28 @@ proc main {} {
     set trimmed [holds_trim]
 
     # stage 2 first, since it sets the out1 level that stage 1 and pbuf_comp sit at
-    set stage2 [results [simulate stage2 model/stage2.sp] {v1 i7 vsat6 vsat7 gm6 g2 c2_low g2_high c2_high}]
+    set stage2 [results [simulate stage2 model/stage2.sp {} {XCw_out}] {v1 i7 vsat6 vsat7 gm6 g2 c2_low g2_high c2_high}]
     set v1 [dict get $stage2 v1]
-    set stage1 [results [simulate stage1 model/stage1.sp [list v1 $v1]] \
-        {i_out1 itail idd v_drain_p gm1 gm1_high_re gm1_high_im g1 c1 cin}]
+    set run [simulate stage1 model/stage1.sp [list v1 $v1] \
+        {XMD_inn_n XMD_inn_p XMD_park XCw_out1 XCw_drain_p XCw_drain_n XCw_mirror_in XCw_tail}]
+    set stage1 [results $run {i_out1 itail idd v_drain_p g1 c1}]
     set comp [results [simulate comp model/comp.sp [list v1 $v1]] {rz cc}]
+    set pair [fit_stage1 [lindex $run 0]]
+    set wake [fit_wake]
 
     dict with stage1 {}
     dict with stage2 {}
     dict with comp {}
 
-    # stage 1's lag at 10 MHz as one pole
-    set lag [expr {-atan2($gm1_high_im, $gm1_high_re)}]
-    if {$lag <= 0} {
-        error "stage 1 does not lag at 10 MHz (phase [format %.2f [expr {-$lag * 180 / acos(-1)}]] deg)"
-    }
     # out's extra conductance at 100 MHz and its lost capacitance are M7's gate line
     if {$g2_high <= $g2 || $c2_low <= $c2_high} {
         error "stage 2's output admittance has no gate-line branch to fit (g $g2 to $g2_high S, c $c2_low to $c2_high F)"
     }
-    set parameters [dict create \
-        GM1 $gm1 \
-        FG1 [expr {10e6 / tan($lag)}] \
+    set parameters [dict merge $pair [dict create \
         R1 [expr {1 / $g1}] \
         C1 $c1 \
         ITAIL $itail \
         V1 $v1 \
-        CIN $cin \
         CC $cc \
         RZ $rz \
         GM6 $gm6 \
@@ -154,7 +369,8 @@ proc main {} {
         VSAT6 $vsat6 \
         VSAT7 $vsat7 \
         IDD $idd \
-        VOS_SYS [expr {-$i_out1 / $gm1}]]
+        T_WAKE $wake \
+        VOS_SYS [expr {-$i_out1 / [dict get $pair GM1]}]]]
 
     # the model's loop in Icarus
     set log [loop::run [file join $env(SIGNOFF_DIR) model] $parameters $env(SIGNOFF_VDD)]
@@ -167,6 +383,7 @@ proc main {} {
     lassign [measure::loop_figures [measure::read_table [file join $loop loop_$level.dat] 3]] gain ugf pm
 
     figure ugf_error_pct [expr {100 * abs($model_ugf / $ugf - 1)}]
+    figure pm_error_deg [expr {abs($model_pm - $pm)}]
     figure model_ugf_mhz [expr {$model_ugf / 1e6}]
     figure loop_ugf_mhz [expr {$ugf / 1e6}]
     figure model_pm_deg $model_pm
@@ -174,12 +391,20 @@ proc main {} {
 
     dict with parameters {}
     figure gm1_ms [expr {$GM1 * 1e3}]
-    figure fg1_mhz [expr {$FG1 / 1e6}]
+    figure gms_ms [expr {$GMS * 1e3}]
+    figure cgs_pf [expr {$CGS * 1e12}]
+    figure ctail_pf [expr {$CTAIL * 1e12}]
+    figure cgd_pf [expr {$CGD * 1e12}]
+    figure fp_mhz [expr {$FP / 1e6}]
+    figure fn_mhz [expr {$FN / 1e6}]
+    figure fm_mhz [expr {$FM / 1e6}]
+    figure fmz_mhz [expr {$FMZ / 1e6}]
     figure r1_mohm [expr {$R1 / 1e6}]
     figure c1_pf [expr {$C1 * 1e12}]
     figure itail_ua [expr {$ITAIL * 1e6}]
     figure v1_v $V1
     figure cin_pf [expr {$CIN * 1e12}]
+    figure rsw_ohm $RSW
     figure cc_pf [expr {$CC * 1e12}]
     figure rz_kohm [expr {$RZ / 1e3}]
     figure gm6_ms [expr {$GM6 * 1e3}]
@@ -191,6 +416,7 @@ proc main {} {
     figure vsat6_v $VSAT6
     figure vsat7_v $VSAT7
     figure idd_ua [expr {$IDD * 1e6}]
+    figure t_wake_us [expr {$T_WAKE * 1e6}]
     figure vos_sys_uv [expr {$VOS_SYS * 1e6}]
     figure slew_v_per_us [expr {$ITAIL / $CC * 1e-6}]
 

@@ -1,13 +1,15 @@
 // Loop gain of the pbuf model by series injection between out and inn, as in the loop bench
 //
-// Each tone has a whole number of model steps in its period, so the correlation over whole
-// periods leaves out's DC level out exactly. Prints "tone <Hz> <re> <im>" of
-// T = -out / inn for each tone, then "done".
+// pbuf_amp reads inn once a step and holds it, so the loop through its port carries half a
+// step of delay. At STEP_PS = 20 that is 0.04 deg at 11 MHz. Each tone has a whole number of
+// steps in its period, so the correlation over whole periods leaves out's DC level out
+// exactly. Prints "tone <Hz> <re> <im>" of T = -out / inn for each tone, then "done".
 
 `timescale 1ps / 1fs
 
 module loop_tb #(
-    parameter real VDD = 3.3
+    parameter real VDD = 3.3,
+    parameter real STEP_PS = 20.0
 );
 
     localparam real PI = 3.14159265358979;
@@ -22,11 +24,13 @@ module loop_tb #(
                                      12.6e6, 15.9e6, 20.0e6, 25.2e6, 31.7e6};
 
     real in, vdd, vss, inn, out, idd;
-    real injection;
+    real injection = 0.0;
 
-    pbuf_amp amp (.inp(in), .inn(inn), .vdd(vdd), .vss(vss), .out(out), .idd(idd));
+    pbuf_amp #(.STEP_PS(STEP_PS)) amp (
+        .inp(in), .inn(inn), .trim(0.0), .en(vdd), .vdd(vdd), .vss(vss), .out(out), .idd(idd)
+    );
 
-    always @(out)
+    always @(out or injection)
         inn = out + injection;
 
     real step_s;
@@ -37,9 +41,8 @@ module loop_tb #(
         in = 1.9;
         vdd = VDD;
         vss = 0.0;
-        injection = 0.0;
-        step_s = amp.STEP_PS * 1.0e-12;
-        #(amp.STEP_PS / 2.0);
+        step_s = STEP_PS * 1.0e-12;
+        #(STEP_PS / 2.0);
         for (tone = 0; tone < TONES; tone = tone + 1) begin
             period = $rtoi(1.0 / (frequencies[tone] * step_s) + 0.5);
             settle = SETTLE_PERIODS * period;
@@ -51,18 +54,18 @@ module loop_tb #(
             inn_re = 0.0;
             inn_im = 0.0;
 
-            // halfway between the model's updates, so out and inn belong to the same step
+            // Halfway between the model's updates, out and the inn that the model read with
+            // it are taken first, then the injection for the next step is set.
             for (k = 0; k < total; k = k + 1) begin
                 phase = 2.0 * PI * (k % period) / period;
-                injection = AMPLITUDE * $sin(phase);
-                inn = out + injection;
                 if (k >= settle) begin
                     out_re = out_re + (out - in) * $cos(phase);
                     out_im = out_im - (out - in) * $sin(phase);
                     inn_re = inn_re + (inn - in) * $cos(phase);
                     inn_im = inn_im - (inn - in) * $sin(phase);
                 end
-                #(amp.STEP_PS);
+                injection = AMPLITUDE * $sin(2.0 * PI * ((k + 1) % period) / period);
+                #(STEP_PS);
             end
 
             // T = -out / inn

@@ -1,13 +1,18 @@
 * pbuf model fit: stage 2 alone, out held at 1.9 V and out1 driven
 
 Vdd vdd 0 {vdd}
+Vss vss 0 0
 Xref vdd 0 vbp vbn vdd 0 pbuf_ref
 Xbias vdd 0 vbp vbn tail vbp_casc vbn_casc vbp_load vdd 0 pbuf_bias
 
 * the pair's place on the tail line
 Vtail tail 0 0.6
 
-Xstage2 out1 out vbp_load vdd 0 0 pbuf_stage2
+* model/fit.tcl adds pbuf_amp's wire load on out from cells/pbuf_amp.spice
+
+* stage 2 on a supply of its own, whose current is M7's
+Vdd_stage2 vdd_stage2 0 {vdd}
+Xstage2 out1 out vbp_load vdd_stage2 0 0 pbuf_stage2
 Vgate out1 0 dc 0.9 ac 0
 Vout out 0 dc 1.9 ac 0
 
@@ -20,7 +25,7 @@ meas dc v1 when i(vout)=0
 set v1_level = $&v1
 alter Vgate dc = $v1_level
 op
-let i7 = @n.xstage2.xm7.nsg13_hv_pmos[ids]
+let i7 = -i(vdd_stage2)
 let vsat6 = @n.xstage2.xm6.nsg13_hv_nmos[vdss]
 let vsat7 = @n.xstage2.xm7.nsg13_hv_pmos[vdss]
 echo result v1 $v1_level

@@ -9,11 +9,11 @@ module trim_tb #(
     parameter real SETTLE = 1.0e-6        // s after each code change
 );
 
-    real in, vdd, vss, out, idd;
+    real in, en, vdd, vss, out, idd;
     real trim [0:6];
 
     pbuf_trimmed dut (
-        .in(in), .vdd(vdd), .vss(vss),
+        .in(in), .en(en), .vdd(vdd), .vss(vss),
         .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]),
         .trim4(trim[4]), .trim5(trim[5]), .trim6(trim[6]),
         .out(out), .idd(idd)
@@ -75,6 +75,7 @@ module trim_tb #(
         step = EXPECTED_STEP != 0.0 ? EXPECTED_STEP : dut.TRIM_STEP;
         vss = 0.0;
         vdd = VDD;
+        en = VDD;
         in = 1.9;
         set_code(0, 0);
 

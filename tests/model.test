@@ -25,9 +25,9 @@ proc integrator_rows {crossing {sign 1}} {
 # pbuf_amp close to an ideal integrator: the zero cancelled (RZ = 1/GM6), out2's pole
 # near 1.5 GHz, no slew limit and no load branch, so the crossing is GM1 / (2 pi CC)
 proc integrator_parameters {gm1} {
-    return [dict create GM1 $gm1 FG1 1e10 R1 1e12 C1 1e-12 ITAIL 1.0 V1 0.9 CIN 0.0 \
-        CC 10e-12 RZ 50.0 GM6 20e-3 R2 1e12 C2 0.0 CB 1e-12 RB 1e12 I7 1.0 \
-        VOUT_REF 1.9 CLOAD 1e-12 VOS_SYS 0.0 VOS_SIGMA 0.0]
+    return [dict create GM1 $gm1 FP 1e10 FN 2e10 FM 3e10 FMZ 1e12 CGD 0.0 CGS 1e-15 CTAIL 1e-15 \
+        RSW 1.0 R1 1e6 C1 1e-12 ITAIL 1.0 V1 0.9 CIN 1e-15 CC 10e-12 RZ 50.0 GM6 20e-3 R2 1e6 \
+        C2 0.0 CB 1e-18 RB 1e4 I7 1.0 VOUT_REF 1.9 CLOAD 1e-12 VOS_SYS 0.0 VOS_SIGMA 0.0]
 }
 
 test unity-integrator {integrator crossing at 10 MHz reads 10 MHz with 90 deg of margin} -body {
@@ -77,6 +77,78 @@ test tones-known {a finished log gives its tones in order} -body {
     set rows [loop::read_tones [file join $cases model_known.log]]
     list [llength $rows] [lindex $rows 0 0] [lindex $rows end 0]
 } -result {3 4.000000e+06 1.000000e+07}
+
+# Compile the named sources with the model and run top, in a scratch folder; returns
+# {failed text}
+proc run_model_bench {name top sources} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set image [file join $folder $name.vvp]
+    set log [file join $folder $name.log]
+    set command [list iverilog -g2012 -s $top -o $image [file join $::root model pbuf.sv]]
+    foreach source $sources {
+        lappend command [file join $::root $source]
+    }
+    exec {*}$command
+    set failed [catch {exec vvp -n $image > $log 2>@1}]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [list $failed $text]
+}
+
+# The load bench at typ (make datasheet of 2026-12-25) loses 23.1 deg of phase margin and 15%
+# of its crossing from 5 to 20 pF, the lowest of its three inputs; the model at its typ set
+# must move the same way, since it builds its matrices from CLOAD.
+test loads-move-crossing {from 5 to 20 pF the typ model loses 20 to 26 deg and 10 to 20% of its crossing} -body {
+    set figures {}
+    foreach load {5e-12 20e-12} {
+        set log [loop::run [file join $scratch load_$load] [dict create CLOAD $load] 3.3]
+        lappend figures {*}[loop::unity [loop::read_tones $log]]
+    }
+    lassign $figures crossing_5 margin_5 crossing_20 margin_20
+    set lost [expr {$margin_5 - $margin_20}]
+    set drop [expr {1 - $crossing_20 / $crossing_5}]
+    list [expr {$lost > 20 && $lost < 26}] [expr {$drop > 0.10 && $drop < 0.20}]
+} -result {1 1}
+
+test en-off-wake-unknown {en low holds out and gives IDD_OFF, en high brings out back after T_WAKE, and a mid-level and an unknown en warn} -body {
+    lassign [run_model_bench en model_en_tb {tests/cases/model_en_tb.sv}] failed text
+    list $failed [regexp -line {^model_en_tb: pass$} $text] \
+        [regexp {en at 1.650 V sits between the thresholds} $text] [regexp {en is unknown} $text]
+} -result {0 1 1 1}
+
+test exact-against-euler {the exact update and the old forward-Euler form give a 1 MHz sine's amplitude within 1%} -body {
+    lassign [run_model_bench sine model_sine_tb {tests/model_reference/pbuf_euler.sv tests/cases/model_sine_tb.sv}] failed text
+    if {$failed || ![regexp -line {^model_sine_tb: exact (\S+) (\S+) euler (\S+) (\S+)$} $text -> exact_re exact_im euler_re euler_im]} {
+        error "the sine bench did not finish: $text"
+    }
+    set exact [expr {hypot($exact_re, $exact_im)}]
+    set euler [expr {hypot($euler_re, $euler_im)}]
+    expr {abs($exact / $euler - 1) < 0.01}
+} -result 1
+
+test model-swapped {the follower with its pair's inputs swapped latches to a rail} -body {
+    set folder [file join $scratch swapped]
+    file mkdir $folder
+    set handle [open [file join $folder swapped_tb.sv] w]
+    puts $handle {`timescale 1ps / 1fs
+module swapped_tb;
+    real in = 1.9, en = 3.3, vdd = 3.3, vss = 0.0, out, idd;
+    pbuf #(.SWAPPED(1)) dut (.in(in), .en(en), .vdd(vdd), .vss(vss), .out(out), .idd(idd));
+    initial begin
+        #5us;
+        $display("swapped_tb: out %.4f", out);
+        $finish;
+    end
+endmodule}
+    close $handle
+    lassign [run_model_bench swapped swapped_tb [list [file join $folder swapped_tb.sv]]] failed text
+    if {![regexp -line {^swapped_tb: out (\S+)$} $text -> out]} {
+        error "the bench did not finish: $text"
+    }
+    expr {$out < 0.5 || $out > 2.8}
+} -result 1
 
 test model-integrator {the model tuned as an integrator crosses at GM1 / (2 pi CC) = 10 MHz} -body {
     set gm1 [expr {2 * acos(-1) * 10e6 * 10e-12}]

@@ -8,7 +8,7 @@ module speed_tb;
     localparam real PI = 3.14159265358979;
     localparam real FREQUENCY = 10.0e3;
     localparam real DURATION = 200.0e-6;
-    localparam real UPDATE = 10.0e-9;
+    localparam real UPDATE = 50.0e-9;
 
     real in, vdd, vss, en, out, idd;
     real low = 10.0;
@@ -21,7 +21,7 @@ module speed_tb;
     pbuf dut (.in(in), .vdd(vdd), .vss(vss), .en(en), .out(out), .idd(idd));
 `endif
 
-    // the source moves every 10 ns, far faster than the sine needs
+    // the source moves every 50 ns, 2000 points a period
     initial begin
         vdd = 3.3;
         vss = 0.0;

@@ -213,56 +213,77 @@ Plots
 Real-number model
 -----------------
 
-model/pbuf.sv holds a real-number SystemVerilog model for chip simulation, in two modules for
-pbuf and a third for the trimmed version. pbuf_amp has the amplifier's ports (inp, inn, out,
-vdd, vss) and an idd output for the supply current. pbuf wraps it with out tied to inn and has the buffer's ports (in, out, vdd, vss,
-idd). All ports are real, so Icarus takes the model with ``iverilog -g2012`` and needs no
-wreal.
+model/pbuf.sv holds a real-number SystemVerilog model for chip simulation. pbuf has the
+buffer's ports (in, en, vdd, vss, out) and an idd output for the supply current, pbuf_trimmed
+adds the seven trim pins, and pbuf_amp is the open-loop amplifier (inp, inn) that the loop-gain
+testbench breaks. All ports are real, so Icarus takes the model with ``iverilog -g2012`` and
+needs no wreal.
 
-The model integrates the small-signal node equations of the two stages by forward Euler at a
-fixed 10 ps step, about the operating point at which the blocks were characterised (out at
-1.9 V). It has:
+The model follows the circuit. It has nine states: the pair's gate behind the inn switch, the
+tail, the currents that reach out1 through MP1 and through MP2, the mirror's output, out1, the
+node between Cc and Rz, M7's gate-line branch and out. In the linear mode the pair gives
+i1 = GM1 vp - GMS vs and i2 = GM1 vg - GMS vs, where vs is the tail, which also carries the
+pair's gate-source charge (CGS, CTAIL). Half of the signal reaches out1 directly through MP1
+with the pole FP. The other half goes through MP2 (pole FN, with the gate-drain charge CGD fed
+forward from the driven gate) and the mirror, whose output is in (1 - s/wMZ)/(1 + s/wM), so the
+mirror adds a doublet. out1 has R1 and C1, Cc with Rz joins it to out, and out has GM6, R2,
+C2, the load, and the CB and RB branch of M7's gate line. The inn switch is RSW in series with
+the pair's gate CIN, which out drives in the follower.
 
-- the first stage as a transconductance GM1 with one pole FG1 for the folding nodes and the
-  mirror, saturating at the tail current ITAIL (so the slew rate is ITAIL / CC), into R1 and
-  C1 at out1;
-- the Miller branch CC with RZ from out1 to out;
-- the second stage as GM6 into R2, with C2, the load CLOAD, the inverting input's own gate
-  CIN (which out drives in the buffer), and a branch CB with RB for M7's gate line, which
-  couples to out through M7's drain-gate capacitance;
-- M6 sinking at most what M7 sources, and out held VSAT6 above vss and VSAT7 below vdd;
-- an input offset VOS_SYS plus a random part of sigma VOS_SIGMA, drawn once from SEED;
-- a constant supply current IDD;
-- a warning each time in leaves 1.4 to 2.4 V or the supply leaves 3.0 to 3.6 V.
+Large signals are a set of linear modes: the pair linear, bending, or steering all of ITAIL
+(so the slew rate is ITAIL/CC), M6 linear, fading or cut off, out held at its headroom (VSAT6
+above vss, VSAT7 below vdd), and out1 held at a rail. In every mode the model advances by the
+exact discrete-time update of its linear equations, with the inputs held over the step, so the
+step is set by how often a mode may change and not by the fastest time constant. The follower
+is discretised as one system at 1 ns, because closing the loop through the amplifier's port
+would add a step of delay, about 5 deg at the crossing. Against a 10 ps step, the 1 mV settling
+of a 1 V step moved by 0.8 ns and the kick's 0.1 mV settling by 2 to 4 ns. The initial block
+builds the linear mode from the parameters and CLOAD, and each other mode the first time it is
+entered, so a load parameter acts. Each mode runs in the real block-diagonal form of its
+eigenvectors, checked against the system matrix, with a scaling-and-squaring matrix
+exponential as the fallback. pbuf_amp steps at 20 ps in the loop testbench.
 
-The defaults are the typ set. model/fit.tcl derives the set for any corner from three block
-runs at that corner: stage 1 alone (with M6's gate on out1) for GM1, FG1, R1, C1, CIN, ITAIL,
-IDD and VOS_SYS, stage 2 alone for GM6, R2, C2, CB, RB, I7 and the output headroom, and
-pbuf_comp alone for CC and RZ. It never reads the loop's crossing. It then runs the model's
-loop gain in Icarus with the same series injection as the loop bench, ten tones from 4 to
-32 MHz, and compares the crossing with the transistors' loop at the same corner. The table
-of model parameters above gives both crossings, and the row model_ugf holds them within 15%.
+With en low the model holds out where it was, as the high-impedance pin does, and gives
+IDD_OFF as idd. When en rises, out comes back at its operating point T_WAKE later. A mid-level
+or an unknown en (a NaN on the port) is reported with a warning. The offset is VOS_SYS plus a
+random part of sigma VOS_SIGMA drawn once from SEED, and the model warns each time in leaves
+1.4 to 2.4 V or the supply leaves 3.0 to 3.6 V. The task share(capacitance, voltage) shares
+charge at once between out and a capacitor that CLOAD already counts, as a converter's kick
+does.
 
-The model crosses 5.5 to 6.3% above the transistors at the five corners, with its phase margin
-within 2.3 deg of theirs. Before the Miller switch was added the error was 6.4 to 11.1%, and
-2.6 to 4.1% before the pair was re-sized. The fit drives stage 1 at inp and takes its lag from
-the phase at 10 MHz alone, while the loop drives inn, and with the larger pair the two differ
-more. A trial fit that drove inn instead, on the design before the Miller switch, came within
-about 5% on the crossing at typ, fast and fast_highrc, but moved the model's phase margin 6 to
-8 deg from the transistors' (core and fold from their schematics), so the fit still drives inp.
+The defaults are the typ set. model/fit.tcl derives the set for any corner from block runs at
+that corner, with each parameter's equation beside it: stage 1 driven at inn through the inn
+switch, with out1 and mirror_in split by sense sources, for GM1, GMS, the charges, the poles
+and the zero (least-squares fits over 1 to 25 MHz), R1, C1, CIN, RSW, ITAIL, IDD and VOS_SYS;
+stage 2 alone for GM6, R2, C2, CB, RB, I7 and the headroom; pbuf_comp alone for CC and RZ; and
+the wake bench for T_WAKE. It never reads the loop's crossing. It then runs the model's loop
+gain in Icarus with the same series injection as the loop bench and compares it with the
+transistors' loop at the same corner. The model crosses within 0.41 to 0.76% of the
+transistors and its phase margin is within 0.69 to 0.85 deg (tables above), against 5.5 to
+6.3% before the first stage was split. At typ, model/settle.tcl gives the 1 V step's settling
+to 1 mV as 0.163 us against the follow bench's 0.200 us (18.5% faster), and the kick's
+settling to 0.1 mV as 91, 105 and 118 ns at 1.4, 1.9 and 2.4 V against the kick bench's 84, 88
+and 107 ns (8 to 19% slower). Both are within their 20% targets, but close to them, because
+the model has no slow tail after a falling step.
 
-The third module, pbuf_trimmed, adds the seven trim pins. Each pin is a real input read by a
-trigger at 2.03 V rising and 1.17 V falling (scaled with the supply), which warns once while a
-pin sits between the two and then holds its last state. The code moves out - in by its level
-times TRIM_STEP, the DAC's unit current over GM1, and adds IDD_TRIM to the supply current.
-The fit runs pbuf_trim alone (model/trim.sp) at the same corner for both, and compares the
-step with the transistors' mean step from the trim range bench (row model_trim_step, 5% or
-less). model/trim_tb.sv sets codes of +1, +63, -63, -1, +42, -21 and both zeros and checks
-each shift against the level times the step within 0.5 uV.
+``make model-speed`` runs a 10 kHz sine for 200 us through the old forward-Euler form, kept in
+tests/model_reference, and through this one. On 2026-12-25 the old form took 81.4 s of CPU and
+this one 0.68 s, a ratio of 119.7. Timings on the design machine vary by about 20% from run
+to run.
+
+pbuf_trimmed adds the seven trim pins. Each pin is a real input read by a trigger at 2.03 V
+rising and 1.17 V falling (scaled with the supply), which warns while a pin sits between the
+two and then holds its last state. The code moves out - in by its level times TRIM_STEP, the
+DAC's unit current over GM1, and adds IDD_TRIM to the supply current. The fit runs pbuf_trim
+alone (model/trim.sp) at the same corner, and compares the step with the transistors' mean
+step from the trim range bench (row model_trim_step, 5% or less). model/trim_tb.sv sets nine
+codes and checks each shift against the level times the step within 0.5 uV.
 
 The model leaves out noise, supply and common-mode rejection, the input stage's own range,
-start-up (out begins at its operating point) and any dependence of the parameters on the
-input level. Give each instance its own SEED, or all copies draw the same offset.
+start-up, the slow tail after a falling step, and any dependence of the parameters on the
+input level. The stage 1 parameters are effective values that include the benches' 1 kohm
+and 2 pF source at inp, so a chip source that differs from it will see a slightly different
+phase. Give each instance its own SEED, or all copies draw the same offset.
 
 Trimmed version
 ---------------

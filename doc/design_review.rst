@@ -250,8 +250,9 @@ Review of the later steps
 -------------------------
 
 The plan for the steps after the re-size was reviewed once more against the
-extracted runs, and findings 22 and 23 come from that review. Both concern
-power-down and the Miller branch, and both are built.
+extracted runs, and findings 22 to 24 come from that review. The first two
+concern power-down and the Miller branch, the third the model's rewrite, and
+all three are built.
 
 .. list-table::
    :header-rows: 1
@@ -288,4 +289,16 @@ power-down and the Miller branch, and both are built.
        slow, against 161.5 ns for the design before the re-size at its worst
        corner), and the kick budget table. Design failures has the three
        attempts.
+   * - 24
+     - An exact discrete-time model at a 1 ns step that closes the follower
+       through the pbuf_amp instance adds a step of delay, about 4.7 deg at
+       the crossing. A transition matrix computed by the fit for 5 pF would
+       leave CLOAD dead, and the slew and cut-off clamps change the system.
+     - Serious
+     - The model builds its matrices from the fitted parameters and CLOAD,
+       one set for each mode, and discretises the follower as one system.
+       pbuf_amp keeps a 20 ps step for the loop-gain testbench.
+     - Row model_ugf and the model's phase margin at every corner (within
+       0.41 to 0.76% and 0.69 to 0.85 deg, make datasheet of 2026-12-25), and
+       the test that moves the typ model from 5 to 20 pF in tests/model.test.
 

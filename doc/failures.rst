@@ -228,3 +228,17 @@ at fast_highrc, 107 ns at typ, 112 ns at fast and 103 ns at slow_lowrc, with
 72.6 deg at slow_lowrc and 9.54 MHz at slow. That meets the target of the
 design before the re-size, but not the goal of 100 ns at every corner, which
 needs more slew than the tail current gives.
+
+Model step and kick too fast
+----------------------------
+
+The first cut of the rewritten model, with the pair in two linear pieces and M6 linear down to
+cut-off, settled the 1 V step to 1 mV in 0.154 us at typ against the follow bench's 0.200 us
+(23% fast), and the kick to 0.1 mV in 66 ns at 1.4 V against 84 ns (21% fast), both outside
+their 20% targets (model/settle.tcl, typ defaults). A bent piece between the pair's linear
+range and full steering gave 0.156 us and 66, 97 and 115 ns. Taking the tail's charge out of
+the device that is on at full current gave 0.163 us, but left the kick at 1.4 V at 66 ns. The
+fix was a fading piece for M6, the lower part of its square law, between linear and cut-off:
+0.163 us for the step (18.5% fast) and 91, 105 and 118 ns for the kick at 1.4, 1.9 and 2.4 V
+(8 to 19% slow). Both now meet their targets, with little room.
+

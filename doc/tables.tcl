@@ -83,6 +83,11 @@ proc sigmas {folder} {
 }
 
 
+# lowest and highest of a list
+proc spread_of {values} {
+    return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
 # min, typ and max of a figure over the five corners, with its format
 proc spread {bench name format {scale 1.0}} {
     set values {}
@@ -285,7 +290,11 @@ proc main {} {
         "Unity-gain frequency at slow" "9.40 or more" 9.40 min [list [figure loop slow ugf_mhz]] MHz $run \
         "Phase margin at slow_lowrc" "66.6 or more" 66.6 min [list [figure loop slow_lowrc pm_deg]] deg $run \
         "Least VDS - VDSAT, signal path, nine corners" "100 or more" 100 min [list $least] mV $crossings_run \
-        "Supply power at typ" "2.0 or less" 2.0 max [list [figure startup typ power_mw]] mW $run] {
+        "Supply power at typ" "2.0 or less" 2.0 max [list [figure startup typ power_mw]] mW $run \
+        "Model crossing against transistors, five corners" "5 or less" 5 max \
+            [spread_of [lmap corner $corners {figure model $corner ugf_error_pct}]] % $run \
+        "Model phase margin against transistors, five corners" "3 or less" 3 max \
+            [spread_of [lmap corner $corners {expr {abs([figure model $corner pm_error_deg])}}]] deg $run] {
         set text [join [lmap value $figure {format %.3g $value}] " to "]
         switch $sense {
             max {set met [expr {[tcl::mathfunc::max {*}$figure] <= $limit ? "yes" : "no"}]}
@@ -312,8 +321,17 @@ proc main {} {
         "Error" ugf_error_pct %.2f %
         "Model phase margin" model_pm_deg %.1f deg
         "Transistor phase margin" loop_pm_deg %.1f deg
+        "Phase margin error" pm_error_deg %.2f deg
         "GM1" gm1_ms %.4f mS
-        "FG1" fg1_mhz %.1f MHz
+        "GMS" gms_ms %.4f mS
+        "CGS" cgs_pf %.3f pF
+        "CTAIL" ctail_pf %.3f pF
+        "CGD" cgd_pf %.3f pF
+        "FP" fp_mhz %.1f MHz
+        "FN" fn_mhz %.1f MHz
+        "FM" fm_mhz %.1f MHz
+        "FMZ" fmz_mhz %.1f MHz
+        "RSW" rsw_ohm %.1f ohm
         "R1" r1_mohm %.2f Mohm
         "C1" c1_pf %.4f pF
         "ITAIL" itail_ua %.1f uA
@@ -331,6 +349,7 @@ proc main {} {
         "VSAT7" vsat7_v %.3f V
         "IDD" idd_ua %.1f uA
         "VOS_SYS" vos_sys_uv %.2f uV
+        "T_WAKE" t_wake_us %.3f us
     } {
         set row [list $label]
         foreach corner $corners {

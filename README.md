@@ -134,6 +134,7 @@ The project needs these tools, all of which are on the design machine:
 | `make datasheet` | every bench at the five corners, the sign-off's 40 samples and the noise shares, then the datasheet's tables (doc/characteristics.rst) and plots (doc/*.png), with doc/tables.tcl, doc/plots.tcl and doc/layout_png.py; it needs `make mismatch` and `make crossings` first |
 | `make trim` | the trim search of pbuf_trimmed on 200 mismatch samples at typ, outside CI, recorded in doc/trim.rst with doc/trim.tcl |
 | `make datasheet_trimmed` | the trimmed version's benches and the kick of both buffers at the five corners, then doc/trimmed.rst (doc/trimmed.tcl) and the plots doc/trim_histogram.png and doc/kick.png; it needs `make trim` first |
+| `make model-speed` | the old and the new form of the model on the same Icarus bench, and the ratio of their CPU times |
 | `make datasheet_powerdown` | the power-down benches at the five corners and the enable bench, then doc/powerdown.rst, the kick budget (doc/kick_budget.rst, from the model runs of `make datasheet` and the kick runs of `make datasheet_trimmed`) and doc/wake.png; it needs both first |
 | `.ci/run` | installs what CI uses, runs `make test`, prints signoff/pending and ends with the totals |
 
@@ -197,11 +198,15 @@ The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops
 
 ## Model
 
-model/pbuf.sv is a real-number SystemVerilog model for chip simulation. pbuf_amp integrates the node equations of the two stages by forward Euler at a fixed 10 ps step: the first stage's GM1 with one pole and its saturation at the tail current, R1 and C1 at out1, Cc with Rz, the second stage's GM6 and R2, out's own capacitance, the inverting input's gate that out drives in the buffer, M7's gate-line branch, the load, the output headroom, the offset (systematic plus a random part drawn from SEED) and the supply current. It warns when in leaves 1.4 to 2.4 V or the supply leaves 3.0 to 3.6 V. pbuf wraps it as the buffer. The datasheet lists the parameters at each corner.
+model/pbuf.sv is a real-number SystemVerilog model for chip simulation, with pbuf (in, en, vdd, vss, out, idd), pbuf_trimmed (the same and trim0 to trim6) and pbuf_amp, the open-loop amplifier. Its nine states follow the circuit: the pair's gate behind the inn switch, the tail with the pair's gate-source charge, the half of the signal that reaches out1 through MP1, the half that goes through MP2 and the mirror (a pole and a zero, so a doublet), out1, Cc with Rz, M7's gate-line branch and out with the load. Large signals are 32 linear modes (the pair linear, bending or steering all of ITAIL; M6 linear, fading or off; out and out1 held at their limits). In every mode the model advances by the exact discrete-time update of its equations at 1 ns, with the follower discretised as one system, and builds each mode's matrices from the parameters and CLOAD. With en low it holds out and gives IDD_OFF; when en rises, out returns T_WAKE later. The datasheet gives the equations, the parameters at each corner and the accuracy checks.
 
-The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all six cells. It simulates three blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp, out held at 1.9 V) for GM6, R2, the gate-line branch, M7's current and the out1 level that holds out there; stage 1 alone at that level with M6's gate on out1 (model/stage1.sp) for GM1 and its lag, R1, C1, inn's capacitance, the tail current, the supply current and the systematic offset; and pbuf_comp alone (model/comp.sp) for Cc and Rz. It never reads the loop's crossing. model/loop.tcl runs the model with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, each a whole number of model steps in its period) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct with both crossings and every parameter. It exits non-zero when any simulation fails or prints no result. tests/model.test checks the crossing measurement on an integrator of known crossing, at twice the gain, with the sign swapped, and on missing, garbled and unfinished logs, and runs the model itself in Icarus tuned as an integrator (10.00 MHz) and with its pair's sign swapped, which must give no crossing.
+The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet of 2026-12-25 the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage. It exits non-zero when any simulation fails or prints no result.
 
-pbuf_trimmed in the same file adds the seven trim pins, each read by a trigger at the pin buffer's own thresholds (2.03 V rising, 1.17 V falling at 3.3 V) that warns while a pin sits between them. The code moves the offset by its level times TRIM_STEP and adds IDD_TRIM to the supply current. With the trimmed netlist the fit also runs pbuf_trim alone (model/trim.sp) for the unit current, prints the step as that current over GM1, compares it with the mean step of benches/trim_range.sp (row model_trim_step, 5% or less) and takes the transistors' loop from the code-zero deck. model/trim_tb.sv is a self-checking testbench that sets seven codes and checks each shift of out - in against the level times the step, and tests/model.test runs it as it stands and with a step 5% too large or of the wrong sign, which must fail.
+`make model-speed` runs a 10 kHz sine for 200 us through the old forward-Euler form at 10 ps, kept as a reference in tests/model_reference, and through the new one, and prints the ratio of their CPU times: 119.7 on 2026-12-25 (81.4 s against 0.68 s; timings vary by about 20% between runs).
+
+tests/model.test checks the crossing measurement on an integrator of known crossing, at twice the gain, with the sign swapped, and on missing, garbled and unfinished logs; runs the model in Icarus tuned as an integrator (10.00 MHz) and with its pair's sign swapped, which must give no crossing; moves the typ model from 5 to 20 pF, which must lose 20 to 26 deg and 10 to 20% of its crossing as the transistors' load bench does (23.1 deg and 15%); checks en off, wake and a mid-level and an unknown en; compares a 1 MHz sine's amplitude with the old form within 1%; and latches the follower with its pair swapped.
+
+pbuf_trimmed in the same file adds the seven trim pins, each read by a trigger at the pin buffer's own thresholds (2.03 V rising, 1.17 V falling at 3.3 V) that warns while a pin sits between them. The code moves the offset by its level times TRIM_STEP and adds IDD_TRIM to the supply current. With the trimmed netlist the fit also runs pbuf_trim alone (model/trim.sp) for the unit current, prints the step as that current over GM1, compares it with the mean step of benches/trim_range.sp (row model_trim_step, 5% or less) and takes the transistors' loop from the code-zero deck. model/trim_tb.sv is a self-checking testbench that sets nine codes and checks each shift of out - in against the level times the step, and tests/model.test runs it as it stands and with a step 5% too large or of the wrong sign, which must fail.
 
 ## Verification
 

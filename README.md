@@ -50,7 +50,7 @@ The input pair with the cascode mirror (pbuf_core) and the folding sources with 
 | startup | at most 5 us | 0 us | 0.010 us | slow | extracted blocks |
 | follow_typ | at most 0.5 us | 0.200 us | | typ only | extracted blocks |
 | follow | at most 1 us | 0.200 us | 0.285 us | slow | extracted blocks |
-| model_ugf | at most 15% | 5.65% | 6.34% | slow_lowrc | model, against the extracted blocks |
+| model_ugf | at most 15% | 0.67% | 0.76% | fast_highrc | model, against the extracted blocks |
 | core_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted core (signoff/pbuf_core.toml) |
 | fold_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted fold (signoff/pbuf_fold.toml) |
 
@@ -88,7 +88,7 @@ signoff/pbuf_trimmed.toml judges pbuf_trimmed with the same two blocks extracted
 
 The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ: the untrimmed offset has a sigma of 0.449 mV and reaches 1.33 mV, and with the found code the largest offset over temperature, supply and input is 0.087 mV, with every residual at 0.039 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
 
-The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it, and is 5.5 to 6.3% with the Miller switch of power-down (make datasheet of 2026-12-25). The datasheet's model section says why and what a trial fit gave.
+The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it. With the first stage split as the circuit is and the fit driven at inn it is 0.41 to 0.76% at the five corners (CI run of 2026-12-25), with the phase margin within 0.85 deg.
 
 A 300-sample mismatch run at typ (`make mismatch` of 2026-12-25) gives an offset sigma of 0.434 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
@@ -200,7 +200,7 @@ The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops
 
 model/pbuf.sv is a real-number SystemVerilog model for chip simulation, with pbuf (in, en, vdd, vss, out, idd), pbuf_trimmed (the same and trim0 to trim6) and pbuf_amp, the open-loop amplifier. Its nine states follow the circuit: the pair's gate behind the inn switch, the tail with the pair's gate-source charge, the half of the signal that reaches out1 through MP1, the half that goes through MP2 and the mirror (a pole and a zero, so a doublet), out1, Cc with Rz, M7's gate-line branch and out with the load. Large signals are 32 linear modes (the pair linear, bending or steering all of ITAIL; M6 linear, fading or off; out and out1 held at their limits). In every mode the model advances by the exact discrete-time update of its equations at 1 ns, with the follower discretised as one system, and builds each mode's matrices from the parameters and CLOAD. With en low it holds out and gives IDD_OFF; when en rises, out returns T_WAKE later. The datasheet gives the equations, the parameters at each corner and the accuracy checks.
 
-The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet of 2026-12-25 the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage. It exits non-zero when any simulation fails or prints no result.
+The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet and the CI run of 2026-12-25 the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage. It exits non-zero when any simulation fails or prints no result.
 
 `make model-speed` runs a 10 kHz sine for 200 us through the old forward-Euler form at 10 ps, kept as a reference in tests/model_reference, and through the new one, and prints the ratio of their CPU times: 119.7 on 2026-12-25 (81.4 s against 0.68 s; timings vary by about 20% between runs).
 
@@ -266,7 +266,7 @@ Eight faults are planted by patches in tests/faults, and signoff runs each in a 
 | startup_disabled | MS1's gate tied to vss | startup, no figure at the five corners (the reference stays dead) |
 | core_miswire | one unit of MB2 gated from its own drain in the core's layout script | lvs of signoff/pbuf_core.toml |
 | fold_miswire | one unit of MF1 strapped to drain_n in the fold's layout script | lvs of signoff/pbuf_fold.toml |
-| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 54.3 to 61.8% at the five corners |
+| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 57.2 to 64.1% at the five corners |
 | dac_bit_swap | pbuf_trim's two largest groups given each other's unit counts (32 and 16) | trim_step, -31.0 of the mean step at typ |
 | enable_stuck | the switch at the vdd end of the start-up chain driven from run instead of run_n, so the chain conducts into the held start-up node while powered down | idd_off, 0.87 to 1.29 uA at the five corners |
 
@@ -296,6 +296,7 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | the signoff sim runs of `make datasheet_trimmed JOBS=4`, 2026-12-25 | 7 min 29 s | 25 min 51 s |
 | CI with the trimmed version (the four configurations and seven faults), 2026-12-25 (108 own tests and configurations passed) | 484 s (make test), 8 min 4 s in all | 49 min 39 s |
 | CI with power-down (the five configurations and eight faults), 2026-12-25 (150 own tests and configurations passed), timed by CI's own line only | 612 s (make test) | not measured |
+| CI with the rewritten model, last run of 2026-12-25 (154 own tests and configurations passed) | 707 s (make test and all) | 62 min 34 s user, 42 s system |
 
 ## Documents
 

@@ -103,7 +103,7 @@ signoff/pending.
      - Minor
      - Both sides measure the unity crossing of the open loop at 1.9 V,
        the model by the same series injection in Icarus.
-     - Row model_ugf at all five corners, 5.4 to 6.3%, and the fault
+     - Row model_ugf at all five corners, 0.41 to 0.76%, and the fault
        miller_to_ground.
    * - 11
      - The reference formula gave 10 uA only with R on the PMOS side.

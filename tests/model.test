@@ -97,6 +97,30 @@ proc run_model_bench {name top sources} {
     return [list $failed $text]
 }
 
+# The integrator with out's pole brought in by the load: with RZ = 1/GM6 the loop is
+# GM1/(s CC) over 1 + s/p2, p2 = GM6/(CLOAD + C1 + C1 CLOAD/CC), so it crosses where
+# x^2 (1 + x^2/p2^2) = u^2 for u = 10 MHz, with 90 - atan(x/p2) of margin. This case fails
+# today at 20 pF (about 70 deg against 85.9) and is listed in tests/misses.
+proc two_pole {load} {
+    set u 10e6
+    set p [expr {20e-3 / ($load + 1e-12 + 1e-12 * $load / 10e-12) / (2 * acos(-1))}]
+    set x [expr {sqrt($p * $p / 2 * (sqrt(1 + 4 * $u * $u / ($p * $p)) - 1))}]
+    return [list $x [expr {90 - atan($x / $p) * 180 / acos(-1)}]]
+}
+
+test loads-two-pole {at 5 and 20 pF the integrator crosses within 2% and 2 deg of its two-pole equation} -body {
+    set gm1 [expr {2 * acos(-1) * 10e6 * 10e-12}]
+    set result {}
+    foreach load {5e-12 20e-12} {
+        set parameters [dict merge [integrator_parameters $gm1] [dict create CLOAD $load]]
+        set log [loop::run [file join $scratch two_pole_$load] $parameters 3.3]
+        lassign [loop::unity [loop::read_tones $log]] crossing margin
+        lassign [two_pole $load] expected_crossing expected_margin
+        lappend result [expr {abs($crossing / $expected_crossing - 1) < 0.02 && abs($margin - $expected_margin) < 2}]
+    }
+    set result
+} -result {1 1}
+
 # The load bench at typ (make datasheet of 2026-12-25) loses 23.1 deg of phase margin and 15%
 # of its crossing from 5 to 20 pF, the lowest of its three inputs; the model at its typ set
 # must move the same way, since it builds its matrices from CLOAD.

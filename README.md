@@ -204,7 +204,7 @@ The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at eac
 
 `make model-speed` runs a 10 kHz sine for 200 us through the old forward-Euler form at 10 ps, kept as a reference in tests/model_reference, and through the new one, and prints the ratio of their CPU times: 119.7 on 2026-12-25 (81.4 s against 0.68 s; timings vary by about 20% between runs).
 
-tests/model.test checks the crossing measurement on an integrator of known crossing, at twice the gain, with the sign swapped, and on missing, garbled and unfinished logs; runs the model in Icarus tuned as an integrator (10.00 MHz) and with its pair's sign swapped, which must give no crossing; moves the typ model from 5 to 20 pF, which must lose 20 to 26 deg and 10 to 20% of its crossing as the transistors' load bench does (23.1 deg and 15%); checks en off, wake and a mid-level and an unknown en; compares a 1 MHz sine's amplitude with the old form within 1%; and latches the follower with its pair swapped.
+tests/model.test checks the crossing measurement on an integrator of known crossing, at twice the gain, with the sign swapped, and on missing, garbled and unfinished logs; runs the model in Icarus tuned as an integrator (10.00 MHz) and with its pair's sign swapped, which must give no crossing; moves the typ model from 5 to 20 pF, which must lose 20 to 26 deg and 10 to 20% of its crossing as the transistors' load bench does (23.1 deg and 15%); checks en off, wake and a mid-level and an unknown en; compares a 1 MHz sine's amplitude with the old form within 1%; and latches the follower with its pair swapped. One case fails today and stays in as a listed miss: the integrator set at 5 and 20 pF against its two-pole equation, where the model keeps about 70 deg of margin at 20 pF against the equation's 85.9 deg. tests/misses lists it with its reason, and tests/all.tcl prints it, does not count it as a failure, and fails once it passes, so that it leaves the list. signoff/pending carries it too.
 
 pbuf_trimmed in the same file adds the seven trim pins, each read by a trigger at the pin buffer's own thresholds (2.03 V rising, 1.17 V falling at 3.3 V) that warns while a pin sits between them. The code moves the offset by its level times TRIM_STEP and adds IDD_TRIM to the supply current. With the trimmed netlist the fit also runs pbuf_trim alone (model/trim.sp) for the unit current, prints the step as that current over GM1, compares it with the mean step of benches/trim_range.sp (row model_trim_step, 5% or less) and takes the transistors' loop from the code-zero deck. model/trim_tb.sv is a self-checking testbench that sets nine codes and checks each shift of out - in against the level times the step, and tests/model.test runs it as it stands and with a step 5% too large or of the wrong sign, which must fail.
 

@@ -296,7 +296,8 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | the signoff sim runs of `make datasheet_trimmed JOBS=4`, 2026-12-25 | 7 min 29 s | 25 min 51 s |
 | CI with the trimmed version (the four configurations and seven faults), 2026-12-25 (108 own tests and configurations passed) | 484 s (make test), 8 min 4 s in all | 49 min 39 s |
 | CI with power-down (the five configurations and eight faults), 2026-12-25 (150 own tests and configurations passed), timed by CI's own line only | 612 s (make test) | not measured |
-| CI with the rewritten model, last run of 2026-12-25 (154 own tests and configurations passed) | 707 s (make test and all) | 62 min 34 s user, 42 s system |
+| CI with the rewritten model, 2026-12-25 (154 own tests and configurations passed) | 707 s (make test and all) | 62 min 34 s user, 42 s system |
+| CI with the listed miss, last run of 2026-12-25 (154 passed, one listed miss) | 605 s (make test and all) | 52 min 27 s user, 35 s system |
 
 ## Documents
 

@@ -248,23 +248,7 @@ proc measure::startup_figures {rows vdd ramp_end average_span} {
     check_alive "start-up" $vin $vout
 
     # time-weighted mean current over the last stretch
-    set charge 0.0
-    set from [expr {$end - $average_span}]
-    for {set index 1} {$index < [llength $times]} {incr index} {
-        set t0 [lindex $times [expr {$index - 1}]]
-        set t1 [lindex $times $index]
-        if {$t1 <= $from} {
-            continue
-        }
-        set i0 [lindex $currents [expr {$index - 1}]]
-        set i1 [lindex $currents $index]
-        if {$t0 < $from} {
-            set i0 [expr {$i0 + ($i1 - $i0) * ($from - $t0) / ($t1 - $t0)}]
-            set t0 $from
-        }
-        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
-    }
-    set mean_current [expr {$charge / $average_span}]
+    set mean_current [mean_from $times $currents [expr {$end - $average_span}]]
 
     set final_current [lindex $currents end]
     set current_settled [last_outside $times $currents $final_current [expr {0.01 * $final_current}] 0]
@@ -492,6 +476,13 @@ proc measure::us {time} {
 # in and out: how far out dips below its value at the connect, and for each band the time from the
 # connect until out - in stays within that band of its value before the connect. We compare with
 # out - in before the connect rather than with zero, so that a sample's own offset is not counted.
+# The kick's bands about out - in before the connect (0.1 mV and 1 mV), and the edge of the
+# input pair's linear range beyond which the recovery counts as slewing
+namespace eval measure {
+    variable kick_bands {1e-4 1e-3}
+    variable kick_linear 0.1
+}
+
 proc measure::kick_figures {rows connect bands} {
     set times {}
     set errors {}

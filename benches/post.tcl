@@ -148,8 +148,8 @@ proc run_follow {} {
 
 # Recovery after the kick at each input, named as 1v4 for 1.4 V, and the worst of the three
 proc run_kick {} {
-    # edge of the input pair's linear range, out - in beyond it counts as slewing
-    set linear 0.1
+    set linear $measure::kick_linear
+    set bands $measure::kick_bands
 
     set dips {}
     set fine {}
@@ -157,7 +157,7 @@ proc run_kick {} {
     set phases {slew {} linear {} tail {}}
     foreach level $::levels {
         set rows [table kick_$level.dat 3]
-        lassign [measure::kick_figures $rows $::kick_connect {1e-4 1e-3}] dip settle_fine settle_coarse
+        lassign [measure::kick_figures $rows $::kick_connect $bands] dip settle_fine settle_coarse
         set name [string map {. v} $level]
         figure dip_${name}_mv [expr {$dip * 1e3}]
         figure settle_100uv_${name}_ns [expr {$settle_fine * 1e9}]
@@ -166,7 +166,7 @@ proc run_kick {} {
         lappend fine $settle_fine
         lappend coarse $settle_coarse
 
-        foreach phase {slew linear tail} time [measure::kick_phases $rows $::kick_connect $linear {1e-4 1e-3}] {
+        foreach phase {slew linear tail} time [measure::kick_phases $rows $::kick_connect $linear $bands] {
             figure ${phase}_${name}_ns [expr {$time * 1e9}]
             dict lappend phases $phase $time
         }

@@ -15,23 +15,10 @@ if {$corner_list ne ""} {
 }
 set levels {1.4 1.9 2.4}
 
-# The linear range and the fine band must match those of run_kick in benches/post.tcl.
-set linear 0.1
-set fine 1e-4
-
 source [file join [file dirname [info script]] rst.tcl]
-
-proc figure {run bench corner name} {
-    set values [rst::figures $run $bench $corner]
-    if {![dict exists $values $name]} {
-        error "$bench at $corner in $run printed no $name"
-    }
-    set value [dict get $values $name]
-    if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "$bench at $corner in $run printed $name = $value"
-    }
-    return $value
-}
+source [file join [file dirname [info script]] .. benches measure.tcl]
+set linear $measure::kick_linear
+set fine [tcl::mathfunc::min {*}$measure::kick_bands]
 
 # Text filled to lines of at most 96 characters, keeping "out - in" and "2 pi f_u" whole
 proc paragraph {text} {
@@ -57,10 +44,10 @@ proc main {} {
     set constants {}
     set rows {}
     foreach corner $corners {
-        set itail [expr {[figure $model_folder model $corner itail_ua] * 1e-6}]
-        set cc [expr {[figure $model_folder model $corner cc_pf] * 1e-12}]
-        set ugf [expr {[figure $model_folder model $corner loop_ugf_mhz] * 1e6}]
-        set margin [figure $model_folder model $corner loop_pm_deg]
+        set itail [expr {[rst::figure $model_folder model $corner itail_ua] * 1e-6}]
+        set cc [expr {[rst::figure $model_folder model $corner cc_pf] * 1e-12}]
+        set ugf [expr {[rst::figure $model_folder model $corner loop_ugf_mhz] * 1e6}]
+        set margin [rst::figure $model_folder model $corner loop_pm_deg]
         if {$itail <= 0 || $cc <= 0 || $ugf <= 0} {
             error "model at $corner in $model_folder gives ITAIL [format %g $itail] A, CC [format %g $cc] F and a crossing at [format %g $ugf] Hz, so there is no budget"
         }
@@ -76,10 +63,10 @@ proc main {} {
 
         foreach level $levels {
             set name [string map {. v} $level]
-            set dip [expr {[figure $kick_folder kick $corner dip_${name}_mv] * 1e-3}]
+            set dip [expr {[rst::figure $kick_folder kick $corner dip_${name}_mv] * 1e-3}]
             set measured {}
             foreach phase {slew linear tail settle_100uv} {
-                lappend measured [figure $kick_folder kick $corner ${phase}_${name}_ns]
+                lappend measured [rst::figure $kick_folder kick $corner ${phase}_${name}_ns]
             }
             lassign $measured slew_ns linear_ns tail_ns total_ns
             # phases of another run or an older post.tcl would not add up to the settling time

@@ -46,7 +46,7 @@ if {[catch {
     foreach level {1.4 1.9 2.4} {
         set place [run kick_$level kick_tb [list STEP_PS $step LEVEL $level]]
         set rows [measure::read_table [file join $place kick.dat] 3]
-        lassign [measure::kick_figures $rows 0.5e-6 {1e-4 1e-3}] dip fine coarse
+        lassign [measure::kick_figures $rows 0.5e-6 $measure::kick_bands] dip fine coarse
         set name [string map {. v} $level]
         puts [format "dip_%s_mv = %.2f" $name [expr {$dip * 1e3}]]
         puts [format "settle_100uv_%s_ns = %.1f" $name [expr {$fine * 1e9}]]

@@ -103,7 +103,8 @@ to inn, whose gate alone is about 2.2 pF, and to Cc. A transmission gate therefo
 inn port to the pair's gate and parks the gate at vss while en is low, and a switch opens the
 Miller branch at out1.
 
-Both switches sit in the loop. The inn switch is 280 ohm at most from 1.4 to 2.4 V, which puts
+Both switches sit in the loop. The inn switch is 280 ohm at most from 1.4 to 2.4 V (an ngspice
+op of the switch alone at the five corners, made while it was sized), which puts
 its pole with the pair's gate above 250 MHz. The Miller switch is part of Rz. Its gate is held
 one replica Vgs above a copy of M6's Vgs, so its on-resistance follows 1/gm6 over process and
 temperature, and 140 squares of rsil make up the rest of Rz. Rz gm6 then stays between about
@@ -324,11 +325,12 @@ high          magnitude m         -m steps
 low or high   0                   nothing (code zero)
 ============  ==================  ==========================================
 
-A pin must sit at vdd or vss. Each pin has its own buffer inside pbuf_trim, a Schmitt trigger
-with 0.9 V of hysteresis (it switches at about 2.03 V rising and 1.17 V falling at 3.3 V), so
-a slow edge or a pin left at mid-supply never leaves a steering switch half on. A pin parked
-at mid-supply draws about 6 uA through its trigger. The DAC adds about 17 uA to the supply
-current at typ.
+A pin must sit at vdd or vss. Each pin has its own buffer (pbuf_pin, the same cell as en's),
+a Schmitt trigger with 0.9 V of hysteresis (it switches at about 2.03 V rising and 1.17 V
+falling at 3.3 V), so a slow edge or a pin left at mid-supply never leaves a steering switch
+half on. A pin parked at mid-supply draws 5.6 uA at most through its trigger (a DC sweep of
+the pin at typ, made while the cell was designed; Design failures has it). The DAC adds
+16.9 uA to the supply current at typ (idd_trim_ua of the model bench, make datasheet_trimmed).
 
 Step and its temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

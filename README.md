@@ -167,7 +167,7 @@ pbuf_fold's vss port only ties its substrate ring, since its devices all sit in 
 | Stage 2 | 260 uA | gm6 of 1.73 mS, out1 at 0.90 V |
 | Bias stacks | 9.4 to 10.3 uA each, three of them | |
 | Start-up pull-up | 1.2 uA | the injection device MS1 leaks 25 fA |
-| Miller switch's gate bias | 10.4 uA | a 25th of M7, through a copy of M6 |
+| Miller switch's gate bias | 10.4 uA | a 25th of M7, through a copy of M6 (ngspice op of the follower at typ, core and fold extracted, 2026-12-25) |
 | Supply | 519 uA | 1.71 mW at 3.3 V (startup bench, make datasheet) |
 
 The folded cascode with a cascode mirror load follows "FET Cascode Differential Amplifier with Cascode Current Mirror" in Lecture 17, Differential Amplifiers II: Current Mirror Load and Single-Ended Output, and the folded-cascode headroom follows "3. Cascode amplifiers" in Unit 4, Single-ended and differential amplifiers. The numbers here all come from simulation on the kit's models.

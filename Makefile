@@ -80,7 +80,7 @@ datasheet: layout
 	@# doc/tables.tcl then fails on any figure that a bench did not print.
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet doc/datasheet.toml $(DATASHEET_BENCHES) --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet.log 2>&1 || grep -q '^Not a sign-off' build/datasheet.log || { cat build/datasheet.log; exit 1; }
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_samples doc/datasheet.toml offset --corner typ,slow,fast --samples 40 > build/datasheet_samples.log 2>&1 || { cat build/datasheet_samples.log; exit 1; }
-	$(SIGNOFF) sim -j $(JOBS) --schematic --out build/datasheet_shares doc/datasheet.toml shares --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_shares.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_shares.log || { cat build/datasheet_shares.log; exit 1; }
+	$(SIGNOFF) sim -j $(JOBS) --schematic --out build/datasheet_shares doc/datasheet.toml shares startup_device --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_shares.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_shares.log || { cat build/datasheet_shares.log; exit 1; }
 	tclsh doc/plots.tcl pbuf build/datasheet/spec build/mismatch/spec/offset doc
 	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_core.gds doc/pbuf_core.png
 	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_fold.gds doc/pbuf_fold.png

@@ -1,5 +1,13 @@
 * pbuf loop gain by series voltage injection between out and inn
 
+* the cells, for the block configurations, each of which supplies only its own block
+.include cells/pbuf_core.spice
+.include cells/pbuf_fold.spice
+.include cells/pbuf_stage2.spice
+.include cells/pbuf_comp.spice
+.include cells/pbuf_ref.spice
+.include cells/pbuf_bias.spice
+.include cells/pbuf_pin.spice
 .include cells/pbuf_amp.spice
 
 Vdd vdd 0 {vdd}

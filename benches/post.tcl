@@ -120,16 +120,19 @@ proc run_noise {} {
 
 proc run_startup {} {
     set vdd $::env(SIGNOFF_VDD)
-    set rows [table startup.dat 5]
-    set trace {}
-    foreach row $rows {
-        lappend trace [lrange $row 0 3]
-    }
-    lassign [measure::startup_figures $trace $vdd 10e-6 5e-6] settle settled power
+    set rows [table startup.dat 4]
+    lassign [measure::startup_figures $rows $vdd 10e-6 5e-6] settle settled power
     figure settle_us [expr {$settle * 1e6}]
     figure settled_from_ramp_us [expr {$settled * 1e6}]
     figure power_mw [expr {$power * 1e3}]
-    figure startup_device_na [expr {abs([lindex $rows end 4]) * 1e9}]
+}
+
+# MS1's residual current, from the operating point of a running follower
+proc run_startup_device {} {
+    lassign [operating_point 1.9] vin vout
+    measure::check_alive "startup_device" $vin $vout
+    lassign [lindex [table startup_device.dat 2] 0] scale current
+    figure startup_device_na [expr {abs($current) * 1e9}]
 }
 
 proc run_follow {} {

@@ -1,5 +1,13 @@
 * pbuf start-up: 10 us supply ramp, then settling and power
 
+* the cells, for the block configurations, each of which supplies only its own block
+.include cells/pbuf_core.spice
+.include cells/pbuf_fold.spice
+.include cells/pbuf_stage2.spice
+.include cells/pbuf_comp.spice
+.include cells/pbuf_ref.spice
+.include cells/pbuf_bias.spice
+.include cells/pbuf_pin.spice
 .include cells/pbuf.spice
 
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -13,9 +21,9 @@ Cload out 0 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(Vdd) v(in) v(out) @n.xdut.xamp.xref.xms1.nsg13_hv_nmos[ids]
+save i(Vdd) v(in) v(out)
 tran 5n 30u 0 20n
-wrdata startup.dat i(Vdd) v(in) v(out) @n.xdut.xamp.xref.xms1.nsg13_hv_nmos[ids]
+wrdata startup.dat i(Vdd) v(in) v(out)
 .endc
 
 .end

@@ -1,5 +1,14 @@
 * pbuf_trimmed: offset of the follower at all 128 trim codes, input at 1.9 V
 
+* the cells, for the block configurations, each of which supplies only its own block
+.include cells/pbuf_core.spice
+.include cells/pbuf_fold.spice
+.include cells/pbuf_stage2.spice
+.include cells/pbuf_comp.spice
+.include cells/pbuf_ref.spice
+.include cells/pbuf_bias.spice
+.include cells/pbuf_pin.spice
+.include cells/pbuf_trim.spice
 .include cells/pbuf_trimmed.spice
 
 Vdd vdd 0 {vdd}

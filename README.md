@@ -200,7 +200,7 @@ The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops
 
 model/pbuf.sv is a real-number SystemVerilog model for chip simulation, with pbuf (in, en, vdd, vss, out, idd), pbuf_trimmed (the same and trim0 to trim6) and pbuf_amp, the open-loop amplifier. Its nine states follow the circuit: the pair's gate behind the inn switch, the tail with the pair's gate-source charge, the half of the signal that reaches out1 through MP1, the half that goes through MP2 and the mirror (a pole and a zero, so a doublet), out1, Cc with Rz, M7's gate-line branch and out with the load. Large signals are 32 linear modes (the pair linear, bending or steering all of ITAIL; M6 linear, fading or off; out and out1 held at their limits). In every mode the model advances by the exact discrete-time update of its equations at 1 ns, with the follower discretised as one system, and builds each mode's matrices from the parameters and CLOAD. With en low it holds out and gives IDD_OFF; when en rises, out returns T_WAKE later. The datasheet gives the equations, the parameters at each corner and the accuracy checks.
 
-The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet and the CI run of 2026-12-25 the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage. It exits non-zero when any simulation fails or prints no result.
+The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom (from a sweep of out, where the output conductance reaches ten times its value at 1.9 V) and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet and the CI run of 2026-12-25 the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage. It exits non-zero when any simulation fails or prints no result.
 
 `make model-speed` runs a 10 kHz sine for 200 us through the old forward-Euler form at 10 ps, kept as a reference in tests/model_reference, and through the new one, and prints the ratio of their CPU times: 119.7 on 2026-12-25 (81.4 s against 0.68 s; timings vary by about 20% between runs).
 
@@ -218,7 +218,7 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 | cmrr | cmrr_db | differential over common-mode gain at 1 mHz, with out held at 1.9 V by an integrating servo in the testbench, the lowest of the three inputs |
 | offset | vos_mv, vos_max_mv | out - in of the follower at 1.9 V, and the largest abs(out - in) at the three inputs |
 | noise | en_nv | input-referred noise at 10 kHz from .noise at 1.9 V, with the source resistor made noiseless |
-| startup | settle_us, power_mw (also settled_from_ramp_us, startup_device_na) | max(0, t - 10 us), t being the last time that the supply current was outside 1% of its final value or abs(out - in) was 10 mV or more, after a 10 us ramp of vdd; power from the mean current over the run's last 5 us |
+| startup | settle_us, power_mw (also settled_from_ramp_us) | max(0, t - 10 us), t being the last time that the supply current was outside 1% of its final value or abs(out - in) was 10 mV or more, after a 10 us ramp of vdd; power from the mean current over the run's last 5 us |
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
 | model | ugf_error_pct (also both crossings and phase margins, and every model parameter) | abs(model crossing / transistor crossing - 1) of the loop gain at 1.9 V, as described under Model |
 
@@ -234,6 +234,7 @@ The datasheet adds benches in doc/datasheet.toml that no row judges.
 | levels | the loop gain at every 100 mV of input from 0.1 V to vdd - 0.1 V, for the unbroken run of levels about 1.9 V that meets dc_gain, ugf and phase_margin (the limits are read from the locked limits file) |
 | load | the loop gain at loads of 1 to 50 pF, the lowest of the three inputs, and the largest load that keeps 60 deg |
 | shares | the drain-current noise of one unit of the pair, the folding sources and the mirror bottoms, each copied at its twin's operating point, referred to the input at 10 kHz against the .noise total (run with `--schematic`) |
+| startup_device | MS1's residual current at the running follower's operating point, in nA (run with `--schematic`, since it probes a device of pbuf_ref) |
 | kick | an empty 2 pF capacitor switched onto out by a kit transmission gate with 3 ns edges, at inputs of 1.4, 1.9 and 2.4 V: out's dip, the time until out - in stays within 1 mV and within 0.1 mV of its value before the connect, and the three phases of that recovery (slew until out - in is back within 0.1 V, linear to 1 mV, tail to 0.1 mV); doc/datasheet_trimmed.toml runs the same bench on pbuf_trimmed at code zero |
 | enable | the supply ramped with en low and en raised once it has settled, then en toggled three times while the input ramps from 1.4 to 2.4 V, with each wake time |
 

@@ -13,7 +13,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: layout benches
 
-layout: build/layout/pbuf_core.gds build/layout/pbuf_fold.gds
+LAYOUT_CELLS := pbuf_core pbuf_fold
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout && rm -f $@
@@ -82,8 +84,7 @@ datasheet: layout
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_samples doc/datasheet.toml offset --corner typ,slow,fast --samples 40 > build/datasheet_samples.log 2>&1 || { cat build/datasheet_samples.log; exit 1; }
 	$(SIGNOFF) sim -j $(JOBS) --schematic --out build/datasheet_shares doc/datasheet.toml shares startup_device --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_shares.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_shares.log || { cat build/datasheet_shares.log; exit 1; }
 	tclsh doc/plots.tcl pbuf build/datasheet/spec build/mismatch/spec/offset doc
-	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_core.gds doc/pbuf_core.png
-	$(PYTHON_EXE) doc/layout_png.py build/layout/pbuf_fold.gds doc/pbuf_fold.png
+	$(PYTHON_EXE) doc/layout_png.py doc/pbuf_blocks.png $(LAYOUT_CELLS:%=build/layout/%.gds)
 	tclsh doc/tables.tcl build/datasheet build/datasheet_samples build/mismatch build/datasheet_shares build/crossings > doc/characteristics.rst
 
 # the trimmed version's benches and the kick of both buffers at the five corners, then their
@@ -121,10 +122,22 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
+# every configuration side by side on the cores, each into its own log, then the logs in order
 signoff: layout
+	@mkdir -p build/signoff_logs
 	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run -j $(JOBS) $$config > build/signoff_logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff_logs/$$name.status; } & \
+	done; \
+	wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff_logs/$$name.log; \
+	  test "$$(cat build/signoff_logs/$$name.status)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -364,3 +364,283 @@ proc write_block {cell pins port_order width height} {
     puts [format "%s size: %.2f x %.2f um" $cell $width $height]
     gds write $cell.gds
 }
+
+# Blocks of several sections, rows of loose devices and poly resistors
+
+# Poly resistor cell from the kit's generator, the active body between
+# two dummies. Returns its box as {x1 y1 x2 y2}, drawn upright.
+proc resistor_cell {name type w l} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] [dict create \
+        w $w l $l nx 3 guard 0 bar 0 vias 0 doports 0]]
+    set saved [units]
+    units microns
+    select top cell
+    set bounds [box values]
+    select clear
+    units {*}$saved
+    return [lmap value $bounds {expr {$value}}]
+}
+
+# Height and half width of a loose row. A MOS row is {mos devices}, with
+# devices as unit table rows. A resistor row is {res cell w left right}.
+proc loose_size {row} {
+    global unit_gap strap_space gate_track unit_of cell_box
+    lassign $row kind body
+    if {$kind eq "res"} {
+        lassign [dict get $cell_box [lindex $body 0]] x1 y1 x2 y2
+        return [list [expr {$x2 - $x1 + 0.36 + 2 * ($gate_track + 0.3)}] [expr {$y2 + 0.6}]]
+    }
+    set total [expr {([llength $body] - 1) * $unit_gap}]
+    set height 0
+    set sd_nets {}
+    set gate_nets {}
+    foreach name $body {
+        set unit [dict get $unit_of $name]
+        set s [shape [dict get $unit size]]
+        set total [expr {$total + [dict get $s width]}]
+        set height [expr {max($height, [dict get $s height])}]
+        foreach net [list [dict get $unit drain] [dict get $unit source]] {
+            if {$net ni $sd_nets} {lappend sd_nets $net}
+        }
+        if {[dict get $unit gate] ni $gate_nets} {lappend gate_nets [dict get $unit gate]}
+    }
+    set tracks [expr {[llength $sd_nets] + [llength $gate_nets]}]
+    set height [expr {$height + 0.6 + $tracks * ($gate_track + $strap_space) - 2 * $strap_space}]
+    return [list $height [expr {$total / 2.0}]]
+}
+
+# Loose MOS devices in a row from bottom, with their source and drain tracks
+# below and their gate tracks above. Returns the tracks.
+proc loose_mos {devices bottom} {
+    global unit_gap strap_space gate_track unit_of stripe_half
+    set track_pitch [expr {$gate_track + $strap_space}]
+    set sd_nets {}
+    set gate_nets {}
+    set total [expr {([llength $devices] - 1) * $unit_gap}]
+    set height 0
+    foreach name $devices {
+        set unit [dict get $unit_of $name]
+        set s [shape [dict get $unit size]]
+        set total [expr {$total + [dict get $s width]}]
+        set height [expr {max($height, [dict get $s height])}]
+        foreach net [list [dict get $unit drain] [dict get $unit source]] {
+            if {$net ni $sd_nets} {lappend sd_nets $net}
+        }
+        if {[dict get $unit gate] ni $gate_nets} {lappend gate_nets [dict get $unit gate]}
+    }
+    set half [expr {$total / 2.0}]
+
+    # Track bands
+    set tracks {}
+    set y $bottom
+    foreach net $sd_nets {
+        dict set track_y $net [list $y [expr {$y + $gate_track}]]
+        lappend tracks [list $net $y [expr {$y + $gate_track}] $half]
+        set y [expr {$y + $track_pitch}]
+    }
+    set center [expr {$y - $strap_space + 0.3 + $height / 2.0}]
+    set y [expr {$center + $height / 2.0 + 0.3}]
+    foreach net $gate_nets {
+        dict set gate_y $net [list $y [expr {$y + $gate_track}]]
+        lappend tracks [list $net $y [expr {$y + $gate_track}] $half]
+        set y [expr {$y + $track_pitch}]
+    }
+    set band_top [expr {$y - $strap_space}]
+
+    # Devices
+    set x [expr {-$half}]
+    foreach name $devices {
+        set unit [dict get $unit_of $name]
+        set size [dict get $unit size]
+        set s [shape $size]
+        set x [expr {$x + [dict get $s width] / 2.0}]
+        box values [um $x] [um $center] [um $x] [um $center]
+        getcell unit_$size child 0 0
+        set fingers [dict get $s nf]
+        set pitch [dict get $s pitch]
+        lassign [levels $s $center] stripe_low stripe_high bar
+        set left [expr {$x - $fingers * $pitch / 2.0}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set sx [expr {$left + $k * $pitch}]
+            lassign [dict get $track_y [dict get $unit [expr {$k % 2 ? "source" : "drain"}]]] low high
+            rect m1 [expr {$sx - $stripe_half}] $low [expr {$sx + $stripe_half}] \
+                [expr {($stripe_low + $stripe_high) / 2.0}]
+            via via1 [expr {$sx - 0.16}] $low [expr {$sx + 0.16}] $high
+        }
+        lassign [dict get $gate_y [dict get $unit gate]] low high
+        rect m1 [expr {$x - 0.15}] $bar [expr {$x + 0.15}] $band_top
+        via via1 [expr {$x - 0.16}] $low [expr {$x + 0.16}] $high
+        set x [expr {$x + [dict get $s width] / 2.0 + $unit_gap}]
+    }
+    return $tracks
+}
+
+# Resistor turned to lie along x, from bottom, the active body in the
+# middle. An end on the supply and the dummies' ends go to the ring in
+# Metal1. A left end on a signal takes a track below, a right end one above.
+# Returns the tracks and the marker box over the bodies.
+proc loose_res {cell w left right bottom supply inner_half} {
+    global cell_box gate_track
+    lassign [dict get $cell_box $cell] x1 y1 x2 y2
+    set half_length [expr {$y2 - 0.43}]
+    set pitch [expr {$w + 0.48}]
+    set tracks {}
+    set y $bottom
+    if {$left ne $supply} {
+        set left_track [list $y [expr {$y + $gate_track}]]
+        set y [expr {$y + $gate_track + 0.3}]
+    }
+    set center [expr {$y + $x2 + 0.18}]
+    box values 0 [um $center] 0 [um $center]
+    getcell $cell 90 child 0 0
+    set top [expr {$center + $x2 + 0.18}]
+    set marker [list [expr {-$y2 - 0.18}] [expr {$center + $x1 - 0.18}] \
+        [expr {$y2 + 0.18}] $top]
+
+    foreach side {-1 1} net [list $left $right] {
+        set pad_inner [expr {$half_length + 0.095}]
+        set pad_outer [expr {$half_length + 0.385}]
+        set edge [expr {$inner_half + 0.1}]
+        foreach body {-1 0 1} {
+            set pad_y [expr {$center + $body * $pitch}]
+            set pad_low [expr {$pad_y - $w / 2.0 + 0.02}]
+            set pad_high [expr {$pad_y + $w / 2.0 - 0.02}]
+            if {$body != 0 || $net eq $supply} {
+                rect m1 [expr {min($side * $pad_inner, $side * $edge)}] $pad_low \
+                    [expr {max($side * $pad_inner, $side * $edge)}] $pad_high
+                continue
+            }
+            set via_x [expr {$side * ($pad_outer + 0.25)}]
+            set far [expr {$via_x + $side * 0.25}]
+            rect m1 [expr {min($side * $pad_inner, $far)}] $pad_low \
+                [expr {max($side * $pad_inner, $far)}] $pad_high
+            via via1 [expr {$via_x - 0.2}] $pad_low [expr {$via_x + 0.2}] $pad_high
+            if {$side < 0} {
+                lassign $left_track low high
+                rect m2 [expr {$via_x - 0.25}] $low [expr {$via_x + 0.25}] $pad_high
+            } else {
+                set low [expr {$top + 0.3}]
+                set high [expr {$low + $gate_track}]
+                rect m2 [expr {$via_x - 0.25}] $pad_low [expr {$via_x + 0.25}] $high
+            }
+            lappend tracks [list $net $low [expr {$low + $gate_track}] [expr {$y2 + 0.6}]]
+        }
+    }
+    return [list $tracks $marker]
+}
+
+# Vertical plan of a section: matched rows (plan_rows) under loose rows.
+# Returns the plan, tie rows, loose rows' bottoms, inner top and half width.
+proc plan_section {matched loose} {
+    global clearance strap_space tie_height
+    set plan {}
+    set ties {}
+    set y $clearance
+    set inner_half 0
+    if {[llength $matched]} {
+        lassign [plan_rows $matched] plan ties inner_top inner_half
+        set y [expr {$inner_top - $clearance}]
+    }
+    set bottoms {}
+    foreach row $loose {
+        if {[llength $plan] || [llength $bottoms]} {
+            set y [expr {$y + $strap_space}]
+            lappend ties $y
+            set y [expr {$y + $tie_height + $clearance}]
+        }
+        lappend bottoms $y
+        lassign [loose_size $row] height half
+        set y [expr {$y + $height}]
+        set inner_half [expr {max($inner_half, $half + $clearance)}]
+    }
+    return [dict create plan $plan ties $ties loose $loose bottoms $bottoms \
+        top [expr {$y + $clearance}] half $inner_half]
+}
+
+# Draw a planned section in its own cell: an NMOS section in a substrate
+# ring, a PMOS one in an n-well ring inside a substrate ring.
+# Returns its tracks, outer box and resistor markers.
+proc draw_section {cell type section inner_half spines supply} {
+    global ring_width
+    set well_margin 1.0
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    set top [dict get $section top]
+    set ties [dict get $section ties]
+
+    if {$type eq "nmos"} {
+        lassign [tap_ring $inner_half 0 $top $ring_width p $ties] outer_half bottom top
+        set ring_half $outer_half
+    } else {
+        lassign [tap_ring $inner_half 0 $top $ring_width n $ties] ring_half well_bottom well_top
+        rect nwell [expr {-$ring_half - $well_margin}] [expr {$well_bottom - $well_margin}] \
+            [expr {$ring_half + $well_margin}] [expr {$well_top + $well_margin}]
+        lassign [tap_ring [expr {$ring_half + 2 * $well_margin}] [expr {$well_bottom - 2 * $well_margin}] \
+            [expr {$well_top + 2 * $well_margin}] $ring_width p] outer_half bottom top
+    }
+
+    set tracks {}
+    set markers {}
+    if {[llength [dict get $section plan]]} {
+        set tracks [place_units [dict get $section plan] $inner_half]
+    }
+    foreach row [dict get $section loose] y [dict get $section bottoms] {
+        lassign $row kind body
+        if {$kind eq "mos"} {
+            lappend tracks {*}[loose_mos $body $y]
+        } else {
+            lassign [loose_res {*}$body $y $supply $inner_half] res_tracks marker
+            lappend tracks {*}$res_tracks
+            lappend markers $marker
+        }
+    }
+    track_wires $tracks $spines $supply $ring_half $ring_width
+    return [dict create tracks $tracks half $outer_half bottom $bottom top $top markers $markers]
+}
+
+# Sections stacked bottom up in the block's cell, their substrate rings
+# overlapping. Returns the tracks, the markers and the outer box.
+proc stack_sections {cell sections} {
+    global ring_width
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    set tracks {}
+    set markers {}
+    set half 0
+    set block_bottom [dict get [lindex $sections 1] bottom]
+    set y $block_bottom
+    foreach {name section} $sections {
+        set offset [expr {$y - [dict get $section bottom]}]
+        box values 0 [um $offset] 0 [um $offset]
+        getcell $name child 0 0
+        foreach track [dict get $section tracks] {
+            lassign $track net low high track_half
+            lappend tracks [list $net [expr {$low + $offset}] [expr {$high + $offset}] $track_half]
+        }
+        foreach marker [dict get $section markers] {
+            lassign $marker x1 y1 x2 y2
+            lappend markers [list $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]]
+        }
+        set half [expr {max($half, [dict get $section half])}]
+        set y [expr {[dict get $section top] + $offset - $ring_width}]
+    }
+    return [list $tracks $markers $half $block_bottom [expr {$y + $ring_width}]]
+}
+
+# write_block flattens, which drops mask hints, so the rppd marker
+# (EXTBlock, 111/0) goes on the flat cell and the GDS is written again.
+# Magic then leaves out the resistor's own pSD, which is hinted too.
+proc mark_resistors {cell markers} {
+    load $cell
+    set saved [units]
+    units microns
+    property MASKHINTS_EXTBLOCK [join [concat {*}$markers]]
+    property MASKHINTS_PSD [join [concat {*}$markers]]
+    units {*}$saved
+    gds write $cell.gds
+}

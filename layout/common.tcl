@@ -99,6 +99,38 @@ proc open_block {cell type} {
     box values 0 0 0 0
 }
 
+# Unit cells of both types, after which sizes holds both
+proc mixed_unit_cells {nmos_sizes pmos_sizes} {
+    global sizes
+    set sizes $nmos_sizes
+    unit_cells nmos
+    set sizes $pmos_sizes
+    unit_cells pmos
+    set sizes [dict merge $nmos_sizes $pmos_sizes]
+}
+
+# Unit cells of both types, then the empty top cell
+proc open_mixed_block {cell nmos_sizes pmos_sizes} {
+    mixed_unit_cells $nmos_sizes $pmos_sizes
+    cellname create ${cell}_placed
+    load ${cell}_placed
+    box values 0 0 0 0
+}
+
+# One lone device centred at (x, y). Returns the x of its stripes, left to
+# right, then the stripe ends and the gate bar centre.
+proc place_device {size x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell unit_$size child 0 0
+    set s [shape $size]
+    set left [expr {$x - [dict get $s nf] * [dict get $s pitch] / 2.0}]
+    set stripes {}
+    for {set k 0} {$k <= [dict get $s nf]} {incr k} {
+        lappend stripes [expr {$left + $k * [dict get $s pitch]}]
+    }
+    return [list $stripes {*}[levels $s $y]]
+}
+
 # Port labels in port order, each pin given as {x1 y1 x2 y2 layer}
 proc label_ports {pins port_order} {
     set index 1
@@ -384,43 +416,14 @@ proc resistor_cell {name type w l} {
     return [lmap value $bounds {expr {$value}}]
 }
 
-# Height and half width of a loose row. A MOS row is {mos devices}, with
-# devices as unit table rows. A resistor row is {res cell w left right}.
-proc loose_size {row} {
-    global unit_gap strap_space gate_track unit_of cell_box
-    lassign $row kind body
-    if {$kind eq "res"} {
-        lassign [dict get $cell_box [lindex $body 0]] x1 y1 x2 y2
-        return [list [expr {$x2 - $x1 + 0.36 + 2 * ($gate_track + 0.3)}] [expr {$y2 + 0.6}]]
-    }
-    set total [expr {([llength $body] - 1) * $unit_gap}]
-    set height 0
-    set sd_nets {}
-    set gate_nets {}
-    foreach name $body {
-        set unit [dict get $unit_of $name]
-        set s [shape [dict get $unit size]]
-        set total [expr {$total + [dict get $s width]}]
-        set height [expr {max($height, [dict get $s height])}]
-        foreach net [list [dict get $unit drain] [dict get $unit source]] {
-            if {$net ni $sd_nets} {lappend sd_nets $net}
-        }
-        if {[dict get $unit gate] ni $gate_nets} {lappend gate_nets [dict get $unit gate]}
-    }
-    set tracks [expr {[llength $sd_nets] + [llength $gate_nets]}]
-    set height [expr {$height + 0.6 + $tracks * ($gate_track + $strap_space) - 2 * $strap_space}]
-    return [list $height [expr {$total / 2.0}]]
-}
-
-# Loose MOS devices in a row from bottom, with their source and drain tracks
-# below and their gate tracks above. Returns the tracks.
-proc loose_mos {devices bottom} {
-    global unit_gap strap_space gate_track unit_of stripe_half
-    set track_pitch [expr {$gate_track + $strap_space}]
-    set sd_nets {}
-    set gate_nets {}
+# Width and device height of a loose MOS row, with its source and drain nets
+# and its gate nets in order of first use
+proc loose_measure {devices} {
+    global unit_gap unit_of
     set total [expr {([llength $devices] - 1) * $unit_gap}]
     set height 0
+    set sd_nets {}
+    set gate_nets {}
     foreach name $devices {
         set unit [dict get $unit_of $name]
         set s [shape [dict get $unit size]]
@@ -431,6 +434,30 @@ proc loose_mos {devices bottom} {
         }
         if {[dict get $unit gate] ni $gate_nets} {lappend gate_nets [dict get $unit gate]}
     }
+    return [list $total $height $sd_nets $gate_nets]
+}
+
+# Height and half width of a loose row. A MOS row is {mos devices}, with
+# devices as unit table rows. A resistor row is {res cell w left right}.
+proc loose_size {row} {
+    global unit_gap strap_space gate_track unit_of cell_box
+    lassign $row kind body
+    if {$kind eq "res"} {
+        lassign [dict get $cell_box [lindex $body 0]] x1 y1 x2 y2
+        return [list [expr {$x2 - $x1 + 0.36 + 2 * ($gate_track + 0.3)}] [expr {$y2 + 0.6}]]
+    }
+    lassign [loose_measure $body] total height sd_nets gate_nets
+    set tracks [expr {[llength $sd_nets] + [llength $gate_nets]}]
+    set height [expr {$height + 0.6 + $tracks * ($gate_track + $strap_space) - 2 * $strap_space}]
+    return [list $height [expr {$total / 2.0}]]
+}
+
+# Loose MOS devices in a row from bottom, with their source and drain tracks
+# below and their gate tracks above. Returns the tracks.
+proc loose_mos {devices bottom} {
+    global unit_gap strap_space gate_track unit_of stripe_half
+    set track_pitch [expr {$gate_track + $strap_space}]
+    lassign [loose_measure $devices] total height sd_nets gate_nets
     set half [expr {$total / 2.0}]
 
     # Track bands

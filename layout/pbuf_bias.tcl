@@ -67,11 +67,7 @@ set spines {
 set port_order {vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n}
 
 # Unit cells of both types
-set sizes $nmos_sizes
-unit_cells nmos
-set sizes $pmos_sizes
-unit_cells pmos
-set sizes [dict merge $nmos_sizes $pmos_sizes]
+mixed_unit_cells $nmos_sizes $pmos_sizes
 set unit_of [unit_lookup $units]
 
 # Plans

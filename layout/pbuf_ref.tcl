@@ -70,11 +70,7 @@ set spines {
 set port_order {vdd vss vbp vbn run run_n}
 
 # Unit cells of both types
-set sizes $nmos_sizes
-unit_cells nmos
-set sizes $pmos_sizes
-unit_cells pmos
-set sizes [dict merge $nmos_sizes $pmos_sizes]
+mixed_unit_cells $nmos_sizes $pmos_sizes
 set unit_of [unit_lookup $units]
 set cell_box [dict create resistor [resistor_cell resistor rppd 1 26]]
 

@@ -17,7 +17,7 @@ XMD_gate cc_gate run_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * 10 pF puts the unity-gain frequency near 12 MHz with gm1 of 0.8 mS
 XCc cc_top comp_mid cap_cmim w=81.6u l=81.6u
 
-* rsil part of Rz, 140 squares
+* rsil part of Rz, 70 squares
 * With the switch's 1.2 to 1.6/gm6, Rz gm6 stays at 2.1 to 2.3 over the five corners, where
 * rsil alone ran from 2.1 to 3.4 and its high end left a slow tail after a converter's kick.
 XRz comp_mid out vss rsil w=0.5u l=35u b=0

@@ -107,7 +107,7 @@ Both switches sit in the loop. The inn switch is 280 ohm at most from 1.4 to 2.4
 op of the switch alone at the five corners, made while it was sized), which puts
 its pole with the pair's gate above 250 MHz. The Miller switch is part of Rz. Its gate is held
 one replica Vgs above a copy of M6's Vgs, so its on-resistance follows 1/gm6 over process and
-temperature, and 140 squares of rsil make up the rest of Rz. Rz gm6 then stays between about
+temperature, and 70 squares of rsil make up the rest of Rz. Rz gm6 then stays between about
 2.1 and 2.3 at the five corners, where 240 squares of rsil alone ran from 2.1 to 3.4 because
 rsil rises by 3100 ppm/K while gm6 follows the reference's rppd. That spread had left a slow
 tail in the settling after a converter's kick (see Converter kick).

@@ -282,7 +282,7 @@ all three are built.
        corners with wcs passives (212 ns at fast_highrc).
      - Serious
      - The kick was budgeted first. The Miller switch's on-resistance now
-       follows 1/gm6 and 140 squares of rsil make up the rest of Rz, so Rz
+       follows 1/gm6 and 70 squares of rsil make up the rest of Rz, so Rz
        gm6 stays at 2.1 to 2.3. The 100 ns goal needs more slew and stays
        open in signoff/pending.
      - The kick bench at the five corners in the datasheet (worst 160 ns at

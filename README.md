@@ -67,7 +67,7 @@ signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, with the
 | out_cap_off | at most 2 pF | 0.18 pF | 0.19 pF | slow | extracted blocks |
 | wake | at most 5 us | 0.79 us | 0.93 us | fast_highrc | extracted blocks |
 
-With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 140 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick is now 160 ns at worst (slow), against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed and a run of the same kick bench on commit 7975c8b). The price is a lower crossing at hot corners with wcs passives (9.15 MHz at fast_highrc, from 13.1). The 100 ns goal for the kick is not met, and Design failures records the three attempts.
+With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 70 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick is now 160 ns at worst (slow), against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed and a run of the same kick bench on commit 7975c8b). The price is a lower crossing at hot corners with wcs passives (9.15 MHz at fast_highrc, from 13.1). The 100 ns goal for the kick is not met, and Design failures records the three attempts.
 
 ### Trimmed version
 
@@ -147,7 +147,7 @@ To look at one bench at one corner while designing, run for example `signoff sim
 | pbuf_core | M1, M2, MB1, MB2, MC1, MC2 and dummies | inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss |
 | pbuf_fold | MF1, MF2, MP1, MP2 and dummies | vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss |
 | pbuf_stage2 | M6, M7, out1's power-down pull-down | out1 out vbp_load vdd vss run_n |
-| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (140 squares) | out1 out vdd vss vbp_load run_n |
+| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n |
 | pbuf_ref | beta multiplier (rppd), start-up, power-down switches | vdd vss vbp vbn run run_n |
 | pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n |
 | pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off |

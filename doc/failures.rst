@@ -242,3 +242,59 @@ fix was a fading piece for M6, the lower part of its square law, between linear 
 0.163 us for the step (18.5% fast) and 91, 105 and 118 ns for the kick at 1.4, 1.9 and 2.4 V
 (8 to 19% slow). Both now meet their targets, with little room.
 
+
+Miller capacitor larger than one MIM
+------------------------------------
+
+Cc was planned as one cap_cmim of 81.6 um by 81.6 um, but the kit's DRC deck
+refuses a single MIM above 5625 um2 (MIM.g). pbuf_comp now draws it as two
+MIMs of 81.6 um by 40.8 um side by side, with both plates joined, the bottom
+plates on comp_mid and the top plates on cc_top. LVS compares the total area,
+so the schematic keeps one device. The longer edge adds about 0.3% to the
+extracted capacitance.
+
+Resistor ends shorted to their dummies
+--------------------------------------
+
+The kit's resistor generator puts Metal2 on every contact head unless it is
+told otherwise. In the first drawing of pbuf_ref that Metal2 joined the rppd's
+active end to the dummy body beside it, and LVS found the resistor shorted. The
+shared procedure now draws resistors with vias 0 and wires each end in Metal1.
+
+rppd marker lost by flattening
+------------------------------
+
+Magic writes rppd without its EXTBlock marker (111/0), and the marker given as
+a mask hint on the drawn cell vanished when write_block flattened it. The hint
+is now set on the flat cell after the first write and the GDS written again
+(mark_resistors in layout/common.tcl). With only the EXTBlock hint Magic left
+out the resistor's own pSD, so the pSD boxes are hinted too. pbuf_ref and
+pbuf_trim both use it, and the GDS then differs from an unmarked one only on
+111/0.
+
+Fingers too short for the row straps
+------------------------------------
+
+place_units runs a Metal2 strap for each source and drain net across the
+fingers, which needs fingers of about 1.6 um or more, and it stops with
+"fingers too short" below that. The switches, the start-up devices and the pin
+buffers have fingers of 0.5 to 1 um. Such devices are now placed in
+loose rows, with each stripe dropped in Metal1 to a track band below the row
+and each gate raised to a band above it.
+
+N-well ties in the unit array
+-----------------------------
+
+The kit's DRC deck checks LU.a as well as LU.b: every PMOS must lie within
+20 um of an n-well tie. The unit array of pbuf_trim is 8 columns of 10 um
+devices, and with ties only in its ring the middle columns would lie farther
+than that from one. Tie columns run between every two columns of units.
+
+Pin buffers missing from the trim DAC's match
+---------------------------------------------
+
+pbuf_trim contains seven pbuf_pin buffers. Its first configuration listed only
+pbuf_trim, and the match stopped with "no .subckt pbuf_pin". Listing pbuf_pin
+as a second cell without a layout made the row report it as undrawn. The
+configuration now gives pbuf_trim both schematic files, since the buffers are
+drawn inside it.

@@ -13,23 +13,29 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
  │          ║ mirror MB  ║◀──────────────────▶║ MP1 MP2    ║
  │          ║ and MC     ║                    ╚════════════╝
  │          ╚══╤══════╤══╝
- │        tail │      │ out1   ┌─────────────┐
- │             │      ├───────▶│ pbuf_stage2 ├────────┬──▶ out (5 pF)
- │             │      │        │ M6, M7      │        │
- │             │      │        └─────────────┘        │
- │             │      └─S── pbuf_comp (Rz, Cc) ───────┤
+ │        tail │      │ out1   ╔═════════════╗
+ │             │      ├───────▶║ pbuf_stage2 ╟────────┬──▶ out (5 pF)
+ │             │      │        ║ M6, M7      ║        │
+ │             │      │        ╚═════════════╝        │
+ │             │      │        ╔═════════════╗        │
+ │             │      └─S─────▶║ pbuf_comp   ╟────────┤
+ │             │               ║ Cc, Rz      ║        │
+ │             │               ╚═════════════╝        │
  └──────────── │ ─────────────────────────────────────┘
                │
- pbuf_ref ── vbp, vbn ──▶ pbuf_bias ── tail, vbp_casc, vbn_casc, vbp_load
-             │
-             └─────────▶ ┌─────────────┐ unit currents into drain_p or drain_n
- trim0 ... trim6 ──────▶ │ pbuf_trim   ├──────────▶ (pbuf_trimmed only)
-                         └─────────────┘
+ ╔══════════╗  │  ╔═══════════╗
+ ║ pbuf_ref ╟──┴──╢ pbuf_bias ║ tail, vbp_casc, vbn_casc, vbp_load
+ ╚════╤═════╝     ╚═══════════╝
+      │ vbp, vbn  ╔═════════════╗ unit currents into drain_p or drain_n
+      └──────────▶║ pbuf_trim   ╟──────────▶ (pbuf_trimmed only)
+ trim0 ... trim6 ▶║ pin buffers ║
+                  ╚═════════════╝
  en ──▶ pbuf_pin ── run, run_n ──▶ every block's power-down switches, and the switches S
 
- ╔═══╗ drawn in layout/pbuf_core.tcl or layout/pbuf_fold.tcl and simulated from its extraction
- ┌───┐ schematic, with the kit's junction areas and estimated wire loads
- S     switch, open while en is low
+ ╔═══╗ drawn in layout/NAME.tcl and simulated from its extraction
+ S     switch, open while en is low (the Miller switch is drawn in pbuf_comp)
+ pbuf_pin for en, the inn switch and the routes between blocks are simulated from the
+ schematic of pbuf_amp, with estimated wire loads
 ```
 
 ## Results
@@ -119,16 +125,16 @@ The project needs these tools, all of which are on the design machine:
 
 - `signoff`, the sign-off command. It judges every row of the specification at its corners and runs the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Magic with the kit's magicrc, which draws the core and the fold, and Netgen and KLayout, which signoff uses for LVS and DRC.
+- Magic with the kit's magicrc, which draws the seven leaf blocks, and Netgen and KLayout, which signoff uses for LVS and DRC.
 - Icarus Verilog (`iverilog` and `vvp`), which runs the real-number model.
 - tclsh with tcllib, GNU make and patch.
-- For `make datasheet`, `make datasheet_trimmed` and `make datasheet_powerdown` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders both drawn blocks.
+- For `make datasheet`, `make datasheet_trimmed` and `make datasheet_powerdown` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders the drawn blocks.
 
 | Command | What it does |
 |---|---|
-| `make` | draws both blocks, then runs each bench once at typ with nominal devices (`signoff sim`) and prints its figures and its time |
-| `make layout` | draws pbuf_core and pbuf_fold with layout/pbuf_core.tcl and layout/pbuf_fold.tcl into build/layout/ (the GDS is not committed) |
-| `make test` | the own tests (`tclsh tests/all.tcl`), then the layout, then `signoff run` on every configuration in signoff/ |
+| `make` | draws the seven leaf blocks, then runs each bench once at typ with nominal devices (`signoff sim`) and prints its figures and its time |
+| `make layout` | draws the seven leaf blocks with layout/NAME.tcl into build/layout/ (the GDS is not committed) |
+| `make test` | the own tests (`tclsh tests/all.tcl`), then the layout, then `signoff run` on every configuration in signoff/, all side by side, each into build/signoff_logs/NAME.log, printed in order once all have ended |
 | `make crossings` | the headroom bench at all nine corners and the short benches (noise among them) at the four crossings, outside CI, into doc/corners.rst |
 | `make mismatch` | the offset bench with 300 mismatch samples at typ, outside CI, recorded in doc/mismatch.rst |
 | `make datasheet` | every bench at the five corners, the sign-off's 40 samples and the noise shares, then the datasheet's tables (doc/characteristics.rst) and plots (doc/*.png), with doc/tables.tcl, doc/plots.tcl and doc/layout_png.py; it needs `make mismatch` and `make crossings` first |
@@ -138,7 +144,7 @@ The project needs these tools, all of which are on the design machine:
 | `make datasheet_powerdown` | the power-down benches at the five corners and the enable bench, then doc/powerdown.rst, the kick budget (doc/kick_budget.rst, from the model runs of `make datasheet` and the kick runs of `make datasheet_trimmed`) and doc/wake.png; it needs both first |
 | `.ci/run` | installs what CI uses, runs `make test`, prints signoff/pending and ends with the totals |
 
-To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the drawn blocks from their schematics, as the headroom and shares benches must, since the extraction renumbers the devices that they probe. `signoff extract signoff/pbuf_core.toml pbuf_core` (or pbuf_fold.toml and pbuf_fold) runs a block's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
+To look at one bench at one corner while designing, run for example `signoff sim signoff/pbuf.toml loop --corner slow --samples 0`. Add `--schematic` to simulate the drawn blocks from their schematics, as the headroom and shares benches must, since the extraction renumbers the devices that they probe. `signoff extract signoff/pbuf_core.toml pbuf_core` (or any block's configuration and name) runs a block's LVS match in seconds while drawing. The run folder under build/signoff keeps the deck, the log and the tables that the deck wrote.
 
 ## Cells
 
@@ -174,7 +180,7 @@ The folded cascode with a cascode mirror load follows "FET Cascode Differential 
 
 ## Layout
 
-layout/pbuf_core.tcl draws the core with Magic's generator for the kit's sg13_hv_nmos, and layout/pbuf_fold.tcl draws the fold with the one for sg13_hv_pmos. Each places and wires every unit from three tables at its top: the sizes, each unit's drain, gate and source, and the rows. The procedures that both use (the row plan, the unit placement with its straps and gate tracks, the tap rings, the spines and the pins) are in layout/common.tcl. The core has five rows from the bottom up.
+Each leaf block is drawn by its own script, layout/NAME.tcl. layout/pbuf_core.tcl draws the core with Magic's generator for the kit's sg13_hv_nmos, and layout/pbuf_fold.tcl draws the fold with the one for sg13_hv_pmos. Each places and wires every unit from three tables at its top: the sizes, each unit's drain, gate and source, and the rows. The procedures that both use (the row plan, the unit placement with its straps and gate tracks, the tap rings, the spines and the pins) are in layout/common.tcl. The core has five rows from the bottom up.
 
 | Row | Units, left to right | Dummies |
 |---|---|---|
@@ -195,6 +201,20 @@ The fold has three.
 The pair, the mirror bottoms and the folding sources are thus each a common centroid (ABBA over BAAB), the cascodes are symmetric about the centre line, and every unit has the same orientation. Metal2 straps run along each row, one for each drain and source net, and Metal3 spines join the rows. The drain_p and drain_n spines of each block run the same length, so the two folding nodes see the same wiring. In the core the tail is one strap on each pair row, joined by the spine at the centre, a substrate ring surrounds the block, and a tie row runs between every two device rows, so every N+ area lies well within 20 um of a tie. In the fold every device sits in one n-well with an n+ ring and tie rows at vdd, and the substrate ring lies outside the well. The folding sources carry the whole stage-1 current from vdd, so their vdd straps are 4.15 um wide, reach the well ring at both ends, and run the same length either side of a 3 um vdd spine on the centre line. Pins are on Metal3 at the block edges and vss on each substrate ring. The units are drawn as subcells and then flattened, so that the thick-oxide marker merges into one shape.
 
 The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops them. The schematics list the same dummies.
+
+The other five blocks mix both device types, so each puts its NMOS on the substrate and its PMOS in an n-well with its own n+ ring, all inside one substrate ring. Devices with fingers too short for the row straps (switches, start-up devices, pin buffers) sit in loose rows, with each stripe dropped in Metal1 to a track band below and each gate raised to a band above. pbuf_ref and pbuf_bias are stacks of such sections built by the shared procedures in layout/common.tcl (plan_section, draw_section, stack_sections, loose_mos, loose_res), while pbuf_stage2, pbuf_comp and pbuf_trim place their rows with procedures of their own in the same way. The block sizes below are over the outer ring, as `make layout` prints them.
+
+| Block | Size | Drawing |
+|---|---|---|
+| pbuf_core | 110.9 x 89.9 um | as above |
+| pbuf_fold | 74.2 x 54.9 um | as above |
+| pbuf_stage2 | 55.4 x 38.9 um | M6 as three 20u/1u ng=2 units with dummies, each source finger dropped straight into the substrate ring and a wide source strap into it at both ends; M7 as five 50u/1u ng=5 units with dummies in an n-well of their own; out on a 4 um Metal3 spine |
+| pbuf_comp | 108.8 x 89.2 um | Cc as two MIMs of 81.6 x 40.8 um in parallel, since one MIM may not exceed 5625 um2, with the Metal5 bottom plates on comp_mid and the TopMetal1 top plates on cc_top; Rz as one straight rsil of 0.5 x 35 um; the Miller switch with out1 on its middle finger, so out1 sees one drain junction; the replica bias beside it, its PMOS in an n-well ring of its own |
+| pbuf_ref | 38.1 x 135.3 um | the K = 4 pair as four rows of five 10u/2u units, one MN1 unit among four of MN2 in each row, placed so that both devices share the array's centre, with dummies; the rppd above it between two dummy bodies, with its EXTBlock marker; the start-up devices in a section of their own; MR1 and MR2 side by side between dummies in the n-well, with the pull-up chain |
+| pbuf_bias | 45.8 x 114.0 um | the tail sink as four rows of eight 10u/2u units with dummies; the stacks' NMOS in one row and every PMOS in one n-well above, in the same stack order |
+| pbuf_trim | 146.6 x 257.7 um | the 63 unit sources in an array of 8 columns of 0.5u/10u units, each binary group point-symmetric about the array's centre except the single unit of trim0 beside it, with the unit-gate diode as one row above and one below, dummy rows and row-end dummies, and n-well tie columns between every two columns; the steering switches and the unit-current source in rows apart, RV as ten 20 um rppd segments in series; the seven pin buffers along the bottom edge where the trim pins enter |
+
+Each drawn block keeps its own short script. Magic writes rppd without its EXTBlock marker, so mark_resistors sets it (and the resistor's pSD) on the flat cell and writes the GDS again.
 
 ## Model
 

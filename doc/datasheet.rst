@@ -196,20 +196,19 @@ Plots
    Start-up at typ. The supply ramps from 0 to 3.3 V in 10 us with the source at 1.9 V.
    Extracted blocks, make datasheet of 2026-12-25.
 
-.. figure:: pbuf_core.png
-   :width: 70%
+.. figure:: pbuf_blocks.png
+   :width: 100%
 
-   The drawn core, 110.9 um by 89.9 um: the pair as two rows of ABBA over BAAB at the
-   bottom, the mirror bottoms in the same pattern above, and the cascodes at the top, with
-   a substrate ring and tie rows. Drawn by make layout and rendered by make datasheet.
-
-.. figure:: pbuf_fold.png
-   :width: 70%
-
-   The drawn folding block, 74.2 um by 54.9 um: the cascodes at the bottom, symmetric about
-   the centre line, and the folding sources as two rows of ABBA over BAAB above, in one
-   n-well with tap rows, inside a substrate ring. The vdd straps and the vdd spine are
-   symmetric about the centre. Drawn by make layout and rendered by make datasheet.
+   The seven drawn leaf blocks at one scale, from the left: pbuf_core (110.9 um by 89.9 um,
+   the pair and the mirror bottoms as ABBA over BAAB with the cascodes above), pbuf_fold
+   (74.2 um by 54.9 um, the folding sources in the same pattern in one n-well), pbuf_stage2
+   (55.4 um by 38.9 um, M6 below and M7 in its n-well above), pbuf_comp (108.8 um by
+   89.2 um, Cc as two MIMs beside Rz and the Miller switch), pbuf_ref (38.1 um by 135.3 um,
+   the K = 4 pair with the rppd above it, the start-up devices, the PMOS mirror on top),
+   pbuf_bias (45.8 um by 114.0 um, the tail sink's 32 units below the stacks) and pbuf_trim
+   (146.6 um by 257.7 um, the pin buffers at the bottom, the unit array in the n-well at the
+   top). Each has a substrate ring and ties as the kit's latch-up rules ask. Drawn by make
+   layout and rendered by make datasheet (doc/layout_png.py).
 
 Real-number model
 -----------------

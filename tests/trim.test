@@ -119,5 +119,32 @@ test hold-missing {a missing hold table fails} -body {
     trim::figures $folder
 } -returnCodes error -match glob -result {*hold_85.dat: missing}
 
+test operating-point-known {node voltages come out, currents and device-internal nodes do not} -body {
+    trim::read_operating_point [file join $cases op.raw]
+} -result {vdd 3.300000000000000e+00 xdut.xamp.vbn 6.624460000000000e-01}
+
+test operating-point-short {a raw file with fewer values than variables fails} -body {
+    trim::read_operating_point [file join $cases op_short.raw]
+} -returnCodes error -match glob -result {*1 values for 5 variables}
+
+test operating-point-missing {a missing raw file fails} -body {
+    trim::read_operating_point [file join $cases no_such.raw]
+} -returnCodes error -match glob -result {*missing}
+
+test hold-path {the path starts and ends at the search's point, moves one of supply and level at a time and meets every point of the grid} -body {
+    set supplies [lmap {step value} [split [string map {" " ""} [trim::hold_path supply]] ,] {set value}]
+    set levels [lmap {step value} [split [string map {" " ""} [trim::hold_path level]] ,] {set value}]
+    set visited {}
+    set moves_ok 1
+    foreach supply $supplies level $levels previous_supply [lrange [linsert $supplies 0 0] 0 end-1] \
+            previous_level [lrange [linsert $levels 0 0] 0 end-1] {
+        if {$supply != $previous_supply && $level != $previous_level} {
+            set moves_ok 0
+        }
+        dict set visited [format "%.1f %.1f" $supply $level] 1
+    }
+    list [lindex $supplies 0] [lindex $levels 0] [lindex $supplies end] [lindex $levels end] $moves_ok [dict size $visited]
+} -result {0 0 0 0 1 9}
+
 cleanupTests
 file delete -force $scratch

@@ -20,8 +20,16 @@ proc main {} {
     file mkdir $folder
 
     set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root cells pbuf_trimmed.spice]]
+    set start [file join $folder start]
+    file mkdir $start
+    set handle [open [file join $start run.sp] w]
+    puts -nonewline $handle [trim::start_deck "pbuf_trimmed operating point at code zero at $env(SIGNOFF_CORNER)" $includes]
+    close $handle
+    ngspice::run $start run.sp
+    set nodesets [trim::read_operating_point [file join $start op.raw]]
+
     set handle [open [file join $folder run.sp] w]
-    puts -nonewline $handle [trim::deck "pbuf_trimmed trim search at $env(SIGNOFF_CORNER)" $includes]
+    puts -nonewline $handle [trim::deck "pbuf_trimmed trim search at $env(SIGNOFF_CORNER)" $includes $nodesets]
     close $handle
     ngspice::run $folder run.sp
 

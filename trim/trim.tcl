@@ -29,29 +29,76 @@ proc trim::apply {sign magnitude} {
     return [join $lines \n]
 }
 
-# The deck: the includes, the follower with its pins on sources, and the control block that
-# searches at 27 C and 3.3 V and then holds the code over temperature, supply and input.
-# Every search point echoes 'trim search SIGN MAGNITUDE ERROR', the search ends with
-# 'trim code SIGN MAGNITUDE', and the held code leaves hold_TEMP.dat for each temperature
-# (sweep, vdd, in, out).
-proc trim::deck {title includes} {
-    variable search_temp
+# The path of the held code over the grid of supplies and input levels, as pwl pairs of the
+# path step and the offset of the supply or the level from the search's own point. It starts
+# and ends at that point and moves one of the two at a time, so a DC sweep along it carries
+# each solution on to the next. An operating point taken afresh away from the node sets needs
+# gmin stepping on the extracted blocks, some 2,000 iterations, and a step along the path
+# about 10.
+proc trim::hold_path {which} {
     variable search_supply
     variable search_level
-    variable weights
-    variable largest
-    variable temps
     variable supplies
     variable levels
 
+    set points [list [list $search_supply $search_level]]
+    set forward 1
+    foreach supply [lsort -real $supplies] {
+        set row [lsort -real $levels]
+        if {!$forward} {
+            set row [lreverse $row]
+        }
+        set forward [expr {!$forward}]
+        foreach level $row {
+            lappend points [list $supply $level]
+        }
+    }
+    lappend points [list $search_supply $search_level]
+
+    set path {}
+    foreach point $points {
+        if {[llength $path]} {
+            lassign [lindex $path end] last_supply last_level
+            lassign $point supply level
+            if {$supply != $last_supply && $level != $last_level} {
+                lappend path [list $last_supply $level]
+            }
+        }
+        lappend path $point
+    }
+
+    set pairs {}
+    set step 0
+    foreach point $path {
+        lassign $point supply level
+        set offset [expr {$which eq "supply" ? $supply - $search_supply : $level - $search_level}]
+        lappend pairs $step [format %.4g $offset]
+        incr step
+    }
+    return [join $pairs ", "]
+}
+
+# The follower with its pins on sources that copy vdd through a gain of 0 or 1, node sets
+# given as {node value ...}, and the start of the control block
+proc trim::circuit {title includes nodesets} {
     set text "* $title\n"
     foreach path $includes {
         append text ".include $path\n"
     }
-    append text {
-Vdd vdd 0 {vdd}
-Vsrc src 0 1.9
-Rsrc src in 1k
+    foreach {node value} $nodesets {
+        append text ".nodeset v($node)=$value\n"
+    }
+    append text "
+Vdd vdd_base 0 {vdd}
+Edd vdd vdd_base supply_step 0 1
+Bsupply_step supply_step 0 v = pwl(v(path), [hold_path supply])
+Vsrc src_base 0 1.9
+Esrc src src_base level_step 0 1
+Blevel_step level_step 0 v = pwl(v(path), [hold_path level])
+Vpath path 0 0
+Btemperature temperature 0 v = temper
+"
+    append text {Rsrc src in 1k
 Cpin in 0 2p
 Xdut in out vdd 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 pbuf_trimmed
 Cload out 0 5p
@@ -68,9 +115,97 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 }
-    lassign $levels level_low
-    set level_step [expr {([lindex $levels end] - $level_low) / ([llength $levels] - 1)}]
-    set supply_step [expr {([lindex $supplies end] - [lindex $supplies 0]) / ([llength $supplies] - 1)}]
+    return $text
+}
+
+# The deck of the operating point at code zero at the search's own point, which writes every
+# node voltage to op.raw
+proc trim::start_deck {title includes} {
+    variable search_temp
+    variable search_supply
+    variable search_level
+    set text [circuit $title $includes {}]
+    append text "
+option temp=$search_temp
+alter Vdd dc = $search_supply
+alter Vsrc dc = $search_level
+op
+set filetype=ascii
+write op.raw all
+.endc
+
+.end
+"
+    return $text
+}
+
+# The node voltages of an ascii raw file of one operating point, as {node value ...}, without
+# the devices' internal nodes
+proc trim::read_operating_point {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set first [lsearch -exact $lines "Variables:"]
+    set values_at [lsearch -exact $lines "Values:"]
+    if {$first < 0 || $values_at < $first} {
+        error "$path: no variables and values"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$first + 1}] [expr {$values_at - 1}]] {
+        lassign [regexp -all -inline {\S+} $line] index name kind
+        lappend names $name $kind
+    }
+    set numbers [lrange [regexp -all -inline {\S+} [join [lrange $lines [expr {$values_at + 1}] end] " "]] 1 end]
+    if {[llength $numbers] != [llength $names] / 2} {
+        error "$path: [llength $numbers] values for [expr {[llength $names] / 2}] variables"
+    }
+    set nodes {}
+    foreach {name kind} $names value $numbers {
+        if {![string is double -strict $value]} {
+            error "$path: not a number for $name"
+        }
+        if {$kind eq "voltage" && [regexp {^v\(([^#]+)\)$} $name -> node]} {
+            lappend nodes $node $value
+        }
+    }
+    if {[llength $nodes] == 0} {
+        error "$path: no node voltages"
+    }
+    return $nodes
+}
+
+# The deck: the includes, the follower with its pins on sources, and the control block that
+# searches at 27 C and 3.3 V and then holds the code over temperature, supply and input.
+# Every search point echoes 'trim search SIGN MAGNITUDE ERROR', the search ends with
+# 'trim code SIGN MAGNITUDE', and the held code leaves hold_TEMP.dat for each temperature
+# other than the search's own (path step, temperature, vdd, src, in, out).
+# Node sets from the operating point at code zero start every analysis close to its answer.
+# Without them each one starts from zero and needs some 1,500 iterations of gmin stepping on
+# the extracted blocks, with them about 15.
+proc trim::deck {title includes {nodesets {}}} {
+    variable search_temp
+    variable search_supply
+    variable search_level
+    variable weights
+    variable largest
+    variable temps
+    variable supplies
+    variable levels
+
+    set text [circuit $title $includes $nodesets]
+    set last [expr {[llength [hold_path supply]] / 2 - 1}]
+    set holds {}
+    foreach temp $temps {
+        if {$temp == $search_temp} {
+            continue
+        }
+        lappend holds "dc Vpath 0 $last 1 TEMP $search_temp $temp [expr {$temp - $search_temp}]"
+        lappend holds "wrdata hold_$temp.dat v(temperature) v(vdd) v(src) v(in) v(out)"
+    }
     append text "
 * search
 option temp=$search_temp
@@ -98,7 +233,7 @@ foreach weight $weights
   let error = v(out) - v(in)
   echo trim search \$sign \$trial \$&error
   set trial_error = \"\$&error\"
-  if (v(out) - v(in)) * \$start > 0
+  if error * \$start > 0
     set magnitude = \$trial
     set found = \$trial_error
   end
@@ -112,19 +247,17 @@ if \$magnitude < $largest
   op
   let error = v(out) - v(in)
   echo trim search \$sign \$trial \$&error
-  if abs(v(out) - v(in)) < abs(\$found)
+  if abs(error) < abs(\$found)
     set magnitude = \$trial
   end
 end
 echo trim code \$sign \$magnitude
 
-* hold
+* hold, along the path out and back from the search's own point, each temperature reached
+* from the search's own one
 [trim::apply {$sign} {$magnitude}]
-foreach temperature $temps
-  option temp=\$temperature
-  dc Vsrc $level_low [lindex $levels end] $level_step Vdd [lindex $supplies 0] [lindex $supplies end] $supply_step
-  wrdata hold_{\$temperature}.dat v(vdd) v(in) v(out)
-end
+option temp=$search_temp
+[join $holds \n]
 .endc
 
 .end
@@ -177,21 +310,28 @@ proc trim::read_log {path} {
     return [list $search $code]
 }
 
-# The held points of a run folder as {temp supply input error}, every one present once
+# The held points of a run folder as {temp supply input error}, one for each point of the grid.
+# The path passes some points twice and the search's own temperature once a table, and such a
+# point keeps its larger abs(out - in).
 proc trim::read_hold {folder} {
+    variable search_temp
     variable temps
     variable supplies
     variable levels
     set points {}
     foreach temp $temps {
-        set rows [measure::read_table [file join $folder hold_$temp.dat] 4]
+        if {$temp == $search_temp} {
+            continue
+        }
+        set rows [measure::read_table [file join $folder hold_$temp.dat] 6]
         foreach row $rows {
-            lassign $row sweep supply vin vout
-            set key [format "%g %.2f %.2f" $temp $supply $sweep]
-            if {[dict exists $points $key]} {
-                error "$folder: $key held twice"
+            lassign $row step held supply level vin vout
+            set key [format "%g %.2f %.2f" [expr {round($held)}] $supply $level]
+            set error [expr {$vout - $vin}]
+            if {[dict exists $points $key] && abs([lindex [dict get $points $key] 3]) >= abs($error)} {
+                continue
             }
-            dict set points $key [list $temp $supply $sweep [expr {$vout - $vin}]]
+            dict set points $key [list [expr {round($held)}] $supply $level $error]
         }
     }
     foreach temp $temps {

@@ -278,18 +278,19 @@ signoff/pbuf_powerdown.toml judges the power-down mode with the same cells and i
 
 One more bench, headroom, prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners. tests/measure.test and tests/shares.test check the procedures of every bench, each on made-up tables with a known answer.
 
-Eight faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. The figures are those of the CI run of 2026-12-25.
+Nine faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. A fault in a drawn block is a patch to its layout script, since a schematic edit no longer reaches the simulation. The figures are those of the CI run of 2026-12-25.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | fold_mismatch | MF1's units drawn 2% wider than MF2's in the fold's layout script (the fold is simulated from its extraction, so a schematic slip would change nothing) | sys_offset, 2.17 to 3.13 mV at the five corners |
 | feedback_to_inp | out fed back to inp instead of inn | follow_typ, where the latched follower prints no figure |
-| startup_disabled | MS1's gate tied to vss | startup, no figure at the five corners (the reference stays dead) |
+| startup_disabled | MS1's gate strapped to vss in pbuf_ref's layout script | startup of signoff/pbuf.toml and ref_startup of signoff/pbuf_ref.toml, no figure at any corner (the reference stays dead) |
 | core_miswire | one unit of MB2 gated from its own drain in the core's layout script | lvs of signoff/pbuf_core.toml |
 | fold_miswire | one unit of MF1 strapped to drain_n in the fold's layout script | lvs of signoff/pbuf_fold.toml |
 | miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 57.2 to 64.1% at the five corners |
-| dac_bit_swap | pbuf_trim's two largest groups given each other's unit counts (32 and 16) | trim_step, -31.0 of the mean step at typ |
-| enable_stuck | the switch at the vdd end of the start-up chain driven from run instead of run_n, so the chain conducts into the held start-up node while powered down | idd_off, 0.87 to 1.29 uA at the five corners |
+| dac_bit_swap | pbuf_trim's two largest groups wired to each other's switch in its layout script, so trim4 steers 32 units and trim5 16 | trim_step of signoff/pbuf_trimmed.toml and trim_dac_step of signoff/pbuf_trim.toml, -31.0 of the mean step at typ |
+| enable_stuck | the switch at the vdd end of the start-up chain drawn with its gate on run instead of run_n in pbuf_ref's layout script, so the chain conducts into the held start-up node while powered down | idd_off, 0.87 to 1.29 uA at the five corners |
+| comp_plates_swapped | Cc drawn with its plates exchanged in pbuf_comp's layout script, the Metal5 bottom plate on cc_top and the top plate on comp_mid | lvs of signoff/pbuf_comp.toml |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with both blocks extracted, which includes signoff's own start-up and the blocks' extraction.
 

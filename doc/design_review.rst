@@ -8,7 +8,8 @@ to 16 come from that second review, which ran the benches. Each finding gives
 the case that failed, how serious it is, what changed, and what covers it now.
 Figures come from the sign-off run ``signoff run -j 8 signoff/pbuf.toml`` of
 2026-12-25 in CI, with pbuf_core and pbuf_fold extracted from their layouts and
-the other cells from their schematics, unless a row names another run. Open items are in
+the other cells from their schematics, unless a row names another run. Findings
+25 to 27 name the CI run of 2026-12-25 with all seven leaf blocks extracted. Open items are in
 signoff/pending.
 
 .. list-table::
@@ -250,9 +251,9 @@ Review of the later steps
 -------------------------
 
 The plan for the steps after the re-size was reviewed once more against the
-extracted runs, and findings 22 to 24 come from that review. The first two
+extracted runs, and findings 22 to 27 come from that review. The first two
 concern power-down and the Miller branch, the third the model's rewrite, and
-all three are built.
+the last three the drawing of the remaining blocks. All six are built.
 
 .. list-table::
    :header-rows: 1
@@ -301,4 +302,46 @@ all three are built.
      - Row model_ugf and the model's phase margin at every corner (within
        0.41 to 0.76% and 0.69 to 0.85 deg, make datasheet of 2026-12-25), and
        the test that moves the typ model from 5 to 20 pF in tests/model.test.
-
+   * - 25
+     - Drawing pbuf_ref, pbuf_bias and pbuf_stage2 would break rows met
+       today. The start-up deck wrote MS1's current through its device path,
+       and the model fit read out's headroom from M6's and M7's device
+       probes. Extraction renumbers devices and a sign-off run has no
+       --schematic, so those decks would print nothing.
+     - Serious
+     - Every row bench measures at nets and ports only. The fit reads the
+       tail current from a 0 V source between pbuf_bias and pbuf_core, M7's
+       current from stage 2's own supply source, and out's headroom from a
+       sweep of out, where the output conductance reaches ten times its
+       value at 1.9 V. MS1's residual moved to startup_device, a datasheet
+       bench run with --schematic. Run one at a time at typ before any
+       layout key, the loop, start-up, model and trim-step benches printed
+       the same figures as before, except the headroom in its new form
+       (VSAT6 0.249 to 0.244 V, VSAT7 0.206 to 0.212 V).
+     - Rows startup (0.009 to 0.158 us), power (1.71 mW) and model_ugf
+       (0.43 to 0.81%) at every corner with all seven blocks extracted, and
+       startup_disabled caught from pbuf_ref's layout script by startup and
+       ref_startup (CI run of 2026-12-25).
+   * - 26
+     - The later steps add configurations, flat DRC and LVS and slow
+       benches. Run one after another, CI would pass 30 minutes.
+     - Minor
+     - make signoff runs every configuration side by side on the eight
+       cores, each into its own log. The trim search, the heaviest bench,
+       starts from node sets of a first operating point and holds the code
+       along one path per temperature.
+     - CI's time in the README: 19 min 4 s with every block drawn, over the
+       15-minute target, which stays open in signoff/pending with what was
+       tried in Design failures.
+   * - 27
+     - Step 7 put Cc's bottom plate on the out1 side. The MIM's Metal5
+       bottom plate carries about 47 fF to the substrate, which would load
+       the high-impedance out1, and LVS compares the MIM's plates in order.
+     - Minor
+     - pbuf_comp draws the bottom plates on comp_mid and the top plates on
+       cc_top, which the Miller switch joins to out1, as the schematic has
+       it. Cc is two MIMs in parallel, since one MIM may not exceed
+       5625 um2.
+     - lvs of signoff/pbuf_comp.toml, with comp_plates_swapped caught there,
+       and comp_ugf (9.63 to 13.10 MHz) and phase_margin (72.1 deg or more)
+       at every corner (CI run of 2026-12-25).

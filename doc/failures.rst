@@ -298,3 +298,37 @@ pbuf_trim, and the match stopped with "no .subckt pbuf_pin". Listing pbuf_pin
 as a second cell without a layout made the row report it as undrawn. The
 configuration now gives pbuf_trim both schematic files, since the buffers are
 drawn inside it.
+
+CI over its time target
+-----------------------
+
+With every leaf block extracted, the first CI run was stopped after 10 minutes
+with the trim search of pbuf_trimmed less than half done. One search run took
+64 s at typ, against 19 s with only the core and the fold drawn. Each operating
+point started from zero and needed about 1,600 iterations of gmin stepping on
+3,930 equations, where the extraction keeps every finger and dummy as a device
+of its own (531 transistors in the leaf cells against 194 in their schematics).
+These were tried, each on the nominal sample at typ, slow and fast:
+
+1. Node sets from a first operating point at code zero, written by a run of
+   its own. The code-zero point then took 13 iterations, and every trial code
+   at typ about 55, but at ss and ff each trial still needed gmin stepping
+   (about 1,700 iterations), because the Schmitt triggers of the pin buffers
+   flip. The run took 31 s at typ.
+2. The held code swept along one path per temperature, which leaves the
+   search's own point, moves supply or input one at a time and comes back, so
+   each point follows from the last. The hold fell from 17 s to under 2 s at
+   typ with the same figures (within 0.02 uV), and the run to 15 s at typ, 37 s
+   at fast and 48 s at slow. This form is kept.
+3. Trial codes ramped onto the pins in quarter steps or stepped onto them in
+   one DC step, standard gmin stepping in 2 to 20 steps, and a larger gmin
+   factor. Each helped at one corner and cost more at another, and summed over
+   typ, slow and fast the search's iterations stayed within 10% of the kept
+   form or rose. Standard gmin stepping, four times faster at slow on the
+   nominal sample, was slower on one of two mismatch samples there. Transient operating
+   points took ten times as long and moved the result by 1 uV. The KLU solver
+   cut the first operating point at typ from 1,610 to 1,209 iterations and was
+   not tried further.
+
+CI then took 19 min 4 s (133.5 min of CPU) against its 15-minute target, with
+pbuf_trimmed's search half of it. The target stays open in signoff/pending.

@@ -40,67 +40,79 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
 
 ## Results
 
-The input pair with the cascode mirror (pbuf_core) and the folding sources with their cascodes (pbuf_fold) are drawn as two common-centroid blocks, and every row below runs with both blocks extracted by Magic and the other four cells from their schematics. The table is the specification table of `signoff run -j 8 signoff/pbuf.toml` (signoff 1.6c) of 2026-12-25, the run of the last CI, and is unchanged by the trimmed version. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
+All seven leaf blocks are drawn, and every row below runs with each of them extracted by Magic. Only pbuf_pin (the en buffer) and the levels above, with the inn switch and the estimated wire loads of the routes between blocks, come from schematics. The table is the specification table of `signoff run -j 8 signoff/pbuf.toml` (signoff 1.6c) in the CI run of 2026-12-25 with every block drawn. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
 | dc_gain | at least 80 dB | 126.3 dB | 123.2 dB | fast | extracted blocks |
-| ugf | at least 8 MHz | 10.92 MHz | 9.15 MHz | fast_highrc | extracted blocks |
+| ugf | at least 8 MHz | 11.00 MHz | 9.22 MHz | fast_highrc | extracted blocks |
 | phase_margin | at least 60 deg | 76.9 deg | 72.1 deg | fast | extracted blocks |
 | cmrr | at least 80 dB | 124.9 dB | 122.7 dB | fast | extracted blocks |
-| offset_sigma | at most 1.5 mV | 0.466 mV | 0.470 mV | slow, 40 samples | extracted blocks |
-| offset_sigma_goal (stretch) | at most 1.0 mV | 0.466 mV | 0.470 mV | slow, 40 samples | extracted blocks |
+| offset_sigma | at most 1.5 mV | 0.464 mV | 0.468 mV | slow, 40 samples | extracted blocks |
+| offset_sigma_goal (stretch) | at most 1.0 mV | 0.464 mV | 0.468 mV | slow, 40 samples | extracted blocks |
 | sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
 | noise (stretch) | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted blocks |
 | power | at most 2.2 mW | 1.71 mW | | typ only | extracted blocks |
-| startup | at most 5 us | 0 us | 0.010 us | slow | extracted blocks |
-| follow_typ | at most 0.5 us | 0.200 us | | typ only | extracted blocks |
-| follow | at most 1 us | 0.200 us | 0.285 us | slow | extracted blocks |
-| model_ugf | at most 15% | 0.67% | 0.76% | fast_highrc | model, against the extracted blocks |
-| core_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted core (signoff/pbuf_core.toml) |
-| fold_sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted fold (signoff/pbuf_fold.toml) |
+| startup | at most 5 us | 0.075 us | 0.158 us | slow | extracted blocks |
+| follow_typ | at most 0.5 us | 0.209 us | | typ only | extracted blocks |
+| follow | at most 1 us | 0.209 us | 0.293 us | slow | extracted blocks |
+| model_ugf | at most 15% | 0.71% | 0.81% | fast_highrc | model, against the extracted blocks |
 
-"Extracted blocks" means pbuf_core and pbuf_fold from their layouts and the other cells from their schematics. signoff's own table labels these rows "schematic", since five of the seven cells are, and its note names those five. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script, a labelling fault of signoff and the 100 ns goal for the kick) stand in signoff/pending, and CI prints that list.
+"Extracted blocks" means the seven leaf blocks from their layouts and pbuf_pin from its schematic. signoff's own table labels these rows "schematic", since pbuf_pin is, and its note names only pbuf_pin. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script, a labelling fault of signoff and the 100 ns goal for the kick) stand in signoff/pending, and CI prints that list.
 
 ### Power-down
 
-signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, with the same two blocks extracted, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_powerdown, with the fault enable_stuck caught.
+signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, with the same seven blocks extracted, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_powerdown, with the fault enable_stuck caught.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| idd_off | at most 0.1 uA | 0.15 nA | 2.6 nA | fast | extracted blocks |
-| out_leak | at most 1 nA | 0.011 nA | 0.59 nA | fast | extracted blocks |
-| out_cap_off | at most 2 pF | 0.18 pF | 0.19 pF | slow | extracted blocks |
-| wake | at most 5 us | 0.79 us | 0.93 us | fast_highrc | extracted blocks |
+| idd_off | at most 0.1 uA | 0.18 nA | 2.3 nA | fast | extracted blocks |
+| out_leak | at most 1 nA | 0.002 nA | 0.48 nA | fast | extracted blocks |
+| out_cap_off | at most 2 pF | 0.30 pF | 0.31 pF | slow | extracted blocks |
+| wake | at most 5 us | 0.85 us | 1.00 us | fast_highrc | extracted blocks |
+
+out_cap_off rose from 0.18 to 0.19 pF with only the core and the fold drawn to 0.28 to 0.31 pF, now that out's own metal and the drains of M6 and M7 come from pbuf_stage2's extraction.
 
 With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 70 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick is now 160 ns at worst (slow), against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed and a run of the same kick bench on commit 7975c8b). The price is a lower crossing at hot corners with wcs passives (9.15 MHz at fast_highrc, from 13.1). The 100 ns goal for the kick is not met, and Design failures records the three attempts.
 
 ### Trimmed version
 
-signoff/pbuf_trimmed.toml judges pbuf_trimmed with the same two blocks extracted, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_trimmed. The trim rows run the search on signoff's 40 mismatch samples at typ, slow and fast, and the buffer's own rows run at code zero.
+signoff/pbuf_trimmed.toml judges pbuf_trimmed with every block extracted, pbuf_trim too, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_trimmed. The trim rows run the search on signoff's 40 mismatch samples at typ, slow and fast, and the buffer's own rows run at code zero.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| trim_residual | at most 0.06 mV | 0.038 mV (largest of 40 at typ) | 0.038 mV | slow, sample 22 | extracted blocks |
-| trimmed_offset | at most 0.3 mV | 0.087 mV (largest of 40 at typ) | 0.087 mV | typ, sample 14 | extracted blocks |
-| trimmed_offset_goal (stretch) | at most 0.1 mV | 0.087 mV | 0.087 mV | typ, sample 14 | extracted blocks |
-| trim_range | at least 3 mV | 4.64 mV | 4.19 mV | fast_highrc | extracted blocks |
+| trim_residual | at most 0.06 mV | 0.035 mV (largest of 40 at typ) | 0.039 mV | slow, sample 4 | extracted blocks |
+| trimmed_offset | at most 0.3 mV | 0.070 mV (largest of 40 at typ) | 0.083 mV | slow, sample 14 | extracted blocks |
+| trimmed_offset_goal (stretch) | at most 0.1 mV | 0.070 mV | 0.083 mV | slow, sample 14 | extracted blocks |
+| trim_range | at least 3 mV | 4.59 mV | 4.16 mV | fast_highrc | extracted blocks |
 | trim_step | 0.5 to 1.5 of the mean step | 1.0012 | | typ only | extracted blocks |
-| model_trim_step | at most 5% | 0.45% | 0.50% | fast | model, against the extracted blocks |
-| ugf | at least 8 MHz | 10.92 MHz | 9.15 MHz | fast_highrc | extracted blocks |
-| phase_margin | at least 60 deg | 76.7 deg | 72.0 deg | fast | extracted blocks |
+| model_trim_step | at most 5% | 0.45% | 0.51% | fast | model, against the extracted blocks |
+| ugf | at least 8 MHz | 10.99 MHz | 9.22 MHz | fast_highrc | extracted blocks |
+| phase_margin | at least 60 deg | 76.5 deg | 71.7 deg | fast | extracted blocks |
 | noise | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted blocks |
 | sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
 
-The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ: the untrimmed offset has a sigma of 0.449 mV and reaches 1.33 mV, and with the found code the largest offset over temperature, supply and input is 0.087 mV, with every residual at 0.039 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
+The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ, with only the core and the fold drawn: the untrimmed offset has a sigma of 0.449 mV and reaches 1.33 mV, and with the found code the largest offset over temperature, supply and input is 0.087 mV, with every residual at 0.039 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
 
-The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it. With the first stage split as the circuit is and the fit driven at inn it is 0.41 to 0.76% at the five corners (CI run of 2026-12-25), with the phase margin within 0.85 deg.
+The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it. With the first stage split as the circuit is and the fit driven at inn it is 0.43 to 0.81% at the five corners with every block extracted (CI run of 2026-12-25).
 
 A 300-sample mismatch run at typ (`make mismatch` of 2026-12-25) gives an offset sigma of 0.434 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
-Each drawn block has its own configuration of kind analog with one row in the project's own limits file, 0.4 mV or less at typ, slow and fast: core_sys_offset in signoff/pbuf_core.toml and fold_sys_offset in signoff/pbuf_fold.toml, each the follower's largest abs(out - in) over the input range with that block extracted and the others from their schematics. In the same CI run both end in SIGNOFF PASS (pbuf_core and pbuf_fold): no DRC marker in the kit's deck, an LVS match, the row met, and each block's layout fault caught. The core measures 110.9 um by 89.9 um over its substrate ring, and the fold 74.2 um by 54.9 um.
+Each drawn block has its own configuration of kind analog with one row on that block alone in the project's own limits file, at typ, slow and fast: the block extracted and the others from their schematics. In the same CI run each ends in SIGNOFF PASS, with no DRC marker in the kit's deck, an LVS match, the row met, and its layout fault caught where it has one.
 
-The short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners (`make crossings` of 2026-12-25, both blocks extracted, the headroom bench on the schematic netlists). Every row held at every crossing, the noise at slow_hot is 19.0 nV/rtHz, and every device keeps 108 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
+| Configuration | Row | Limit | typ | slow | fast | Fault |
+|---|---|---|---|---|---|---|
+| signoff/pbuf_core.toml | core_sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | core_miswire (lvs) |
+| signoff/pbuf_fold.toml | fold_sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | fold_miswire (lvs) |
+| signoff/pbuf_stage2.toml | stage2_phase_margin | at least 60 deg | 78.9 deg | 85.2 deg | 74.2 deg | |
+| signoff/pbuf_comp.toml | comp_ugf | at least 8 MHz | 11.03 MHz | 9.63 MHz | 13.10 MHz | comp_plates_swapped (lvs) |
+| signoff/pbuf_ref.toml | ref_startup | at most 5 us | 0.068 us | 0.150 us | 0.009 us | startup_disabled (ref_startup) |
+| signoff/pbuf_bias.toml | bias_sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | |
+| signoff/pbuf_trim.toml | trim_dac_step | 0.5 to 1.5 of the mean step | 1.0012 | | | dac_bit_swap (trim_dac_step) |
+
+The sys_offset rows take the follower's largest abs(out - in) over the input range, ref_startup the settling after the 10 us supply ramp, and trim_dac_step every step over the 127 levels of pbuf_trimmed as a share of the mean step, at typ only.
+
+The short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners (`make crossings` of 2026-12-25 with the core and the fold extracted, the headroom bench on the schematic netlists). Every row held at every crossing, the noise at slow_hot is 19.0 nV/rtHz, and every device keeps 108 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
 
 ### Noise and offset
 
@@ -117,7 +129,7 @@ The pair, the folding sources and the mirror bottoms set both the input noise an
 | least VDS - VDSAT, signal path, nine corners | 119 mV | 100 mV or more | 108 mV | make crossings |
 | supply power at typ | 1.68 mW | 2.0 mW or less | 1.71 mW | make datasheet |
 
-The figures before the re-size are those of the previous design's sign-off, mismatch and crossing runs, with the core extracted. The runs named for the figures now are of 2026-12-25 with both blocks extracted, on the design with power-down and its Miller switch. The noise shares of each group at every corner, and how they were measured, are in the datasheet. Design failures records the three attempts that the noise at slow_hot took.
+The figures before the re-size are those of the previous design's sign-off, mismatch and crossing runs, with the core extracted. The runs named for the figures now are of 2026-12-25 with the core and the fold extracted, on the design with power-down and its Miller switch. The noise shares of each group at every corner, and how they were measured, are in the datasheet. Design failures records the three attempts that the noise at slow_hot took.
 
 ## Running
 
@@ -292,7 +304,7 @@ Nine faults are planted by patches in tests/faults, and signoff runs each in a c
 | enable_stuck | the switch at the vdd end of the start-up chain drawn with its gate on run instead of run_n in pbuf_ref's layout script, so the chain conducts into the held start-up node while powered down | idd_off, 0.87 to 1.29 uA at the five corners |
 | comp_plates_swapped | Cc drawn with its plates exchanged in pbuf_comp's layout script, the Metal5 bottom plate on cc_top and the top plate on comp_mid | lvs of signoff/pbuf_comp.toml |
 
-Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with both blocks extracted, which includes signoff's own start-up and the blocks' extraction.
+Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with the core and the fold extracted, which includes signoff's own start-up and the blocks' extraction.
 
 | Run | Wall | CPU |
 |---|---|---|
@@ -320,6 +332,9 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | CI with power-down (the five configurations and eight faults), 2026-12-25 (150 own tests and configurations passed), timed by CI's own line only | 612 s (make test) | not measured |
 | CI with the rewritten model, 2026-12-25 (154 own tests and configurations passed) | 707 s (make test and all) | 62 min 34 s user, 42 s system |
 | CI with the listed miss, last run of 2026-12-25 (154 passed, one listed miss) | 605 s (make test and all) | 52 min 27 s user, 35 s system |
+| CI with every leaf block drawn, 2026-12-25 (163 passed: 153 own tests and ten configurations side by side, one listed miss) | 1144 s (make test), 19 min 4 s in all | 133 min 31 s user, 70 s system |
+
+CI now runs past its 15-minute target. With every block extracted the leaf cells of pbuf_trimmed hold 531 transistors where their schematics hold 194, since the extraction keeps every finger and dummy as a device of its own, and the trim search of pbuf_trimmed (120 runs) takes half of CI's CPU time: at ss and ff each trial code needs gmin stepping, some 1,700 Newton iterations, because the pin buffers' Schmitt triggers flip. Node sets from a first operating point and a hold that follows one path per temperature cut a run from 64 to 15 s at typ, but the slow and fast runs still take 40 to 50 s. The target stays open in signoff/pending (ci_time), and Design failures lists what was tried.
 
 ## Documents
 

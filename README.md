@@ -160,20 +160,20 @@ To look at one bench at one corner while designing, run for example `signoff sim
 
 ## Cells
 
-| Cell | Contents | Ports |
-|---|---|---|
-| pbuf_core | M1, M2, MB1, MB2, MC1, MC2 and dummies | inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss |
-| pbuf_fold | MF1, MF2, MP1, MP2 and dummies | vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss |
-| pbuf_stage2 | M6, M7, out1's power-down pull-down | out1 out vbp_load vdd vss run_n |
-| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n |
-| pbuf_ref | beta multiplier (rppd), start-up, power-down switches | vdd vss vbp vbn run run_n |
-| pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n |
-| pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off |
-| pbuf_amp | the six blocks, pbuf_pin for en, the inn switch and the wire loads between them | inp inn out vdd vss en |
-| pbuf | pbuf_amp with out tied to inn | in out vdd vss en |
-| pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 |
-| pbuf_amp_trimmed | pbuf_amp's blocks, switches and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss en trim0 ... trim6 |
-| pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss en trim0 ... trim6 |
+| Cell | Contents | Ports | Drawn size |
+|---|---|---|---|
+| pbuf_core | M1, M2, MB1, MB2, MC1, MC2 and dummies | inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss | 110.9 x 89.9 um |
+| pbuf_fold | MF1, MF2, MP1, MP2 and dummies | vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss | 74.2 x 54.9 um |
+| pbuf_stage2 | M6, M7, out1's power-down pull-down | out1 out vbp_load vdd vss run_n | 55.4 x 38.9 um |
+| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n | 108.8 x 89.2 um |
+| pbuf_ref | beta multiplier (rppd), start-up, power-down switches | vdd vss vbp vbn run run_n | 38.1 x 135.3 um |
+| pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n | 45.8 x 114.0 um |
+| pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off | drawn inside pbuf_trim; the en buffer is simulated from its schematic |
+| pbuf_amp | the six blocks, pbuf_pin for en, the inn switch and the wire loads between them | inp inn out vdd vss en | level above, not drawn |
+| pbuf | pbuf_amp with out tied to inn | in out vdd vss en | level above, not drawn |
+| pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 | 146.6 x 257.7 um |
+| pbuf_amp_trimmed | pbuf_amp's blocks, switches and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss en trim0 ... trim6 | level above, not drawn |
+| pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss en trim0 ... trim6 | level above, not drawn |
 
 pbuf_fold's vss port only ties its substrate ring, since its devices all sit in one n-well at vdd. The operating point at typ with the input at 1.9 V is given below, from an ngspice op of the follower bench circuit on the schematic netlists.
 

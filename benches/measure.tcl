@@ -5,14 +5,20 @@ namespace eval measure {
     variable dead_limit 10e-3
 }
 
-# Columns of a wrdata table, checked for shape and numbers
-proc measure::read_table {path columns} {
+# The whole text of a file that a run must have written
+proc measure::read_text {path} {
     if {![file readable $path]} {
         error "$path: missing"
     }
     set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
+    set text [read $handle]
     close $handle
+    return $text
+}
+
+# Columns of a wrdata table, checked for shape and numbers
+proc measure::read_table {path columns} {
+    set lines [split [string trim [read_text $path]] \n]
 
     set rows {}
     foreach line [lrange $lines 1 end] {

@@ -229,28 +229,23 @@ proc place_row {items bottom well} {
 
         } else {
             set size [expr {$item eq "dummy" ? "unit" : [dict get $unit_of $item size]}]
-            box values [um $middle] [um $center] [um $middle] [um $center]
-            getcell device_$size child 0 0
-            set s [shape $size]
-            set fingers [dict get $s nf]
-            set pitch [dict get $s pitch]
-            lassign [levels $s $center] stripe_low stripe_high bar
-            set left [expr {$middle - $fingers * $pitch / 2.0}]
+            lassign [place_device $size $middle $center] stripes stripe_low stripe_high bar
 
             # Dummies have every terminal on the supply
             if {$item eq "dummy"} {
-                rect m1 [expr {$left - $stripe_half}] [expr {$bar - $bar_half}] \
-                    [expr {$left + $fingers * $pitch + $stripe_half}] [expr {$bar + $bar_half}]
-                for {set k 0} {$k <= $fingers} {incr k} {
-                    set sx [expr {$left + $k * $pitch}]
+                rect m1 [expr {[lindex $stripes 0] - $stripe_half}] [expr {$bar - $bar_half}] \
+                    [expr {[lindex $stripes end] + $stripe_half}] [expr {$bar + $bar_half}]
+                foreach sx $stripes {
                     rect m1 [expr {$sx - $stripe_half}] $stripe_high [expr {$sx + $stripe_half}] $bar
                 }
-                lappend drops [list $supply $left $stripe_high down]
+                lappend drops [list $supply [lindex $stripes 0] $stripe_high down]
             } else {
                 set device [dict get $unit_of $item]
-                for {set k 0} {$k <= $fingers} {incr k} {
+                set k 0
+                foreach sx $stripes {
                     set net [dict get $device [expr {$k % 2 ? "source" : "drain"}]]
-                    lappend drops [list $net [expr {$left + $k * $pitch}] $stripe_high down]
+                    lappend drops [list $net $sx $stripe_high down]
+                    incr k
                 }
                 lappend drops [list [dict get $device gate] $middle $bar up]
             }
@@ -389,21 +384,12 @@ proc ring_contact {x low high} {
     via via2 [expr {$x - $half}] $low [expr {$x + $half}] $high
 }
 
-# Device cells, by type
-set all_sizes $sizes
-foreach type {nmos pmos} {
-    set sizes {}
-    dict for {size spec} $all_sizes {
-        if {[dict get $spec type] eq $type} {
-            dict set sizes $size $spec
-        }
-    }
-    unit_cells $type
-    foreach size [dict keys $sizes] {
-        cellname rename unit_$size device_$size
-    }
+# Device cells of both types
+set by_type {nmos {} pmos {}}
+dict for {size spec} $sizes {
+    dict set by_type [dict get $spec type] $size $spec
 }
-set sizes $all_sizes
+mixed_unit_cells [dict get $by_type nmos] [dict get $by_type pmos]
 
 cellname create resistor_segment
 load resistor_segment

@@ -142,12 +142,7 @@ write op.raw all
 # The node voltages of an ascii raw file of one operating point, as {node value ...}, without
 # the devices' internal nodes
 proc trim::read_operating_point {path} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [measure::read_text $path] \n]
 
     set first [lsearch -exact $lines "Variables:"]
     set values_at [lsearch -exact $lines "Values:"]
@@ -268,12 +263,7 @@ option temp=$search_temp
 # The trim lines of a log: the search as {sign magnitude error} and the code as
 # {sign magnitude}, each checked for shape and numbers
 proc trim::read_log {path} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [measure::read_text $path] \n]
 
     set search {}
     set code {}

@@ -226,7 +226,7 @@ The other five blocks mix both device types, so each puts its NMOS on the substr
 | pbuf_bias | 45.8 x 114.0 um | the tail sink as four rows of eight 10u/2u units with dummies; the stacks' NMOS in one row and every PMOS in one n-well above, in the same stack order |
 | pbuf_trim | 146.6 x 257.7 um | the 63 unit sources in an array of 8 columns of 0.5u/10u units, each binary group point-symmetric about the array's centre except the single unit of trim0 beside it, with the unit-gate diode as one row above and one below, dummy rows and row-end dummies, and n-well tie columns between every two columns; the steering switches and the unit-current source in rows apart, RV as ten 20 um rppd segments in series; the seven pin buffers along the bottom edge where the trim pins enter |
 
-Each drawn block keeps its own short script. Magic writes rppd without its EXTBlock marker, so mark_resistors sets it (and the resistor's pSD) on the flat cell and writes the GDS again.
+Each drawn block keeps its own short script. Magic writes rppd without its EXTBlock marker, so mark_resistors sets it (and the resistor's pSD) on the flat cell and writes the GDS again. The leaf schematics carry no wire loads of their own. The estimates in pbuf_amp and pbuf_amp_trimmed are the routes between blocks, and they stay until the whole macro is drawn.
 
 ## Model
 

@@ -232,7 +232,7 @@ Each drawn block keeps its own short script. Magic writes rppd without its EXTBl
 
 model/pbuf.sv is a real-number SystemVerilog model for chip simulation, with pbuf (in, en, vdd, vss, out, idd), pbuf_trimmed (the same and trim0 to trim6) and pbuf_amp, the open-loop amplifier. Its nine states follow the circuit: the pair's gate behind the inn switch, the tail with the pair's gate-source charge, the half of the signal that reaches out1 through MP1, the half that goes through MP2 and the mirror (a pole and a zero, so a doublet), out1, Cc with Rz, M7's gate-line branch and out with the load. Large signals are 32 linear modes (the pair linear, bending or steering all of ITAIL; M6 linear, fading or off; out and out1 held at their limits). In every mode the model advances by the exact discrete-time update of its equations at 1 ns, with the follower discretised as one system, and builds each mode's matrices from the parameters and CLOAD. With en low it holds out and gives IDD_OFF; when en rises, out returns T_WAKE later. The datasheet gives the equations, the parameters at each corner and the accuracy checks.
 
-The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom (from a sweep of out, where the output conductance reaches ten times its value at 1.9 V) and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet and the CI run of 2026-12-25 the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage. It exits non-zero when any simulation fails or prints no result.
+The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom (from a sweep of out, where the output conductance reaches ten times its value at 1.9 V) and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet of 2026-12-25 with the core and the fold extracted the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage, and in the CI run with every block extracted within 0.43 to 0.81%. It exits non-zero when any simulation fails or prints no result.
 
 `make model-speed` runs a 10 kHz sine for 200 us through the old forward-Euler form at 10 ps, kept as a reference in tests/model_reference, and through the new one, and prints the ratio of their CPU times: 119.7 on 2026-12-25 (81.4 s against 0.68 s; timings vary by about 20% between runs).
 

@@ -333,6 +333,7 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | CI with the rewritten model, 2026-12-25 (154 own tests and configurations passed) | 707 s (make test and all) | 62 min 34 s user, 42 s system |
 | CI with the listed miss, last run of 2026-12-25 (154 passed, one listed miss) | 605 s (make test and all) | 52 min 27 s user, 35 s system |
 | CI with every leaf block drawn, 2026-12-25 (163 passed: 153 own tests and ten configurations side by side, one listed miss) | 1144 s (make test), 19 min 4 s in all | 133 min 31 s user, 70 s system |
+| the same, last run of 2026-12-25 (163 passed, one listed miss) | 1192 s (make test), 19 min 52 s in all | 140 min 4 s user, 71 s system |
 
 CI now runs past its 15-minute target. With every block extracted the leaf cells of pbuf_trimmed hold 531 transistors where their schematics hold 194, since the extraction keeps every finger and dummy as a device of its own, and the trim search of pbuf_trimmed (120 runs) takes half of CI's CPU time: at ss and ff each trial code needs gmin stepping, some 1,700 Newton iterations, because the pin buffers' Schmitt triggers flip. Node sets from a first operating point and a hold that follows one path per temperature cut a run from 64 to 15 s at typ, but the slow and fast runs still take 40 to 50 s. The target stays open in signoff/pending (ci_time), and Design failures lists what was tried.
 

@@ -14,10 +14,18 @@ is an NMOS pair folded into a PMOS cascode branch and an NMOS cascode mirror, wh
 the whole differential gain at one node (out1). The second stage is an NMOS common-source
 device with a PMOS current-source load. A 10 pF cap_cmim capacitor with an rsil nulling
 resistor from out1 to out sets the unity-gain frequency near 13 MHz. A beta-multiplier
-reference with a start-up device sets every current. The input pair with the cascode mirror
-(pbuf_core) and the folding sources with their cascodes (pbuf_fold) are drawn as two
-common-centroid blocks, shown at the end, and every figure here was simulated with both
-blocks extracted from their layouts and the other four from their schematics.
+reference with a start-up device sets every current. All seven leaf blocks are drawn, as
+shown at the end.
+
+The tables, plots and figures of this datasheet are older than the last five drawings. They
+come from the make datasheet, make datasheet_trimmed, make datasheet_powerdown, make
+mismatch, make crossings and make trim runs of 2026-12-25, which simulated pbuf_core and
+pbuf_fold from their extraction and the other cells from their schematics, and "extracted
+blocks" in the captions means those two. The sign-off rows with every leaf block extracted
+are in the README's results, from the CI run of 2026-12-25. Against these pages they move
+little (UGF at fast_highrc 9.22 against 9.15 MHz, follow at typ 0.209 against 0.200 us),
+except out's capacitance with en low, which rises from 0.18 to 0.19 pF here to 0.28 to
+0.31 pF with pbuf_stage2 drawn.
 
 Pins
 ----
@@ -422,7 +430,7 @@ These items are listed in signoff/pending, which CI prints.
   The sign-off's DRC runs the kit's deck, which holds both rules, and the layout scripts keep
   both by construction.
 - signoff labels every row of the buffer's configuration 'schematic' in its tables, although
-  pbuf_core and pbuf_fold are simulated from their extraction. This is a fault of the tool,
+  every leaf block is simulated from its extraction and only the en buffer from its schematic. This is a fault of the tool,
   and the tables here give the netlist instead.
 - The settling to 0.1 mV after a converter's kick misses its 100 ns goal at slow and
   fast_highrc, and at 2.4 V at every corner (160 ns at worst). It needs more slew.

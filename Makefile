@@ -124,7 +124,7 @@ unit:
 
 # every configuration side by side on the cores, each into its own log, then the logs in order
 signoff: layout
-	@mkdir -p build/signoff_logs
+	@rm -rf build/signoff_logs && mkdir -p build/signoff_logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  { $(SIGNOFF) run -j $(JOBS) $$config > build/signoff_logs/$$name.log 2>&1; \

@@ -119,32 +119,55 @@ test hold-missing {a missing hold table fails} -body {
     trim::figures $folder
 } -returnCodes error -match glob -result {*hold_85.dat: missing}
 
+# An ascii raw file of one operating point, as ngspice writes it
+proc write_raw {name values} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts $handle "Title: * operating point for the trim tests
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xdut.xamp.vbn)\tvoltage
+\t2\ti(vdd)\tcurrent
+\t3\tv(n.xdut.xamp.xcore.x1.nsg13_hv_nmos#di)\tvoltage
+\t4\terror\tnotype
+Values:
+ 0\t[join $values \n\t]"
+    close $handle
+    return $path
+}
+
 test operating-point-known {node voltages come out, currents and device-internal nodes do not} -body {
-    trim::read_operating_point [file join $cases op.raw]
-} -result {vdd 3.300000000000000e+00 xdut.xamp.vbn 6.624460000000000e-01}
+    trim::read_operating_point [write_raw known.raw {3.3 0.662446 -5.19e-4 0.1 -1.9e-6}]
+} -result {vdd 3.3 xdut.xamp.vbn 0.662446}
 
 test operating-point-short {a raw file with fewer values than variables fails} -body {
-    trim::read_operating_point [file join $cases op_short.raw]
+    trim::read_operating_point [write_raw short.raw {3.3}]
 } -returnCodes error -match glob -result {*1 values for 5 variables}
 
 test operating-point-missing {a missing raw file fails} -body {
-    trim::read_operating_point [file join $cases no_such.raw]
+    trim::read_operating_point [file join $scratch no_such.raw]
 } -returnCodes error -match glob -result {*missing}
 
 test hold-path {the path starts and ends at the search's point, moves one of supply and level at a time and meets every point of the grid} -body {
-    set supplies [lmap {step value} [split [string map {" " ""} [trim::hold_path supply]] ,] {set value}]
-    set levels [lmap {step value} [split [string map {" " ""} [trim::hold_path level]] ,] {set value}]
-    set visited {}
+    set path [trim::hold_path]
     set moves_ok 1
-    foreach supply $supplies level $levels previous_supply [lrange [linsert $supplies 0 0] 0 end-1] \
-            previous_level [lrange [linsert $levels 0 0] 0 end-1] {
+    set visited {}
+    set previous [lindex $path 0]
+    foreach point $path {
+        lassign $point supply level
+        lassign $previous previous_supply previous_level
         if {$supply != $previous_supply && $level != $previous_level} {
             set moves_ok 0
         }
-        dict set visited [format "%.1f %.1f" $supply $level] 1
+        dict set visited $point 1
+        set previous $point
     }
-    list [lindex $supplies 0] [lindex $levels 0] [lindex $supplies end] [lindex $levels end] $moves_ok [dict size $visited]
-} -result {0 0 0 0 1 9}
+    list [lindex $path 0] [lindex $path end] $moves_ok [dict size $visited]
+} -result {{3.3 1.9} {3.3 1.9} 1 9}
 
 cleanupTests
 file delete -force $scratch

@@ -29,13 +29,12 @@ proc trim::apply {sign magnitude} {
     return [join $lines \n]
 }
 
-# The path of the held code over the grid of supplies and input levels, as pwl pairs of the
-# path step and the offset of the supply or the level from the search's own point. It starts
-# and ends at that point and moves one of the two at a time, so a DC sweep along it carries
-# each solution on to the next. An operating point taken afresh away from the node sets needs
-# gmin stepping on the extracted blocks, some 2,000 iterations, and a step along the path
-# about 10.
-proc trim::hold_path {which} {
+# The path of the held code over the grid of supplies and input levels, as {supply level}
+# points. It starts and ends at the search's own point and moves one of the two at a time, so
+# a DC sweep along it carries each solution on to the next. An operating point taken afresh
+# away from the node sets needs gmin stepping on the extracted blocks, some 2,000 iterations,
+# and a step along the path about 10.
+proc trim::hold_path {} {
     variable search_supply
     variable search_level
     variable supplies
@@ -66,16 +65,30 @@ proc trim::hold_path {which} {
         }
         lappend path $point
     }
+    return $path
+}
 
+# pwl pairs of the path step and one coordinate of the path (0 supply, 1 level) less its
+# value at the search's own point
+proc trim::path_pwl {path index} {
+    set origin [lindex $path 0 $index]
     set pairs {}
     set step 0
     foreach point $path {
-        lassign $point supply level
-        set offset [expr {$which eq "supply" ? $supply - $search_supply : $level - $search_level}]
-        lappend pairs $step [format %.4g $offset]
+        lappend pairs $step [format %.4g [expr {[lindex $point $index] - $origin}]]
         incr step
     }
     return [join $pairs ", "]
+}
+
+# The control lines that set the search's own point
+proc trim::search_point {} {
+    variable search_temp
+    variable search_supply
+    variable search_level
+    return "option temp=$search_temp
+alter Vdd dc = $search_supply
+alter Vsrc dc = $search_level"
 }
 
 # The follower with its pins on sources that copy vdd through a gain of 0 or 1, node sets
@@ -88,13 +101,14 @@ proc trim::circuit {title includes nodesets} {
     foreach {node value} $nodesets {
         append text ".nodeset v($node)=$value\n"
     }
+    set path [hold_path]
     append text "
 Vdd vdd_base 0 {vdd}
 Edd vdd vdd_base supply_step 0 1
-Bsupply_step supply_step 0 v = pwl(v(path), [hold_path supply])
+Bsupply_step supply_step 0 v = pwl(v(path), [path_pwl $path 0])
 Vsrc src_base 0 1.9
 Esrc src src_base level_step 0 1
-Blevel_step level_step 0 v = pwl(v(path), [hold_path level])
+Blevel_step level_step 0 v = pwl(v(path), [path_pwl $path 1])
 Vpath path 0 0
 Btemperature temperature 0 v = temper
 "
@@ -121,14 +135,9 @@ set wr_vecnames
 # The deck of the operating point at code zero at the search's own point, which writes every
 # node voltage to op.raw
 proc trim::start_deck {title includes} {
-    variable search_temp
-    variable search_supply
-    variable search_level
     set text [circuit $title $includes {}]
     append text "
-option temp=$search_temp
-alter Vdd dc = $search_supply
-alter Vsrc dc = $search_level
+[search_point]
 op
 set filetype=ascii
 write op.raw all
@@ -179,20 +188,17 @@ proc trim::read_operating_point {path} {
 # 'trim code SIGN MAGNITUDE', and the held code leaves hold_TEMP.dat for each temperature
 # other than the search's own (path step, temperature, vdd, src, in, out).
 # Node sets from the operating point at code zero start every analysis close to its answer.
-# Without them each one starts from zero and needs some 1,500 iterations of gmin stepping on
-# the extracted blocks, with them about 15.
+# Without them each one starts from zero and needs some 1,600 iterations of gmin stepping on
+# the extracted blocks. With them code zero takes 13 and a trial code about 55 at typ, but at
+# ss and ff the pin buffers of a trial code flip and it still needs gmin stepping.
 proc trim::deck {title includes {nodesets {}}} {
     variable search_temp
-    variable search_supply
-    variable search_level
     variable weights
     variable largest
     variable temps
-    variable supplies
-    variable levels
 
     set text [circuit $title $includes $nodesets]
-    set last [expr {[llength [hold_path supply]] / 2 - 1}]
+    set last [expr {[llength [hold_path]] - 1}]
     set holds {}
     foreach temp $temps {
         if {$temp == $search_temp} {
@@ -203,9 +209,7 @@ proc trim::deck {title includes {nodesets {}}} {
     }
     append text "
 * search
-option temp=$search_temp
-alter Vdd dc = $search_supply
-alter Vsrc dc = $search_level
+[search_point]
 op
 let error = v(out) - v(in)
 echo trim search 0 0 \$&error
@@ -251,7 +255,6 @@ echo trim code \$sign \$magnitude
 * hold, along the path out and back from the search's own point, each temperature reached
 * from the search's own one
 [trim::apply {$sign} {$magnitude}]
-option temp=$search_temp
 [join $holds \n]
 .endc
 

@@ -21,17 +21,21 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null && test -s $*.gds
 
-# each bench once at typ, nominal devices, with its wall and CPU time
-benches:
-	@TIMEFORMAT='%R s wall, %U s user, %S s system'; \
-	for bench in $(BENCHES); do \
-	  echo "== $$bench"; \
-	  time $(SIGNOFF) sim signoff/pbuf.toml $$bench --corner typ --samples 0 | head -n 1 || exit 1; \
+# each bench once at typ, nominal devices, both buffers side by side on the cores; a run
+# counts once signoff has printed its last line, and the two logs follow in order
+benches: layout
+	@rm -rf build/benches && mkdir -p build/benches
+	@TIMEFORMAT='benches: %R s wall, %U s user, %S s system'; { time { \
+	  $(SIGNOFF) sim -j $(JOBS) --out build/benches/pbuf signoff/pbuf.toml $(BENCHES) --corner typ --samples 0 > build/benches/pbuf.log 2>&1 & \
+	  $(SIGNOFF) sim -j $(JOBS) --out build/benches/pbuf_trimmed signoff/pbuf_trimmed.toml $(TRIMMED_BENCHES) --corner typ --samples 0 > build/benches/pbuf_trimmed.log 2>&1 & \
+	  wait; } ; } 2> build/benches/time.log; \
+	status=0; \
+	for name in pbuf pbuf_trimmed; do \
+	  echo "== $$name"; cat build/benches/$$name.log; \
+	  grep -q '^Not a sign-off' build/benches/$$name.log || status=1; \
 	done; \
-	for bench in $(TRIMMED_BENCHES); do \
-	  echo "== pbuf_trimmed $$bench"; \
-	  time $(SIGNOFF) sim signoff/pbuf_trimmed.toml $$bench --corner typ --samples 0 | head -n 1 || exit 1; \
-	done
+	cat build/benches/time.log; \
+	exit $$status
 
 # headroom at every corner, the short benches at the crossings, outside CI
 LOCKED := typ slow fast slow_lowrc fast_highrc

@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: layout benches
 
-LAYOUT_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias pbuf_trim
+LAYOUT_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias pbuf_trim pbuf_ctl
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

@@ -1,5 +1,14 @@
 * pbuf powered down: current into out and capacitance at out, with out held at 1.4 and 2.4 V
 
+* the cells, for the block configurations, each of which supplies only its own block
+.include cells/pbuf_core.spice
+.include cells/pbuf_fold.spice
+.include cells/pbuf_stage2.spice
+.include cells/pbuf_comp.spice
+.include cells/pbuf_ref.spice
+.include cells/pbuf_bias.spice
+.include cells/pbuf_ctl.spice
+.include cells/pbuf_pin.spice
 .include cells/pbuf.spice
 
 Vdd vdd 0 {vdd}

@@ -1,12 +1,13 @@
 * pbuf offset of the follower at three input levels
 
-* the six cells, for the block configurations, each of which supplies only its own block
+* the cells, for the block configurations, each of which supplies only its own block
 .include cells/pbuf_core.spice
 .include cells/pbuf_fold.spice
 .include cells/pbuf_stage2.spice
 .include cells/pbuf_comp.spice
 .include cells/pbuf_ref.spice
 .include cells/pbuf_bias.spice
+.include cells/pbuf_ctl.spice
 .include cells/pbuf_pin.spice
 .include cells/pbuf.spice
 

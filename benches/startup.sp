@@ -7,6 +7,7 @@
 .include cells/pbuf_comp.spice
 .include cells/pbuf_ref.spice
 .include cells/pbuf_bias.spice
+.include cells/pbuf_ctl.spice
 .include cells/pbuf_pin.spice
 .include cells/pbuf.spice
 

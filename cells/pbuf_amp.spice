@@ -1,4 +1,4 @@
-* pbuf_amp: the six blocks and the wires between them
+* pbuf_amp: the seven blocks and the wires between them
 
 .subckt pbuf_amp inp inn out vdd vss en
 
@@ -8,15 +8,7 @@ Xstage2 out1 out vbp_load vdd vss run_n pbuf_stage2
 Xcomp out1 out vdd vss vbp_load run_n pbuf_comp
 Xref vdd vss vbp vbn run run_n pbuf_ref
 Xbias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n pbuf_bias
-Xen vdd vss en run run_n pbuf_pin
-
-* inn switch
-* The follower ties out to inn, so the pair's 2.2 pF gate would load out while powered down.
-* The PMOS carries it near the top of the range at 3.0 V, where the NMOS is nearly off. The
-* gate sees 280 ohm at most from 1.4 to 2.4 V (slow, 1.9 V), a pole above 250 MHz.
-XMD_inn_n inn run inn_gate vss sg13_hv_nmos w=14u l=0.45u ng=2
-XMD_inn_p inn run_n inn_gate vdd sg13_hv_pmos w=40u l=0.4u ng=4
-XMD_park inn_gate run_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+Xctl vdd vss en run run_n inn inn_gate pbuf_ctl
 
 * wire loads of the routes between blocks, the drawn blocks' own wiring comes from their extraction
 XCw_out1 out1 vss cparasitic c=30f

@@ -1,4 +1,4 @@
-* pbuf_amp_trimmed: pbuf_amp's six blocks with the offset-trim DAC on the folding nodes
+* pbuf_amp_trimmed: pbuf_amp's seven blocks with the offset-trim DAC on the folding nodes
 
 .subckt pbuf_amp_trimmed inp inn out vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 trim6
 
@@ -8,13 +8,8 @@ Xstage2 out1 out vbp_load vdd vss run_n pbuf_stage2
 Xcomp out1 out vdd vss vbp_load run_n pbuf_comp
 Xref vdd vss vbp vbn run run_n pbuf_ref
 Xbias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n pbuf_bias
-Xen vdd vss en run run_n pbuf_pin
+Xctl vdd vss en run run_n inn inn_gate pbuf_ctl
 Xtrim vdd vss vbp vbn drain_p drain_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 pbuf_trim
-
-* inn switch as in pbuf_amp
-XMD_inn_n inn run inn_gate vss sg13_hv_nmos w=14u l=0.45u ng=2
-XMD_inn_p inn run_n inn_gate vdd sg13_hv_pmos w=40u l=0.4u ng=4
-XMD_park inn_gate run_n vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * wire loads as in pbuf_amp
 XCw_out1 out1 vss cparasitic c=30f

@@ -12,7 +12,7 @@ set level 1.9
 # en rises at 2 us in benches/wake.sp
 set wake_edge 2e-6
 
-# The lines of pbuf_amp's own devices and wire loads that a block deck needs, taken from
+# The lines of pbuf_amp's own wire loads that a block deck needs, taken from
 # cells/pbuf_amp.spice so that the decks follow it. Block instances are never copied, so a
 # fault in how pbuf_amp joins the blocks stays out of the fit.
 proc amp_lines {names} {
@@ -338,7 +338,7 @@ proc main {} {
     set stage2 [results [simulate stage2 model/stage2.sp {} {XCw_out}] {v1 i7 vsat6 vsat7 gm6 g2 c2_low g2_high c2_high}]
     set v1 [dict get $stage2 v1]
     set run [simulate stage1 model/stage1.sp [list v1 $v1] \
-        {XMD_inn_n XMD_inn_p XMD_park XCw_out1 XCw_drain_p XCw_drain_n XCw_mirror_in XCw_tail}]
+        {XCw_out1 XCw_drain_p XCw_drain_n XCw_mirror_in XCw_tail}]
     set stage1 [results $run {i_out1 itail idd v_drain_p g1 c1}]
     set comp [results [simulate comp model/comp.sp [list v1 $v1]] {rz cc}]
     set pair [fit_stage1 [lindex $run 0]]

@@ -2,16 +2,16 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vrun run 0 {vdd}
-Vrun_n run_n 0 0
+Ven en 0 {vdd}
 
 * inp sits behind the benches' own source, as in the loop bench
 Vsrc src 0 dc 1.9 ac 0
 Rsrc src inp 1k
 Cpin inp 0 2p
 Vinn inn 0 dc 1.9 ac 0
+Xctl vdd 0 en run run_n inn inn_gate pbuf_ctl
 
-* model/fit.tcl adds pbuf_amp's inn switch and wire loads from cells/pbuf_amp.spice
+* model/fit.tcl adds pbuf_amp's wire loads from cells/pbuf_amp.spice
 
 * 0 V sources split out1 and mirror_in between the blocks, so each path's current is read
 Xcore inp inn_gate tail drain_p drain_n mirror_in out1_core vbn_casc 0 pbuf_core

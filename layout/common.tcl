@@ -122,6 +122,11 @@ proc open_mixed_block {cell nmos_sizes pmos_sizes} {
 proc place_device {size x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell unit_$size child 0 0
+    return [device_geometry $size $x $y]
+}
+
+# Stripes and levels of a device centred at (x, y), as place_device returns them
+proc device_geometry {size x y} {
     set s [shape $size]
     set left [expr {$x - [dict get $s nf] * [dict get $s pitch] / 2.0}]
     set stripes {}
@@ -217,17 +222,26 @@ proc plan_rows {rows} {
     return [list $plan $ties [expr {$y + $clearance}] $inner_half]
 }
 
-# Tap ring of the given width around an inner box, with tie rows across it.
-# Returns the outer half width, bottom and top.
+# Tap ring of the given width around a box
+proc box_ring {x1 y1 x2 y2 width type} {
+    set outer_x1 [expr {$x1 - $width}]
+    set outer_y1 [expr {$y1 - $width}]
+    set outer_x2 [expr {$x2 + $width}]
+    set outer_y2 [expr {$y2 + $width}]
+    tap $outer_x1 $outer_y1 $outer_x2 $y1 $type
+    tap $outer_x1 $y2 $outer_x2 $outer_y2 $type
+    tap $outer_x1 $outer_y1 $x1 $outer_y2 $type
+    tap $x2 $outer_y1 $outer_x2 $outer_y2 $type
+}
+
+# Tap ring of the given width around an inner box centred on x = 0, with tie
+# rows across it. Returns the outer half width, bottom and top.
 proc tap_ring {inner_half bottom top width type {ties {}}} {
     global tie_height
     set outer_half [expr {$inner_half + $width}]
     set outer_bottom [expr {$bottom - $width}]
     set outer_top [expr {$top + $width}]
-    tap -$outer_half $outer_bottom $outer_half $bottom $type
-    tap -$outer_half $top $outer_half $outer_top $type
-    tap -$outer_half $outer_bottom -$inner_half $outer_top $type
-    tap $inner_half $outer_bottom $outer_half $outer_top $type
+    box_ring -$inner_half $bottom $inner_half $top $width $type
     foreach tie $ties {
         tap -$outer_half $tie $outer_half [expr {$tie + $tie_height}] $type
     }
@@ -629,6 +643,16 @@ proc draw_section {cell type section inner_half spines supply} {
     return [dict create tracks $tracks half $outer_half bottom $bottom top $top markers $markers]
 }
 
+# Tracks moved up by offset
+proc shift_tracks {tracks offset} {
+    set moved {}
+    foreach track $tracks {
+        lassign $track net low high half
+        lappend moved [list $net [expr {$low + $offset}] [expr {$high + $offset}] $half]
+    }
+    return $moved
+}
+
 # Sections stacked bottom up in the block's cell, their substrate rings
 # overlapping. Returns the tracks, the markers and the outer box.
 proc stack_sections {cell sections} {
@@ -645,10 +669,7 @@ proc stack_sections {cell sections} {
         set offset [expr {$y - [dict get $section bottom]}]
         box values 0 [um $offset] 0 [um $offset]
         getcell $name child 0 0
-        foreach track [dict get $section tracks] {
-            lassign $track net low high track_half
-            lappend tracks [list $net [expr {$low + $offset}] [expr {$high + $offset}] $track_half]
-        }
+        lappend tracks {*}[shift_tracks [dict get $section tracks] $offset]
         foreach marker [dict get $section markers] {
             lassign $marker x1 y1 x2 y2
             lappend markers [list $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]]
@@ -670,4 +691,474 @@ proc mark_resistors {cell markers} {
     property MASKHINTS_PSD [join [concat {*}$markers]]
     units {*}$saved
     gds write $cell.gds
+}
+
+# Blocks of placed rows with routing bands, and the pin buffer
+
+# Routing pitch: Metal2 tracks and Metal3 spines, and the gap between two
+# tracks that share a level
+set track_width 0.4
+set track_pitch 0.7
+set track_gap 0.5
+set spine_width 0.5
+set spine_pitch 1.0
+set drop_half 0.16
+set tap_width 1.0
+set well_margin 1.0
+
+# Size that a row's dummies take, and row items that the block draws itself,
+# each given as a command prefix taking size, nets or place
+set dummy_size {}
+set row_items {}
+
+# Pin buffer sizes, as in cells/pbuf_pin.spice
+set pin_sizes {
+    pin_p    {type pmos w 0.5 l 4   ng 1}
+    pin_n    {type nmos w 0.5 l 8   ng 1}
+    switch_p {type pmos w 1   l 0.5 ng 1}
+    switch_n {type nmos w 0.5 l 0.5 ng 1}
+}
+
+# Device rows of one pin buffer: a Schmitt trigger and two inverters
+proc pin_devices {pin in on off} {
+    set mid_p p_mid$pin
+    set mid_n n_mid$pin
+    set inverted pin_n$pin
+    return [list \
+        P1_$pin pin_p    $mid_p    $in       vdd \
+        P2_$pin pin_p    $inverted $in       $mid_p \
+        P3_$pin pin_p    $mid_p    $inverted vss \
+        N1_$pin pin_n    $mid_n    $in       vss \
+        N2_$pin pin_n    $inverted $in       $mid_n \
+        N3_$pin pin_n    $mid_n    $inverted vdd \
+        PA_$pin switch_p $on       $inverted vdd \
+        NA_$pin switch_n $on       $inverted vss \
+        PB_$pin switch_p $off      $on       vdd \
+        NB_$pin switch_n $off      $on       vss]
+}
+
+# One tap and the devices of each pin buffer, for a row of either type
+proc pin_group {pins kind} {
+    set items {}
+    foreach pin $pins {
+        lappend items tap
+        foreach device [expr {$kind eq "n" ? {N1 N2 N3 NA NB} : {P1 P2 P3 PA PB}}] {
+            lappend items ${device}_$pin
+        }
+    }
+    return $items
+}
+
+# Unit cells for a sizes table whose entries carry their type
+proc typed_unit_cells {table} {
+    set by_type {nmos {} pmos {}}
+    dict for {size spec} $table {
+        dict set by_type [dict get $spec type] $size $spec
+    }
+    mixed_unit_cells [dict get $by_type nmos] [dict get $by_type pmos]
+}
+
+# Width and height of a row item
+proc item_size {item} {
+    global unit_of tap_width dummy_size row_items
+    if {$item eq "tap"} {
+        return [list $tap_width 0]
+    }
+    if {[dict exists $row_items $item]} {
+        return [{*}[dict get $row_items $item] size]
+    }
+    set size [expr {$item eq "dummy" ? $dummy_size : [dict get $unit_of $item size]}]
+    set s [shape $size]
+    return [list [dict get $s width] [dict get $s height]]
+}
+
+# Nets that an item list drops to its stripe band
+proc stripe_nets {items well} {
+    global unit_of row_items
+    set nets {}
+    foreach item $items {
+        if {$item in {tap dummy}} {
+            set found [expr {$well eq "n" ? "vdd" : "vss"}]
+        } elseif {[dict exists $row_items $item]} {
+            set found [{*}[dict get $row_items $item] nets]
+        } else {
+            set found [list [dict get $unit_of $item drain] [dict get $unit_of $item source]]
+        }
+        foreach net $found {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+
+# Place one row, centred, with its bottom at the given y. Source and drain
+# stripes drop to a band below the row and gates rise to a band above it.
+# With paint 0 nothing is drawn. Returns the row's top, its half width and
+# its drops as {net x y direction}.
+proc place_row {items bottom well {paint 1}} {
+    global unit_of unit_gap stripe_half bar_half dummy_size row_items
+
+    set total [expr {([llength $items] - 1) * $unit_gap}]
+    set height 0
+    foreach item $items {
+        lassign [item_size $item] width item_height
+        set total [expr {$total + $width}]
+        set height [expr {max($height, $item_height)}]
+    }
+    set center [expr {$bottom + $height / 2.0}]
+    set supply [expr {$well eq "n" ? "vdd" : "vss"}]
+
+    set drops {}
+    set x [expr {-$total / 2.0}]
+    foreach item $items {
+        lassign [item_size $item] width
+        set middle [expr {$x + $width / 2.0}]
+
+        if {$item eq "tap"} {
+            if {$paint} {
+                tap $x $bottom [expr {$x + $width}] [expr {$bottom + $height}] $well
+            }
+            lappend drops [list $supply $middle [expr {$bottom + 0.3}] down]
+
+        } elseif {[dict exists $row_items $item]} {
+            lappend drops {*}[{*}[dict get $row_items $item] [expr {$paint ? "place" : "drops"}] $x $center]
+
+        } else {
+            set size [expr {$item eq "dummy" ? $dummy_size : [dict get $unit_of $item size]}]
+            if {$paint} {
+                lassign [place_device $size $middle $center] stripes stripe_low stripe_high bar
+            } else {
+                lassign [device_geometry $size $middle $center] stripes stripe_low stripe_high bar
+            }
+
+            # Dummies have every terminal on the supply
+            if {$item eq "dummy"} {
+                if {$paint} {
+                    rect m1 [expr {[lindex $stripes 0] - $stripe_half}] [expr {$bar - $bar_half}] \
+                        [expr {[lindex $stripes end] + $stripe_half}] [expr {$bar + $bar_half}]
+                    foreach sx $stripes {
+                        rect m1 [expr {$sx - $stripe_half}] $stripe_high [expr {$sx + $stripe_half}] $bar
+                    }
+                }
+                lappend drops [list $supply [lindex $stripes 0] $stripe_high down]
+            } else {
+                set device [dict get $unit_of $item]
+                set k 0
+                foreach sx $stripes {
+                    set net [dict get $device [expr {$k % 2 ? "source" : "drain"}]]
+                    lappend drops [list $net $sx $stripe_high down]
+                    incr k
+                }
+                lappend drops [list [dict get $device gate] $middle $bar up]
+            }
+        }
+        set x [expr {$x + $width + $unit_gap}]
+    }
+    return [list [expr {$bottom + $height}] [expr {$total / 2.0}] $drops]
+}
+
+# Each net's x span over its drops of one direction, in order of first use
+proc drop_spans {drops direction} {
+    set spans {}
+    foreach drop $drops {
+        lassign $drop net x y way
+        if {$way ne $direction} continue
+        set left [expr {$x - 0.3}]
+        set right [expr {$x + 0.3}]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] old_left old_right
+            set left [expr {min($left, $old_left)}]
+            set right [expr {max($right, $old_right)}]
+        }
+        dict set spans $net [list $left $right]
+    }
+    return $spans
+}
+
+# Metal3 spines for nets that span several bands or reach the edge, placed by
+# band number before any band has a height. reach_of gives the other places a
+# net must reach, in the same numbers (-1 below the first band). Each spine goes
+# as near the middle of its net's spans as the spines already placed let it, and
+# two spines share an x only with a band between them.
+# Returns a dict of net to {x low high}, low and high in band numbers.
+proc place_spines {spans_of reach_of} {
+    global spine_pitch
+    set bands_of {}
+    set middles_of {}
+    dict for {band spans} $spans_of {
+        dict for {net span} $spans {
+            lassign $span left right
+            dict lappend bands_of $net $band
+            dict lappend middles_of $net [expr {($left + $right) / 2.0}]
+        }
+    }
+    set wanted {}
+    dict for {net bands} $bands_of {
+        if {[llength $bands] < 2 && ![dict exists $reach_of $net]} continue
+        set reached $bands
+        if {[dict exists $reach_of $net]} {
+            lappend reached {*}[dict get $reach_of $net]
+        }
+        set low [tcl::mathfunc::min {*}$reached]
+        set high [tcl::mathfunc::max {*}$reached]
+        set middles [dict get $middles_of $net]
+        set preferred [expr {[tcl::mathop::+ {*}$middles] / double([llength $middles])}]
+        lappend wanted [list $net $preferred $low $high [expr {$high - $low}]]
+    }
+
+    # Longest first
+    set spines {}
+    foreach want [lsort -real -decreasing -index 4 $wanted] {
+        lassign $want net preferred low high
+        set preferred [expr {round($preferred / $spine_pitch) * $spine_pitch}]
+        for {set step 0} {1} {incr step} {
+            set x [expr {$preferred + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $spine_pitch}]
+            set free 1
+            dict for {other spine} $spines {
+                lassign $spine other_x other_low other_high
+                if {abs($other_x - $x) < $spine_pitch - 0.01 && $other_low <= $high + 1 && $low <= $other_high + 1} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        dict set spines $net [list $x $low $high]
+    }
+    return $spines
+}
+
+# Levels of one band. Each net's span is stretched to its spine, and nets
+# whose spans keep track_gap apart share a level, filled from the left.
+# Returns the level count and the tracks as {net level left right}.
+proc pack_band {spans spines} {
+    global spine_width track_gap
+    set half [expr {$spine_width / 2.0}]
+    set stretched {}
+    dict for {net span} $spans {
+        lassign $span left right
+        if {[dict exists $spines $net]} {
+            set x [lindex [dict get $spines $net] 0]
+            set left [expr {min($left, $x - $half)}]
+            set right [expr {max($right, $x + $half)}]
+        }
+        lappend stretched [list $net $left $right]
+    }
+    set ends {}
+    set tracks {}
+    foreach entry [lsort -real -index 1 $stretched] {
+        lassign $entry net left right
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] + $track_gap > $left} {
+            incr level
+        }
+        if {$level == [llength $ends]} {
+            lappend ends $right
+        } else {
+            lset ends $level $right
+        }
+        lappend tracks [list $net $level $left $right]
+    }
+    return [list [llength $ends] $tracks]
+}
+
+# A packed band's tracks from its bottom up, as {net low high left right}
+proc band_tracks {levels bottom} {
+    global track_width track_pitch
+    set tracks {}
+    foreach track $levels {
+        lassign $track net level left right
+        set low [expr {$bottom + $level * $track_pitch}]
+        lappend tracks [list $net $low [expr {$low + $track_width}] $left $right]
+    }
+    return $tracks
+}
+
+# Metal1 from every drop to its net's track, with a via
+proc connect_drops {drops direction tracks} {
+    global drop_half
+    foreach track $tracks {
+        dict set track_of [lindex $track 0] $track
+    }
+    foreach drop $drops {
+        lassign $drop net x y way
+        if {$way ne $direction} continue
+        lassign [dict get $track_of $net] - low high
+        if {$direction eq "down"} {
+            rect m1 [expr {$x - $drop_half}] $low [expr {$x + $drop_half}] $y
+        } else {
+            rect m1 [expr {$x - $drop_half}] $y [expr {$x + $drop_half}] $high
+        }
+        via via1 [expr {$x - $drop_half}] $low [expr {$x + $drop_half}] $high
+    }
+}
+
+# Draw tracks out to their spines and the spines with their vias. Spines are
+# given as {net x low high}.
+proc draw_routes {tracks spines} {
+    global spine_width
+    set half [expr {$spine_width / 2.0}]
+    foreach spine $spines {
+        dict set spine_of [lindex $spine 0] [lindex $spine 1]
+    }
+    foreach track $tracks {
+        lassign $track net low high left right
+        if {[dict exists $spine_of $net]} {
+            set x [dict get $spine_of $net]
+            set left [expr {min($left, $x - $half)}]
+            set right [expr {max($right, $x + $half)}]
+            via via2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        }
+        rect m2 $left $low $right $high
+    }
+    foreach spine $spines {
+        lassign $spine net x low high
+        rect m3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    }
+}
+
+# Via stack from a ring's Metal1 up to a spine
+proc ring_contact {x low high} {
+    global spine_width
+    set half [expr {$spine_width / 2.0}]
+    via via1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    rect m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    via via2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+}
+
+# Rows, each {well items}, bottom up with their bands, substrate rows first.
+# The n-well and its tap ring sit between the last substrate row's gate band
+# and the first well row's stripe band, and a substrate ring goes around all.
+# Spines carry the pins to the ring's outer edge. Writes the block's GDS.
+proc draw_rows {cell rows bottom_pins top_pins port_order} {
+    global clearance well_margin ring_width track_pitch spine_width
+    cellname create ${cell}_placed
+    load ${cell}_placed
+    box values 0 0 0 0
+
+    # Bands, numbered bottom up: each row's stripe band, then its gate band
+    set spans_of {}
+    set band 0
+    set previous p
+    foreach row $rows {
+        lassign $row well items
+        if {$well ne $previous} {
+            set well_band [expr {$band - 0.5}]
+            set previous $well
+        }
+        lassign [place_row $items 0 $well 0] - - drops
+        dict set spans_of $band [drop_spans $drops down]
+        dict set spans_of [expr {$band + 1}] [drop_spans $drops up]
+        incr band 2
+    }
+
+    # Spines first, so that each band packs its tracks stretched to them
+    set reach_of {}
+    foreach net $bottom_pins {
+        dict lappend reach_of $net -1
+    }
+    foreach net $top_pins {
+        dict lappend reach_of $net $band
+    }
+    dict lappend reach_of vdd $well_band
+    set spines [place_spines $spans_of $reach_of]
+    dict for {index spans} $spans_of {
+        dict set packed $index [pack_band $spans $spines]
+    }
+
+    # Rows and their bands, bottom up
+    set y $clearance
+    set tracks {}
+    set half_of {p 0 n 0}
+    set previous p
+    set band 0
+    foreach row $rows {
+        lassign $row well items
+        if {$well ne $previous} {
+            set y [expr {$y + $clearance}]
+            set well_bottom $y
+            set well_ring_bottom [expr {$y + $well_margin}]
+            set y [expr {$well_ring_bottom + $ring_width + $clearance}]
+            set previous $well
+        }
+
+        lassign [dict get $packed $band] count levels
+        set row_bottom [expr {$y + $count * $track_pitch + $clearance / 2.0}]
+        lassign [place_row $items $row_bottom $well] row_top half drops
+        set stripe_tracks [band_tracks $levels $y]
+        connect_drops $drops down $stripe_tracks
+
+        lassign [dict get $packed [expr {$band + 1}]] count levels
+        set gate_bottom [expr {$row_top + $clearance / 2.0}]
+        set gate_tracks [band_tracks $levels $gate_bottom]
+        connect_drops $drops up $gate_tracks
+
+        lappend tracks {*}$stripe_tracks {*}$gate_tracks
+        set y [expr {$gate_bottom + $count * $track_pitch}]
+        dict set half_of $well [expr {max([dict get $half_of $well], $half)}]
+        incr band 2
+    }
+    set well_ring_top [expr {$y + $clearance}]
+    set well_top [expr {$well_ring_top + $ring_width + $well_margin}]
+    set inner_top [expr {$well_top + $well_margin}]
+    set ring_bottom -$ring_width
+    set ring_top [expr {$inner_top + $ring_width}]
+
+    # Each spine from its net's lowest track or edge to its highest
+    set drawn {}
+    dict for {net spine} $spines {
+        set low 1e9
+        set high -1e9
+        foreach track $tracks {
+            lassign $track track_net track_low track_high
+            if {$track_net eq $net} {
+                set low [expr {min($low, $track_low)}]
+                set high [expr {max($high, $track_high)}]
+            }
+        }
+        if {$net in $bottom_pins} {
+            set low $ring_bottom
+        }
+        if {$net in $top_pins} {
+            set high $ring_top
+        }
+        if {$net eq "vdd"} {
+            set low [expr {min($low, $well_ring_bottom)}]
+        }
+        lappend drawn [list $net [lindex $spine 0] $low $high]
+    }
+    draw_routes $tracks $drawn
+
+    # N-well with its tap ring, then the substrate ring around everything
+    set well_inner [expr {[dict get $half_of n] + $clearance}]
+    lassign [tap_ring $well_inner [expr {$well_ring_bottom + $ring_width}] $well_ring_top $ring_width n] well_half
+    rect nwell [expr {-$well_half - $well_margin}] $well_bottom \
+        [expr {$well_half + $well_margin}] $well_top
+
+    set inner_half [expr {max($well_half + 2 * $well_margin, [dict get $half_of p] + $clearance)}]
+    foreach spine $drawn {
+        set inner_half [expr {max($inner_half, abs([lindex $spine 1]) + $spine_width / 2.0 + $clearance)}]
+    }
+    lassign [tap_ring $inner_half 0 $inner_top $ring_width p] outer_half
+
+    # Supply spines also join their rings
+    set pins {}
+    foreach spine $drawn {
+        lassign $spine net x
+        set x1 [expr {$x - $spine_width / 2.0}]
+        set x2 [expr {$x + $spine_width / 2.0}]
+        if {$net eq "vss"} {
+            ring_contact $x $ring_bottom 0
+        } elseif {$net eq "vdd"} {
+            ring_contact $x $well_ring_bottom [expr {$well_ring_bottom + $ring_width}]
+        }
+        if {$net in $bottom_pins} {
+            dict set pins $net [list $x1 $ring_bottom $x2 0 m3]
+        } elseif {$net in $top_pins} {
+            dict set pins $net [list $x1 $inner_top $x2 $ring_top m3]
+        }
+    }
+
+    write_block $cell $pins $port_order [expr {2 * $outer_half}] [expr {$ring_top - $ring_bottom}]
 }

@@ -14,12 +14,25 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 all: layout benches
 
 LAYOUT_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias pbuf_trim
+AMP_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias
+MACROS := pbuf_amp pbuf_amp_trimmed
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(MACROS:%=build/layout/%.gds) $(MACROS:%=build/layout/%.lef)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null && test -s $*.gds
+
+# The macros read their leaves' GDS from build/layout and write their LEF beside their GDS.
+$(MACROS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/pbuf_amp.tcl layout/common.tcl
+	mkdir -p build/layout && rm -f $@ build/layout/$*.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null && test -s $*.gds && test -s $*.lef
+
+build/layout/pbuf_amp.gds: $(AMP_CELLS:%=build/layout/%.gds)
+build/layout/pbuf_amp_trimmed.gds: $(AMP_CELLS:%=build/layout/%.gds) build/layout/pbuf_trim.gds
+
+$(MACROS:%=build/layout/%.lef): build/layout/%.lef: build/layout/%.gds
+	test -s $@
 
 # each bench once at typ, nominal devices, with its wall and CPU time
 benches:

@@ -5,14 +5,19 @@ source [file join [file dirname [info script]] common.tcl]
 if {![info exists macro]} {
     set macro pbuf_amp
 }
+set trimmed [expr {$macro eq "pbuf_amp_trimmed"}]
 
 # Lower row, left to right, on the lower channel. R180 turns pbuf_comp so
-# that out1 and out face the middle channel and its pins sit next to the core.
+# that out1 and out face the middle channel and its pins sit by the core.
+# FS turns pbuf_trim's drain and bias pins down to the lower channel.
 set lower {
     pbuf_ref  N
     pbuf_bias N
     pbuf_core N
     pbuf_comp R180
+}
+if {$trimmed} {
+    set lower [linsert $lower 0 pbuf_trim FS]
 }
 
 # Upper row on the middle channel, each over a lower block's centre or pin
@@ -22,18 +27,24 @@ set upper {
 }
 
 # Channel tracks in Metal4, bottom up. Nets in one slot share its height and
-# must not overlap along it. vss parts the signals from the bias lines.
+# must not overlap along it. A vss track runs from ring to ring.
 set channels {
     lower  {tail}
     middle {out {out1 vbn} {mirror_in run} vss vbn_casc vbp vbp_casc vbp_load run_n}
 }
+if {$trimmed} {
+    dict set channels lower {vss drain_p vss drain_n vss tail}
+}
+
+# Matched nets: their tracks span the same length
+set matched {drain_p drain_n}
 
 # The folding nodes rise from the core's pins to the fold's in Metal5 over
 # the core, each between two vss lines, so both see the same metal.
 set pair {pbuf_core pbuf_fold drain_p drain_n}
 
-# Metal1 substrate rings: strapped at both ends of a side to the vss ring or
-# to the middle channel's vss track
+# Metal1 substrate rings, strapped at both ends of a side to the vss ring
+# or to the middle channel's vss track
 set straps {
     pbuf_core   {bottom ring  top track}
     pbuf_comp   {bottom ring  top track}
@@ -41,8 +52,14 @@ set straps {
     pbuf_stage2 {bottom track top ring}
 }
 
-# Ports on Metal3 at the macro's edge, in the schematic's order
+# Ports on Metal3 at the macro's edge, in the schematic's order. A port
+# leaves through the edge that its block pin faces, or along its track.
 set ports {inp bottom  inn top  out right  vdd top  vss bottom  en top}
+if {$trimmed} {
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend ports trim$bit top
+    }
+}
 
 # out carries the kick, about 4 mA peak. At the kit's 2 mA/um on Metal3 to
 # Metal5 (DC average, technology LEF) that needs 2 um, so out and the
@@ -50,38 +67,38 @@ set ports {inp bottom  inn top  out right  vdd top  vss bottom  en top}
 set widths {out 4 vss 2 vdd 2}
 
 # Spacing
-set block_gap     1.0
-set track_width   1.0
-set track_space   0.8
-set track_margin  1.0
-set ring_width    2.0
-set ring_space    0.6
-set ring_clear    0.6
-set pin_depth     1.0
-set strap_width   2.0
-set strap_inset   3.0
-set shield_pitch  3.0
+set block_gap    1.0
+set track_width  1.0
+set track_space  0.8
+set track_margin 1.0
+set ring_width   2.0
+set ring_space   0.6
+set ring_clear   0.6
+set pin_depth    1.0
+set strap_width  2.0
+set strap_inset  3.0
+set shield_pitch 3.0
 
-# Placement transforms: orientation, then the child's point at the parent's
+# Orientations as matrices and as Magic's names
 set turns {N {1 0 0 1} R180 {-1 0 0 -1} FS {1 0 0 -1} FN {-1 0 0 1}}
 set magic_turn {N 0 R180 180 FS v FN h}
 
-proc transform {orient x y} {
+proc transform_box {orient dx dy box} {
     global turns
     lassign [dict get $turns $orient] a b c d
-    return [list [expr {$a * $x + $b * $y}] [expr {$c * $x + $d * $y}]]
-}
-
-proc transform_box {orient dx dy box} {
     lassign $box x1 y1 x2 y2
-    lassign [transform $orient $x1 $y1] ax ay
-    lassign [transform $orient $x2 $y2] bx by
-    return [list [expr {min($ax, $bx) + $dx}] [expr {min($ay, $by) + $dy}] \
-        [expr {max($ax, $bx) + $dx}] [expr {max($ay, $by) + $dy}]]
+    set xs [list [expr {$a * $x1 + $b * $y1}] [expr {$a * $x2 + $b * $y2}]]
+    set ys [list [expr {$c * $x1 + $d * $y1}] [expr {$c * $x2 + $d * $y2}]]
+    return [list [expr {[tcl::mathfunc::min {*}$xs] + $dx}] [expr {[tcl::mathfunc::min {*}$ys] + $dy}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $dx}] [expr {[tcl::mathfunc::max {*}$ys] + $dy}]]
 }
 
-# Box and labelled pins of a leaf read from its GDS, in its own coordinates.
-# setlabel lists a text and box for each label's instance, so names repeat.
+proc width {box} {expr {[lindex $box 2] - [lindex $box 0]}}
+proc centre {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
+
+# Box and labelled pins of a leaf as read from its GDS, in its own
+# coordinates. setlabel gives a text and a box for each label instance,
+# so names repeat there.
 proc leaf {cell} {
     load $cell
     select top cell
@@ -90,26 +107,21 @@ proc leaf {cell} {
     box values {*}$bounds
     select area labels
     set pins {}
-    set names {}
     foreach text [setlabel text] box [setlabel box] {
-        if {$text ni $names} {
-            lappend names $text
-            dict set pins $text [list {*}$box]
+        if {![dict exists $pins $text]} {
+            dict set pins $text $box
         }
     }
     set layers [setlabel layer]
     select clear
-    if {[llength $layers] != [llength $names]} {
-        error "$cell: [llength $names] labels but [llength $layers] layers"
+    if {[llength $layers] != [dict size $pins]} {
+        error "$cell: [dict size $pins] labels but [llength $layers] layers"
     }
-    foreach name $names layer $layers {
-        dict lappend pins $name $layer
+    foreach net [dict keys $pins] layer $layers {
+        dict lappend pins $net $layer
     }
     return [dict create box $bounds pins $pins]
 }
-
-proc width {box} {expr {[lindex $box 2] - [lindex $box 0]}}
-proc height {box} {expr {[lindex $box 3] - [lindex $box 1]}}
 
 # Leaves, unchanged, from their GDS
 gds readonly true
@@ -120,59 +132,46 @@ foreach cell $cells {
     dict set leaves $cell [leaf $cell]
 }
 
-# Lower row. Each block's local box is turned first, so x and y are those
-# of its placed lower left corner.
-set ring_inner [expr {2 * $ring_width + $ring_space + $ring_clear}]
-foreach {cell orient} $lower {
-    dict set orients $cell $orient
-    set turned [transform_box $orient 0 0 [dict get $leaves $cell box]]
-    dict set turned_box $cell $turned
+# Placed box and pins of a leaf at origin with its orientation
+proc place_leaf {cell orient origin} {
+    global leaves placed
+    lassign $origin dx dy
+    set pins {}
+    dict for {net pin} [dict get $leaves $cell pins] {
+        set layer [lindex $pin 4]
+        dict set pins $net [list {*}[transform_box $orient $dx $dy [lrange $pin 0 3]] $layer]
+    }
+    dict set placed $cell [dict create orient $orient origin $origin pins $pins \
+        box [transform_box $orient $dx $dy [dict get $leaves $cell box]]]
 }
 
 proc channel_height {slots} {
     global widths track_width track_space track_margin
     set height [expr {2 * $track_margin - $track_space}]
     foreach slot $slots {
-        set width 0
+        set slot_width 0
         foreach net $slot {
-            set width [expr {max($width, [dict exists $widths $net] ? [dict get $widths $net] : $track_width)}]
+            set slot_width [expr {max($slot_width, [dict exists $widths $net] ? [dict get $widths $net] : $track_width)}]
         }
-        set height [expr {$height + $width + $track_space}]
+        set height [expr {$height + $slot_width + $track_space}]
     }
     return $height
 }
 
+# Lower row
+set ring_inner [expr {2 * $ring_width + $ring_space + $ring_clear}]
 set lower_bottom [expr {$ring_inner + [channel_height [dict get $channels lower]]}]
 set x $ring_inner
 foreach {cell orient} $lower {
-    set turned [dict get $turned_box $cell]
-    dict set origin $cell [list [expr {$x - [lindex $turned 0]}] [expr {$lower_bottom - [lindex $turned 1]}]]
+    set turned [transform_box $orient 0 0 [dict get $leaves $cell box]]
+    place_leaf $cell $orient [list [expr {$x - [lindex $turned 0]}] [expr {$lower_bottom - [lindex $turned 1]}]]
     set x [expr {$x + [width $turned] + $block_gap}]
 }
-set inner_right [expr {$x - $block_gap}]
 
-# Placed box and pins
-proc place_leaf {cell} {
-    global leaves orients origin placed
-    set orient [dict get $orients $cell]
-    lassign [dict get $origin $cell] dx dy
-    set box [transform_box $orient $dx $dy [dict get $leaves $cell box]]
-    set pins {}
-    dict for {net pin} [dict get $leaves $cell pins] {
-        lassign $pin x1 y1 x2 y2 layer
-        dict set pins $net [list {*}[transform_box $orient $dx $dy [list $x1 $y1 $x2 $y2]] $layer]
-    }
-    dict set placed $cell [dict create box $box pins $pins]
-}
-
-foreach {cell orient} $lower {
-    place_leaf $cell
-}
-
-# Middle channel over the lower blocks that carry upper ones
+# Middle channel, over the lower blocks that carry upper ones
 set middle_bottom 0
 foreach {cell orient where} $upper {
-    lassign $where base
+    set base [lindex $where 0]
     set middle_bottom [expr {max($middle_bottom, [lindex [dict get $placed $base box] 3] + $block_gap)}]
 }
 set middle_top [expr {$middle_bottom + [channel_height [dict get $channels middle]]}]
@@ -180,50 +179,52 @@ set middle_top [expr {$middle_bottom + [channel_height [dict get $channels middl
 # Upper row
 foreach {cell orient where} $upper {
     lassign $where base anchor
-    dict set orients $cell $orient
     set turned [transform_box $orient 0 0 [dict get $leaves $cell box]]
-    set base_box [dict get $placed $base box]
     if {$anchor eq "centre"} {
-        set x [expr {([lindex $base_box 0] + [lindex $base_box 2]) / 2.0}]
-        set own [expr {([lindex $turned 0] + [lindex $turned 2]) / 2.0}]
+        set x [centre [dict get $placed $base box]]
+        set own [centre $turned]
     } else {
-        lassign [dict get $placed $base pins $anchor] x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        lassign [transform_box $orient 0 0 [lrange [dict get $leaves $cell pins $anchor] 0 3]] x1 y1 x2 y2
-        set own [expr {($x1 + $x2) / 2.0}]
+        set x [centre [dict get $placed $base pins $anchor]]
+        set own [centre [transform_box $orient 0 0 [lrange [dict get $leaves $cell pins $anchor] 0 3]]]
     }
-    dict set origin $cell [list [expr {$x - $own}] [expr {$middle_top - [lindex $turned 1]}]]
-    place_leaf $cell
+    place_leaf $cell $orient [list [expr {$x - $own}] [expr {$middle_top - [lindex $turned 1]}]]
 }
 
-# Macro outline: the ring around every block
+# Macro outline: the rings around every block
+set inner_right 0
 set inner_top 0
-set inner_left $ring_inner
 dict for {cell data} $placed {
     lassign [dict get $data box] x1 y1 x2 y2
-    set inner_top [expr {max($inner_top, $y2)}]
-    set inner_left [expr {min($inner_left, $x1)}]
+    if {$x1 < $ring_inner - 1e-6} {
+        error "$cell reaches past the lower row's left end"
+    }
     set inner_right [expr {max($inner_right, $x2)}]
+    set inner_top [expr {max($inner_top, $y2)}]
 }
-set shift [expr {$ring_inner - $inner_left}]
-set macro_width [expr {$inner_right + $shift + $ring_inner}]
+set macro_width [expr {$inner_right + $ring_inner}]
 set macro_height [expr {$inner_top + $ring_inner}]
-if {abs($shift) > 1e-6} {
-    error "an upper block reaches past the lower row's left end"
-}
 
 # Instances
 cellname create $macro
 load $macro
 box values 0 0 0 0
 dict for {cell data} $placed {
-    lassign [dict get $origin $cell] dx dy
-    getcell $cell [dict get $magic_turn [dict get $orients $cell]] child 0 0 parent [um $dx] [um $dy]
+    lassign [dict get $data origin] dx dy
+    getcell $cell [dict get $magic_turn [dict get $data orient]] child 0 0 parent [um $dx] [um $dy]
 }
 
-# Ring: vss outside, vdd inside, sides in Metal4 and Metal5 with Via4 at
-# the corners. Returns each side's box.
-proc ring {net offset} {
+# Via stack on a box from one metal up to another
+proc stack {box from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        rect m$level {*}$box
+        via via$level {*}$box
+    }
+    rect m$to {*}$box
+}
+
+# Rings: vss outside, vdd inside, the sides in Metal4 and Metal5 joined by
+# Via4 at the corners
+proc ring {offset} {
     global macro_width macro_height ring_width
     set x1 $offset
     set y1 $offset
@@ -238,57 +239,42 @@ proc ring {net offset} {
     rect m4 {*}[dict get $sides top]
     rect m5 {*}[dict get $sides left]
     rect m5 {*}[dict get $sides right]
-    foreach corner [list [list $x1 $y1] [list [expr {$x2 - $ring_width}] $y1] \
-        [list $x1 [expr {$y2 - $ring_width}]] [list [expr {$x2 - $ring_width}] [expr {$y2 - $ring_width}]]] {
-        lassign $corner cx cy
-        via via4 $cx $cy [expr {$cx + $ring_width}] [expr {$cy + $ring_width}]
+    foreach cx [list $x1 [expr {$x2 - $ring_width}]] {
+        foreach cy [list $y1 [expr {$y2 - $ring_width}]] {
+            via via4 $cx $cy [expr {$cx + $ring_width}] [expr {$cy + $ring_width}]
+        }
     }
     return $sides
 }
 
-dict set rings vss [ring vss 0]
-dict set rings vdd [ring vdd [expr {$ring_width + $ring_space}]]
+dict set rings vss [ring 0]
+dict set rings vdd [ring [expr {$ring_width + $ring_space}]]
 
-# Channel tracks: slot heights bottom up, then each net's extent
-proc track_levels {name bottom} {
-    global channels widths track_width track_space track_margin
+# Track heights: net, low, high for every track, bottom up
+set tracks {}
+foreach {name bottom} [list lower $ring_inner middle $middle_bottom] {
     set y [expr {$bottom + $track_margin}]
-    set levels {}
     foreach slot [dict get $channels $name] {
         set slot_width 0
         foreach net $slot {
             set net_width [expr {[dict exists $widths $net] ? [dict get $widths $net] : $track_width}]
             set slot_width [expr {max($slot_width, $net_width)}]
-            dict set levels $net [list $y [expr {$y + $net_width}]]
+            lappend tracks [list $net $y [expr {$y + $net_width}]]
         }
         set y [expr {$y + $slot_width + $track_space}]
     }
-    return $levels
 }
 
-set levels [dict merge [track_levels lower $ring_inner] [track_levels middle $middle_bottom]]
-
-# Via stack on a box from one metal up to another
-proc stack {box from to} {
-    lassign $box x1 y1 x2 y2
-    for {set level $from} {$level < $to} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-        via via$level $x1 $y1 $x2 $y2
+proc level {net} {
+    global tracks
+    set found [lsearch -all -inline -index 0 $tracks $net]
+    if {[llength $found] != 1} {
+        error "$net has [llength $found] tracks"
     }
-    rect m$to $x1 $y1 $x2 $y2
+    return [lrange [lindex $found 0] 1 2]
 }
 
-set extent {}
-set joins {}
-foreach {cell data} $placed {
-    dict for {net pin} [dict get $data pins] {
-        if {[dict exists $levels $net] && $net ni {vss vdd}} {
-            lappend joins $cell $net $pin
-        }
-    }
-}
-
-# Which edge a pin sits on
+# The edge of its block that a pin sits on
 proc edge {cell pin} {
     global placed
     lassign [dict get $placed $cell box] bx1 by1 bx2 by2
@@ -296,63 +282,88 @@ proc edge {cell pin} {
     return [expr {$y1 - $by1 < $by2 - $y2 ? "bottom" : "top"}]
 }
 
-foreach {cell net pin} $joins {
-    lassign $pin x1 y1 x2 y2
-    lassign [dict get $levels $net] low high
-    set side [edge $cell $pin]
-    if {$side eq "bottom" && $high <= $y1} {
-        rect m3 $x1 $low $x2 $y2
-        via via3 $x1 $low $x2 $high
-    } elseif {$side eq "top" && $low >= $y2} {
-        rect m3 $x1 $y1 $x2 $high
-        via via3 $x1 $low $x2 $high
-    } else {
-        stack [list $x1 $y1 $x2 $y2] 3 5
-        rect m5 $x1 [expr {min($y1, $low)}] $x2 [expr {max($y2, $high)}]
-        via via4 $x1 $low $x2 $high
-    }
-    if {[dict exists $extent $net]} {
-        lassign [dict get $extent $net] left right
-        dict set extent $net [list [expr {min($left, $x1)}] [expr {max($right, $x2)}]]
-    } else {
+# Pins to tracks. A pin takes a Metal3 stub out of its edge where the track
+# lies that way, else a Metal5 riser straight over its own block.
+set extent {}
+dict for {cell data} $placed {
+    dict for {net pin} [dict get $data pins] {
+        if {$net eq "vss" || [lsearch -index 0 $tracks $net] < 0} continue
+        lassign $pin x1 y1 x2 y2
+        lassign [level $net] low high
+        set side [edge $cell $pin]
+        if {$side eq "bottom" && $high <= $y1} {
+            rect m3 $x1 $low $x2 $y2
+            via via3 $x1 $low $x2 $high
+        } elseif {$side eq "top" && $low >= $y2} {
+            rect m3 $x1 $y1 $x2 $high
+            via via3 $x1 $low $x2 $high
+        } else {
+            stack [list $x1 $y1 $x2 $y2] 3 5
+            rect m5 $x1 [expr {min($y1, $low)}] $x2 [expr {max($y2, $high)}]
+            via via4 $x1 $low $x2 $high
+        }
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] left right
+            set x1 [expr {min($left, $x1)}]
+            set x2 [expr {max($right, $x2)}]
+        }
         dict set extent $net [list $x1 $x2]
     }
 }
 
-# Ports on a side leave along their track
-set pins {}
-foreach {net side} $ports {
-    if {$side in {left right} && [dict exists $extent $net]} {
-        lassign [dict get $extent $net] left right
-        lassign [dict get $levels $net] low high
-        if {$side eq "right"} {
-            dict set extent $net [list $left $macro_width]
-            set pin_box [list [expr {$macro_width - $pin_depth}] $low $macro_width $high]
-        } else {
-            dict set extent $net [list 0 $right]
-            set pin_box [list 0 $low $pin_depth $high]
-        }
-        rect m3 {*}$pin_box
-        via via3 {*}$pin_box
-        dict set pins $net [list {*}$pin_box m3]
+# Matched nets span the union of their extents
+set left 1e9
+set right -1e9
+foreach net $matched {
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] x1 x2
+        set left [expr {min($left, $x1)}]
+        set right [expr {max($right, $x2)}]
+    }
+}
+foreach net $matched {
+    if {[dict exists $extent $net]} {
+        dict set extent $net [list $left $right]
     }
 }
 
-# The vss track runs from ring to ring
-dict set extent vss [list 0 $macro_width]
-foreach side {left right} {
-    lassign [dict get $rings vss $side] x1 y1 x2 y2
-    lassign [dict get $levels vss] low high
-    via via4 $x1 $low $x2 $high
+# Ports along a track reach the side with a Metal3 pin clear of the via
+set pins {}
+foreach {net side} $ports {
+    if {$side ni {left right} || ![dict exists $extent $net]} continue
+    lassign [dict get $extent $net] x1 x2
+    lassign [level $net] low high
+    if {$side eq "right"} {
+        dict set extent $net [list $x1 [expr {$macro_width - $pin_depth}]]
+        set cut [list [expr {$macro_width - 2 * $pin_depth}] $low [expr {$macro_width - $pin_depth}] $high]
+        set pin [list [expr {$macro_width - $pin_depth}] $low $macro_width $high]
+    } else {
+        dict set extent $net [list $pin_depth $x2]
+        set cut [list $pin_depth $low [expr {2 * $pin_depth}] $high]
+        set pin [list 0 $low $pin_depth $high]
+    }
+    via via3 {*}$cut
+    rect m3 [expr {min([lindex $cut 0], [lindex $pin 0])}] $low [expr {max([lindex $cut 2], [lindex $pin 2])}] $high
+    dict set pins $net [list {*}$pin m3]
 }
 
-dict for {net span} $extent {
-    lassign $span left right
-    lassign [dict get $levels $net] low high
-    rect m4 $left $low $right $high
+# Track metal
+foreach track $tracks {
+    lassign $track net low high
+    if {$net eq "vss"} {
+        rect m4 0 $low $macro_width $high
+        foreach side {left right} {
+            lassign [dict get $rings vss $side] x1 y1 x2 y2
+            via via4 $x1 $low $x2 $high
+        }
+    } elseif {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] x1 x2
+        rect m4 $x1 $low $x2 $high
+    }
 }
 
-# Folding nodes and their vss lines over the core
+# Folding nodes and their vss lines over the core. Each riser turns onto
+# the fold's pin in Metal4 inside the fold's edge.
 lassign $pair from to
 set shields {}
 foreach net [lrange $pair 2 end] {
@@ -363,9 +374,8 @@ foreach net [lrange $pair 2 end] {
     stack [list $tx1 $ty1 $tx2 $ty2] 3 4
     rect m4 [expr {min($x1, $tx1)}] $ty1 [expr {max($x2, $tx2)}] $ty2
     via via4 $x1 $ty1 $x2 $ty2
-    set middle [expr {($x1 + $x2) / 2.0}]
     foreach offset [list -$shield_pitch $shield_pitch] {
-        set shield [expr {$middle + $offset}]
+        set shield [expr {($x1 + $x2) / 2.0 + $offset}]
         if {[lsearch -real $shields $shield] < 0} {
             lappend shields $shield
         }
@@ -373,13 +383,15 @@ foreach net [lrange $pair 2 end] {
 }
 set shield_top [lindex [dict get $placed $to box] 1]
 lassign [dict get $rings vss bottom] rx1 ry1 rx2 ry2
-lassign [dict get $levels vss] low high
 foreach shield $shields {
     set x1 [expr {$shield - $track_width / 2.0}]
     set x2 [expr {$shield + $track_width / 2.0}]
     rect m5 $x1 $ry1 $x2 $shield_top
     via via4 $x1 $ry1 $x2 $ry2
-    via via4 $x1 $low $x2 $high
+    foreach track [lsearch -all -inline -index 0 $tracks vss] {
+        lassign $track net low high
+        via via4 $x1 $low $x2 $high
+    }
 }
 
 # Supply pins in Metal3 run straight out to their own ring
@@ -389,24 +401,27 @@ dict for {cell data} $placed {
         if {$net ni {vdd vss} || $layer ne "metal3"} continue
         set side [edge $cell $pin]
         lassign [dict get $rings $net $side] rx1 ry1 rx2 ry2
-        if {$side eq "bottom"} {
-            rect m3 $x1 $ry1 $x2 $y2
-        } else {
-            rect m3 $x1 $y1 $x2 $ry2
-        }
+        rect m3 $x1 [expr {min($y1, $ry1)}] $x2 [expr {max($y2, $ry2)}]
         via via3 $x1 $ry1 $x2 $ry2
     }
 }
 
 # Metal1 rings: a strap at each end of a side, with a via stack up to the
 # vss track or the vss ring
+set middle_vss {}
+foreach track [lsearch -all -inline -index 0 $tracks vss] {
+    lassign $track net low high
+    if {$low > $middle_bottom} {
+        set middle_vss [list $low $high]
+    }
+}
 dict for {cell sides} $straps {
     lassign [dict get $placed $cell box] bx1 by1 bx2 by2
     dict for {side target} $sides {
         if {$target eq "ring"} {
             lassign [dict get $rings vss $side] rx1 low rx2 high
         } else {
-            lassign [dict get $levels vss] low high
+            lassign $middle_vss low high
         }
         set edge [expr {$side eq "bottom" ? $by1 + 0.5 : $by2 - 0.5}]
         foreach x [list [expr {$bx1 + $strap_inset}] [expr {$bx2 - $strap_inset - $strap_width}]] {
@@ -417,10 +432,9 @@ dict for {cell sides} $straps {
     }
 }
 
-# Ports that leave a block straight through an edge
+# Ports that leave a block pin straight through the edge it faces
 foreach {net side} $ports {
-    if {[dict exists $pins $net] || $side ni {top bottom}} continue
-    if {$net in {vdd vss}} continue
+    if {[dict exists $pins $net] || $side ni {top bottom} || $net in {vdd vss}} continue
     dict for {cell data} $placed {
         if {![dict exists $data pins $net]} continue
         set pin [dict get $data pins $net]
@@ -436,36 +450,37 @@ foreach {net side} $ports {
     }
 }
 
-# Supply ports: vdd over stage2's own strap, vss below the core's
+# Supply ports: vdd straight over stage2's own strap, so the kick's
+# current takes the shortest way, and vss beside the core's strap
 lassign [dict get $placed pbuf_stage2 pins vdd] x1 y1 x2 y2
 lassign [dict get $rings vdd top] rx1 ry1 rx2 ry2
 rect m3 $x1 $ry1 $x2 $macro_height
 via via3 $x1 $ry1 $x2 $ry2
 dict set pins vdd [list $x1 [expr {$macro_height - $pin_depth}] $x2 $macro_height m3]
 
-lassign [dict get $placed pbuf_core box] bx1
-set x1 [expr {$bx1 + $strap_inset}]
+set x1 [expr {[lindex [dict get $placed pbuf_core box] 0] + 2 * $strap_inset + $strap_width}]
 set x2 [expr {$x1 + $strap_width}]
 lassign [dict get $rings vss bottom] rx1 ry1 rx2 ry2
-rect m3 $x1 $ry1 $x2 $ry2
-via via3 $x1 $ry1 $x2 $ry2
+rect m3 $x1 0 $x2 $ry2
+via via3 $x1 $pin_depth $x2 $ry2
 dict set pins vss [list $x1 0 $x2 $pin_depth m3]
 
 # One thick-oxide region over the whole macro, so that the blocks' own
 # regions merge instead of facing each other across the gaps
 property MASKHINTS_THKOX [format "0 0 %.3f %.3f" $macro_width $macro_height]
 
-set port_order [lmap {net side} $ports {set net}]
-foreach net $port_order {
-    if {![dict exists $pins $net]} {
+set port_order {}
+foreach {net side} $ports {
+    if {[dict exists $pins $net]} {
+        lappend port_order $net
+    } else {
         puts "$macro: no pin for $net"
     }
 }
-label_ports [dict filter $pins script {net pin} {expr {$net in $port_order}}] \
-    [lmap net $port_order {expr {[dict exists $pins $net] ? $net : [continue]}}]
+label_ports $pins $port_order
 
 puts [format "%s size: %.2f x %.2f um, %.0f um2" $macro $macro_width $macro_height \
     [expr {$macro_width * $macro_height}]]
 gds write $macro.gds
-lef write $macro.lef
+lef write $macro.lef -hide
 quit -noprompt

@@ -30,7 +30,7 @@ set upper {
 # must not overlap along it. A vss track runs from ring to ring.
 set channels {
     lower  {tail}
-    middle {out {out1 vbn} {mirror_in run} vss vbn_casc vbp vbp_casc vbp_load run_n}
+    middle {out {out1 vbn} {mirror_in run} vss vbn_casc vbp vbp_casc vbp_load run_n drain_p drain_n}
 }
 if {$trimmed} {
     dict set channels lower {vss drain_p vss drain_n vss tail}
@@ -39,9 +39,13 @@ if {$trimmed} {
 # Matched nets: their tracks span the same length
 set matched {drain_p drain_n}
 
-# The folding nodes rise from the core's pins to the fold's in Metal5 over
-# the core, each between two vss lines, so both see the same metal.
-set pair {pbuf_core pbuf_fold drain_p drain_n}
+# The folding nodes: each rises in Metal5 from a core pin straight over the
+# core to its own middle track, and drops to a fold pin in Metal3. vss lines
+# run beside and between the risers, so both see the same metal.
+set pair {
+    drain_p {pbuf_core drain_p pbuf_fold drain_p}
+    drain_n {pbuf_core drain_n pbuf_fold drain_n}
+}
 
 # Metal1 substrate rings, strapped at both ends of a side to the vss ring
 # or to the middle channel's vss track
@@ -250,7 +254,7 @@ proc ring {offset} {
 dict set rings vss [ring 0]
 dict set rings vdd [ring [expr {$ring_width + $ring_space}]]
 
-# Track heights: net, low, high for every track, bottom up
+# Track heights: channel, net, low and high for every track, bottom up
 set tracks {}
 foreach {name bottom} [list lower $ring_inner middle $middle_bottom] {
     set y [expr {$bottom + $track_margin}]
@@ -259,20 +263,25 @@ foreach {name bottom} [list lower $ring_inner middle $middle_bottom] {
         foreach net $slot {
             set net_width [expr {[dict exists $widths $net] ? [dict get $widths $net] : $track_width}]
             set slot_width [expr {max($slot_width, $net_width)}]
-            lappend tracks [list $net $y [expr {$y + $net_width}]]
+            lappend tracks [list $name $net $y [expr {$y + $net_width}]]
         }
         set y [expr {$y + $slot_width + $track_space}]
     }
 }
 
-proc level {net} {
+proc level {channel net} {
     global tracks
-    set found [lsearch -all -inline -index 0 $tracks $net]
-    if {[llength $found] != 1} {
-        error "$net has [llength $found] tracks"
+    foreach track $tracks {
+        lassign $track name track_net low high
+        if {$name eq $channel && $track_net eq $net} {
+            return [list $low $high]
+        }
     }
-    return [lrange [lindex $found 0] 1 2]
+    error "no $net track in the $channel channel"
 }
+
+# The pair's tracks are its own, so no pin joins them by name
+set own_tracks [lmap {net route} $pair {set net}]
 
 # The edge of its block that a pin sits on
 proc edge {cell pin} {
@@ -287,9 +296,20 @@ proc edge {cell pin} {
 set extent {}
 dict for {cell data} $placed {
     dict for {net pin} [dict get $data pins] {
-        if {$net eq "vss" || [lsearch -index 0 $tracks $net] < 0} continue
+        set found {}
+        foreach track $tracks {
+            lassign $track channel track_net
+            if {$track_net eq $net && $net ne "vss" && !($channel eq "middle" && $net in $own_tracks)} {
+                lappend found $channel
+            }
+        }
+        if {[llength $found] == 0} continue
+        if {[llength $found] > 1} {
+            error "$cell $net: tracks in [join $found { and }]"
+        }
+        set channel [lindex $found 0]
         lassign $pin x1 y1 x2 y2
-        lassign [level $net] low high
+        lassign [level $channel $net] low high
         set side [edge $cell $pin]
         if {$side eq "bottom" && $high <= $y1} {
             rect m3 $x1 $low $x2 $y2
@@ -302,43 +322,41 @@ dict for {cell data} $placed {
             rect m5 $x1 [expr {min($y1, $low)}] $x2 [expr {max($y2, $high)}]
             via via4 $x1 $low $x2 $high
         }
-        if {[dict exists $extent $net]} {
-            lassign [dict get $extent $net] left right
+        set key [list $channel $net]
+        if {[dict exists $extent $key]} {
+            lassign [dict get $extent $key] left right
             set x1 [expr {min($left, $x1)}]
             set x2 [expr {max($right, $x2)}]
         }
-        dict set extent $net [list $x1 $x2]
+        dict set extent $key [list $x1 $x2]
     }
 }
 
-# Matched nets span the union of their extents
-set left 1e9
-set right -1e9
-foreach net $matched {
-    if {[dict exists $extent $net]} {
-        lassign [dict get $extent $net] x1 x2
-        set left [expr {min($left, $x1)}]
-        set right [expr {max($right, $x2)}]
-    }
-}
-foreach net $matched {
-    if {[dict exists $extent $net]} {
-        dict set extent $net [list $left $right]
+# Matched nets span the union of their extents in each channel
+foreach channel [dict keys $channels] {
+    set keys [lmap net $matched {expr {[dict exists $extent [list $channel $net]] ? [list $channel $net] : [continue]}}]
+    if {[llength $keys] == 0} continue
+    set spans [lmap key $keys {dict get $extent $key}]
+    set left [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
+    set right [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    foreach key $keys {
+        dict set extent $key [list $left $right]
     }
 }
 
 # Ports along a track reach the side with a Metal3 pin clear of the via
 set pins {}
 foreach {net side} $ports {
-    if {$side ni {left right} || ![dict exists $extent $net]} continue
-    lassign [dict get $extent $net] x1 x2
-    lassign [level $net] low high
+    if {$side ni {left right} || ![dict exists $extent [list middle $net]]} continue
+    set key [list middle $net]
+    lassign [dict get $extent $key] x1 x2
+    lassign [level middle $net] low high
     if {$side eq "right"} {
-        dict set extent $net [list $x1 [expr {$macro_width - $pin_depth}]]
+        dict set extent $key [list $x1 [expr {$macro_width - $pin_depth}]]
         set cut [list [expr {$macro_width - 2 * $pin_depth}] $low [expr {$macro_width - $pin_depth}] $high]
         set pin [list [expr {$macro_width - $pin_depth}] $low $macro_width $high]
     } else {
-        dict set extent $net [list $pin_depth $x2]
+        dict set extent $key [list $pin_depth $x2]
         set cut [list $pin_depth $low [expr {2 * $pin_depth}] $high]
         set pin [list 0 $low $pin_depth $high]
     }
@@ -349,47 +367,49 @@ foreach {net side} $ports {
 
 # Track metal
 foreach track $tracks {
-    lassign $track net low high
+    lassign $track channel net low high
     if {$net eq "vss"} {
         rect m4 0 $low $macro_width $high
         foreach side {left right} {
             lassign [dict get $rings vss $side] x1 y1 x2 y2
             via via4 $x1 $low $x2 $high
         }
-    } elseif {[dict exists $extent $net]} {
-        lassign [dict get $extent $net] x1 x2
+    } elseif {[dict exists $extent [list $channel $net]]} {
+        lassign [dict get $extent [list $channel $net]] x1 x2
         rect m4 $x1 $low $x2 $high
     }
 }
 
-# Folding nodes and their vss lines over the core. Each riser turns onto
-# the fold's pin in Metal4 inside the fold's edge.
-lassign $pair from to
+# Folding nodes and their vss lines over the core
 set shields {}
-foreach net [lrange $pair 2 end] {
-    lassign [dict get $placed $from pins $net] x1 y1 x2 y2
-    lassign [dict get $placed $to pins $net] tx1 ty1 tx2 ty2
+set shield_top 0
+foreach {net route} $pair {
+    lassign $route from from_pin to to_pin
+    lassign [dict get $placed $from pins $from_pin] x1 y1 x2 y2
+    lassign [dict get $placed $to pins $to_pin] tx1 ty1 tx2 ty2
+    lassign [level middle $net] low high
     stack [list $x1 $y1 $x2 $y2] 3 5
-    rect m5 $x1 $y1 $x2 $ty2
-    stack [list $tx1 $ty1 $tx2 $ty2] 3 4
-    rect m4 [expr {min($x1, $tx1)}] $ty1 [expr {max($x2, $tx2)}] $ty2
-    via via4 $x1 $ty1 $x2 $ty2
+    rect m5 $x1 $y1 $x2 $high
+    via via4 $x1 $low $x2 $high
+    rect m4 [expr {min($x1, $tx1)}] $low [expr {max($x2, $tx2)}] $high
+    rect m3 $tx1 $low $tx2 $ty2
+    via via3 $tx1 $low $tx2 $high
     foreach offset [list -$shield_pitch $shield_pitch] {
         set shield [expr {($x1 + $x2) / 2.0 + $offset}]
         if {[lsearch -real $shields $shield] < 0} {
             lappend shields $shield
         }
     }
+    set shield_top [expr {max($shield_top, $ty1)}]
 }
-set shield_top [lindex [dict get $placed $to box] 1]
 lassign [dict get $rings vss bottom] rx1 ry1 rx2 ry2
 foreach shield $shields {
     set x1 [expr {$shield - $track_width / 2.0}]
     set x2 [expr {$shield + $track_width / 2.0}]
     rect m5 $x1 $ry1 $x2 $shield_top
     via via4 $x1 $ry1 $x2 $ry2
-    foreach track [lsearch -all -inline -index 0 $tracks vss] {
-        lassign $track net low high
+    foreach track [lsearch -all -inline -index 1 $tracks vss] {
+        lassign $track channel net low high
         via via4 $x1 $low $x2 $high
     }
 }
@@ -408,13 +428,7 @@ dict for {cell data} $placed {
 
 # Metal1 rings: a strap at each end of a side, with a via stack up to the
 # vss track or the vss ring
-set middle_vss {}
-foreach track [lsearch -all -inline -index 0 $tracks vss] {
-    lassign $track net low high
-    if {$low > $middle_bottom} {
-        set middle_vss [list $low $high]
-    }
-}
+set middle_vss [level middle vss]
 dict for {cell sides} $straps {
     lassign [dict get $placed $cell box] bx1 by1 bx2 by2
     dict for {side target} $sides {

@@ -122,6 +122,11 @@ proc open_mixed_block {cell nmos_sizes pmos_sizes} {
 proc place_device {size x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell unit_$size child 0 0
+    return [device_geometry $size $x $y]
+}
+
+# Stripes and levels of a device centred at (x, y), as place_device returns them
+proc device_geometry {size x y} {
     set s [shape $size]
     set left [expr {$x - [dict get $s nf] * [dict get $s pitch] / 2.0}]
     set stripes {}
@@ -674,9 +679,11 @@ proc mark_resistors {cell markers} {
 
 # Blocks of placed rows with routing bands, and the pin buffer
 
-# Routing pitch: Metal2 tracks and Metal3 spines
-set track_width 0.5
-set track_pitch 0.9
+# Routing pitch: Metal2 tracks and Metal3 spines, and the gap between two
+# tracks that share a level
+set track_width 0.4
+set track_pitch 0.7
+set track_gap 0.5
 set spine_width 0.5
 set spine_pitch 1.0
 set drop_half 0.16
@@ -768,10 +775,12 @@ proc stripe_nets {items well} {
     return $nets
 }
 
+
 # Place one row, centred, with its bottom at the given y. Source and drain
 # stripes drop to a band below the row and gates rise to a band above it.
-# Returns the row's top, its half width and its drops as {net x y direction}.
-proc place_row {items bottom well} {
+# With paint 0 nothing is drawn. Returns the row's top, its half width and
+# its drops as {net x y direction}.
+proc place_row {items bottom well {paint 1}} {
     global unit_of unit_gap stripe_half bar_half dummy_size row_items
 
     set total [expr {([llength $items] - 1) * $unit_gap}]
@@ -791,22 +800,30 @@ proc place_row {items bottom well} {
         set middle [expr {$x + $width / 2.0}]
 
         if {$item eq "tap"} {
-            tap $x $bottom [expr {$x + $width}] [expr {$bottom + $height}] $well
+            if {$paint} {
+                tap $x $bottom [expr {$x + $width}] [expr {$bottom + $height}] $well
+            }
             lappend drops [list $supply $middle [expr {$bottom + 0.3}] down]
 
         } elseif {[dict exists $row_items $item]} {
-            lappend drops {*}[{*}[dict get $row_items $item] place $x $center]
+            lappend drops {*}[{*}[dict get $row_items $item] [expr {$paint ? "place" : "drops"}] $x $center]
 
         } else {
             set size [expr {$item eq "dummy" ? $dummy_size : [dict get $unit_of $item size]}]
-            lassign [place_device $size $middle $center] stripes stripe_low stripe_high bar
+            if {$paint} {
+                lassign [place_device $size $middle $center] stripes stripe_low stripe_high bar
+            } else {
+                lassign [device_geometry $size $middle $center] stripes stripe_low stripe_high bar
+            }
 
             # Dummies have every terminal on the supply
             if {$item eq "dummy"} {
-                rect m1 [expr {[lindex $stripes 0] - $stripe_half}] [expr {$bar - $bar_half}] \
-                    [expr {[lindex $stripes end] + $stripe_half}] [expr {$bar + $bar_half}]
-                foreach sx $stripes {
-                    rect m1 [expr {$sx - $stripe_half}] $stripe_high [expr {$sx + $stripe_half}] $bar
+                if {$paint} {
+                    rect m1 [expr {[lindex $stripes 0] - $stripe_half}] [expr {$bar - $bar_half}] \
+                        [expr {[lindex $stripes end] + $stripe_half}] [expr {$bar + $bar_half}]
+                    foreach sx $stripes {
+                        rect m1 [expr {$sx - $stripe_half}] $stripe_high [expr {$sx + $stripe_half}] $bar
+                    }
                 }
                 lappend drops [list $supply [lindex $stripes 0] $stripe_high down]
             } else {
@@ -825,29 +842,121 @@ proc place_row {items bottom well} {
     return [list [expr {$bottom + $height}] [expr {$total / 2.0}] $drops]
 }
 
-# One Metal2 track for each net of a band, from its bottom upwards. Returns the band's
-# top and its tracks as {net low high left right}.
-proc band_tracks {drops direction bottom} {
-    global track_width track_pitch
-    set nets {}
+# Each net's x span over its drops of one direction, in order of first use
+proc drop_spans {drops direction} {
+    set spans {}
     foreach drop $drops {
         lassign $drop net x y way
         if {$way ne $direction} continue
-        if {[dict exists $nets $net]} {
-            lassign [dict get $nets $net] left right
-            dict set nets $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-        } else {
-            dict set nets $net [list $x $x]
+        set left [expr {$x - 0.3}]
+        set right [expr {$x + 0.3}]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] old_left old_right
+            set left [expr {min($left, $old_left)}]
+            set right [expr {max($right, $old_right)}]
+        }
+        dict set spans $net [list $left $right]
+    }
+    return $spans
+}
+
+# Metal3 spines for nets that span several bands or reach the edge, placed by
+# band number before any band has a height. reach_of gives the other places a
+# net must reach, in the same numbers (-1 below the first band). Each spine goes
+# as near the middle of its net's spans as the spines already placed let it, and
+# two spines share an x only with a band between them.
+# Returns a dict of net to {x low high}, low and high in band numbers.
+proc place_spines {spans_of reach_of} {
+    global spine_pitch
+    set bands_of {}
+    set middles_of {}
+    dict for {band spans} $spans_of {
+        dict for {net span} $spans {
+            lassign $span left right
+            dict lappend bands_of $net $band
+            dict lappend middles_of $net [expr {($left + $right) / 2.0}]
         }
     }
-    set tracks {}
-    set y $bottom
-    dict for {net span} $nets {
-        lassign $span left right
-        lappend tracks [list $net $y [expr {$y + $track_width}] [expr {$left - 0.3}] [expr {$right + 0.3}]]
-        set y [expr {$y + $track_pitch}]
+    set wanted {}
+    dict for {net bands} $bands_of {
+        if {[llength $bands] < 2 && ![dict exists $reach_of $net]} continue
+        set reached $bands
+        if {[dict exists $reach_of $net]} {
+            lappend reached {*}[dict get $reach_of $net]
+        }
+        set low [tcl::mathfunc::min {*}$reached]
+        set high [tcl::mathfunc::max {*}$reached]
+        set middles [dict get $middles_of $net]
+        set preferred [expr {[tcl::mathop::+ {*}$middles] / double([llength $middles])}]
+        lappend wanted [list $net $preferred $low $high [expr {$high - $low}]]
     }
-    return [list [expr {$y - $track_pitch + $track_width}] $tracks]
+
+    # Longest first
+    set spines {}
+    foreach want [lsort -real -decreasing -index 4 $wanted] {
+        lassign $want net preferred low high
+        set preferred [expr {round($preferred / $spine_pitch) * $spine_pitch}]
+        for {set step 0} {1} {incr step} {
+            set x [expr {$preferred + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $spine_pitch}]
+            set free 1
+            dict for {other spine} $spines {
+                lassign $spine other_x other_low other_high
+                if {abs($other_x - $x) < $spine_pitch - 0.01 && $other_low <= $high + 1 && $low <= $other_high + 1} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        dict set spines $net [list $x $low $high]
+    }
+    return $spines
+}
+
+# Levels of one band. Each net's span is stretched to its spine, and nets
+# whose spans keep track_gap apart share a level, filled from the left.
+# Returns the level count and the tracks as {net level left right}.
+proc pack_band {spans spines} {
+    global spine_width track_gap
+    set half [expr {$spine_width / 2.0}]
+    set stretched {}
+    dict for {net span} $spans {
+        lassign $span left right
+        if {[dict exists $spines $net]} {
+            set x [lindex [dict get $spines $net] 0]
+            set left [expr {min($left, $x - $half)}]
+            set right [expr {max($right, $x + $half)}]
+        }
+        lappend stretched [list $net $left $right]
+    }
+    set ends {}
+    set tracks {}
+    foreach entry [lsort -real -index 1 $stretched] {
+        lassign $entry net left right
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] + $track_gap > $left} {
+            incr level
+        }
+        if {$level == [llength $ends]} {
+            lappend ends $right
+        } else {
+            lset ends $level $right
+        }
+        lappend tracks [list $net $level $left $right]
+    }
+    return [list [llength $ends] $tracks]
+}
+
+# A packed band's tracks from its bottom up, as {net low high left right}
+proc band_tracks {levels bottom} {
+    global track_width track_pitch
+    set tracks {}
+    foreach track $levels {
+        lassign $track net level left right
+        set low [expr {$bottom + $level * $track_pitch}]
+        lappend tracks [list $net $low [expr {$low + $track_width}] $left $right]
+    }
+    return $tracks
 }
 
 # Metal1 from every drop to its net's track, with a via
@@ -869,60 +978,8 @@ proc connect_drops {drops direction tracks} {
     }
 }
 
-# Metal3 spines for nets that span several bands or reach the edge. Each spine
-# goes as near the middle of its net's tracks as the spines already placed let
-# it. Returns the spines as {net x low high}.
-proc place_spines {tracks reach_of} {
-    global spine_pitch
-    set spans {}
-    foreach track $tracks {
-        lassign $track net low high left right
-        dict lappend spans $net [list $low $high [expr {($left + $right) / 2.0}]]
-    }
-    set wanted {}
-    dict for {net list} $spans {
-        if {[llength $list] < 2 && ![dict exists $reach_of $net]} continue
-        set low 1e9
-        set high -1e9
-        set sum 0
-        foreach span $list {
-            lassign $span track_low track_high middle
-            set low [expr {min($low, $track_low)}]
-            set high [expr {max($high, $track_high)}]
-            set sum [expr {$sum + $middle}]
-        }
-        if {[dict exists $reach_of $net]} {
-            foreach y [dict get $reach_of $net] {
-                set low [expr {min($low, $y)}]
-                set high [expr {max($high, $y)}]
-            }
-        }
-        lappend wanted [list $net [expr {$sum / [llength $list]}] $low $high [expr {$high - $low}]]
-    }
-
-    # Longest first
-    set spines {}
-    foreach want [lsort -real -decreasing -index 4 $wanted] {
-        lassign $want net preferred low high
-        set preferred [expr {round($preferred / $spine_pitch) * $spine_pitch}]
-        for {set step 0} {1} {incr step} {
-            set x [expr {$preferred + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $spine_pitch}]
-            set free 1
-            foreach spine $spines {
-                lassign $spine - other_x other_low other_high
-                if {abs($other_x - $x) < $spine_pitch - 0.01 && $other_low < $high + 0.5 && $low < $other_high + 0.5} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} break
-        }
-        lappend spines [list $net $x $low $high]
-    }
-    return $spines
-}
-
-# Draw tracks out to their spines and the spines with their vias
+# Draw tracks out to their spines and the spines with their vias. Spines are
+# given as {net x low high}.
 proc draw_routes {tracks spines} {
     global spine_width
     set half [expr {$spine_width / 2.0}]
@@ -959,15 +1016,47 @@ proc ring_contact {x low high} {
 # and the first well row's stripe band, and a substrate ring goes around all.
 # Spines carry the pins to the ring's outer edge. Writes the block's GDS.
 proc draw_rows {cell rows bottom_pins top_pins port_order} {
-    global clearance well_margin ring_width track_pitch track_width spine_width
+    global clearance well_margin ring_width track_pitch spine_width
     cellname create ${cell}_placed
     load ${cell}_placed
     box values 0 0 0 0
 
+    # Bands, numbered bottom up: each row's stripe band, then its gate band
+    set spans_of {}
+    set band 0
+    set previous p
+    foreach row $rows {
+        lassign $row well items
+        if {$well ne $previous} {
+            set well_band [expr {$band - 0.5}]
+            set previous $well
+        }
+        lassign [place_row $items 0 $well 0] - - drops
+        dict set spans_of $band [drop_spans $drops down]
+        dict set spans_of [expr {$band + 1}] [drop_spans $drops up]
+        incr band 2
+    }
+
+    # Spines first, so that each band packs its tracks stretched to them
+    set reach_of {}
+    foreach net $bottom_pins {
+        dict lappend reach_of $net -1
+    }
+    foreach net $top_pins {
+        dict lappend reach_of $net $band
+    }
+    dict lappend reach_of vdd $well_band
+    set spines [place_spines $spans_of $reach_of]
+    dict for {index spans} $spans_of {
+        dict set packed $index [pack_band $spans $spines]
+    }
+
+    # Rows and their bands, bottom up
     set y $clearance
     set tracks {}
     set half_of {p 0 n 0}
     set previous p
+    set band 0
     foreach row $rows {
         lassign $row well items
         if {$well ne $previous} {
@@ -978,16 +1067,21 @@ proc draw_rows {cell rows bottom_pins top_pins port_order} {
             set previous $well
         }
 
-        set count [llength [stripe_nets $items $well]]
+        lassign [dict get $packed $band] count levels
         set row_bottom [expr {$y + $count * $track_pitch + $clearance / 2.0}]
         lassign [place_row $items $row_bottom $well] row_top half drops
-        lassign [band_tracks $drops down $y] - stripe_tracks
+        set stripe_tracks [band_tracks $levels $y]
         connect_drops $drops down $stripe_tracks
-        lassign [band_tracks $drops up [expr {$row_top + $clearance / 2.0}]] band_top gate_tracks
+
+        lassign [dict get $packed [expr {$band + 1}]] count levels
+        set gate_bottom [expr {$row_top + $clearance / 2.0}]
+        set gate_tracks [band_tracks $levels $gate_bottom]
         connect_drops $drops up $gate_tracks
+
         lappend tracks {*}$stripe_tracks {*}$gate_tracks
-        set y [expr {$band_top + $track_pitch - $track_width}]
+        set y [expr {$gate_bottom + $count * $track_pitch}]
         dict set half_of $well [expr {max([dict get $half_of $well], $half)}]
+        incr band 2
     }
     set well_ring_top [expr {$y + $clearance}]
     set well_top [expr {$well_ring_top + $ring_width + $well_margin}]
@@ -995,17 +1089,30 @@ proc draw_rows {cell rows bottom_pins top_pins port_order} {
     set ring_bottom -$ring_width
     set ring_top [expr {$inner_top + $ring_width}]
 
-    # Spines, with the pins at the ring's outer edge
-    set reach_of {}
-    foreach net $bottom_pins {
-        dict set reach_of $net $ring_bottom
+    # Each spine from its net's lowest track or edge to its highest
+    set drawn {}
+    dict for {net spine} $spines {
+        set low 1e9
+        set high -1e9
+        foreach track $tracks {
+            lassign $track track_net track_low track_high
+            if {$track_net eq $net} {
+                set low [expr {min($low, $track_low)}]
+                set high [expr {max($high, $track_high)}]
+            }
+        }
+        if {$net in $bottom_pins} {
+            set low $ring_bottom
+        }
+        if {$net in $top_pins} {
+            set high $ring_top
+        }
+        if {$net eq "vdd"} {
+            set low [expr {min($low, $well_ring_bottom)}]
+        }
+        lappend drawn [list $net [lindex $spine 0] $low $high]
     }
-    foreach net $top_pins {
-        dict set reach_of $net $ring_top
-    }
-    dict lappend reach_of vdd $well_ring_bottom
-    set spines [place_spines $tracks $reach_of]
-    draw_routes $tracks $spines
+    draw_routes $tracks $drawn
 
     # N-well with its tap ring, then the substrate ring around everything
     set well_inner [expr {[dict get $half_of n] + $clearance}]
@@ -1014,14 +1121,14 @@ proc draw_rows {cell rows bottom_pins top_pins port_order} {
         [expr {$well_half + $well_margin}] $well_top
 
     set inner_half [expr {max($well_half + 2 * $well_margin, [dict get $half_of p] + $clearance)}]
-    foreach spine $spines {
+    foreach spine $drawn {
         set inner_half [expr {max($inner_half, abs([lindex $spine 1]) + $spine_width / 2.0 + $clearance)}]
     }
     lassign [tap_ring $inner_half 0 $inner_top $ring_width p] outer_half
 
     # Supply spines also join their rings
     set pins {}
-    foreach spine $spines {
+    foreach spine $drawn {
         lassign $spine net x
         set x1 [expr {$x - $spine_width / 2.0}]
         set x2 [expr {$x + $spine_width / 2.0}]

@@ -83,14 +83,15 @@ foreach pattern $array {
         [lrange $names 4 5] tap [lrange $names 6 7] dummy]
 }
 
-# Rows, bottom to top: well and items left to right
+# Rows, bottom to top: well and items left to right. Each bit's switch sits
+# beside its pin buffer.
 set rows [list \
-    [list p [concat [pin_group {0 1 2 3} n] tap]] \
-    [list p [concat [pin_group {4 5 6} n] tap K0 K1 K2 K3 K4 K5 tap]] \
-    [list p {tap MB MY tap MX tap resistor tap}] \
-    [list n [concat [pin_group {0 1 2 3} p] tap]] \
-    [list n [concat [pin_group {4 5 6} p] tap]] \
-    [list n {tap S0 S1 S2 S3 S4 S5 SN SP tap MV1 MV2 CL MQ tap}]]
+    [list p [concat [pin_group 0 n] K0 [pin_group 1 n] K1 [pin_group 2 n] K2 tap]] \
+    [list p [concat [pin_group 3 n] K3 [pin_group 4 n] K4 [pin_group 5 n] K5 tap]] \
+    [list p [concat [pin_group 6 n] tap MB MY tap MX tap resistor tap]] \
+    [list n [concat [pin_group 0 p] S0 [pin_group 1 p] S1 [pin_group 2 p] S2 [pin_group 3 p] S3 tap]] \
+    [list n [concat [pin_group 4 p] S4 [pin_group 5 p] S5 [pin_group 6 p] SN SP \
+        tap MV1 MV2 CL MQ tap]]]
 foreach row $array_rows {
     lappend rows [list n $row]
 }
@@ -106,7 +107,7 @@ set head_high 0.36
 set head_half 0.23
 
 # XRV as a row item: its segments in series by Metal1 heads, both ends
-# dropping to the stripe band
+# dropping to the stripe band. drops gives what place gives, drawing nothing.
 proc resistor_item {action args} {
     global resistor head_low head_high head_half
     set count [dict get $resistor segments]
@@ -118,12 +119,12 @@ proc resistor_item {action args} {
         nets {
             return [dict get $resistor ends]
         }
-        place {
+        drops - place {
             lassign $args x center
             set half_length [expr {[dict get $resistor l] / 2.0}]
             set low [expr {$center - $half_length - $head_high}]
             set high [expr {$center + $half_length + $head_low}]
-            for {set i 0} {$i < $count} {incr i} {
+            for {set i 0} {$i < $count && $action eq "place"} {incr i} {
                 set sx [expr {$x + ($i + 0.5) * $pitch}]
                 box values [um $sx] [um $center] [um $sx] [um $center]
                 getcell resistor_segment child 0 0

@@ -175,11 +175,11 @@ To look at one bench at one corner while designing, run for example `signoff sim
 | pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n | 108.8 x 89.2 um |
 | pbuf_ref | beta multiplier (rppd), start-up, power-down switches | vdd vss vbp vbn run run_n | 38.1 x 135.3 um |
 | pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n | 45.8 x 114.0 um |
-| pbuf_ctl | the en buffer (a pbuf_pin), the inn switch and the park device that holds the pair's gate at vss while powered down | vdd vss en run run_n inn inn_gate | 47.5 x 52.7 um |
+| pbuf_ctl | the en buffer (a pbuf_pin), the inn switch and the park device that holds the pair's gate at vss while powered down | vdd vss en run run_n inn inn_gate | 47.5 x 38.1 um |
 | pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off | drawn inside pbuf_trim and pbuf_ctl |
 | pbuf_amp | the seven blocks and the wire loads between them | inp inn out vdd vss en | level above, not drawn |
 | pbuf | pbuf_amp with out tied to inn | in out vdd vss en | level above, not drawn |
-| pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 | 146.6 x 257.7 um |
+| pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 | 131.8 x 161.4 um |
 | pbuf_amp_trimmed | pbuf_amp's blocks and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss en trim0 ... trim6 | level above, not drawn |
 | pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss en trim0 ... trim6 | level above, not drawn |
 
@@ -222,7 +222,7 @@ The pair, the mirror bottoms and the folding sources are thus each a common cent
 
 The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops them. The schematics list the same dummies.
 
-The other five blocks mix both device types, so each puts its NMOS on the substrate and its PMOS in an n-well with its own n+ ring, all inside one substrate ring. Devices with fingers too short for the row straps (switches, start-up devices, pin buffers) sit in loose rows, with each stripe dropped in Metal1 to a track band below and each gate raised to a band above. pbuf_ref and pbuf_bias are stacks of such sections built by the shared procedures in layout/common.tcl (plan_section, draw_section, stack_sections, loose_mos, loose_res). pbuf_trim and pbuf_ctl share a second set there, the row placer (place_row, band_tracks, connect_drops, place_spines, draw_routes and draw_rows) with the pin buffer's devices (pin_devices, pin_group), and pbuf_trim adds its rppd as a row item of its own. pbuf_stage2 and pbuf_comp place their rows with procedures of their own in the same way. The block sizes below are over the outer ring, as `make layout` prints them.
+The other five blocks mix both device types, so each puts its NMOS on the substrate and its PMOS in an n-well with its own n+ ring, all inside one substrate ring. Devices with fingers too short for the row straps (switches, start-up devices, pin buffers) sit in loose rows, with each stripe dropped in Metal1 to a track band below and each gate raised to a band above. pbuf_ref and pbuf_bias are stacks of such sections built by the shared procedures in layout/common.tcl (plan_section, draw_section, stack_sections, loose_mos, loose_res). pbuf_trim and pbuf_ctl share a second set there, the row placer (place_row, place_spines, pack_band, connect_drops, draw_routes and draw_rows) with the pin buffer's devices (pin_devices, pin_group), and pbuf_trim adds its rppd as a row item of its own. The row placer places the Metal3 spines by band before any band has a height, then stretches each Metal2 track out to its spine and lets tracks that keep 0.5 um apart share a level, so the pin buffers side by side in a row need hardly more band height than one. pbuf_stage2 and pbuf_comp place their rows with procedures of their own in the same way. The block sizes below are over the outer ring, as `make layout` prints them.
 
 | Block | Size | Drawing |
 |---|---|---|
@@ -232,8 +232,8 @@ The other five blocks mix both device types, so each puts its NMOS on the substr
 | pbuf_comp | 108.8 x 89.2 um | Cc as two MIMs of 81.6 x 40.8 um in parallel, since one MIM may not exceed 5625 um2, with the Metal5 bottom plates on comp_mid and the TopMetal1 top plates on cc_top; Rz as one straight rsil of 0.5 x 35 um; the Miller switch with out1 on its middle finger, so out1 sees one drain junction; the replica bias beside it, its PMOS in an n-well ring of its own |
 | pbuf_ref | 38.1 x 135.3 um | the K = 4 pair as four rows of five 10u/2u units, one MN1 unit among four of MN2 in each row, placed so that both devices share the array's centre, with dummies; the rppd above it between two dummy bodies, with its EXTBlock marker; the start-up devices in a section of their own; MR1 and MR2 side by side between dummies in the n-well, with the pull-up chain |
 | pbuf_bias | 45.8 x 114.0 um | the tail sink as four rows of eight 10u/2u units with dummies; the stacks' NMOS in one row and every PMOS in one n-well above, in the same stack order |
-| pbuf_ctl | 47.5 x 52.7 um | the en buffer's NMOS with MD_inn_n and MD_park in one substrate row, its PMOS with MD_inn_p in the n-well row above, tap columns between the groups; en, run, run_n and vss on the bottom edge, vdd, inn and inn_gate on the top |
-| pbuf_trim | 146.6 x 257.7 um | the 63 unit sources in an array of 8 columns of 0.5u/10u units, each binary group point-symmetric about the array's centre except the single unit of trim0 beside it, with the unit-gate diode as one row above and one below, dummy rows and row-end dummies, and n-well tie columns between every two columns; the steering switches and the unit-current source in rows apart, RV as ten 20 um rppd segments in series; the seven pin buffers along the bottom edge where the trim pins enter |
+| pbuf_ctl | 47.5 x 38.1 um | the en buffer's NMOS with MD_inn_n and MD_park in one substrate row, its PMOS with MD_inn_p in the n-well row above, tap columns between the groups; en, run, run_n and vss on the bottom edge, vdd, inn and inn_gate on the top |
+| pbuf_trim | 131.8 x 161.4 um | the 63 unit sources in an array of 8 columns of 0.5u/10u units, each binary group point-symmetric about the array's centre except the single unit of trim0 beside it, with the unit-gate diode as one row above and one below, dummy rows and row-end dummies, and n-well tie columns between every two columns; the seven pin buffers' NMOS in the three substrate rows along the bottom edge where the trim pins enter and their PMOS in the two well rows below the array, each bit's two steering switches beside its pin buffer; the unit-current source's NMOS and RV (ten 20 um rppd segments in series) beside the last pin buffer, MV1, MV2, CL and MQ in the second well row |
 
 Each drawn block keeps its own short script. Magic writes rppd without its EXTBlock marker, so mark_resistors sets it (and the resistor's pSD) on the flat cell and writes the GDS again. The leaf schematics carry no wire loads of their own. The estimates in pbuf_amp and pbuf_amp_trimmed are the routes between blocks, and they stay until the whole macro is drawn.
 

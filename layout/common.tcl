@@ -634,6 +634,16 @@ proc draw_section {cell type section inner_half spines supply} {
     return [dict create tracks $tracks half $outer_half bottom $bottom top $top markers $markers]
 }
 
+# Tracks moved up by offset
+proc shift_tracks {tracks offset} {
+    set moved {}
+    foreach track $tracks {
+        lassign $track net low high half
+        lappend moved [list $net [expr {$low + $offset}] [expr {$high + $offset}] $half]
+    }
+    return $moved
+}
+
 # Sections stacked bottom up in the block's cell, their substrate rings
 # overlapping. Returns the tracks, the markers and the outer box.
 proc stack_sections {cell sections} {
@@ -650,10 +660,7 @@ proc stack_sections {cell sections} {
         set offset [expr {$y - [dict get $section bottom]}]
         box values 0 [um $offset] 0 [um $offset]
         getcell $name child 0 0
-        foreach track [dict get $section tracks] {
-            lassign $track net low high track_half
-            lappend tracks [list $net [expr {$low + $offset}] [expr {$high + $offset}] $track_half]
-        }
+        lappend tracks {*}[shift_tracks [dict get $section tracks] $offset]
         foreach marker [dict get $section markers] {
             lassign $marker x1 y1 x2 y2
             lappend markers [list $x1 [expr {$y1 + $offset}] $x2 [expr {$y2 + $offset}]]

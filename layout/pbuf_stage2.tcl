@@ -47,16 +47,6 @@ set port_order {out1 out vbp_load vdd vss run_n}
 # N-well overlap of its tap ring, and its clearance to the substrate ring
 set well_margin 1.0
 
-# Tracks moved up by offset
-proc shift_tracks {tracks offset} {
-    set moved {}
-    foreach track $tracks {
-        lassign $track net low high half
-        lappend moved [list $net [expr {$low + $offset}] [expr {$high + $offset}] $half]
-    }
-    return $moved
-}
-
 # Unit cells
 open_mixed_block pbuf_stage2 $nmos_sizes $pmos_sizes
 set unit_of [unit_lookup $units]

@@ -222,17 +222,26 @@ proc plan_rows {rows} {
     return [list $plan $ties [expr {$y + $clearance}] $inner_half]
 }
 
-# Tap ring of the given width around an inner box, with tie rows across it.
-# Returns the outer half width, bottom and top.
+# Tap ring of the given width around a box
+proc box_ring {x1 y1 x2 y2 width type} {
+    set outer_x1 [expr {$x1 - $width}]
+    set outer_y1 [expr {$y1 - $width}]
+    set outer_x2 [expr {$x2 + $width}]
+    set outer_y2 [expr {$y2 + $width}]
+    tap $outer_x1 $outer_y1 $outer_x2 $y1 $type
+    tap $outer_x1 $y2 $outer_x2 $outer_y2 $type
+    tap $outer_x1 $outer_y1 $x1 $outer_y2 $type
+    tap $x2 $outer_y1 $outer_x2 $outer_y2 $type
+}
+
+# Tap ring of the given width around an inner box centred on x = 0, with tie
+# rows across it. Returns the outer half width, bottom and top.
 proc tap_ring {inner_half bottom top width type {ties {}}} {
     global tie_height
     set outer_half [expr {$inner_half + $width}]
     set outer_bottom [expr {$bottom - $width}]
     set outer_top [expr {$top + $width}]
-    tap -$outer_half $outer_bottom $outer_half $bottom $type
-    tap -$outer_half $top $outer_half $outer_top $type
-    tap -$outer_half $outer_bottom -$inner_half $outer_top $type
-    tap $inner_half $outer_bottom $outer_half $outer_top $type
+    box_ring -$inner_half $bottom $inner_half $top $width $type
     foreach tie $ties {
         tap -$outer_half $tie $outer_half [expr {$tie + $tie_height}] $type
     }

@@ -40,105 +40,24 @@ set rz_contact   0.2
 set rz_width  0.5
 set rz_length 35
 
-# Devices: x from the left edge of the device area
-set nmos_row {XMD_cc 2 XMG_bot 6.5 XMG_top 10 XMD_gate 13}
-set pmos_row {XMG_src 8}
+# Device sections: the NMOS row on the substrate, XMG_src in an n-well above
+set nmos_loose {{mos {XMD_cc XMG_bot XMG_top XMD_gate}}}
+set pmos_loose {{mos {XMG_src}}}
 
-# Metal3 spines: net, x from the left of the device area, width, and the
+# Metal3 spines over the devices: net, x from their centre, width, and the
 # edge with its pin
 set spines {
-    out1     2   1 bottom
-    cc_gate  4.7 1 {}
-    vdd      6.5 1 top
-    m6_copy  8.5 1 {}
-    vbp_load 11  1 top
-    run_n    13  1 top
+    out1     -5 1 bottom
+    cc_gate  -3 1 {}
+    m6_copy  -1 1 {}
+    vdd       1 1 top
+    vbp_load  3 1 top
+    run_n     5 1 top
 }
 
 set port_order {out1 out vdd vss vbp_load run_n}
 
-set track_pitch [expr {$gate_track + $strap_space}]
-set well_margin 1.0
 set pad 1.0
-
-# Tap ring of the given width around a box
-proc box_ring {x1 y1 x2 y2 width type} {
-    set outer_x1 [expr {$x1 - $width}]
-    set outer_y1 [expr {$y1 - $width}]
-    set outer_x2 [expr {$x2 + $width}]
-    set outer_y2 [expr {$y2 + $width}]
-    tap $outer_x1 $outer_y1 $outer_x2 $y1 $type
-    tap $outer_x1 $y2 $outer_x2 $outer_y2 $type
-    tap $outer_x1 $outer_y1 $x1 $outer_y2 $type
-    tap $x2 $outer_y1 $outer_x2 $outer_y2 $type
-}
-
-# A lone device whose stripes start at bottom. Each stripe runs down in
-# Metal1 to its net's track in below, or without a via to the height that
-# ties gives for a supply, and the gate runs up to its track in above.
-# Returns the x that each track must reach, keyed by net and below or above.
-proc lone_device {name x bottom below above ties} {
-    global unit_of stripe_half
-    set unit [dict get $unit_of $name]
-    set s [shape [dict get $unit size]]
-    set y [expr {$bottom - [lindex [levels $s 0] 0]}]
-    lassign [place_device [dict get $unit size] $x $y] stripes stripe_low stripe_high bar
-    set reach {}
-
-    set k 0
-    foreach stripe $stripes {
-        set net [dict get $unit [expr {$k % 2 ? "source" : "drain"}]]
-        if {[dict exists $ties $net]} {
-            rect m1 [expr {$stripe - $stripe_half}] [dict get $ties $net] \
-                [expr {$stripe + $stripe_half}] $stripe_low
-        } else {
-            lassign [dict get $below $net] low high
-            rect m1 [expr {$stripe - $stripe_half}] $low [expr {$stripe + $stripe_half}] $stripe_low
-            via via1 [expr {$stripe - 0.16}] $low [expr {$stripe + 0.16}] $high
-            dict lappend reach [list $net below] $stripe
-        }
-        incr k
-    }
-
-    set gate [dict get $unit gate]
-    lassign [dict get $above $gate] low high
-    rect m1 [expr {$x - 0.15}] $bar [expr {$x + 0.15}] $high
-    via via1 [expr {$x - 0.16}] $low [expr {$x + 0.16}] $high
-    dict lappend reach [list $gate above] $x
-    return $reach
-}
-
-# Lone devices in a row, given as name and x. Returns what their tracks must reach.
-proc lone_row {devices bottom below above ties} {
-    set reach {}
-    foreach {name x} $devices {
-        dict for {key xs} [lone_device $name $x $bottom $below $above $ties] {
-            dict lappend reach $key {*}$xs
-        }
-    }
-    return $reach
-}
-
-# Metal2 over each track of one side, from its first to its last via and
-# out to its spine. Returns the tracks as {net low high x1 x2}.
-proc draw_tracks {reach side levels spine_of} {
-    set tracks {}
-    dict for {net level} $levels {
-        if {![dict exists $reach [list $net $side]]} continue
-        lassign $level low high
-        set xs [dict get $reach [list $net $side]]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
-        if {[dict exists $spine_of $net]} {
-            lassign [dict get $spine_of $net] left right
-            set x1 [expr {min($x1, $left)}]
-            set x2 [expr {max($x2, $right)}]
-        }
-        rect m2 $x1 $low $x2 $high
-        lappend tracks [list $net $low $high $x1 $x2]
-    }
-    return $tracks
-}
 
 # Square pad of the given half size on each listed metal, bottom up, with
 # the vias between them. TopVia1 is kept further in for its wider enclosure.
@@ -171,93 +90,39 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [dict create \
     w $cc_width l $cc_length nx 1 ny $cc_plates doports 0]]
 select top cell
 lassign [select bbox] cc_left cc_bottom cc_right cc_top_edge
-load pbuf_comp_placed
 
+# Columns right of Cc: Rz, the cc_top drop, then the device sections
 set cc_x [expr {$clearance - $cc_left}]
 set cc_y [expr {$clearance - $cc_bottom}]
-box values [um $cc_x] [um $cc_y] [um $cc_x] [um $cc_y]
-getcell pbuf_comp_cc child 0 0
 set plate_right [expr {$cc_x + $cc_width / 2.0 + $plate_margin}]
 set top_right [expr {$cc_x + $cc_width / 2.0 - $top_inset}]
-set inner_top [expr {$cc_y + $cc_top_edge + $clearance}]
-
-# Columns right of Cc: Rz, the cc_top drop, then the devices
 set rz_x [expr {$plate_right + 2.0}]
 set drop_x [expr {$rz_x + 3.0}]
-set device_x [expr {$drop_x + 2.5}]
-set placed_spines {}
-foreach {net x width edge} $spines {
-    lappend placed_spines $net [expr {$device_x + $x}] $width $edge
-}
-lappend placed_spines out $rz_x 1 bottom
-foreach {net x width edge} $placed_spines {
-    dict set spine_of $net [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]]
-}
 
-# Track levels: four below the NMOS row, three above it, two in the n-well
-set below {}
-set y $clearance
-foreach net {out1 cc_gate m6_copy cc_top} {
-    dict set below $net [list $y [expr {$y + $gate_track}]]
-    set y [expr {$y + $track_pitch}]
-}
-set nmos_bottom [expr {$y + 0.6}]
-set nmos_top [expr {$nmos_bottom + [dict get [shape switch_cc] height]}]
-set above {}
-set y [expr {$nmos_top + 0.3}]
-foreach net {cc_gate m6_copy run_n} {
-    dict set above $net [list $y [expr {$y + $gate_track}]]
-    set y [expr {$y + $track_pitch}]
+# The NMOS section is the wider, and its ring sets the column's width.
+set nmos [plan_section {} $nmos_loose]
+set well [plan_section {} $pmos_loose]
+set devices_half [expr {[dict get $nmos half] + $ring_width}]
+set devices_x [expr {$drop_x + 2 * $pad + $devices_half}]
+lappend spines cc_top [expr {$drop_x - $devices_x}] [expr {2 * $pad}] {}
+
+set sections [list \
+    pbuf_comp_nmos [draw_section pbuf_comp_nmos nmos $nmos [dict get $nmos half] $spines vss] \
+    pbuf_comp_well [draw_section pbuf_comp_well pmos $well [dict get $well half] $spines vdd]]
+lassign [stack_sections pbuf_comp_devices $sections] tracks - stacked_half - devices_top
+if {abs($stacked_half - $devices_half) > 0.001} {
+    error "device sections are [expr {2 * $stacked_half}] um wide, not [expr {2 * $devices_half}]"
 }
 
-set well_ring_bottom [expr {$y + 2 * $well_margin + $ring_width}]
-set y [expr {$well_ring_bottom + $clearance}]
-set well_below [dict create cc_gate [list $y [expr {$y + $gate_track}]]]
-set pmos_bottom [expr {$y + $gate_track + $strap_space}]
-set y [expr {$pmos_bottom + [dict get [shape gate_src] height] + 0.3}]
-set well_above [dict create vbp_load [list $y [expr {$y + $gate_track}]]]
-set well_ring_top [expr {$y + $gate_track + $clearance}]
+load pbuf_comp_placed
+box values [um $cc_x] [um $cc_y] [um $cc_x] [um $cc_y]
+getcell pbuf_comp_cc child 0 0
+box values [um $devices_x] 0 [um $devices_x] 0
+getcell pbuf_comp_devices child 0 0
 
-# NMOS row
-set devices {}
-foreach {name x} $nmos_row {
-    lappend devices $name [expr {$device_x + $x}]
-}
-set reach [lone_row $devices $nmos_bottom $below $above {vss -0.1}]
-dict lappend reach {cc_top below} [expr {$drop_x - 0.84}]
-set tracks [concat [draw_tracks $reach below $below $spine_of] \
-    [draw_tracks $reach above $above $spine_of]]
-
-# XMG_src in its own n-well ring
-set devices {}
-foreach {name x} $pmos_row {
-    lappend devices $name [expr {$device_x + $x}]
-}
-set reach [lone_row $devices $pmos_bottom $well_below $well_above \
-    [list vdd [expr {$well_ring_bottom - 0.1}]]]
-lappend tracks {*}[draw_tracks $reach below $well_below $spine_of] \
-    {*}[draw_tracks $reach above $well_above $spine_of]
-set well_tracks [lrange $tracks end-1 end]
-
-# Well ring around the PMOS tracks, then the n-well
-set well_left [expr {[tcl::mathfunc::min {*}[lmap track $well_tracks {lindex $track 3}]] - $clearance}]
-set well_right [expr {[tcl::mathfunc::max {*}[lmap track $well_tracks {lindex $track 4}]] + $clearance}]
-box_ring $well_left $well_ring_bottom $well_right $well_ring_top $ring_width n
-set well_edge [expr {$ring_width + $well_margin}]
-rect nwell [expr {$well_left - $well_edge}] [expr {$well_ring_bottom - $well_edge}] \
-    [expr {$well_right + $well_edge}] [expr {$well_ring_top + $well_edge}]
-
-# vdd leaves the well ring on its top side
-lassign [dict get $spine_of vdd] left right
-set low [expr {$well_ring_top + 0.1}]
-set high [expr {$well_ring_top + $ring_width - 0.1}]
-via via1 $left $low $right $high
-rect m2 $left $low $right $high
-lappend tracks [list vdd $low $high]
-
-# Substrate ring
-set inner_right [expr {$well_right + $well_edge + $well_margin}]
-set inner_top [expr {max($inner_top, $well_ring_top + $well_edge + $well_margin)}]
+# Substrate ring, shared with the device sections on the right
+set inner_right [expr {$devices_x + $devices_half - $ring_width}]
+set inner_top [expr {max($cc_y + $cc_top_edge + $clearance, $devices_top - $ring_width)}]
 box_ring 0 0 $inner_right $inner_top $ring_width p
 
 # Rz, with out at its lower end and comp_mid at its upper end
@@ -285,13 +150,17 @@ rect m5 [expr {$plate_right - 2 * $pad}] [expr {$mid_y - $pad / 2}] \
     [expr {$rz_x + $pad / 2}] [expr {$mid_y + $pad / 2}]
 
 # cc_top: TopMetal1 from the top plate over to its drop onto the cc_top track
-lassign [dict get $below cc_top] low high
+lassign [lsearch -inline -index 0 $tracks cc_top] - low high
 set drop_y [expr {($low + $high) / 2.0}]
 rect m6 [expr {$top_right - 2 * $pad}] [expr {$drop_y - $pad}] [expr {$drop_x + $pad}] [expr {$drop_y + $pad}]
 via_stack $drop_x $drop_y $pad {m3 m4 m5 m6}
-via via2 [expr {$drop_x - $pad}] $low [expr {$drop_x + $pad}] $high
 
 # Spines and pins
+set placed_spines {}
+foreach {net x width edge} $spines {
+    lappend placed_spines $net [expr {$devices_x + $x}] $width $edge
+}
+lappend placed_spines out $rz_x 1 bottom
 set pins [draw_spines $placed_spines $tracks -$ring_width [expr {$inner_top + $ring_width}] $ring_width]
 dict set pins vss [list [expr {-$ring_width + 0.1}] [expr {-$ring_width + 0.1}] \
     [expr {$rz_x - 2 * $pad}] -0.1 m1]

@@ -172,7 +172,7 @@ To look at one bench at one corner while designing, run for example `signoff sim
 | pbuf_core | M1, M2, MB1, MB2, MC1, MC2 and dummies | inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss | 110.9 x 89.9 um |
 | pbuf_fold | MF1, MF2, MP1, MP2 and dummies | vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss | 74.2 x 54.9 um |
 | pbuf_stage2 | M6, M7, out1's power-down pull-down | out1 out vbp_load vdd vss run_n | 55.4 x 38.9 um |
-| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n | 108.8 x 89.2 um |
+| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n | 106.4 x 89.2 um |
 | pbuf_ref | beta multiplier (rppd), start-up, power-down switches | vdd vss vbp vbn run run_n | 38.1 x 135.3 um |
 | pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n | 45.8 x 114.0 um |
 | pbuf_ctl | the en buffer (a pbuf_pin), the inn switch and the park device that holds the pair's gate at vss while powered down | vdd vss en run run_n inn inn_gate | 47.5 x 38.1 um |
@@ -222,14 +222,14 @@ The pair, the mirror bottoms and the folding sources are thus each a common cent
 
 The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops them. The schematics list the same dummies.
 
-The other five blocks mix both device types, so each puts its NMOS on the substrate and its PMOS in an n-well with its own n+ ring, all inside one substrate ring. Devices with fingers too short for the row straps (switches, start-up devices, pin buffers) sit in loose rows, with each stripe dropped in Metal1 to a track band below and each gate raised to a band above. pbuf_ref and pbuf_bias are stacks of such sections built by the shared procedures in layout/common.tcl (plan_section, draw_section, stack_sections, loose_mos, loose_res). pbuf_trim and pbuf_ctl share a second set there, the row placer (place_row, place_spines, pack_band, connect_drops, draw_routes and draw_rows) with the pin buffer's devices (pin_devices, pin_group), and pbuf_trim adds its rppd as a row item of its own. The row placer places the Metal3 spines by band before any band has a height, then stretches each Metal2 track out to its spine and lets tracks that keep 0.5 um apart share a level, so the pin buffers side by side in a row need hardly more band height than one. pbuf_stage2 and pbuf_comp place their rows with procedures of their own in the same way. The block sizes below are over the outer ring, as `make layout` prints them.
+The other five blocks mix both device types, so each puts its NMOS on the substrate and its PMOS in an n-well with its own n+ ring, all inside one substrate ring. Devices with fingers too short for the row straps (switches, start-up devices, pin buffers) sit in loose rows, with each stripe dropped in Metal1 to a track band below and each gate raised to a band above. pbuf_ref, pbuf_bias and the device column of pbuf_comp are stacks of such sections built by the shared procedures in layout/common.tcl (plan_section, draw_section, stack_sections, loose_mos, loose_res). pbuf_trim and pbuf_ctl share a second set there, the row placer (place_row, place_spines, pack_band, connect_drops, draw_routes and draw_rows) with the pin buffer's devices (pin_devices, pin_group), and pbuf_trim adds its rppd as a row item of its own. The row placer places the Metal3 spines by band before any band has a height, then stretches each Metal2 track out to its spine and lets tracks that keep 0.5 um apart share a level, so the pin buffers side by side in a row need hardly more band height than one. pbuf_stage2 places its M6 and M7 rows with the matched-row procedures of the core and the fold, and its out1 switch by hand on the run_n spine. The block sizes below are over the outer ring, as `make layout` prints them.
 
 | Block | Size | Drawing |
 |---|---|---|
 | pbuf_core | 110.9 x 89.9 um | as above |
 | pbuf_fold | 74.2 x 54.9 um | as above |
 | pbuf_stage2 | 55.4 x 38.9 um | M6 as three 20u/1u ng=2 units with dummies, each source finger dropped straight into the substrate ring and a wide source strap into it at both ends; M7 as five 50u/1u ng=5 units with dummies in an n-well of their own; out on a 4 um Metal3 spine |
-| pbuf_comp | 108.8 x 89.2 um | Cc as two MIMs of 81.6 x 40.8 um in parallel, since one MIM may not exceed 5625 um2, with the Metal5 bottom plates on comp_mid and the TopMetal1 top plates on cc_top; Rz as one straight rsil of 0.5 x 35 um; the Miller switch with out1 on its middle finger, so out1 sees one drain junction; the replica bias beside it, its PMOS in an n-well ring of its own |
+| pbuf_comp | 106.4 x 89.2 um | Cc as two MIMs of 81.6 x 40.8 um in parallel, since one MIM may not exceed 5625 um2, with the Metal5 bottom plates on comp_mid and the TopMetal1 top plates on cc_top; Rz as one straight rsil of 0.5 x 35 um; the Miller switch with out1 on its middle finger, so out1 sees one drain junction, in one NMOS section with the replica bias's NMOS, and XMG_src in an n-well section above it |
 | pbuf_ref | 38.1 x 135.3 um | the K = 4 pair as four rows of five 10u/2u units, one MN1 unit among four of MN2 in each row, placed so that both devices share the array's centre, with dummies; the rppd above it between two dummy bodies, with its EXTBlock marker; the start-up devices in a section of their own; MR1 and MR2 side by side between dummies in the n-well, with the pull-up chain |
 | pbuf_bias | 45.8 x 114.0 um | the tail sink as four rows of eight 10u/2u units with dummies; the stacks' NMOS in one row and every PMOS in one n-well above, in the same stack order |
 | pbuf_ctl | 47.5 x 38.1 um | the en buffer's NMOS with MD_inn_n and MD_park in one substrate row, its PMOS with MD_inn_p in the n-well row above, tap columns between the groups; en, run, run_n and vss on the bottom edge, vdd, inn and inn_gate on the top |

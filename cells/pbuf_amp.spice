@@ -1,4 +1,5 @@
 * pbuf_amp: the seven blocks and the wires between them
+* No wire loads here, since the macro's flat extraction carries the routes between the blocks.
 
 .subckt pbuf_amp inp inn out vdd vss en
 
@@ -9,18 +10,5 @@ Xcomp out1 out vdd vss vbp_load run_n pbuf_comp
 Xref vdd vss vbp vbn run run_n pbuf_ref
 Xbias vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n pbuf_bias
 Xctl vdd vss en run run_n inn inn_gate pbuf_ctl
-
-* wire loads of the routes between blocks, the drawn blocks' own wiring comes from their extraction
-XCw_out1 out1 vss cparasitic c=30f
-XCw_out out vss cparasitic c=50f
-XCw_drain_p drain_p vss cparasitic c=20f
-XCw_drain_n drain_n vss cparasitic c=20f
-XCw_mirror_in mirror_in vss cparasitic c=20f
-XCw_tail tail vss cparasitic c=20f
-XCw_vbp vbp vss cparasitic c=40f
-XCw_vbn vbn vss cparasitic c=40f
-XCw_vbp_casc vbp_casc vss cparasitic c=30f
-XCw_vbn_casc vbn_casc vss cparasitic c=30f
-XCw_vbp_load vbp_load vss cparasitic c=30f
 
 .ends pbuf_amp

@@ -7,17 +7,19 @@ if {![info exists macro]} {
 }
 set trimmed [expr {$macro eq "pbuf_amp_trimmed"}]
 
-# Lower row, left to right, on the lower channel. R180 turns pbuf_comp so
-# that out1 and out face the middle channel and its pins sit by the core.
-# FS turns pbuf_trim's drain and bias pins down to the lower channel.
+# Lower row, left to right, on the lower channel. A column stacks its
+# blocks bottom up, with a named channel between them. FS turns pbuf_ctl's
+# inn and inn_gate down to the core's channel and pbuf_trim's drain and bias
+# pins down likewise. R180 turns pbuf_comp so that out1 and out face the
+# middle channel and its pins sit by the core.
 set lower {
-    pbuf_ref  N
-    pbuf_bias N
-    pbuf_core N
-    pbuf_comp R180
+    {pbuf_ref N}
+    {pbuf_ctl FS side pbuf_bias N}
+    {pbuf_core N}
+    {pbuf_comp R180}
 }
 if {$trimmed} {
-    set lower [linsert $lower 0 pbuf_trim FS]
+    set lower [linsert $lower 0 {pbuf_trim FS}]
 }
 
 # Upper row on the middle channel, each over a lower block's centre or pin
@@ -26,17 +28,22 @@ set upper {
     pbuf_stage2 N {pbuf_comp out}
 }
 
+# Block pins on a net of another name
+set renamed {pbuf_core {inn inn_gate}}
+
 # Channel tracks in Metal4, bottom up. Nets in one slot share its height and
-# must not overlap along it. A vss track runs from ring to ring.
+# must not overlap along it. In the middle channel vss parts the signals
+# below from the bias lines above, and runs from ring to ring.
 set channels {
-    lower  {tail}
-    middle {out {out1 vbn} {mirror_in run} vss vbn_casc vbp vbp_casc vbp_load run_n drain_p drain_n}
+    lower  {tail inn_gate}
+    side   {vss en}
+    middle {{out drain_p} drain_n out1 mirror_in vss run run_n vbn vbn_casc vbp vbp_casc vbp_load}
 }
 if {$trimmed} {
-    dict set channels lower {vss drain_p vss drain_n vss tail}
+    dict set channels lower {vss drain_p vss drain_n vss tail inn_gate}
 }
 
-# Matched nets: their tracks span the same length
+# Matched nets: their tracks in a channel span one length
 set matched {drain_p drain_n}
 
 # The folding nodes: each rises in Metal5 from a core pin straight over the
@@ -58,7 +65,7 @@ set straps {
 
 # Ports on Metal3 at the macro's edge, in the schematic's order. A port
 # leaves through the edge that its block pin faces, or along its track.
-set ports {inp bottom  inn top  out right  vdd top  vss bottom  en top}
+set ports {inp bottom  inn bottom  out right  vdd top  vss bottom  en left}
 if {$trimmed} {
     foreach bit {0 1 2 3 4 5 6} {
         lappend ports trim$bit top
@@ -68,13 +75,13 @@ if {$trimmed} {
 # out carries the kick, about 4 mA peak. At the kit's 2 mA/um on Metal3 to
 # Metal5 (DC average, technology LEF) that needs 2 um, so out and the
 # supply straps take twice that or more.
-set widths {out 4 vss 2 vdd 2}
+set widths {out 4 vss 2}
 
 # Spacing
 set block_gap    1.0
 set track_width  1.0
-set track_space  0.8
-set track_margin 1.0
+set track_space  0.6
+set track_margin 0.6
 set ring_width   2.0
 set ring_space   0.6
 set ring_clear   0.6
@@ -98,6 +105,7 @@ proc transform_box {orient dx dy box} {
 }
 
 proc width {box} {expr {[lindex $box 2] - [lindex $box 0]}}
+proc height {box} {expr {[lindex $box 3] - [lindex $box 1]}}
 proc centre {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
 
 # Box and labelled pins of a leaf as read from its GDS, in its own
@@ -130,29 +138,42 @@ proc leaf {cell} {
 # Leaves, unchanged, from their GDS
 gds readonly true
 units microns
-set cells [concat [dict keys $lower] [lmap {name orient where} $upper {set name}]]
+set cells [lmap {cell orient where} $upper {set cell}]
+foreach column $lower {
+    foreach {cell orient channel} $column {
+        lappend cells $cell
+    }
+}
 foreach cell $cells {
     gds read $cell.gds
     dict set leaves $cell [leaf $cell]
 }
 
-# Placed box and pins of a leaf at origin with its orientation
+# Placed box and pins of a leaf with its orientation and origin
 proc place_leaf {cell orient origin} {
-    global leaves placed
+    global leaves placed renamed
     lassign $origin dx dy
     set pins {}
-    dict for {net pin} [dict get $leaves $cell pins] {
-        set layer [lindex $pin 4]
-        dict set pins $net [list {*}[transform_box $orient $dx $dy [lrange $pin 0 3]] $layer]
+    dict for {name pin} [dict get $leaves $cell pins] {
+        set net $name
+        if {[dict exists $renamed $cell $name]} {
+            set net [dict get $renamed $cell $name]
+        }
+        dict set pins $net [list {*}[transform_box $orient $dx $dy [lrange $pin 0 3]] [lindex $pin 4]]
     }
     dict set placed $cell [dict create orient $orient origin $origin pins $pins \
         box [transform_box $orient $dx $dy [dict get $leaves $cell box]]]
 }
 
-proc channel_height {slots} {
-    global widths track_width track_space track_margin
+proc turned {cell orient} {
+    global leaves
+    return [transform_box $orient 0 0 [dict get $leaves $cell box]]
+}
+
+proc channel_height {name} {
+    global channels widths track_width track_space track_margin
     set height [expr {2 * $track_margin - $track_space}]
-    foreach slot $slots {
+    foreach slot [dict get $channels $name] {
         set slot_width 0
         foreach net $slot {
             set slot_width [expr {max($slot_width, [dict exists $widths $net] ? [dict get $widths $net] : $track_width)}]
@@ -162,36 +183,50 @@ proc channel_height {slots} {
     return $height
 }
 
-# Lower row
+# Lower row, column by column, each block centred on its column
 set ring_inner [expr {2 * $ring_width + $ring_space + $ring_clear}]
-set lower_bottom [expr {$ring_inner + [channel_height [dict get $channels lower]]}]
+dict set channel_bottom lower $ring_inner
+set lower_bottom [expr {$ring_inner + [channel_height lower]}]
 set x $ring_inner
-foreach {cell orient} $lower {
-    set turned [transform_box $orient 0 0 [dict get $leaves $cell box]]
-    place_leaf $cell $orient [list [expr {$x - [lindex $turned 0]}] [expr {$lower_bottom - [lindex $turned 1]}]]
-    set x [expr {$x + [width $turned] + $block_gap}]
+foreach column $lower {
+    set column_width 0
+    foreach {cell orient channel} $column {
+        set column_width [expr {max($column_width, [width [turned $cell $orient]])}]
+    }
+    set y $lower_bottom
+    set middle [expr {$x + $column_width / 2.0}]
+    foreach {cell orient channel} $column {
+        set box [turned $cell $orient]
+        place_leaf $cell $orient [list [expr {$middle - [centre $box]}] [expr {$y - [lindex $box 1]}]]
+        set y [expr {$y + [height $box]}]
+        if {$channel ne ""} {
+            dict set channel_bottom $channel $y
+            set y [expr {$y + [channel_height $channel]}]
+        }
+    }
+    set x [expr {$x + $column_width + $block_gap}]
 }
 
 # Middle channel, over the lower blocks that carry upper ones
 set middle_bottom 0
 foreach {cell orient where} $upper {
     set base [lindex $where 0]
-    set middle_bottom [expr {max($middle_bottom, [lindex [dict get $placed $base box] 3] + $block_gap)}]
+    set middle_bottom [expr {max($middle_bottom, [lindex [dict get $placed $base box] 3])}]
 }
-set middle_top [expr {$middle_bottom + [channel_height [dict get $channels middle]]}]
+dict set channel_bottom middle $middle_bottom
+set middle_top [expr {$middle_bottom + [channel_height middle]}]
 
 # Upper row
 foreach {cell orient where} $upper {
     lassign $where base anchor
-    set turned [transform_box $orient 0 0 [dict get $leaves $cell box]]
+    set box [turned $cell $orient]
     if {$anchor eq "centre"} {
-        set x [centre [dict get $placed $base box]]
-        set own [centre $turned]
+        set x [expr {[centre [dict get $placed $base box]] - [centre $box]}]
     } else {
-        set x [centre [dict get $placed $base pins $anchor]]
-        set own [centre [transform_box $orient 0 0 [lrange [dict get $leaves $cell pins $anchor] 0 3]]]
+        set pin [transform_box $orient 0 0 [lrange [dict get $leaves $cell pins $anchor] 0 3]]
+        set x [expr {[centre [dict get $placed $base pins $anchor]] - [centre $pin]}]
     }
-    place_leaf $cell $orient [list [expr {$x - $own}] [expr {$middle_top - [lindex $turned 1]}]]
+    place_leaf $cell $orient [list $x [expr {$middle_top - [lindex $box 1]}]]
 }
 
 # Macro outline: the rings around every block
@@ -254,11 +289,11 @@ proc ring {offset} {
 dict set rings vss [ring 0]
 dict set rings vdd [ring [expr {$ring_width + $ring_space}]]
 
-# Track heights: channel, net, low and high for every track, bottom up
+# Tracks: channel, net, low and high, bottom up
 set tracks {}
-foreach {name bottom} [list lower $ring_inner middle $middle_bottom] {
-    set y [expr {$bottom + $track_margin}]
-    foreach slot [dict get $channels $name] {
+dict for {name slots} $channels {
+    set y [expr {[dict get $channel_bottom $name] + $track_margin}]
+    foreach slot $slots {
         set slot_width 0
         foreach net $slot {
             set net_width [expr {[dict exists $widths $net] ? [dict get $widths $net] : $track_width}]
@@ -280,9 +315,6 @@ proc level {channel net} {
     error "no $net track in the $channel channel"
 }
 
-# The pair's tracks are its own, so no pin joins them by name
-set own_tracks [lmap {net route} $pair {set net}]
-
 # The edge of its block that a pin sits on
 proc edge {cell pin} {
     global placed
@@ -291,38 +323,89 @@ proc edge {cell pin} {
     return [expr {$y1 - $by1 < $by2 - $y2 ? "bottom" : "top"}]
 }
 
-# Pins to tracks. A pin takes a Metal3 stub out of its edge where the track
-# lies that way, else a Metal5 riser straight over its own block.
+# A box that no block but the pin's own overlaps
+proc clear {cell box} {
+    global placed
+    lassign $box x1 y1 x2 y2
+    dict for {other data} $placed {
+        if {$other eq $cell} continue
+        lassign [dict get $data box] bx1 by1 bx2 by2
+        if {$x1 < $bx2 && $x2 > $bx1 && $y1 < $by2 && $y2 > $by1} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A pin joins a track by a Metal3 stub out of its edge where the track lies
+# that way and no other block is in between, else by a Metal5 riser
+# straight over the blocks.
+proc connect {cell pin low high} {
+    lassign $pin x1 y1 x2 y2
+    set side [edge $cell $pin]
+    set stub [list $x1 [expr {min($y1, $low)}] $x2 [expr {max($y2, $high)}]]
+    if {(($side eq "bottom" && $high <= $y1) || ($side eq "top" && $low >= $y2)) && [clear $cell $stub]} {
+        rect m3 {*}$stub
+        via via3 $x1 $low $x2 $high
+    } else {
+        stack [list $x1 $y1 $x2 $y2] 3 5
+        rect m5 {*}$stub
+        via via4 $x1 $low $x2 $high
+    }
+}
+
+# The track of a pin's net that it reaches: the only one, or for a supply
+# the nearest that its edge faces. Returns the channel, or nothing.
+set own_tracks [lmap {net route} $pair {set net}]
+proc track_of {cell net pin} {
+    global tracks own_tracks
+    lassign $pin x1 y1 x2 y2
+    set side [edge $cell $pin]
+    set found {}
+    set best {}
+    foreach track $tracks {
+        lassign $track channel track_net low high
+        if {$track_net ne $net || ($channel eq "middle" && $net in $own_tracks)} continue
+        if {$net in {vdd vss}} {
+            set distance [expr {$side eq "bottom" ? $y1 - $high : $low - $y2}]
+            if {$distance >= 0 && ($best eq "" || $distance < $best)} {
+                set best $distance
+                set found [list $channel]
+            }
+        } elseif {$channel ni $found} {
+            lappend found $channel
+        }
+    }
+    if {[llength $found] > 1} {
+        error "$cell $net: tracks in [join $found { and }]"
+    }
+    return [lindex $found 0]
+}
+
+# Pins to tracks, and each track's extent along its channel
 set extent {}
+set ring_pins {}
 dict for {cell data} $placed {
     dict for {net pin} [dict get $data pins] {
-        set found {}
-        foreach track $tracks {
-            lassign $track channel track_net
-            if {$track_net eq $net && $net ne "vss" && !($channel eq "middle" && $net in $own_tracks)} {
-                lappend found $channel
+        lassign $pin x1 y1 x2 y2 layer
+        if {$layer ne "metal3"} continue
+        set channel [track_of $cell $net $pin]
+        if {$channel eq ""} {
+            if {$net in {vdd vss}} {
+                lappend ring_pins $cell $net $pin
+            }
+            continue
+        }
+        set low_high [lsearch -inline -all -index 1 [lsearch -inline -all -index 0 $tracks $channel] $net]
+        set nearest [lindex $low_high 0]
+        foreach track $low_high {
+            if {abs([lindex $track 2] - $y1) < abs([lindex $nearest 2] - $y1)} {
+                set nearest $track
             }
         }
-        if {[llength $found] == 0} continue
-        if {[llength $found] > 1} {
-            error "$cell $net: tracks in [join $found { and }]"
-        }
-        set channel [lindex $found 0]
-        lassign $pin x1 y1 x2 y2
-        lassign [level $channel $net] low high
-        set side [edge $cell $pin]
-        if {$side eq "bottom" && $high <= $y1} {
-            rect m3 $x1 $low $x2 $y2
-            via via3 $x1 $low $x2 $high
-        } elseif {$side eq "top" && $low >= $y2} {
-            rect m3 $x1 $y1 $x2 $high
-            via via3 $x1 $low $x2 $high
-        } else {
-            stack [list $x1 $y1 $x2 $y2] 3 5
-            rect m5 $x1 [expr {min($y1, $low)}] $x2 [expr {max($y2, $high)}]
-            via via4 $x1 $low $x2 $high
-        }
-        set key [list $channel $net]
+        lassign $nearest channel net low high
+        connect $cell $pin $low $high
+        set key [list $channel $net $low]
         if {[dict exists $extent $key]} {
             lassign [dict get $extent $key] left right
             set x1 [expr {min($left, $x1)}]
@@ -332,13 +415,17 @@ dict for {cell data} $placed {
     }
 }
 
-# Matched nets span the union of their extents in each channel
+# Matched nets span the union of their extents in a channel
 foreach channel [dict keys $channels] {
-    set keys [lmap net $matched {expr {[dict exists $extent [list $channel $net]] ? [list $channel $net] : [continue]}}]
+    set keys {}
+    dict for {key span} $extent {
+        if {[lindex $key 0] eq $channel && [lindex $key 1] in $matched} {
+            lappend keys $key
+        }
+    }
     if {[llength $keys] == 0} continue
-    set spans [lmap key $keys {dict get $extent $key}]
-    set left [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
-    set right [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    set left [tcl::mathfunc::min {*}[lmap key $keys {lindex [dict get $extent $key] 0}]]
+    set right [tcl::mathfunc::max {*}[lmap key $keys {lindex [dict get $extent $key] 1}]]
     foreach key $keys {
         dict set extent $key [list $left $right]
     }
@@ -347,35 +434,52 @@ foreach channel [dict keys $channels] {
 # Ports along a track reach the side with a Metal3 pin clear of the via
 set pins {}
 foreach {net side} $ports {
-    if {$side ni {left right} || ![dict exists $extent [list middle $net]]} continue
-    set key [list middle $net]
-    lassign [dict get $extent $key] x1 x2
-    lassign [level middle $net] low high
-    if {$side eq "right"} {
-        dict set extent $key [list $x1 [expr {$macro_width - $pin_depth}]]
-        set cut [list [expr {$macro_width - 2 * $pin_depth}] $low [expr {$macro_width - $pin_depth}] $high]
-        set pin [list [expr {$macro_width - $pin_depth}] $low $macro_width $high]
-    } else {
-        dict set extent $key [list $pin_depth $x2]
-        set cut [list $pin_depth $low [expr {2 * $pin_depth}] $high]
-        set pin [list 0 $low $pin_depth $high]
+    if {$side ni {left right}} continue
+    foreach track $tracks {
+        lassign $track channel track_net low high
+        set key [list $channel $net $low]
+        if {$track_net ne $net || ![dict exists $extent $key]} continue
+        lassign [dict get $extent $key] x1 x2
+        if {$side eq "right"} {
+            dict set extent $key [list $x1 [expr {$macro_width - $pin_depth}]]
+            set cut [list [expr {$macro_width - 2 * $pin_depth}] $low [expr {$macro_width - $pin_depth}] $high]
+            set pin [list [expr {$macro_width - $pin_depth}] $low $macro_width $high]
+        } else {
+            dict set extent $key [list $pin_depth $x2]
+            set cut [list $pin_depth $low [expr {2 * $pin_depth}] $high]
+            set pin [list 0 $low $pin_depth $high]
+        }
+        via via3 {*}$cut
+        rect m3 [expr {min([lindex $cut 0], [lindex $pin 0])}] $low [expr {max([lindex $cut 2], [lindex $pin 2])}] $high
+        dict set pins $net [list {*}$pin m3]
     }
-    via via3 {*}$cut
-    rect m3 [expr {min([lindex $cut 0], [lindex $pin 0])}] $low [expr {max([lindex $cut 2], [lindex $pin 2])}] $high
-    dict set pins $net [list {*}$pin m3]
 }
 
-# Track metal
+# Track metal. The middle vss runs from ring to ring, any other vss from
+# the left ring as far as its channel's tracks reach.
+set vss_spans {}
 foreach track $tracks {
     lassign $track channel net low high
+    set key [list $channel $net $low]
     if {$net eq "vss"} {
-        rect m4 0 $low $macro_width $high
-        foreach side {left right} {
+        set right 0
+        dict for {other span} $extent {
+            if {[lindex $other 0] eq $channel} {
+                set right [expr {max($right, [lindex $span 1])}]
+            }
+        }
+        set sides [expr {$channel eq "middle" ? {left right} : {left}}]
+        if {$channel eq "middle"} {
+            set right $macro_width
+        }
+        rect m4 0 $low $right $high
+        lappend vss_spans [list $low $high $right]
+        foreach side $sides {
             lassign [dict get $rings vss $side] x1 y1 x2 y2
             via via4 $x1 $low $x2 $high
         }
-    } elseif {[dict exists $extent [list $channel $net]]} {
-        lassign [dict get $extent [list $channel $net]] x1 x2
+    } elseif {[dict exists $extent $key]} {
+        lassign [dict get $extent $key] x1 x2
         rect m4 $x1 $low $x2 $high
     }
 }
@@ -408,22 +512,25 @@ foreach shield $shields {
     set x2 [expr {$shield + $track_width / 2.0}]
     rect m5 $x1 $ry1 $x2 $shield_top
     via via4 $x1 $ry1 $x2 $ry2
-    foreach track [lsearch -all -inline -index 1 $tracks vss] {
-        lassign $track channel net low high
-        via via4 $x1 $low $x2 $high
+    foreach span $vss_spans {
+        lassign $span low high right
+        if {$x2 <= $right} {
+            via via4 $x1 $low $x2 $high
+        }
     }
 }
 
-# Supply pins in Metal3 run straight out to their own ring
-dict for {cell data} $placed {
-    dict for {net pin} [dict get $data pins] {
-        lassign $pin x1 y1 x2 y2 layer
-        if {$net ni {vdd vss} || $layer ne "metal3"} continue
-        set side [edge $cell $pin]
-        lassign [dict get $rings $net $side] rx1 ry1 rx2 ry2
-        rect m3 $x1 [expr {min($y1, $ry1)}] $x2 [expr {max($y2, $ry2)}]
-        via via3 $x1 $ry1 $x2 $ry2
+# Supply pins with no track that way run straight out to their own ring
+foreach {cell net pin} $ring_pins {
+    lassign $pin x1 y1 x2 y2
+    set side [edge $cell $pin]
+    lassign [dict get $rings $net $side] rx1 ry1 rx2 ry2
+    set stub [list $x1 [expr {min($y1, $ry1)}] $x2 [expr {max($y2, $ry2)}]]
+    if {![clear $cell $stub]} {
+        error "$cell $net: no clear way to the $side ring"
     }
+    rect m3 {*}$stub
+    via via3 $x1 $ry1 $x2 $ry2
 }
 
 # Metal1 rings: a strap at each end of a side, with a via stack up to the
@@ -455,12 +562,16 @@ foreach {net side} $ports {
         if {[edge $cell $pin] ne $side} continue
         lassign $pin x1 y1 x2 y2
         if {$side eq "bottom"} {
-            rect m3 $x1 0 $x2 $y2
+            set stub [list $x1 0 $x2 $y2]
             dict set pins $net [list $x1 0 $x2 $pin_depth m3]
         } else {
-            rect m3 $x1 $y1 $x2 $macro_height
+            set stub [list $x1 $y1 $x2 $macro_height]
             dict set pins $net [list $x1 [expr {$macro_height - $pin_depth}] $x2 $macro_height m3]
         }
+        if {![clear $cell $stub]} {
+            error "$cell $net: no clear way to the $side edge"
+        }
+        rect m3 {*}$stub
     }
 }
 
@@ -488,7 +599,7 @@ foreach {net side} $ports {
     if {[dict exists $pins $net]} {
         lappend port_order $net
     } else {
-        puts "$macro: no pin for $net"
+        error "$macro: no pin for $net"
     }
 }
 label_ports $pins $port_order

@@ -12,48 +12,10 @@ set level 1.9
 # en rises at 2 us in benches/wake.sp
 set wake_edge 2e-6
 
-# The lines of pbuf_amp's own wire loads that a block deck needs, taken from
-# cells/pbuf_amp.spice so that the decks follow it. Block instances are never copied, so a
-# fault in how pbuf_amp joins the blocks stays out of the fit.
-proc amp_lines {names} {
-    global root
-    set path [file join $root cells pbuf_amp.spice]
-    set handle [open $path]
-    set body {}
-    set inside 0
-    foreach line [split [read $handle] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq "pbuf_amp"} {
-            set inside 1
-        } elseif {[string equal -nocase [lindex $words 0] .ends]} {
-            set inside 0
-        } elseif {$inside} {
-            lappend body $line
-        }
-    }
-    close $handle
-    if {[llength $body] == 0} {
-        error "$path: no subcircuit pbuf_amp"
-    }
-    set lines {}
-    foreach name $names {
-        set found ""
-        foreach line $body {
-            if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
-                set found $line
-            }
-        }
-        if {$found eq ""} {
-            error "$path: pbuf_amp has no $name"
-        }
-        lappend lines $found
-    }
-    return $lines
-}
-
 # One ngspice run of a deck with the corner's header and cells, in a folder of its own, with
-# parameters and any lines of pbuf_amp's own
-proc simulate {name deck {parameters {}} {devices {}}} {
+# parameters. The block decks carry no route loads, since the routes between blocks exist
+# only in the macro's extraction, which the loop deck simulates.
+proc simulate {name deck {parameters {}}} {
     global env root
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
@@ -68,9 +30,6 @@ proc simulate {name deck {parameters {}} {devices {}}} {
     puts $handle ".include $env(SIGNOFF_NETLIST)"
     dict for {parameter value} $parameters {
         puts $handle ".param $parameter=$value"
-    }
-    foreach line [amp_lines $devices] {
-        puts $handle $line
     }
     foreach line $lines {
         # the deck's own includes are relative to the project
@@ -335,10 +294,9 @@ proc main {} {
     set trimmed [holds_trim]
 
     # stage 2 first, since it sets the out1 level that stage 1 and pbuf_comp sit at
-    set stage2 [results [simulate stage2 model/stage2.sp {} {XCw_out}] {v1 i7 vsat6 vsat7 gm6 g2 c2_low g2_high c2_high}]
+    set stage2 [results [simulate stage2 model/stage2.sp] {v1 i7 vsat6 vsat7 gm6 g2 c2_low g2_high c2_high}]
     set v1 [dict get $stage2 v1]
-    set run [simulate stage1 model/stage1.sp [list v1 $v1] \
-        {XCw_out1 XCw_drain_p XCw_drain_n XCw_mirror_in XCw_tail}]
+    set run [simulate stage1 model/stage1.sp [list v1 $v1]]
     set stage1 [results $run {i_out1 itail idd v_drain_p g1 c1}]
     set comp [results [simulate comp model/comp.sp [list v1 $v1]] {rz cc}]
     set pair [fit_stage1 [lindex $run 0]]

@@ -11,8 +11,6 @@ Cpin inp 0 2p
 Vinn inn 0 dc 1.9 ac 0
 Xctl vdd 0 en run run_n inn inn_gate pbuf_ctl
 
-* model/fit.tcl adds pbuf_amp's wire loads from cells/pbuf_amp.spice
-
 * 0 V sources split out1 and mirror_in between the blocks, so each path's current is read
 Xcore inp inn_gate tail drain_p drain_n mirror_in out1_core vbn_casc 0 pbuf_core
 Xfold vdd drain_p drain_n mirror_fold out1_fold vbp vbp_casc 0 pbuf_fold

@@ -8,8 +8,6 @@ Xbias vdd 0 vbp vbn tail vbp_casc vbn_casc vbp_load vdd 0 pbuf_bias
 * the pair's place on the tail line
 Vtail tail 0 0.6
 
-* model/fit.tcl adds pbuf_amp's wire load on out from cells/pbuf_amp.spice
-
 * stage 2 on a supply of its own, whose current is M7's
 Vdd_stage2 vdd_stage2 0 {vdd}
 Xstage2 out1 out vbp_load vdd_stage2 0 0 pbuf_stage2

@@ -32,12 +32,13 @@ set upper {
 set renamed {pbuf_core {inn inn_gate}}
 
 # Channel tracks in Metal4, bottom up. Nets in one slot share its height and
-# must not overlap along it. In the middle channel vss parts the signals
-# below from the bias lines above, and runs from ring to ring.
+# must not overlap along it. In the middle channel the signals run between
+# two vss tracks, which part them from the blocks below and the bias lines
+# above, and run from ring to ring.
 set channels {
     lower  {tail inn_gate}
     side   {vss en}
-    middle {{out drain_p} drain_n out1 mirror_in vss run run_n vbn vbn_casc vbp vbp_casc vbp_load}
+    middle {vss {out drain_p} drain_n out1 mirror_in vss run run_n vbn vbn_casc vbp vbp_casc vbp_load}
 }
 if {$trimmed} {
     dict set channels lower {vss drain_p vss drain_n vss tail inn_gate}
@@ -149,7 +150,8 @@ foreach cell $cells {
     dict set leaves $cell [leaf $cell]
 }
 
-# Placed box and pins of a leaf with its orientation and origin
+# Placed box and pins of a leaf with its orientation and origin. Each pin
+# keeps its own name and gives its box, layer and the net it is on.
 proc place_leaf {cell orient origin} {
     global leaves placed renamed
     lassign $origin dx dy
@@ -159,7 +161,7 @@ proc place_leaf {cell orient origin} {
         if {[dict exists $renamed $cell $name]} {
             set net [dict get $renamed $cell $name]
         }
-        dict set pins $net [list {*}[transform_box $orient $dx $dy [lrange $pin 0 3]] [lindex $pin 4]]
+        dict set pins $name [list {*}[transform_box $orient $dx $dy [lrange $pin 0 3]] [lindex $pin 4] $net]
     }
     dict set placed $cell [dict create orient $orient origin $origin pins $pins \
         box [transform_box $orient $dx $dy [dict get $leaves $cell box]]]
@@ -386,8 +388,8 @@ proc track_of {cell net pin} {
 set extent {}
 set ring_pins {}
 dict for {cell data} $placed {
-    dict for {net pin} [dict get $data pins] {
-        lassign $pin x1 y1 x2 y2 layer
+    dict for {name pin} [dict get $data pins] {
+        lassign $pin x1 y1 x2 y2 layer net
         if {$layer ne "metal3"} continue
         set channel [track_of $cell $net $pin]
         if {$channel eq ""} {
@@ -553,13 +555,23 @@ dict for {cell sides} $straps {
     }
 }
 
+# A block's pin on a net that faces an edge, or nothing
+proc facing {cell net side} {
+    global placed
+    dict for {name pin} [dict get $placed $cell pins] {
+        if {[lindex $pin 5] eq $net && [edge $cell $pin] eq $side} {
+            return $pin
+        }
+    }
+    return
+}
+
 # Ports that leave a block pin straight through the edge it faces
 foreach {net side} $ports {
     if {[dict exists $pins $net] || $side ni {top bottom} || $net in {vdd vss}} continue
     dict for {cell data} $placed {
-        if {![dict exists $data pins $net]} continue
-        set pin [dict get $data pins $net]
-        if {[edge $cell $pin] ne $side} continue
+        set pin [facing $cell $net $side]
+        if {$pin eq ""} continue
         lassign $pin x1 y1 x2 y2
         if {$side eq "bottom"} {
             set stub [list $x1 0 $x2 $y2]

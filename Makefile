@@ -9,7 +9,7 @@ TRIMMED_BENCHES := search trim_range trim_steps loop offset noise model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown model-speed test unit signoff clean
+.PHONY: all layout pictures benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown model-speed test unit signoff clean
 
 all: layout benches
 
@@ -33,6 +33,13 @@ build/layout/pbuf_amp_trimmed.gds: $(AMP_CELLS:%=build/layout/%.gds) build/layou
 
 $(MACROS:%=build/layout/%.lef): build/layout/%.lef: build/layout/%.gds
 	test -s $@
+
+# each macro drawn alone with its port names, for the datasheet
+pictures: $(MACROS:%=doc/%.png)
+
+$(MACROS:%=doc/%.png): doc/%.png: build/layout/%.gds doc/layout_png.py
+	@test -n "$(PYTHON_EXE)" || { echo "make pictures: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) doc/layout_png.py --ports $@ $<
 
 # each bench once at typ, nominal devices, with its wall and CPU time
 benches:
@@ -85,7 +92,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-datasheet: layout
+datasheet: layout pictures
 	@command -v gnuplot > /dev/null || { echo "make datasheet: gnuplot is missing, install it with apt-get install gnuplot-nox"; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "make datasheet: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	@test -f build/mismatch/spec/values.csv || { echo "make datasheet: run make mismatch first, the histogram needs its samples"; exit 1; }

@@ -9,9 +9,9 @@ set trimmed [expr {$macro eq "pbuf_amp_trimmed"}]
 
 # Lower row, left to right, on the lower channel. A column stacks its
 # blocks bottom up, with a named channel between them. FS turns pbuf_ctl's
-# inn and inn_gate down to the core's channel and pbuf_trim's drain and bias
-# pins down likewise. R180 turns pbuf_comp so that out1 and out face the
-# middle channel and its pins sit by the core.
+# inn and inn_gate, and pbuf_trim's drain pins, down to the lower channel.
+# R180 turns pbuf_comp so that out1 and out face the middle channel and its
+# pins sit by the core.
 set lower {
     {pbuf_ref N}
     {pbuf_ctl FS side pbuf_bias N}
@@ -92,8 +92,8 @@ set strap_inset  3.0
 set shield_pitch 3.0
 
 # Orientations as matrices and as Magic's names
-set turns {N {1 0 0 1} R180 {-1 0 0 -1} FS {1 0 0 -1} FN {-1 0 0 1}}
-set magic_turn {N 0 R180 180 FS v FN h}
+set turns {N {1 0 0 1} R180 {-1 0 0 -1} FS {1 0 0 -1}}
+set magic_turn {N 0 R180 180 FS v}
 
 proc transform_box {orient dx dy box} {
     global turns
@@ -356,30 +356,29 @@ proc connect {cell pin low high} {
     }
 }
 
-# The track of a pin's net that it reaches: the only one, or for a supply
-# the nearest that its edge faces. Returns the channel, or nothing.
+# The track that a pin joins: for a supply the nearest that its edge faces,
+# for any other net its only one. The pair's own tracks are left to it.
 set own_tracks [lmap {net route} $pair {set net}]
 proc track_of {cell net pin} {
     global tracks own_tracks
     lassign $pin x1 y1 x2 y2
     set side [edge $cell $pin]
     set found {}
-    set best {}
     foreach track $tracks {
         lassign $track channel track_net low high
         if {$track_net ne $net || ($channel eq "middle" && $net in $own_tracks)} continue
         if {$net in {vdd vss}} {
             set distance [expr {$side eq "bottom" ? $y1 - $high : $low - $y2}]
-            if {$distance >= 0 && ($best eq "" || $distance < $best)} {
+            if {$distance >= 0 && ($found eq "" || $distance < $best)} {
                 set best $distance
-                set found [list $channel]
+                set found [list $track]
             }
-        } elseif {$channel ni $found} {
-            lappend found $channel
+        } else {
+            lappend found $track
         }
     }
     if {[llength $found] > 1} {
-        error "$cell $net: tracks in [join $found { and }]"
+        error "$cell $net: [llength $found] tracks"
     }
     return [lindex $found 0]
 }
@@ -391,21 +390,14 @@ dict for {cell data} $placed {
     dict for {name pin} [dict get $data pins] {
         lassign $pin x1 y1 x2 y2 layer net
         if {$layer ne "metal3"} continue
-        set channel [track_of $cell $net $pin]
-        if {$channel eq ""} {
+        set track [track_of $cell $net $pin]
+        if {$track eq ""} {
             if {$net in {vdd vss}} {
                 lappend ring_pins $cell $net $pin
             }
             continue
         }
-        set low_high [lsearch -inline -all -index 1 [lsearch -inline -all -index 0 $tracks $channel] $net]
-        set nearest [lindex $low_high 0]
-        foreach track $low_high {
-            if {abs([lindex $track 2] - $y1) < abs([lindex $nearest 2] - $y1)} {
-                set nearest $track
-            }
-        }
-        lassign $nearest channel net low high
+        lassign $track channel net low high
         connect $cell $pin $low $high
         set key [list $channel $net $low]
         if {[dict exists $extent $key]} {
@@ -536,17 +528,23 @@ foreach {cell net pin} $ring_pins {
 }
 
 # Metal1 rings: a strap at each end of a side, with a via stack up to the
-# vss track or the vss ring
-set middle_vss [level middle vss]
+# vss ring or the nearest middle vss track
 dict for {cell sides} $straps {
     lassign [dict get $placed $cell box] bx1 by1 bx2 by2
     dict for {side target} $sides {
+        set edge [expr {$side eq "bottom" ? $by1 + 0.5 : $by2 - 0.5}]
         if {$target eq "ring"} {
             lassign [dict get $rings vss $side] rx1 low rx2 high
         } else {
-            lassign $middle_vss low high
+            set nearest {}
+            foreach track [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $tracks middle] vss] {
+                lassign $track channel net track_low track_high
+                if {$nearest eq "" || abs($track_low - $edge) < abs([lindex $nearest 0] - $edge)} {
+                    set nearest [list $track_low $track_high]
+                }
+            }
+            lassign $nearest low high
         }
-        set edge [expr {$side eq "bottom" ? $by1 + 0.5 : $by2 - 0.5}]
         foreach x [list [expr {$bx1 + $strap_inset}] [expr {$bx2 - $strap_inset - $strap_width}]] {
             set x2 [expr {$x + $strap_width}]
             rect m1 $x [expr {min($edge, $low)}] $x2 [expr {max($edge, $high)}]

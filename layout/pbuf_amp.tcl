@@ -74,8 +74,9 @@ if {$trimmed} {
 }
 
 # out carries the kick, about 4 mA peak. At the kit's 2 mA/um on Metal3 to
-# Metal5 (DC average, technology LEF) that needs 2 um, so out and the
-# supply straps take twice that or more.
+# Metal5 (DC average, technology LEF) that needs 2 um, so out takes 4 um.
+# vdd reaches stage2 straight from its port on stage2's own 3 um strap, and
+# the vss tracks, straps and rings take 2 um.
 set widths {out 4 vss 2}
 
 # Spacing

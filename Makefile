@@ -9,17 +9,37 @@ TRIMMED_BENCHES := search trim_range trim_steps loop offset noise model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown model-speed test unit signoff clean
+.PHONY: all layout pictures benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown model-speed test unit signoff clean
 
 all: layout benches
 
 LAYOUT_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias pbuf_trim pbuf_ctl
+AMP_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias pbuf_ctl
+MACROS := pbuf_amp pbuf_amp_trimmed
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(MACROS:%=build/layout/%.gds) $(MACROS:%=build/layout/%.lef)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null && test -s $*.gds
+
+# The macros read their leaves' GDS from build/layout and write their LEF beside their GDS.
+$(MACROS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/pbuf_amp.tcl layout/common.tcl
+	mkdir -p build/layout && rm -f $@ build/layout/$*.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null && test -s $*.gds && test -s $*.lef
+
+build/layout/pbuf_amp.gds: $(AMP_CELLS:%=build/layout/%.gds)
+build/layout/pbuf_amp_trimmed.gds: $(AMP_CELLS:%=build/layout/%.gds) build/layout/pbuf_trim.gds
+
+$(MACROS:%=build/layout/%.lef): build/layout/%.lef: build/layout/%.gds
+	test -s $@
+
+# each macro drawn alone with its port names, for the datasheet
+pictures: $(MACROS:%=doc/%.png)
+
+$(MACROS:%=doc/%.png): doc/%.png: build/layout/%.gds doc/layout_png.py
+	@test -n "$(PYTHON_EXE)" || { echo "make pictures: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) doc/layout_png.py --ports $@ $<
 
 # each bench once at typ, nominal devices, both buffers side by side on the cores; a run
 # counts once signoff has printed its last line, and the two logs follow in order
@@ -76,7 +96,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-datasheet: layout
+datasheet: layout pictures
 	@command -v gnuplot > /dev/null || { echo "make datasheet: gnuplot is missing, install it with apt-get install gnuplot-nox"; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "make datasheet: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	@test -f build/mismatch/spec/values.csv || { echo "make datasheet: run make mismatch first, the histogram needs its samples"; exit 1; }

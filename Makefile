@@ -108,7 +108,6 @@ datasheet: layout pictures
 	$(SIGNOFF) sim -j $(JOBS) --out build/datasheet_samples doc/datasheet.toml offset --corner typ,slow,fast --samples 40 > build/datasheet_samples.log 2>&1 || { cat build/datasheet_samples.log; exit 1; }
 	$(SIGNOFF) sim -j $(JOBS) --schematic --out build/datasheet_shares doc/datasheet.toml shares startup_device --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 > build/datasheet_shares.log 2>&1 || grep -q '^Not a sign-off' build/datasheet_shares.log || { cat build/datasheet_shares.log; exit 1; }
 	tclsh doc/plots.tcl pbuf build/datasheet/spec build/mismatch/spec/offset doc
-	$(PYTHON_EXE) doc/layout_png.py doc/pbuf_blocks.png $(LAYOUT_CELLS:%=build/layout/%.gds)
 	tclsh doc/tables.tcl build/datasheet build/datasheet_samples build/mismatch build/datasheet_shares build/crossings > doc/characteristics.rst
 
 # the trimmed version's benches and the kick of both buffers at the five corners, then their

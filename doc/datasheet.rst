@@ -204,19 +204,20 @@ Plots
    Start-up at typ. The supply ramps from 0 to 3.3 V in 10 us with the source at 1.9 V.
    Extracted blocks, make datasheet of 2026-12-25.
 
-.. figure:: pbuf_blocks.png
+.. figure:: pbuf_amp.png
    :width: 100%
 
-   The seven drawn leaf blocks at one scale, from the left: pbuf_core (110.9 um by 89.9 um,
-   the pair and the mirror bottoms as ABBA over BAAB with the cascodes above), pbuf_fold
-   (74.2 um by 54.9 um, the folding sources in the same pattern in one n-well), pbuf_stage2
-   (55.4 um by 38.9 um, M6 below and M7 in its n-well above), pbuf_comp (108.8 um by
-   89.2 um, Cc as two MIMs beside Rz and the Miller switch), pbuf_ref (38.1 um by 135.3 um,
-   the K = 4 pair with the rppd above it, the start-up devices, the PMOS mirror on top),
-   pbuf_bias (45.8 um by 114.0 um, the tail sink's 32 units below the stacks) and pbuf_trim
-   (146.6 um by 257.7 um, the pin buffers at the bottom, the unit array in the n-well at the
-   top). Each has a substrate ring and ties as the kit's latch-up rules ask. Drawn by make
-   layout and rendered by make datasheet (doc/layout_png.py).
+   The macro pbuf_amp, 317.3 um by 185.8 um. The lower row holds, from the left, pbuf_ref,
+   pbuf_bias with pbuf_ctl under it, pbuf_core and pbuf_comp (turned), and the upper row
+   pbuf_fold over the core and pbuf_stage2 over pbuf_comp's out pin. The routes run in the
+   channel between the rows and inside the vdd and vss ring. Drawn by make layout
+   (layout/pbuf_amp.tcl) and rendered by make pictures (doc/layout_png.py).
+
+.. figure:: pbuf_amp_trimmed.png
+   :width: 100%
+
+   The macro pbuf_amp_trimmed, 450.4 um by 196.8 um: pbuf_amp's blocks with pbuf_trim at the
+   left, its seven trim pins on the top edge.
 
 Real-number model
 -----------------

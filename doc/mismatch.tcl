@@ -63,9 +63,8 @@ proc main {} {
     puts [rst::heading "Offset of $count mismatch samples at typ" =]
     puts ""
     puts "make mismatch ran the offset bench at typ with $count mismatch samples on $day, with"
-    puts "signoff's fixed seeds and pbuf_core and pbuf_fold from their extraction. The figure is out - in of the"
-    puts "follower at 1.9 V. signoff's values table labels the run 'schematic' (see netlist_label"
-    puts "in signoff/pending), although it simulates the extracted blocks."
+    puts "signoff's fixed seeds, on the flat extraction of the macro pbuf_amp. The figure is out - in"
+    puts "of the follower at 1.9 V."
     puts ""
     puts [rst::table {Figure Value} [list \
         [list "Sigma, as signoff computes it" [format "%.3f mV" $sigma]] \

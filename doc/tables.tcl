@@ -132,7 +132,7 @@ proc main {} {
         "Start-up, settled after the 10 us ramp" startup settle_us %.3f us "<= 5"
         "Model unity-gain frequency against transistors" model ugf_error_pct %.2f % "<= 15"
     } {
-        set source [expr {$bench eq "model" ? "model and extracted blocks" : "extracted blocks"}]
+        set source [expr {$bench eq "model" ? "model and extracted macro" : "extracted macro"}]
         lappend rows [concat [list $label] [spread $bench $name $format] [list $unit $limit $source]]
     }
     set sigma40 [sigmas $::samples_folder]
@@ -146,16 +146,16 @@ proc main {} {
     }
     lappend rows [list "Random offset sigma, $count samples at typ, slow and fast" \
         [format %.3f [tcl::mathfunc::min {*}$values]] [format %.3f [lindex [dict get $sigma40 typ] 0]] \
-        [format %.3f [tcl::mathfunc::max {*}$values]] mV "<= 1.5, goal 1.0" "extracted blocks"]
+        [format %.3f [tcl::mathfunc::max {*}$values]] mV "<= 1.5, goal 1.0" "extracted macro"]
     lassign [dict get [sigmas $::mismatch_folder] typ] value count
     lappend rows [list "Random offset sigma, $count samples at typ" "" [format %.3f $value] "" mV \
-        "<= 1.5, goal 1.0" "extracted blocks, make mismatch of [rst::day [file join $::mismatch_folder spec values.csv]]"]
+        "<= 1.5, goal 1.0" "extracted macro, make mismatch of [rst::day [file join $::mismatch_folder spec values.csv]]"]
 
     puts [rst::heading "Electrical characteristics"]
     puts ""
     puts "Min and max are over the five corners, and typ is the typ corner. Every figure comes from"
-    puts "$run, with pbuf_core and pbuf_fold simulated from their extraction (extracted blocks)"
-    puts "and the other blocks from their schematics, on nominal devices unless a row gives samples."
+    puts "$run, on the flat extraction of the macro pbuf_amp with every block and route in it"
+    puts "(extracted macro), with nominal devices unless a row gives samples."
     puts ""
     puts [rst::table {Parameter Min Typ Max Unit Limit Source} $rows]
     puts ""

@@ -79,8 +79,8 @@ proc main {} {
     puts [rst::heading "Trim search on $count mismatch samples at typ" =]
     puts ""
     puts "make trim ran the trim search of pbuf_trimmed (trim/search.tcl) at typ with $count mismatch"
-    puts "samples on $day, with signoff's fixed seeds and pbuf_core and pbuf_fold from their"
-    puts "extraction. For each sample the search finds the code at 27 C, 3.3 V and 1.9 V, then holds it"
+    puts "samples on $day, with signoff's fixed seeds, on the flat extraction of the macro"
+    puts "pbuf_amp_trimmed. For each sample the search finds the code at 27 C, 3.3 V and 1.9 V, then holds it"
     puts "at -40, 27 and 85 C, 3.0, 3.3 and 3.6 V and inputs of 1.4, 1.9 and 2.4 V. The residual is"
     puts "abs(out - in) with the found code at the search's own point, and the trimmed offset the largest"
     puts "abs(out - in) over the 27 held points."

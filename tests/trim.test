@@ -34,16 +34,27 @@ proc search_lines {offset step} {
     return $lines
 }
 
-# The search on the stand-in in ngspice, in a folder of its own, and its figures
-proc run_standin {name offset step {drift 0}} {
+# The stand-in's header in a folder of its own, and the includes of a deck on it
+proc standin_includes {name offset step {drift 0}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set handle [open [file join $folder header.spice] w]
-    puts $handle ".param vdd=3.3 offset=$offset step=$step drift=$drift"
+    if {$offset eq "seeded"} {
+        puts $handle ".option seed=5\n.param offset=agauss(0, 1e-3, 1)"
+    } else {
+        puts $handle ".param offset=$offset"
+    }
+    puts $handle ".param vdd=3.3 step=$step drift=$drift"
     close $handle
+    return [list [file join $folder header.spice] [file join $::cases standin.spice]]
+}
+
+# The search on the stand-in in ngspice, in a folder of its own, and its figures
+proc run_standin {name offset step {drift 0} {nodesets {}}} {
+    set includes [standin_includes $name $offset $step $drift]
+    set folder [file join $::scratch $name]
     set handle [open [file join $folder run.sp] w]
-    puts -nonewline $handle [trim::deck "trim search on the stand-in" \
-        [list [file join $folder header.spice] [file join $::cases standin.spice]]]
+    puts -nonewline $handle [trim::deck "trim search on the stand-in" $includes $nodesets]
     close $handle
     ngspice::run $folder run.sp
     return [trim::figures $folder]
@@ -113,6 +124,25 @@ test standin-swapped-dac {a DAC that moves out the wrong way runs to the end cod
     rounded [run_standin swapped 1.0e-3 -70e-6]
 } -result {-63 127 1000.0 5410.0 5410.0}
 
+test standin-nodesets {node sets that follow the code leave the search as it was} -body {
+    rounded [run_standin nodesets -0.545e-3 70e-6 0 {out {{1.9 + trim_bit3 * 0.001}} in 1.9}]
+} -result {8 8 -545.0 15.0 15.0}
+
+test standin-seeded {an offset drawn from the seed stays through every reload of the search} -body {
+    # a draw that changed on reload would move the held point away from the searched one
+    rounded [run_standin seeded seeded 70e-6]
+} -result {10 10 -687.9 12.1 12.1}
+
+test held-moved {a held point that moved away from the search's own error at the same code fails} -body {
+    set folder [file join $scratch moved]
+    file copy -force [file join $scratch both] $folder
+    set log [measure::read_text [file join $folder run.log]]
+    set handle [open [file join $folder run.log] w]
+    puts -nonewline $handle [string map {"trim search 0 8 1.5" "trim search 0 8 3.5"} $log]
+    close $handle
+    trim::figures $folder
+} -returnCodes error -match glob -result {*held code leaves 1.5e-05 V at the search's own point, where the search saw 3.5e-05 V}
+
 test hold-missing {a missing hold table fails} -body {
     set folder [file join $scratch known]
     file delete [file join $folder hold_85.dat]
@@ -168,6 +198,155 @@ test hold-path {the path starts and ends at the search's point, moves one of sup
     }
     list [lindex $path 0] [lindex $path end] $moves_ok [dict size $visited]
 } -result {{3.3 1.9} {3.3 1.9} 1 9}
+
+test start-deck {the start deck leaves code zero in low.raw and every pin high in high.raw} -body {
+    set includes [standin_includes start 1.0e-3 70e-6]
+    set folder [file join $scratch start]
+    set handle [open [file join $folder run.sp] w]
+    puts -nonewline $handle [trim::start_deck "operating points of the stand-in" $includes]
+    close $handle
+    ngspice::run $folder run.sp
+    set result {}
+    foreach name {low high} {
+        set nodes [trim::read_operating_point [file join $folder $name.raw]]
+        # every pin high is level -63, out 63 steps below in plus the offset
+        lappend result [format %.2f [dict get $nodes trim3]] [format %.2f [dict get $nodes trim6]] \
+            [format %.1f [expr {([dict get $nodes out] - [dict get $nodes in]) * 1e6}]]
+    }
+    set result
+} -result {0.00 0.00 1000.0 3.30 3.30 -3410.0}
+
+# A text file in the scratch folder
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test pin-buffers-known {the pin buffers of pbuf_trim, each with its trim pin's bit and its nets} -body {
+    set buffers [trim::pin_buffers [file join $root cells pbuf_trim.spice] [file join $root cells pbuf_pin.spice]]
+    list [llength $buffers] [lrange $buffers 0 2] [lrange $buffers end-2 end]
+} -result {21 {xpin0 0 {trim0 on0 off0 source0}} {xpin6 6 {trim6 sign sign_n}}}
+
+test pin-buffers-other-order {ports are found by name, so a buffer with its ports in another order reads the same} -body {
+    set pin [write_file order/pin.spice ".subckt pbuf_pin pin on off vdd vss\n.ends\n"]
+    set trim [write_file order/trim.spice ".subckt pbuf_trim vdd vss trim2\nXb2 trim2 up down vdd vss pbuf_pin\n.ends\n"]
+    trim::pin_buffers $trim $pin
+} -result {xb2 2 {trim2 up down}}
+
+test pin-buffers-not-a-pin {a buffer read from a net that is no trim pin fails} -body {
+    set trim [write_file garbled/trim.spice ".subckt pbuf_trim vdd vss en\nXpin0 vdd vss en on0 off0 pbuf_pin\n.ends\n"]
+    trim::pin_buffers $trim [file join $root cells pbuf_pin.spice]
+} -returnCodes error -match glob -result {*xpin0 reads en, not a trim pin}
+
+test pin-buffers-short {a buffer with fewer nets than pbuf_pin has ports fails} -body {
+    set trim [write_file short/trim.spice ".subckt pbuf_trim vdd vss trim0\nXpin0 vdd vss trim0 on0 pbuf_pin\n.ends\n"]
+    trim::pin_buffers $trim [file join $root cells pbuf_pin.spice]
+} -returnCodes error -match glob -result {*xpin0 has 4 nets for the 5 ports of pbuf_pin}
+
+test pin-buffers-switched {a net that one buffer's outputs switch joins that buffer, one that two switch or a port does not} -body {
+    set trim [write_file switched/trim.spice [join {
+        ".subckt pbuf_trim vdd vss out trim0 trim1"
+        "Xpin0 vdd vss trim0 on0 off0 pbuf_pin"
+        "Xpin1 vdd vss trim1 on1 off1 pbuf_pin"
+        "XU0 unit0 bias vdd vdd sg13_hv_pmos w=1u l=10u ng=1"
+        "XS0 common off0 unit0 vdd sg13_hv_pmos w=1u l=0.5u ng=1"
+        "XK0 unit0 off0 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1"
+        "XS1 common off1 unit1 vdd sg13_hv_pmos w=1u l=0.5u ng=1"
+        "XO out on1 common vdd sg13_hv_pmos w=1u l=0.5u ng=1"
+        "XR unit1 vdd rppd w=0.5u l=10u"
+        ".ends"
+    } \n]]
+    trim::pin_buffers $trim [file join $root cells pbuf_pin.spice]
+} -result {xpin0 0 {trim0 on0 off0 unit0} xpin1 1 {trim1 on1 off1 unit1}}
+
+test pin-buffers-garbled-cell {a pbuf_pin without its on port, or without its .subckt line, fails} -body {
+    set trim [file join $root cells pbuf_trim.spice]
+    list [catch {trim::pin_buffers $trim [write_file cell/no_on.spice ".subckt pbuf_pin vdd vss pin out off\n.ends\n"]} message] \
+        [string match {*pbuf_pin has no port on} $message] \
+        [catch {trim::pin_buffers $trim [write_file cell/no_subckt.spice "* pbuf_pin\n"]} message] \
+        [string match {*no .subckt pbuf_pin} $message]
+} -result {1 1 1 1}
+
+test pin-buffers-missing {a missing schematic, one without buffers and one without pbuf_trim fail} -body {
+    set trim [write_file none/trim.spice ".subckt pbuf_trim a b vss\nXMB a b vss vss sg13_hv_nmos w=1u l=1u\n.ends\n"]
+    set missing [catch {trim::pin_buffers [file join $scratch no_such.spice] [file join $root cells pbuf_pin.spice]} message]
+    lappend missing [string match *no_such.spice:\ missing $message]
+    lappend missing [catch {trim::pin_buffers $trim [file join $root cells pbuf_pin.spice]} message]
+    lappend missing [string match *no\ pbuf_pin\ instance $message]
+    set trim [write_file none/pin_only.spice "Xpin0 vdd vss trim0 on0 off0 pbuf_pin\n"]
+    lappend missing [catch {trim::pin_buffers $trim [file join $root cells pbuf_pin.spice]} message]
+    lappend missing [string match {*no .subckt pbuf_trim} $message]
+} -result {1 1 1 1 1 1}
+
+set buffers {xpin3 3 {trim3 on3 off3} xpin6 6 {trim6 sign sign_n}}
+
+test node-bit-names {pin buffer nodes as the schematic, a block's extraction and a flat macro name them} -body {
+    lmap node {
+        xdut.xamp.xtrim.xpin3.p_mid xdut.xamp.xtrim.xpin3_p_mid xdut.xamp.xtrim_xpin3_p_mid
+        xdut.xamp.xtrim.on3 xdut.xamp.xtrim_off3 xdut.xamp.xtrim_sign_n xdut.xamp.xtrim.sign trim6
+    } {trim::node_bit $node $buffers}
+} -result {3 3 3 3 3 6 6 6}
+
+test node-bit-others {nodes of no pin buffer, some of them with a buffer's name inside} -body {
+    lmap node {
+        xdut.xamp.xtrim.source3 xdut.xamp.xen.p_mid xdut.xamp.xtrim.xpin30_p_mid xdut.xamp.xtrim.con3
+        xdut.xamp.xtrim.sign_mid out
+    } {trim::node_bit $node $buffers}
+} -result {{} {} {} {} {} {}}
+
+test nodesets-known {switched nodes follow their bit and the rest keep code zero} -body {
+    set low {out 1.9 xdut.xamp.xtrim.xpin3.p_mid 3.3 xdut.xamp.xtrim.on3 0 xdut.xamp.xtrim_source3 0.0001
+        xdut.xamp.xtrim.sign 0 xdut.xamp.xtrim.xpin3.n_mid 1.2}
+    set high {out 1.895 xdut.xamp.xtrim.xpin3.p_mid 1.0 xdut.xamp.xtrim.on3 3.3 xdut.xamp.xtrim_source3 2.38
+        xdut.xamp.xtrim.sign 3.3 xdut.xamp.xtrim.xpin3.n_mid 1.4}
+    trim::nodesets $low $high {xpin3 3 {trim3 on3 off3 source3} xpin6 6 {trim6 sign sign_n}}
+} -result {out 1.9 xdut.xamp.xtrim.xpin3.p_mid {{3.3 + trim_bit3 * -2.3}} xdut.xamp.xtrim.on3 {{0 + trim_bit3 * 3.3}} xdut.xamp.xtrim_source3 {{0.0001 + trim_bit3 * 2.3799}} xdut.xamp.xtrim.sign {{0 + trim_bit6 * 3.3}} xdut.xamp.xtrim.xpin3.n_mid 1.2}
+
+test nodesets-stray {a switched node of no pin buffer fails} -body {
+    trim::nodesets {xdut.xamp.xtrim.on3 0 xdut.xamp.xtrim.sign 0 xdut.xamp.xtrim.steer 0.1} \
+        {xdut.xamp.xtrim.on3 3.3 xdut.xamp.xtrim.sign 3.3 xdut.xamp.xtrim.steer 2.4} $buffers
+} -returnCodes error -result {xdut.xamp.xtrim.steer moves by 2.3 V with every pin high but belongs to no pin buffer}
+
+test nodesets-pin-missing {a pin buffer with no switched node fails, since its node sets could not follow the code} -body {
+    trim::nodesets {out 1.9 xdut.xamp.xtrim.on3 0} {out 1.9 xdut.xamp.xtrim.on3 3.3} $buffers
+} -returnCodes error -result {no switched node belongs to xpin6, the buffer of trim6}
+
+test nodesets-node-missing {a node missing from the operating point with every pin high fails} -body {
+    trim::nodesets {out 1.9 xdut.xamp.xtrim.on3 0} {xdut.xamp.xtrim.on3 3.3} $buffers
+} -returnCodes error -result {no value for out with every pin high}
+
+test subcircuits-known {the subcircuits of a netlist in lower case} -body {
+    trim::subcircuits [write_file netlist.spice "* cells\n.subckt pbuf_core a b\n.ends\n  .SUBCKT PBUF_AMP_TRIMMED inp inn\n.ends\n* .subckt not_this\n"]
+} -result {pbuf_core pbuf_amp_trimmed}
+
+test subcircuits-missing {a missing netlist fails} -body {
+    trim::subcircuits [file join $scratch no_such.spice]
+} -returnCodes error -match glob -result {*missing}
+
+proc subcircuits_of {text} {
+    regexp -all -inline -line {^\.subckt \S+} $text
+}
+
+test levels-above {the levels above come in only where the netlist does not define them} -body {
+    set folder [file join $root cells]
+    list [subcircuits_of [trim::cell_text $folder pbuf_trimmed {pbuf_core pbuf_trim}]] \
+        [subcircuits_of [trim::cell_text $folder pbuf_trimmed {pbuf_core pbuf_amp_trimmed}]] \
+        [trim::cell_text $folder pbuf_trimmed {pbuf_trimmed pbuf_amp_trimmed}]
+} -result {{{.subckt pbuf_amp_trimmed} {.subckt pbuf_trimmed}} {{.subckt pbuf_trimmed}} {}}
+
+test levels-above-stray-include {a cell that includes a file outside the cells folder fails} -body {
+    write_file cells/top.spice ".include ../models/other.lib\n.subckt top a\n.ends\n"
+    trim::cell_text [file join $scratch cells] top {}
+} -returnCodes error -match glob -result {top.spice includes ../models/other.lib, which is not a cell of *cells}
+
+test levels-above-missing {a cell file that is missing fails} -body {
+    write_file cells/upper.spice ".include lower.spice\n.subckt upper a\n.ends\n"
+    trim::cell_text [file join $scratch cells] upper {}
+} -returnCodes error -match glob -result {*lower.spice: missing}
 
 cleanupTests
 file delete -force $scratch

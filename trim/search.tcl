@@ -19,14 +19,24 @@ proc main {} {
     set folder [file join $env(SIGNOFF_DIR) search]
     file mkdir $folder
 
-    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root cells pbuf_trimmed.spice]]
+    # the levels above that the netlist does not hold already
+    set defined [trim::subcircuits $env(SIGNOFF_NETLIST)]
+    set levels [file join $folder levels.spice]
+    set handle [open $levels w]
+    puts -nonewline $handle [trim::cell_text [file join $root cells] pbuf_trimmed $defined]
+    close $handle
+    set includes [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $levels]
+
+    # code zero and every pin high, for the node sets
     set start [file join $folder start]
     file mkdir $start
     set handle [open [file join $start run.sp] w]
-    puts -nonewline $handle [trim::start_deck "pbuf_trimmed operating point at code zero at $env(SIGNOFF_CORNER)" $includes]
+    puts -nonewline $handle [trim::start_deck "pbuf_trimmed operating points at $env(SIGNOFF_CORNER)" $includes]
     close $handle
     ngspice::run $start run.sp
-    set nodesets [trim::read_operating_point [file join $start op.raw]]
+    set buffers [trim::pin_buffers [file join $root cells pbuf_trim.spice] [file join $root cells pbuf_pin.spice]]
+    set nodesets [trim::nodesets [trim::read_operating_point [file join $start low.raw]] \
+        [trim::read_operating_point [file join $start high.raw]] $buffers]
 
     set handle [open [file join $folder run.sp] w]
     puts -nonewline $handle [trim::deck "pbuf_trimmed trim search at $env(SIGNOFF_CORNER)" $includes $nodesets]

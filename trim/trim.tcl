@@ -14,18 +14,27 @@ namespace eval trim {
     variable temps {-40 27 85}
     variable supplies {3.0 3.3 3.6}
     variable levels {1.4 1.9 2.4}
+
+    # a node that moves by more than this between code zero and every pin high is switched
+    variable switched_swing 0.5
+
+    # The held search point may differ from the search's own error at the same code by this
+    # much at most. A larger difference means that the sample's mismatch changed in the run.
+    variable held_tolerance 1e-6
 }
 
-# ngspice lines that put the code SIGN MAGNITUDE (variables or numbers) on the pins, which
-# copy vdd through a gain of 0 or 1, so that a one follows the supply
+# ngspice lines that put the code SIGN MAGNITUDE (variables or numbers) on the pins. The
+# circuit is reloaded so that its node sets follow the code, which also undoes the search's own
+# point, so that is set again. The reload keeps the sample's mismatch, since the seed stays.
 proc trim::apply {sign magnitude} {
-    set lines [list "alter Etrim6 gain = $sign"]
+    set lines [list "alterparam trim_bit6 = $sign"]
     set bit 0
     foreach weight {1 2 4 8 16 32} {
-        lappend lines "let gain = floor($magnitude / $weight) - 2 * floor($magnitude / [expr {2 * $weight}])"
-        lappend lines "alter Etrim$bit gain = \$&gain"
+        lappend lines "let bit = floor($magnitude / $weight) - 2 * floor($magnitude / [expr {2 * $weight}])"
+        lappend lines "alterparam trim_bit$bit = \$&bit"
         incr bit
     }
+    lappend lines reset [search_point]
     return [join $lines \n]
 }
 
@@ -91,8 +100,8 @@ alter Vdd dc = $search_supply
 alter Vsrc dc = $search_level"
 }
 
-# The follower with its pins on sources that copy vdd through a gain of 0 or 1, node sets
-# given as {node value ...}, and the start of the control block
+# The follower with its pins on sources that copy vdd through a gain of trim_bit0 to trim_bit6
+# (0 or 1), node sets given as {node value ...}, and the start of the control block
 proc trim::circuit {title includes nodesets} {
     set text "* $title\n"
     foreach path $includes {
@@ -116,13 +125,14 @@ Btemperature temperature 0 v = temper
 Cpin in 0 2p
 Xdut in out vdd 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 pbuf_trimmed
 Cload out 0 5p
-Etrim0 trim0 0 vdd 0 0
-Etrim1 trim1 0 vdd 0 0
-Etrim2 trim2 0 vdd 0 0
-Etrim3 trim3 0 vdd 0 0
-Etrim4 trim4 0 vdd 0 0
-Etrim5 trim5 0 vdd 0 0
-Etrim6 trim6 0 vdd 0 0
+.param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=0 trim_bit4=0 trim_bit5=0 trim_bit6=0
+Etrim0 trim0 0 vdd 0 {trim_bit0}
+Etrim1 trim1 0 vdd 0 {trim_bit1}
+Etrim2 trim2 0 vdd 0 {trim_bit2}
+Etrim3 trim3 0 vdd 0 {trim_bit3}
+Etrim4 trim4 0 vdd 0 {trim_bit4}
+Etrim5 trim5 0 vdd 0 {trim_bit5}
+Etrim6 trim6 0 vdd 0 {trim_bit6}
 
 .control
 set num_threads=1
@@ -132,15 +142,23 @@ set wr_vecnames
     return $text
 }
 
-# The deck of the operating point at code zero at the search's own point, which writes every
-# node voltage to op.raw
+# The deck of the two operating points at the search's own point, code zero into low.raw and
+# every pin high into high.raw. Each starts from nothing, so the second one is not steered by
+# the first one's pin buffers.
 proc trim::start_deck {title includes} {
     set text [circuit $title $includes {}]
+    set high {}
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend high "alter Etrim$bit gain = 1"
+    }
     append text "
 [search_point]
-op
 set filetype=ascii
-write op.raw all
+op
+write low.raw all
+[join $high \n]
+op
+write high.raw all
 .endc
 
 .end
@@ -187,10 +205,11 @@ proc trim::read_operating_point {path} {
 # Every search point echoes 'trim search SIGN MAGNITUDE ERROR', the search ends with
 # 'trim code SIGN MAGNITUDE', and the held code leaves hold_TEMP.dat for each temperature
 # other than the search's own (path step, temperature, vdd, src, in, out).
-# Node sets from the operating point at code zero start every analysis close to its answer.
-# Without them each one starts from zero and needs some 1,600 iterations of gmin stepping on
-# the extracted blocks. With them code zero takes 13 and a trial code about 55 at typ, but at
-# ss and ff the pin buffers of a trial code flip and it still needs gmin stepping.
+# Node sets that follow the code start every analysis close to its answer. Without them an
+# operating point starts from zero and needs some 1,600 iterations of gmin stepping on the
+# extracted blocks, and with node sets from code zero alone a trial code still needs it
+# wherever its pin buffers flip. With them each point takes 13 to 19 iterations, and the
+# reload that a new code needs costs about as much as 50.
 proc trim::deck {title includes {nodesets {}}} {
     variable search_temp
     variable weights
@@ -253,13 +272,190 @@ end
 echo trim code \$sign \$magnitude
 
 * hold, along the path out and back from the search's own point, each temperature reached
-* from the search's own one
+* from the search's own one; the circuit holds the code already where it was the last one tried
+if \$magnitude <> \$trial
 [trim::apply {$sign} {$magnitude}]
+end
 [join $holds \n]
 .endc
 
 .end
 "
+    return $text
+}
+
+# The pin buffers of pbuf_trim's schematic as {instance bit nets ...}: each pbuf_pin instance
+# (in lower case, as ngspice names it), the bit of the trim pin on its pin port, and its nets.
+# These are the nets on its pin and output ports and every net inside pbuf_trim on the drain
+# or source of a MOS device that its outputs alone gate (a unit source behind its switch).
+proc trim::pin_buffers {trim_path pin_path} {
+    set pin_text [measure::read_text $pin_path]
+    if {![regexp -line -nocase {^\.subckt\s+pbuf_pin\s+(.*)$} $pin_text -> ports]} {
+        error "$pin_path: no .subckt pbuf_pin"
+    }
+    set ports [string tolower $ports]
+    foreach port {pin on off} {
+        if {[lsearch -exact $ports $port] < 0} {
+            error "$pin_path: pbuf_pin has no port $port"
+        }
+    }
+
+    set trim_text [measure::read_text $trim_path]
+    if {![regexp -line -nocase {^\.subckt\s+pbuf_trim\s+(.*)$} $trim_text -> trim_ports]} {
+        error "$trim_path: no .subckt pbuf_trim"
+    }
+    set trim_ports [string tolower $trim_ports]
+
+    # buffers, and the MOS devices as {drain gate source}
+    set bits {}
+    set owned {}
+    set devices {}
+    foreach line [split $trim_text \n] {
+        set words {}
+        foreach word [regexp -all -inline {\S+} [string tolower $line]] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend words $word
+        }
+        if {![string match x* [lindex $words 0]]} {
+            continue
+        }
+        set cell [lindex $words end]
+        set nets [lrange $words 1 end-1]
+        if {[regexp {mos$} $cell] && [llength $nets] == 4} {
+            lappend devices [lrange $nets 0 2]
+        }
+        if {$cell ne "pbuf_pin"} {
+            continue
+        }
+        set instance [lindex $words 0]
+        if {[llength $nets] != [llength $ports]} {
+            error "$trim_path: $instance has [llength $nets] nets for the [llength $ports] ports of pbuf_pin"
+        }
+        set pin [lindex $nets [lsearch -exact $ports pin]]
+        if {![regexp {^trim(\d+)$} $pin -> bit]} {
+            error "$trim_path: $instance reads $pin, not a trim pin"
+        }
+        dict set bits $instance $bit
+        foreach port {pin on off} {
+            dict lappend owned $instance [lindex $nets [lsearch -exact $ports $port]]
+        }
+    }
+    if {[dict size $bits] == 0} {
+        error "$trim_path: no pbuf_pin instance"
+    }
+
+    # nets inside pbuf_trim that one buffer's outputs switch
+    set gates {}
+    dict for {instance nets} $owned {
+        foreach net [lrange $nets 1 end] {
+            dict set gates $net $instance
+        }
+    }
+    set switched {}
+    foreach device $devices {
+        lassign $device drain gate source
+        if {![dict exists $gates $gate]} {
+            continue
+        }
+        foreach net [list $drain $source] {
+            if {[lsearch -exact $trim_ports $net] < 0 && ![dict exists $gates $net]} {
+                dict lappend switched $net [dict get $gates $gate]
+            }
+        }
+    }
+    dict for {net instances} $switched {
+        set instances [lsort -unique $instances]
+        if {[llength $instances] == 1} {
+            dict lappend owned [lindex $instances 0] $net
+        }
+    }
+
+    set buffers {}
+    dict for {instance bit} $bits {
+        lappend buffers $instance $bit [dict get $owned $instance]
+    }
+    return $buffers
+}
+
+# The bit of the pin buffer that a node belongs to, or "" for none. The node lies inside the
+# buffer's instance or is one of its nets, named either way that a netlist can give it:
+# hierarchical (xtrim.xpin3.p_mid) or flattened by the extraction (xtrim_xpin3_p_mid).
+proc trim::node_bit {node buffers} {
+    foreach {instance bit nets} $buffers {
+        if {[regexp "(^|\[._\])[string map {. \\.} $instance]\[._\]" $node]} {
+            return $bit
+        }
+        foreach net $nets {
+            if {[regexp "(^|\[._\])[string map {. \\.} $net]\$" $node]} {
+                return $bit
+            }
+        }
+    }
+    return ""
+}
+
+# Node sets that follow the code, as {node value ...}, from the operating points at code zero
+# (low) and with every pin high (high), both as {node value ...}. A switched node takes its low
+# value plus its pin's bit times the change, and every other node its low value. A switched
+# node that belongs to no pin buffer fails, since neither its low value nor none at all keeps
+# the trial codes out of gmin stepping, and so does a pin that owns no switched node.
+proc trim::nodesets {low high buffers} {
+    variable switched_swing
+    set nodesets {}
+    set owned {}
+    foreach {node value} $low {
+        if {![dict exists $high $node]} {
+            error "no value for $node with every pin high"
+        }
+        set change [expr {[dict get $high $node] - $value}]
+        if {abs($change) <= $switched_swing} {
+            lappend nodesets $node $value
+            continue
+        }
+        set bit [node_bit $node $buffers]
+        if {$bit eq ""} {
+            error "$node moves by [format %.3g $change] V with every pin high but belongs to no pin buffer"
+        }
+        lappend nodesets $node [format "{%.12g + trim_bit%d * %.12g}" $value $bit $change]
+        dict set owned $bit 1
+    }
+    foreach {instance bit nets} $buffers {
+        if {![dict exists $owned $bit]} {
+            error "no switched node belongs to $instance, the buffer of trim$bit"
+        }
+    }
+    return $nodesets
+}
+
+# The subcircuits that a netlist defines, in lower case
+proc trim::subcircuits {path} {
+    set names {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} [measure::read_text $path]] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# The text of the cell NAME from FOLDER/NAME.spice with the cells that it includes written in,
+# leaving out every cell in DEFINED (names in lower case), so that a level above that the
+# netlist already holds is not defined twice
+proc trim::cell_text {folder name defined} {
+    if {[lsearch -exact $defined [string tolower $name]] >= 0} {
+        return ""
+    }
+    set text ""
+    foreach line [split [measure::read_text [file join $folder $name.spice]] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            if {[file dirname $path] ne "." || [file extension $path] ne ".spice"} {
+                error "$name.spice includes $path, which is not a cell of $folder"
+            }
+            append text [cell_text $folder [file rootname $path] $defined]
+            continue
+        }
+        append text $line \n
+    }
     return $text
 }
 
@@ -422,6 +618,18 @@ proc trim::figures {folder} {
     }
     if {$residual eq ""} {
         error "$folder: the code was not held at the search's own point"
+    }
+
+    # held against searched at the same code
+    variable held_tolerance
+    foreach line $search {
+        lassign $line line_sign line_magnitude error
+        if {$line_magnitude == $magnitude && ($magnitude == 0 || $line_sign == $sign)} {
+            set searched $error
+        }
+    }
+    if {abs(abs($searched) - $residual) > $held_tolerance} {
+        error "$folder: the held code leaves [format %.4g $residual] V at the search's own point, where the search saw [format %.4g $searched] V"
     }
     return [dict create \
         level [expr {$sign ? -$magnitude : $magnitude}] \

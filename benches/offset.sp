@@ -21,11 +21,10 @@ Cload out 0 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach level 1.4 1.9 2.4
-  alter Vsrc dc = $level
-  op
-  wrdata op_{$level}.dat v(in) v(out)
-end
+* one sweep over the levels, so that each one starts from the last one's solution instead of
+* from zero, which needs gmin stepping
+dc Vsrc 1.4 2.4 0.5
+wrdata offset.dat v(in) v(out)
 .endc
 
 .end

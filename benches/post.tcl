@@ -84,10 +84,18 @@ proc run_cmrr {} {
     figure cmrr_db [measure::lowest $ratios]
 }
 
+# The offset decks sweep the input over the levels in one DC sweep
 proc run_offset {} {
+    set rows [table offset.dat 3]
+    if {[llength $rows] != [llength $::levels]} {
+        error "offset: [llength $rows] levels in offset.dat instead of [llength $::levels]"
+    }
     set offsets {}
-    foreach level $::levels {
-        lassign [operating_point $level] vin vout
+    foreach level $::levels row $rows {
+        lassign $row swept vin vout
+        if {abs($swept - $level) > 1e-6} {
+            error "offset: offset.dat holds $swept V where $level V was due"
+        }
         measure::check_alive "offset" $vin $vout
         set offset [expr {($vout - $vin) * 1e3}]
         lappend offsets [expr {abs($offset)}]

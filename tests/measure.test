@@ -189,8 +189,12 @@ test post-offset-dead {a latched follower prints no figure} -body {
 } -match glob -result {0 {offset: no figure*}}
 
 test post-offset-missing {a missing level fails} -body {
-    lindex [post offset offset_missing] 0
-} -result 1
+    post offset offset_missing
+} -match glob -result {1 {*2 levels in offset.dat instead of 3*}}
+
+test post-offset-shifted {a sweep that does not end on the levels fails} -body {
+    post offset offset_shifted
+} -match glob -result {1 {*holds 2.9 V where 2.4 V was due*}}
 
 test post-cmrr {common-mode gains of 1e-4, 1e-3 and 1e-5 against 1e2: the lowest is 100 dB} -body {
     post cmrr cmrr_known

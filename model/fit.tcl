@@ -52,8 +52,9 @@ proc amp_lines {names} {
 }
 
 # One ngspice run of a deck with the corner's header and cells, in a folder of its own, with
-# parameters and any lines of pbuf_amp's own
-proc simulate {name deck {parameters {}} {devices {}}} {
+# parameters and any lines of pbuf_amp's own. Edits, as {pattern replacement ...}, cut a bench
+# down to the part that the fit reads, and each pattern must match a line.
+proc simulate {name deck {parameters {}} {devices {}} {edits {}}} {
     global env root
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
@@ -61,6 +62,18 @@ proc simulate {name deck {parameters {}} {devices {}}} {
     set handle [open [file join $root $deck]]
     set lines [lrange [split [read $handle] \n] 1 end]
     close $handle
+    foreach {pattern replacement} $edits {
+        set matched 0
+        set lines [lmap line $lines {
+            if {[regsub $pattern $line $replacement line]} {
+                incr matched
+            }
+            set line
+        }]
+        if {!$matched} {
+            error "$deck: no line matches '$pattern'"
+        }
+    }
 
     set handle [open [file join $folder run.sp] w]
     puts $handle "* pbuf model fit: $deck at $env(SIGNOFF_CORNER)"
@@ -306,7 +319,8 @@ proc fit_trim {gm1 v_drain} {
     set unit [expr {($i_n_low + $i_p_high) / 126}]
     set step [expr {$unit / $gm1}]
 
-    set folder [lindex [simulate trim_range benches/trim_range.sp] 0]
+    # the end codes only, without the temperature sweeps
+    set folder [lindex [simulate trim_range benches/trim_range.sp {} {} {{^\s*(dc temp|wrdata drift_).*$} ""}] 0]
     foreach code {0 63 127} {
         lassign [lindex [measure::read_table [file join $folder code_$code.dat] 3] 0] scale vin vout
         measure::check_alive "trim_range" $vin $vout
@@ -376,8 +390,10 @@ proc main {} {
     set log [loop::run [file join $env(SIGNOFF_DIR) model] $parameters $env(SIGNOFF_VDD)]
     lassign [loop::unity [loop::read_tones $log]] model_ugf model_pm
 
-    # the transistors' loop, by the loop bench itself, the trimmed version's at code zero
-    set loop [lindex [simulate loop [expr {$trimmed ? "benches/trimmed_loop.sp" : "benches/loop.sp"}]] 0]
+    # the transistors' loop, by the loop bench itself at the fit's level only, the trimmed
+    # version's at code zero
+    set loop [lindex [simulate loop [expr {$trimmed ? "benches/trimmed_loop.sp" : "benches/loop.sp"}] {} {} \
+        [list {^(\s*foreach level)\s.*$} "\\1 $level"]] 0]
     lassign [lindex [measure::read_table [file join $loop op_$level.dat] 3] 0] scale vin vout
     measure::check_alive "loop" $vin $vout
     lassign [measure::loop_figures [measure::read_table [file join $loop loop_$level.dat] 3]] gain ugf pm

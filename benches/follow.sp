@@ -14,6 +14,7 @@ Cload out 0 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(in) v(out)
 tran 1n 3.2u 0 2n
 wrdata follow.dat v(in) v(out)
 .endc

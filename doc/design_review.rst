@@ -328,7 +328,8 @@ the last three the drawing of the remaining blocks. All six are built.
      - Minor
      - make signoff runs every configuration side by side on the eight
        cores, each into its own log. The trim search, the heaviest bench,
-       starts from node sets of a first operating point and holds the code
+       gives each trial code node sets that follow its bits, from operating
+       points at code zero and with every pin high, and holds the code
        along one path per temperature.
      - CI's time in the README: 19 min 4 s with every block drawn, over the
        15-minute target, which stays open in signoff/pending with what was

@@ -209,7 +209,7 @@ proc trim::read_operating_point {path} {
 # operating point starts from zero and needs some 1,600 iterations of gmin stepping on the
 # extracted blocks, and with node sets from code zero alone a trial code still needs it
 # wherever its pin buffers flip. With them each point takes 13 to 19 iterations, and the
-# reload that a new code needs costs about as much as 50.
+# reload that a new code needs takes about 1 s, as long as some 50 iterations.
 proc trim::deck {title includes {nodesets {}}} {
     variable search_temp
     variable weights
@@ -349,7 +349,8 @@ proc trim::pin_buffers {trim_path pin_path} {
     # nets inside pbuf_trim that one buffer's outputs switch
     set gates {}
     dict for {instance nets} $owned {
-        foreach net [lrange $nets 1 end] {
+        lassign $nets pin on off
+        foreach net [list $on $off] {
             dict set gates $net $instance
         }
     }
@@ -594,6 +595,7 @@ proc trim::figures {folder} {
     variable search_temp
     variable search_supply
     variable search_level
+    variable held_tolerance
     set path [file join $folder run.log]
     lassign [read_log $path] search code
     if {[catch {replay $search} replayed]} {
@@ -621,7 +623,6 @@ proc trim::figures {folder} {
     }
 
     # held against searched at the same code
-    variable held_tolerance
     foreach line $search {
         lassign $line line_sign line_magnitude error
         if {$line_magnitude == $magnitude && ($magnitude == 0 || $line_sign == $sign)} {

@@ -232,13 +232,13 @@ Each drawn block keeps its own short script. Magic writes rppd without its EXTBl
 
 model/pbuf.sv is a real-number SystemVerilog model for chip simulation, with pbuf (in, en, vdd, vss, out, idd), pbuf_trimmed (the same and trim0 to trim6) and pbuf_amp, the open-loop amplifier. Its nine states follow the circuit: the pair's gate behind the inn switch, the tail with the pair's gate-source charge, the half of the signal that reaches out1 through MP1, the half that goes through MP2 and the mirror (a pole and a zero, so a doublet), out1, Cc with Rz, M7's gate-line branch and out with the load. Large signals are 32 linear modes (the pair linear, bending or steering all of ITAIL; M6 linear, fading or off; out and out1 held at their limits). In every mode the model advances by the exact discrete-time update of its equations at 1 ns, with the follower discretised as one system, and builds each mode's matrices from the parameters and CLOAD. With en low it holds out and gives IDD_OFF; when en rises, out returns T_WAKE later. The datasheet gives the equations, the parameters at each corner and the accuracy checks.
 
-The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom (from a sweep of out, where the output conductance reaches ten times its value at 1.9 V) and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet of 2026-12-25 with the core and the fold extracted the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage, and in the CI run with every block extracted within 0.43 to 0.81%. It exits non-zero when any simulation fails or prints no result.
+The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom (from a sweep of out, where the output conductance reaches ten times its value at 1.9 V) and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner, at 1.9 V only, and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet of 2026-12-25 with the core and the fold extracted the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage, and in the CI run with every block extracted within 0.43 to 0.81%. It exits non-zero when any simulation fails or prints no result.
 
 `make model-speed` runs a 10 kHz sine for 200 us through the old forward-Euler form at 10 ps, kept as a reference in tests/model_reference, and through the new one, and prints the ratio of their CPU times: 119.7 on 2026-12-25 (81.4 s against 0.68 s; timings vary by about 20% between runs).
 
 tests/model.test checks the crossing measurement on an integrator of known crossing, at twice the gain, with the sign swapped, and on missing, garbled and unfinished logs; runs the model in Icarus tuned as an integrator (10.00 MHz) and with its pair's sign swapped, which must give no crossing; moves the typ model from 5 to 20 pF, which must lose 20 to 26 deg and 10 to 20% of its crossing as the transistors' load bench does (23.1 deg and 15%); checks en off, wake and a mid-level and an unknown en; compares a 1 MHz sine's amplitude with the old form within 1%; and latches the follower with its pair swapped. One case fails today and stays in as a listed miss: the integrator set at 5 and 20 pF against its two-pole equation, where the model keeps about 70 deg of margin at 20 pF against the equation's 85.9 deg. tests/misses lists it with its reason, and tests/all.tcl prints it, does not count it as a failure, and fails once it passes, so that it leaves the list. signoff/pending carries it too.
 
-pbuf_trimmed in the same file adds the seven trim pins, each read by a trigger at the pin buffer's own thresholds (2.03 V rising, 1.17 V falling at 3.3 V) that warns while a pin sits between them. The code moves the offset by its level times TRIM_STEP and adds IDD_TRIM to the supply current. With the trimmed netlist the fit also runs pbuf_trim alone (model/trim.sp) for the unit current, prints the step as that current over GM1, compares it with the mean step of benches/trim_range.sp (row model_trim_step, 5% or less) and takes the transistors' loop from the code-zero deck. model/trim_tb.sv is a self-checking testbench that sets nine codes and checks each shift of out - in against the level times the step, and tests/model.test runs it as it stands and with a step 5% too large or of the wrong sign, which must fail.
+pbuf_trimmed in the same file adds the seven trim pins, each read by a trigger at the pin buffer's own thresholds (2.03 V rising, 1.17 V falling at 3.3 V) that warns while a pin sits between them. The code moves the offset by its level times TRIM_STEP and adds IDD_TRIM to the supply current. With the trimmed netlist the fit also runs pbuf_trim alone (model/trim.sp) for the unit current, prints the step as that current over GM1, compares it with the mean step of benches/trim_range.sp, whose end codes it runs without the temperature sweeps (row model_trim_step, 5% or less) and takes the transistors' loop from the code-zero deck. model/trim_tb.sv is a self-checking testbench that sets nine codes and checks each shift of out - in against the level times the step, and tests/model.test runs it as it stands and with a step 5% too large or of the wrong sign, which must fail.
 
 ## Verification
 
@@ -248,7 +248,7 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 |---|---|---|
 | loop | gain_db, ugf_mhz, pm_deg (also ugf_high_mhz, gain_margin_db) | loop gain of the follower by a voltage source in series between out and inn, at 1 mHz for the gain, the lowest of inputs at 1.4, 1.9 and 2.4 V |
 | cmrr | cmrr_db | differential over common-mode gain at 1 mHz, with out held at 1.9 V by an integrating servo in the testbench, the lowest of the three inputs |
-| offset | vos_mv, vos_max_mv | out - in of the follower at 1.9 V, and the largest abs(out - in) at the three inputs |
+| offset | vos_mv, vos_max_mv | out - in of the follower at 1.9 V, and the largest abs(out - in) at the three inputs, from one DC sweep of the input |
 | noise | en_nv | input-referred noise at 10 kHz from .noise at 1.9 V, with the source resistor made noiseless |
 | startup | settle_us, power_mw (also settled_from_ramp_us) | max(0, t - 10 us), t being the last time that the supply current was outside 1% of its final value or abs(out - in) was 10 mV or more, after a 10 us ramp of vdd; power from the mean current over the run's last 5 us |
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
@@ -279,6 +279,8 @@ signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (
 | trim_steps | step_worst (also the lowest and highest step and the split of the two zero codes) | a DC sweep of the follower through all 128 codes, each step as a share of the mean step over the 127 levels |
 | loop, offset, noise | as for pbuf | the same decks on pbuf_trimmed with every trim pin at vss |
 | model | trim_step_error_pct (also pbuf's model figures and the DAC's unit current) | model/fit.tcl with pbuf_trim's own block run (model/trim.sp), against trim_range's mean step |
+
+The search starts from two operating points of its own, at code zero and with every pin high, each found from zero. A node that moves by more than 0.5 V between them is switched, and it belongs to one pin buffer: it lies inside the buffer's instance, is one of the buffer's nets, or sits on a device that only that buffer's outputs gate (each unit source behind its switch). The names come from pbuf_trim's schematic and match both the hierarchical names of a schematic run (xtrim.xpin3.p_mid) and the flattened names of an extraction (xtrim_xpin3_p_mid). Every trial code then gets node sets that follow its bits, each switched node at its value for code zero plus its bit times its change, and the search reloads the circuit with alterparam and reset for each code, which keeps the sample's mismatch because the seed stays. Without them a trial code started from the node sets of code zero, and at slow and fast every code whose pin buffers flipped needed gmin stepping. A switched node of no buffer stops the search, since both of the other choices (its value at code zero, or no node set) sent trial codes back into gmin stepping. The held code must leave the same out - in at the search's own point as the search saw there, to within 1 uV, or the run fails, which catches a reload that drew a new sample (tests/trim.test runs the search on a stand-in whose offset is drawn from the seed). The search includes pbuf_trimmed and pbuf_amp_trimmed from cells/ only where signoff's netlist does not define them already.
 
 signoff/pbuf_powerdown.toml judges the power-down mode with the same cells and its own limits file, which copies the five corners.
 
@@ -334,8 +336,13 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | CI with the listed miss, last run of 2026-12-25 (154 passed, one listed miss) | 605 s (make test and all) | 52 min 27 s user, 35 s system |
 | CI with every leaf block drawn, 2026-12-25 (163 passed: 153 own tests and ten configurations side by side, one listed miss) | 1144 s (make test), 19 min 4 s in all | 133 min 31 s user, 70 s system |
 | the same, last run of 2026-12-25 (163 passed, one listed miss) | 1192 s (make test), 19 min 52 s in all | 140 min 4 s user, 71 s system |
+| `signoff run -j 3 signoff/pbuf.toml` before the changes below, 2026-12-26 | 497 s | 17 min 47 s user, 17 s system |
+| `signoff sim -j 3 signoff/pbuf_trimmed.toml trim_range trim_steps loop offset noise model` (every bench but the search, their own corners), before the changes below, 2026-12-26 | 370 s | 18 min user, 7 s system |
+| the search on 6 mismatch samples at typ, slow and fast (`signoff sim -j 3 ... search --corner C --samples 6`), node sets from code zero only, 2026-12-26 | 62, 157 and 124 s | 155, 356 and 331 s |
+| the same with node sets that follow each trial code, 2026-12-26 | 46, 45 and 42 s | 123, 119 and 112 s |
+| `signoff run -j 3 signoff/pbuf_trimmed.toml` with node sets that follow each trial code, the offset sweep and the shorter model fit, 2026-12-26 | 1069 s | 51 min 33 s user, 26 s system |
 
-CI now runs past its 15-minute target. With every block extracted the leaf cells of pbuf_trimmed hold 531 transistors where their schematics hold 194, since the extraction keeps every finger and dummy as a device of its own, and the trim search of pbuf_trimmed (120 runs) takes half of CI's CPU time: at ss and ff each trial code needs gmin stepping, some 1,700 Newton iterations, because the pin buffers' Schmitt triggers flip. Node sets from a first operating point and a hold that follows one path per temperature cut a run from 64 to 15 s at typ, but the slow and fast runs still take 40 to 50 s. The target stays open in signoff/pending (ci_time), and Design failures lists what was tried.
+CI ran past its 15-minute target with every block drawn. The extraction keeps every finger and dummy as a device of its own (531 transistors in the leaf cells of pbuf_trimmed against 194 in their schematics), and the trim search of pbuf_trimmed (120 runs) took most of CI's CPU time. Node sets from code zero alone let each trial code flip the pin buffers' Schmitt triggers away from them, so at ss and ff every such code needed gmin stepping, some 1,700 Newton iterations, and a run took 34 to 95 s there against 18 to 36 s at typ (6 samples a corner, three at a time). With node sets that follow each code (see Verification) no analysis of the search needs gmin stepping, a trial code converges in 13 to 19 iterations, and a run takes 17 to 21 s at every corner, with the same codes and figures within 0.05 uV on 6 samples at each of typ, slow and fast, on the extraction and with `--schematic`. The reload for each code costs about 1 s, so the search at typ gained little. In the same step the offset benches sweep their three inputs in one DC sweep (half the CPU time of an offset run) and the model fit runs only the parts of the loop and range benches that it reads (pbuf_trimmed's model bench from 535 to 288 s of CPU over the five corners, with the same figures). `signoff run -j 3 signoff/pbuf_trimmed.toml` now takes 52 min of CPU, of which the search is 38 min. CI itself was not rerun after these changes, so ci_time stays open in signoff/pending.
 
 ## Documents
 

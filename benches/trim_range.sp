@@ -21,6 +21,9 @@ Etrim6 trim6 0 vdd 0 0
 
 .control
 set num_threads=1
+* KLU, because with the default solver the operating points at ss and -40 C need ngspice's
+* transient fallback, after gmin and source stepping fail on the trim pins' buffers
+option klu
 set wr_singlescale
 set wr_vecnames
 op

@@ -14,6 +14,9 @@ Cload out 0 5p
 
 .control
 set num_threads=1
+* KLU, because with the default solver the operating points at ss and -40 C need ngspice's
+* transient fallback, after gmin and source stepping fail on the trim pins' buffers
+option klu
 set wr_singlescale
 set wr_vecnames
 foreach level 1.4 1.9 2.4

@@ -280,6 +280,8 @@ signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (
 | loop, offset, noise | as for pbuf | the same decks on pbuf_trimmed with every trim pin at vss |
 | model | trim_step_error_pct (also pbuf's model figures and the DAC's unit current) | model/fit.tcl with pbuf_trim's own block run (model/trim.sp), against trim_range's mean step |
 
+The trimmed loop and trim_range decks solve with KLU. With the default solver their operating points at slow and slow_lowrc failed gmin and source stepping on the trim pins' buffers and came only from ngspice's transient fallback, which signoff notes, and which left in 63 nV short of 1.9 V and the range 0.7 uV off at slow_lowrc. KLU reaches them by gmin stepping, in half the time, with the same figures elsewhere within the printed digits. The noise deck keeps the default solver and its fallback at those corners, since KLU stops .noise.
+
 The search starts from two operating points of its own, at code zero and with every pin high, each found from zero. A node that moves by more than 0.5 V between them is switched, and it belongs to one pin buffer: it lies inside the buffer's instance, is one of the buffer's nets, or sits on a device that only that buffer's outputs gate (each unit source behind its switch). The names come from pbuf_trim's schematic and match both the hierarchical names of a schematic run (xtrim.xpin3.p_mid) and the flattened names of an extraction (xtrim_xpin3_p_mid). Every trial code then gets node sets that follow its bits, each switched node at its value for code zero plus its bit times its change, and the search reloads the circuit with alterparam and reset for each code, which keeps the sample's mismatch because the seed stays. Without them a trial code started from the node sets of code zero, and at slow and fast every code whose pin buffers flipped needed gmin stepping. A switched node of no buffer stops the search, since both of the other choices (its value at code zero, or no node set) sent trial codes back into gmin stepping. The held code must leave the same out - in at the search's own point as the search saw there, to within 1 uV, or the run fails, which catches a reload that drew a new sample (tests/trim.test runs the search on a stand-in whose offset is drawn from the seed). The search includes pbuf_trimmed and pbuf_amp_trimmed from cells/ only where signoff's netlist does not define them already.
 
 signoff/pbuf_powerdown.toml judges the power-down mode with the same cells and its own limits file, which copies the five corners.

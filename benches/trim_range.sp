@@ -21,6 +21,9 @@ Etrim6 trim6 0 vdd 0 0
 
 .control
 set num_threads=1
+* KLU, because with the default solver most operating points at ss and -40 C fail gmin and
+* source stepping on the trim pins' buffers and come from ngspice's transient fallback
+option klu
 set wr_singlescale
 set wr_vecnames
 op

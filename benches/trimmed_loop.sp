@@ -14,6 +14,9 @@ Cload out 0 5p
 
 .control
 set num_threads=1
+* KLU, because with the default solver most operating points at ss and -40 C fail gmin and
+* source stepping on the trim pins' buffers and come from ngspice's transient fallback
+option klu
 set wr_singlescale
 set wr_vecnames
 foreach level 1.4 1.9 2.4

@@ -280,6 +280,8 @@ signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (
 | loop, offset, noise | as for pbuf | the same decks on pbuf_trimmed with every trim pin at vss |
 | model | trim_step_error_pct (also pbuf's model figures and the DAC's unit current) | model/fit.tcl with pbuf_trim's own block run (model/trim.sp), against trim_range's mean step |
 
+The trimmed loop and trim_range decks solve with KLU. With the default solver 5 operating points of the loop deck and 7 of trim_range's, all at slow and slow_lowrc, failed gmin and source stepping on the trim pins' buffers and came only from ngspice's transient fallback, which signoff notes. At slow_lowrc that left in 63 nV short of 1.9 V and the range 0.7 uV off. With KLU the loop deck needs the fallback nowhere and trim_range 3 times (twice at slow and once at fast_highrc), both take half the time, and every other figure stays within its printed digits. The noise deck keeps the default solver and its fallback at slow and slow_lowrc, since KLU stops .noise.
+
 The search starts from two operating points of its own, at code zero and with every pin high, each found from zero. A node that moves by more than 0.5 V between them is switched, and it belongs to one pin buffer: it lies inside the buffer's instance, is one of the buffer's nets, or sits on a device that only that buffer's outputs gate (each unit source behind its switch). The names come from pbuf_trim's schematic and match both the hierarchical names of a schematic run (xtrim.xpin3.p_mid) and the flattened names of an extraction (xtrim_xpin3_p_mid). Every trial code then gets node sets that follow its bits, each switched node at its value for code zero plus its bit times its change, and the search reloads the circuit with alterparam and reset for each code, which keeps the sample's mismatch because the seed stays. Without them a trial code started from the node sets of code zero, and at slow and fast every code whose pin buffers flipped needed gmin stepping. A switched node of no buffer stops the search, since both of the other choices (its value at code zero, or no node set) sent trial codes back into gmin stepping. The held code must leave the same out - in at the search's own point as the search saw there, to within 1 uV, or the run fails, which catches a reload that drew a new sample (tests/trim.test runs the search on a stand-in whose offset is drawn from the seed). The search includes pbuf_trimmed and pbuf_amp_trimmed from cells/ only where signoff's netlist does not define them already.
 
 signoff/pbuf_powerdown.toml judges the power-down mode with the same cells and its own limits file, which copies the five corners.
@@ -341,8 +343,10 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | the search on 6 mismatch samples at typ, slow and fast (`signoff sim -j 3 ... search --corner C --samples 6`), node sets from code zero only, 2026-12-26 | 62, 157 and 124 s | 155, 356 and 331 s |
 | the same with node sets that follow each trial code, 2026-12-26 | 46, 45 and 42 s | 123, 119 and 112 s |
 | `signoff run -j 3 signoff/pbuf_trimmed.toml` with node sets that follow each trial code, the offset sweep and the shorter model fit, 2026-12-26 | 1069 s | 51 min 33 s user, 26 s system |
+| the same with KLU in the trimmed loop and trim_range decks, 2026-12-26 (search 38 min, model 3.7 min, trim_range 1.9 min, loop 1.4 min, noise 1.1 min, trim_steps and offset 0.7 min, the fault 0.5 min) | 978 s | 47 min user, 26 s system |
+| `signoff run -j 3 signoff/pbuf.toml` with the offset sweep and the shorter model fit, 2026-12-26 | 394 s | 13 min 31 s user, 17 s system |
 
-CI ran past its 15-minute target with every block drawn. The extraction keeps every finger and dummy as a device of its own (531 transistors in the leaf cells of pbuf_trimmed against 194 in their schematics), and the trim search of pbuf_trimmed (120 runs) took most of CI's CPU time. Node sets from code zero alone let each trial code flip the pin buffers' Schmitt triggers away from them, so at ss and ff every such code needed gmin stepping, some 1,700 Newton iterations, and a run took 34 to 95 s there against 18 to 36 s at typ (6 samples a corner, three at a time). With node sets that follow each code (see Verification) no analysis of the search needs gmin stepping, a trial code converges in 13 to 19 iterations, and a run takes 17 to 21 s at every corner, with the same codes and figures within 0.05 uV on 6 samples at each of typ, slow and fast, on the extraction and with `--schematic`. The reload for each code costs about 1 s, so the search at typ gained little. In the same step the offset benches sweep their three inputs in one DC sweep (half the CPU time of an offset run) and the model fit runs only the parts of the loop and range benches that it reads (pbuf_trimmed's model bench from 535 to 288 s of CPU over the five corners, with the same figures). `signoff run -j 3 signoff/pbuf_trimmed.toml` now takes 52 min of CPU, of which the search is 38 min. CI itself was not rerun after these changes, so ci_time stays open in signoff/pending.
+CI ran past its 15-minute target with every block drawn. The extraction keeps every finger and dummy as a device of its own (531 transistors in the leaf cells of pbuf_trimmed against 194 in their schematics), and the trim search of pbuf_trimmed (120 runs) took most of CI's CPU time. Node sets from code zero alone let each trial code flip the pin buffers' Schmitt triggers away from them, so at ss and ff every such code needed gmin stepping, some 1,700 Newton iterations, and a run took 34 to 95 s there against 18 to 36 s at typ (6 samples a corner, three at a time). With node sets that follow each code (see Verification) no analysis of the search needs gmin stepping, a trial code converges in 13 to 19 iterations, and a run takes 17 to 21 s at every corner, with the same codes and figures within 0.05 uV on 6 samples at each of typ, slow and fast, on the extraction and with `--schematic`. The reload for each code costs about 1 s, so the search at typ gained little. In the same step the offset benches sweep their three inputs in one DC sweep (half the CPU time of an offset run) and the model fit runs only the parts of the loop and range benches that it reads (pbuf_trimmed's model bench from 535 to 288 s of CPU over the five corners, with the same figures). With KLU in the trimmed loop and trim_range decks as well (see Verification), `signoff run -j 3 signoff/pbuf_trimmed.toml` now takes 47 min of CPU, of which the search is 38 min, and `signoff run -j 3 signoff/pbuf.toml` 14 min against 18 min before. CI itself was not rerun after these changes, so ci_time stays open in signoff/pending.
 
 ## Documents
 

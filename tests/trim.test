@@ -143,6 +143,26 @@ test held-moved {a held point that moved away from the search's own error at the
     trim::figures $folder
 } -returnCodes error -match glob -result {*held code leaves 1.5e-05 V at the search's own point, where the search saw 3.5e-05 V}
 
+test held-middle {a held visit of the search's point that comes back off by 2 uV counts in the residual, and the nearest visit passes the check} -body {
+    set folder [file join $scratch middle]
+    file copy -force [file join $scratch both] $folder
+    set path [file join $folder hold_85.dat]
+    set lines [split [string trim [measure::read_text $path]] \n]
+    set visits 0
+    set edited {}
+    foreach line $lines {
+        lassign $line step held supply level vin vout
+        if {[string is double -strict $held] && abs($held - 27) < 0.5 && abs($supply - 3.3) < 1e-6 && abs($level - 1.9) < 1e-6 && [incr visits] == 2} {
+            set line [list $step $held $supply $level $vin [expr {$vout + 2e-6}]]
+        }
+        lappend edited $line
+    }
+    set handle [open $path w]
+    puts $handle [join $edited \n]
+    close $handle
+    list $visits [rounded [trim::figures $folder]]
+} -result {3 {8 8 -545.0 17.0 17.0}}
+
 test hold-missing {a missing hold table fails} -body {
     set folder [file join $scratch known]
     file delete [file join $folder hold_85.dat]

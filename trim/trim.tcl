@@ -18,8 +18,10 @@ namespace eval trim {
     # a node that moves by more than this between code zero and every pin high is switched
     variable switched_swing 0.5
 
-    # The held search point may differ from the search's own error at the same code by this
-    # much at most. A larger difference means that the sample's mismatch changed in the run.
+    # The nearest held visit of the search's own point may differ from the search's own error
+    # at the same code by this much at most, and a larger difference means that the sample's
+    # mismatch changed in the run. The first visit of each hold agrees within 0.1 nV, while the
+    # path's pass through the middle of the grid comes back up to 1 uV off.
     variable held_tolerance 1e-6
 }
 
@@ -540,6 +542,27 @@ proc trim::read_hold {folder} {
     return [dict values $points]
 }
 
+# out - in at every visit of the search's own point in the hold tables of a run folder
+proc trim::held_at_search {folder} {
+    variable search_temp
+    variable search_supply
+    variable search_level
+    variable temps
+    set visits {}
+    foreach temp $temps {
+        if {$temp == $search_temp} {
+            continue
+        }
+        foreach row [measure::read_table [file join $folder hold_$temp.dat] 6] {
+            lassign $row step held supply level vin vout
+            if {abs($held - $search_temp) < 0.5 && abs($supply - $search_supply) < 1e-6 && abs($level - $search_level) < 1e-6} {
+                lappend visits [expr {$vout - $vin}]
+            }
+        }
+    }
+    return $visits
+}
+
 # Successive approximation over the magnitude bits on the sign of out - in, then the neighbour
 # comparison, replayed from the errors of the search lines. Returns {sign magnitude} and fails
 # where the log tried another code than the search would have.
@@ -622,15 +645,21 @@ proc trim::figures {folder} {
         error "$folder: the code was not held at the search's own point"
     }
 
-    # held against searched at the same code
+    # held against searched at the same code, by the nearest visit of the search's own point
     foreach line $search {
         lassign $line line_sign line_magnitude error
         if {$line_magnitude == $magnitude && ($magnitude == 0 || $line_sign == $sign)} {
             set searched $error
         }
     }
-    if {abs(abs($searched) - $residual) > $held_tolerance} {
-        error "$folder: the held code leaves [format %.4g $residual] V at the search's own point, where the search saw [format %.4g $searched] V"
+    set nearest ""
+    foreach held [held_at_search $folder] {
+        if {$nearest eq "" || abs($held - $searched) < abs($nearest - $searched)} {
+            set nearest $held
+        }
+    }
+    if {abs($nearest - $searched) > $held_tolerance} {
+        error "$folder: the held code leaves [format %.4g $nearest] V at the search's own point, where the search saw [format %.4g $searched] V"
     }
     return [dict create \
         level [expr {$sign ? -$magnitude : $magnitude}] \

@@ -282,7 +282,7 @@ signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (
 
 The trimmed loop and trim_range decks solve with KLU. With the default solver 5 operating points of the loop deck and 7 of trim_range's, all at slow and slow_lowrc, failed gmin and source stepping on the trim pins' buffers and came only from ngspice's transient fallback, which signoff notes. At slow_lowrc that left in 63 nV short of 1.9 V and the range 0.7 uV off. With KLU the loop deck needs the fallback nowhere and trim_range 3 times (twice at slow and once at fast_highrc), both take half the time, and every other figure stays within its printed digits. The noise deck keeps the default solver and its fallback at slow and slow_lowrc, since KLU stops .noise.
 
-The search starts from two operating points of its own, at code zero and with every pin high, each found from zero. A node that moves by more than 0.5 V between them is switched, and it belongs to one pin buffer: it lies inside the buffer's instance, is one of the buffer's nets, or sits on a device that only that buffer's outputs gate (each unit source behind its switch). The names come from pbuf_trim's schematic and match both the hierarchical names of a schematic run (xtrim.xpin3.p_mid) and the flattened names of an extraction (xtrim_xpin3_p_mid). Every trial code then gets node sets that follow its bits, each switched node at its value for code zero plus its bit times its change, and the search reloads the circuit with alterparam and reset for each code, which keeps the sample's mismatch because the seed stays. Without them a trial code started from the node sets of code zero, and at slow and fast every code whose pin buffers flipped needed gmin stepping. A switched node of no buffer stops the search, since both of the other choices (its value at code zero, or no node set) sent trial codes back into gmin stepping. The hold must come back to the search's own point with the out - in that the search saw there at the same code, to within 1 uV at its nearest visit, or the run fails, which catches a reload that drew a new sample. The first visit of each hold agreed within 0.05 nV in all 120 runs of `signoff run -j 3 signoff/pbuf_trimmed.toml`, while the pass through the middle of the grid comes back up to 1 uV off and counts in the residual as before (tests/trim.test runs the search on a stand-in whose offset is drawn from the seed). The search includes pbuf_trimmed and pbuf_amp_trimmed from cells/ only where signoff's netlist does not define them already.
+The search starts from two operating points of its own, at code zero and with every pin high, each found from zero. A node that moves by more than 0.5 V between them is switched, and it belongs to one pin buffer: it lies inside the buffer's instance, is one of the buffer's nets, or sits on a device that only that buffer's outputs gate (each unit source behind its switch). The names come from pbuf_trim's schematic and match both the hierarchical names of a schematic run (xtrim.xpin3.p_mid) and the flattened names of an extraction (xtrim_xpin3_p_mid). Every trial code then gets node sets that follow its bits, each switched node at its value for code zero plus its bit times its change, and the search reloads the circuit with alterparam and reset for each code, which keeps the sample's mismatch because the seed stays. Without them a trial code started from the node sets of code zero, and at slow and fast every code whose pin buffers flipped needed gmin stepping. A switched node of no buffer stops the search, since both of the other choices (its value at code zero, or no node set) sent trial codes back into gmin stepping. The hold must come back to the search's own point with the out - in that the search saw there at the same code, to within 1 uV at its nearest visit, or the run fails, which catches a reload that drew a new sample (tests/trim.test runs the search on a stand-in whose offset is drawn from the seed, and the check fails on a log changed by 20 uV). The first visit of each hold agreed within 0.05 nV in all 120 runs of `signoff run -j 3 signoff/pbuf_trimmed.toml`, while the pass through the middle of the grid comes back up to 1 uV off and counts in the residual as before. The search includes pbuf_trimmed and pbuf_amp_trimmed from cells/ only where signoff's netlist does not define them already.
 
 signoff/pbuf_powerdown.toml judges the power-down mode with the same cells and its own limits file, which copies the five corners.
 

@@ -30,12 +30,17 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
       └──────────▶║ pbuf_trim   ╟──────────▶ (pbuf_trimmed only)
  trim0 ... trim6 ▶║ pin buffers ║
                   ╚═════════════╝
- en ──▶ pbuf_pin ── run, run_n ──▶ every block's power-down switches, and the switches S
+       ╔═════════════╗
+ en ──▶║ pbuf_ctl    ╟── run, run_n ──▶ every block's power-down switches, and the switches S
+       ║ pin buffer, ║
+       ║ inn switch  ║
+       ╚═════════════╝
 
  ╔═══╗ drawn in layout/NAME.tcl and simulated from its extraction
- S     switch, open while en is low (the Miller switch is drawn in pbuf_comp)
- pbuf_pin for en, the inn switch and the routes between blocks are simulated from the
- schematic of pbuf_amp, with estimated wire loads
+ S     switch, open while en is low (the Miller switch is drawn in pbuf_comp, the inn
+       switch in pbuf_ctl)
+ the routes between blocks are simulated from the schematic of pbuf_amp, with estimated
+ wire loads
 ```
 
 ## Results
@@ -110,6 +115,8 @@ Each drawn block has its own configuration of kind analog with one row on that b
 | signoff/pbuf_bias.toml | bias_sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | |
 | signoff/pbuf_trim.toml | trim_dac_step | 0.5 to 1.5 of the mean step | 1.0012 | | | dac_bit_swap (trim_dac_step) |
 
+signoff/pbuf_ctl.toml judges pbuf_ctl, the en buffer and the inn switch, by ctl_out_cap_off (the off_out bench's capacitance at out with en low, at most 2 pF at typ, slow and fast). Its first `signoff run -j 2` ended in SIGNOFF PASS pbuf_ctl with 0.199, 0.209 and 0.190 pF at typ, slow and fast. It has not run in CI yet.
+
 The sys_offset rows take the follower's largest abs(out - in) over the input range, ref_startup the settling after the 10 us supply ramp, and trim_dac_step every step over the 127 levels of pbuf_trimmed as a share of the mean step, at typ only.
 
 The short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners (`make crossings` of 2026-12-25 with the core and the fold extracted, the headroom bench on the schematic netlists). Every row held at every crossing, the noise at slow_hot is 19.0 nV/rtHz, and every device keeps 108 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
@@ -165,14 +172,15 @@ To look at one bench at one corner while designing, run for example `signoff sim
 | pbuf_core | M1, M2, MB1, MB2, MC1, MC2 and dummies | inp inn tail drain_p drain_n mirror_in out1 vbn_casc vss | 110.9 x 89.9 um |
 | pbuf_fold | MF1, MF2, MP1, MP2 and dummies | vdd drain_p drain_n mirror_in out1 vbp vbp_casc vss | 74.2 x 54.9 um |
 | pbuf_stage2 | M6, M7, out1's power-down pull-down | out1 out vbp_load vdd vss run_n | 55.4 x 38.9 um |
-| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n | 108.8 x 89.2 um |
+| pbuf_comp | the Miller switch with its gate bias (a replica of M6), Cc (cap_cmim, 10 pF), rsil (70 squares) | out1 out vdd vss vbp_load run_n | 106.4 x 89.2 um |
 | pbuf_ref | beta multiplier (rppd), start-up, power-down switches | vdd vss vbp vbn run run_n | 38.1 x 135.3 um |
 | pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n | 45.8 x 114.0 um |
-| pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off | drawn inside pbuf_trim; the en buffer is simulated from its schematic |
-| pbuf_amp | the six blocks, pbuf_pin for en, the inn switch and the wire loads between them | inp inn out vdd vss en | level above, not drawn |
+| pbuf_ctl | the en buffer (a pbuf_pin), the inn switch and the park device that holds the pair's gate at vss while powered down | vdd vss en run run_n inn inn_gate | 47.5 x 38.1 um |
+| pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off | drawn inside pbuf_trim and pbuf_ctl |
+| pbuf_amp | the seven blocks and the wire loads between them | inp inn out vdd vss en | level above, not drawn |
 | pbuf | pbuf_amp with out tied to inn | in out vdd vss en | level above, not drawn |
-| pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 | 146.6 x 257.7 um |
-| pbuf_amp_trimmed | pbuf_amp's blocks, switches and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss en trim0 ... trim6 | level above, not drawn |
+| pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 | 131.8 x 161.4 um |
+| pbuf_amp_trimmed | pbuf_amp's blocks and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss en trim0 ... trim6 | level above, not drawn |
 | pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss en trim0 ... trim6 | level above, not drawn |
 
 pbuf_fold's vss port only ties its substrate ring, since its devices all sit in one n-well at vdd. The operating point at typ with the input at 1.9 V is given below, from an ngspice op of the follower bench circuit on the schematic netlists.
@@ -214,17 +222,18 @@ The pair, the mirror bottoms and the folding sources are thus each a common cent
 
 The dummies are shorted to vss in the core and to vdd in the fold, and LVS drops them. The schematics list the same dummies.
 
-The other five blocks mix both device types, so each puts its NMOS on the substrate and its PMOS in an n-well with its own n+ ring, all inside one substrate ring. Devices with fingers too short for the row straps (switches, start-up devices, pin buffers) sit in loose rows, with each stripe dropped in Metal1 to a track band below and each gate raised to a band above. pbuf_ref and pbuf_bias are stacks of such sections built by the shared procedures in layout/common.tcl (plan_section, draw_section, stack_sections, loose_mos, loose_res), while pbuf_stage2, pbuf_comp and pbuf_trim place their rows with procedures of their own in the same way. The block sizes below are over the outer ring, as `make layout` prints them.
+The other five blocks mix both device types, so each puts its NMOS on the substrate and its PMOS in an n-well with its own n+ ring, all inside one substrate ring. Devices with fingers too short for the row straps (switches, start-up devices, pin buffers) sit in loose rows, with each stripe dropped in Metal1 to a track band below and each gate raised to a band above. pbuf_ref, pbuf_bias and the device column of pbuf_comp are stacks of such sections built by the shared procedures in layout/common.tcl (plan_section, draw_section, stack_sections, loose_mos, loose_res). pbuf_trim and pbuf_ctl share a second set there, the row placer (place_row, place_spines, pack_band, connect_drops, draw_routes and draw_rows) with the pin buffer's devices (pin_devices, pin_group), and pbuf_trim adds its rppd as a row item of its own. The row placer places the Metal3 spines by band before any band has a height, then stretches each Metal2 track out to its spine and lets tracks that keep 0.5 um apart share a level, so the pin buffers side by side in a row need hardly more band height than one. pbuf_stage2 places its M6 and M7 rows with the matched-row procedures of the core and the fold, and its out1 switch by hand on the run_n spine. The block sizes below are over the outer ring, as `make layout` prints them.
 
 | Block | Size | Drawing |
 |---|---|---|
 | pbuf_core | 110.9 x 89.9 um | as above |
 | pbuf_fold | 74.2 x 54.9 um | as above |
 | pbuf_stage2 | 55.4 x 38.9 um | M6 as three 20u/1u ng=2 units with dummies, each source finger dropped straight into the substrate ring and a wide source strap into it at both ends; M7 as five 50u/1u ng=5 units with dummies in an n-well of their own; out on a 4 um Metal3 spine |
-| pbuf_comp | 108.8 x 89.2 um | Cc as two MIMs of 81.6 x 40.8 um in parallel, since one MIM may not exceed 5625 um2, with the Metal5 bottom plates on comp_mid and the TopMetal1 top plates on cc_top; Rz as one straight rsil of 0.5 x 35 um; the Miller switch with out1 on its middle finger, so out1 sees one drain junction; the replica bias beside it, its PMOS in an n-well ring of its own |
+| pbuf_comp | 106.4 x 89.2 um | Cc as two MIMs of 81.6 x 40.8 um in parallel, since one MIM may not exceed 5625 um2, with the Metal5 bottom plates on comp_mid and the TopMetal1 top plates on cc_top; Rz as one straight rsil of 0.5 x 35 um; the Miller switch with out1 on its middle finger, so out1 sees one drain junction, in one NMOS section with the replica bias's NMOS, and XMG_src in an n-well section above it |
 | pbuf_ref | 38.1 x 135.3 um | the K = 4 pair as four rows of five 10u/2u units, one MN1 unit among four of MN2 in each row, placed so that both devices share the array's centre, with dummies; the rppd above it between two dummy bodies, with its EXTBlock marker; the start-up devices in a section of their own; MR1 and MR2 side by side between dummies in the n-well, with the pull-up chain |
 | pbuf_bias | 45.8 x 114.0 um | the tail sink as four rows of eight 10u/2u units with dummies; the stacks' NMOS in one row and every PMOS in one n-well above, in the same stack order |
-| pbuf_trim | 146.6 x 257.7 um | the 63 unit sources in an array of 8 columns of 0.5u/10u units, each binary group point-symmetric about the array's centre except the single unit of trim0 beside it, with the unit-gate diode as one row above and one below, dummy rows and row-end dummies, and n-well tie columns between every two columns; the steering switches and the unit-current source in rows apart, RV as ten 20 um rppd segments in series; the seven pin buffers along the bottom edge where the trim pins enter |
+| pbuf_ctl | 47.5 x 38.1 um | the en buffer's NMOS with MD_inn_n and MD_park in one substrate row, its PMOS with MD_inn_p in the n-well row above, tap columns between the groups; en, run, run_n and vss on the bottom edge, vdd, inn and inn_gate on the top |
+| pbuf_trim | 131.8 x 161.4 um | the 63 unit sources in an array of 8 columns of 0.5u/10u units, each binary group point-symmetric about the array's centre except the single unit of trim0 beside it, with the unit-gate diode as one row above and one below, dummy rows and row-end dummies, and n-well tie columns between every two columns; the seven pin buffers' NMOS in the three substrate rows along the bottom edge where the trim pins enter and their PMOS in the two well rows below the array, each bit's two steering switches beside its pin buffer; the unit-current source's NMOS and RV (ten 20 um rppd segments in series) beside the last pin buffer, MV1, MV2, CL and MQ in the second well row |
 
 Each drawn block keeps its own short script. Magic writes rppd without its EXTBlock marker, so mark_resistors sets it (and the resistor's pSD) on the flat cell and writes the GDS again. The leaf schematics carry no wire loads of their own. The estimates in pbuf_amp and pbuf_amp_trimmed are the routes between blocks, and they stay until the whole macro is drawn.
 
@@ -254,7 +263,7 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
 | model | ugf_error_pct (also both crossings and phase margins, and every model parameter) | abs(model crossing / transistor crossing - 1) of the loop gain at 1.9 V, as described under Model |
 
-The offset deck includes all six cells from their schematic files. signoff drops the includes of the cells that a configuration supplies: signoff/pbuf.toml supplies all six, while signoff/pbuf_core.toml and signoff/pbuf_fold.toml each supply only their block from its layout, so the same deck gives core_sys_offset and fold_sys_offset.
+The offset deck includes every leaf cell from its schematic file, as do the loop, startup, trim_steps and off_out decks. signoff drops the includes of the cells that a configuration supplies: signoff/pbuf.toml supplies all seven leaves, while signoff/pbuf_core.toml and signoff/pbuf_fold.toml each supply only their block from its layout, so the same deck gives core_sys_offset and fold_sys_offset.
 
 The datasheet adds benches in doc/datasheet.toml that no row judges.
 

@@ -615,6 +615,21 @@ foreach {net side} $ports {
 }
 label_ports $pins $port_order
 
+# Direction and use of each port, for the LEF
+foreach net $port_order {
+    switch -glob -- $net {
+        out {set class tristate; set use signal}
+        vdd {set class inout; set use power}
+        vss {set class inout; set use ground}
+        default {set class input; set use signal}
+    }
+    lassign [dict get $pins $net] x1 y1 x2 y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    select area label
+    port class $class
+    port use $use
+}
+
 puts [format "%s size: %.2f x %.2f um, %.0f um2" $macro $macro_width $macro_height \
     [expr {$macro_width * $macro_height}]]
 gds write $macro.gds

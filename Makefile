@@ -9,7 +9,7 @@ TRIMMED_BENCHES := search trim_range trim_steps loop offset noise model
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layout pictures benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown model-speed test unit signoff clean
+.PHONY: all layout pictures pins benches crossings mismatch trim datasheet datasheet_trimmed datasheet_powerdown model-speed test unit signoff clean
 
 all: layout benches
 
@@ -40,6 +40,12 @@ pictures: $(MACROS:%=doc/%.png)
 $(MACROS:%=doc/%.png): doc/%.png: build/layout/%.gds doc/layout_png.py
 	@test -n "$(PYTHON_EXE)" || { echo "make pictures: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) doc/layout_png.py --ports $@ $<
+
+# each macro's pins from its LEF, for the datasheet
+pins: doc/pins.rst
+
+doc/pins.rst: $(MACROS:%=build/layout/%.lef) doc/pins.tcl
+	tclsh doc/pins.tcl $(MACROS:%=build/layout/%.lef) > $@.new && mv $@.new $@
 
 # each bench once at typ, nominal devices, both buffers side by side on the cores; a run
 # counts once signoff has printed its last line, and the two logs follow in order
@@ -96,7 +102,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-datasheet: layout pictures
+datasheet: layout pictures pins
 	@command -v gnuplot > /dev/null || { echo "make datasheet: gnuplot is missing, install it with apt-get install gnuplot-nox"; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "make datasheet: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	@test -f build/mismatch/spec/values.csv || { echo "make datasheet: run make mismatch first, the histogram needs its samples"; exit 1; }

@@ -332,3 +332,83 @@ These were tried, each on the nominal sample at typ, slow and fast:
 
 CI then took 19 min 4 s (133.5 min of CPU) against its 15-minute target, with
 pbuf_trimmed's search half of it. The target stays open in signoff/pending.
+
+The whole macro
+---------------
+
+These were met while pbuf_ctl was drawn, pbuf_trim redrawn denser and the two
+macros assembled.
+
+- The model fit copied the inn switch's lines out of pbuf_amp's schematic into
+  its stage 1 deck. Once the switch moved into pbuf_ctl the fit stopped with
+  "pbuf_amp has no XMD_inn_n". model/stage1.sp now places a pbuf_ctl of its own
+  with en at vdd.
+- The miller_to_ground patch still applied to the new pbuf_amp.spice, but only
+  with a fuzz of 2. It was regenerated, and then moved into the macro's route
+  table, since an edit of pbuf_amp's schematic no longer reaches a run once the
+  macro is extracted.
+- Packing pbuf_trim's tracks alone brought it to 146.6 x 158.4 um, no narrower,
+  because the row of four pin buffers set the width. With each bit's two
+  steering switches beside its pin buffer and three buffers to a row, the unit
+  array sets the width, and the block is 131.8 x 161.4 um.
+- Magic's setlabel returns each label's text and box twice but its layer once,
+  so the macro script read the layers off by one. It keeps one entry per
+  label name.
+- The macro's vss port label sat on the via stack of the core's strap, and the
+  LEF pin came out 0.18 um wide. The port moved beside the strap, and port vias
+  are placed beside the pin area.
+- Magic's plain lef write listed whole nets, down to poly, as pin shapes. The
+  macros' LEF is written with -hide, so the inside is one obstruction on each
+  layer and each pin keeps only its own shape at the edge.
+- The first port routing ran inn's stub up through the core and the fold. A
+  port now leaves only through the edge that its pin faces, and the script stops
+  if a block lies in the way.
+- The folding nodes' risers, if exchanged while turning in Metal4 at one
+  height, would have shorted drain_p to drain_n instead of crossing them, so
+  macro_miswire would have tested a short. Each riser has its own track, and an
+  exchanged entry wires the nodes crossed with no short.
+- The first miller_to_ground patch shorted out through pbuf_comp's out stub,
+  which lay right under pbuf_stage2's. A second vss track below the signals in
+  the middle channel separates them and shields the signals.
+- The macros' LVS refused the schematic's wire loads as ideal elements, so they
+  went as soon as the macros were signed off, and the model's block decks no
+  longer copy them.
+- A procedure named join hid Tcl's own command and broke the script in places
+  far from it. It was renamed. The macro's LEF check failed until pbuf_ctl's
+  file was in the macro's schematic list.
+- Once the macro had its layout key in pbuf.toml and the leaves lost theirs, the
+  model's block runs, which place a leaf alone, took the leaves' schematics, and
+  signoff labelled model_ugf "met on the schematic". The leaves keep their own
+  layout keys beside the macro's, so the block runs place extracted leaves while
+  every bench runs on the macro.
+
+Trim search at slow and fast
+----------------------------
+
+The search gives each trial code node sets that follow its bits, from two
+operating points of its own (code zero and every pin high) and a reload of the
+circuit with alterparam and reset for each code. These were tried on the way:
+
+1. No node sets at all for the pin buffers' nodes converged at slow but needed
+   gmin stepping on every trial code at typ and fast. Leaving every switched
+   node free failed on one sample at fast.
+2. Leaving the unit sources' nodes free worked on the extraction, but on the
+   schematic at typ code zero took 690 iterations of gmin stepping, and giving
+   them their code-zero value sent every extracted trial into gmin stepping.
+   Each unit source's node now follows the bit of the buffer that gates its
+   switch, and a switched node that belongs to no buffer stops the search with
+   its name.
+3. The all-high point reached by a DC sweep from code zero still needed gmin
+   stepping at three of four jumps, so both points start from zero.
+4. KLU in the search's first deck was faster on five of six samples but 1.7
+   times slower on one at slow, and with node sets it printed no value for the
+   first operating point and led to a wrong code. It is not used there.
+5. The first check that the hold agrees with the search compared against the
+   reported residual, but the hold's pass through the middle of the grid comes
+   back up to 1 uV off (0.97 uV at slow, sample 14), so it could fail by
+   chance. It now compares the nearest visit of the search's own point.
+
+The trimmed loop and trim_range decks now solve with KLU, which reaches their
+operating points at slow and slow_lowrc by gmin stepping where the default
+solver needed ngspice's transient fallback. The trimmed noise deck keeps the
+default solver and its fallback at those two corners, since KLU stops .noise.

@@ -32,6 +32,9 @@ Btrim6 trim6 0 v = v(vdd) * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 
 
 .control
 set num_threads=1
+* KLU, because with the default solver every code that flips a pin buffer at ss needs gmin
+* stepping, which takes the sweep at slow from about 8 to over 30 minutes
+option klu
 set wr_singlescale
 set wr_vecnames
 dc Vcode 0 127 1

@@ -36,11 +36,10 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
        ║ inn switch  ║
        ╚═════════════╝
 
- ╔═══╗ drawn in layout/NAME.tcl and simulated from its extraction
+ ╔═══╗ drawn in layout/NAME.tcl and placed in the macro pbuf_amp (layout/pbuf_amp.tcl),
+       which is extracted flat with the routes between the blocks
  S     switch, open while en is low (the Miller switch is drawn in pbuf_comp, the inn
        switch in pbuf_ctl)
- the routes between blocks are simulated from the schematic of pbuf_amp, with estimated
- wire loads
 ```
 
 ## Results
@@ -151,8 +150,10 @@ The project needs these tools, all of which are on the design machine:
 
 | Command | What it does |
 |---|---|
-| `make` | draws the seven leaf blocks, then runs each bench once at typ with nominal devices (`signoff sim`) and prints its figures and its time |
-| `make layout` | draws the seven leaf blocks with layout/NAME.tcl into build/layout/ (the GDS is not committed) |
+| `make` | draws the blocks and the macros, then runs every bench of pbuf and pbuf_trimmed once at typ with nominal devices (`signoff sim`), the two buffers side by side on the cores, and prints their figures and the time they took |
+| `make layout` | draws the eight leaf blocks with layout/NAME.tcl, then both macros with their LEF, into build/layout/ (neither GDS nor LEF is committed) |
+| `make pins` | the pin table of both macros from their LEF, doc/pins.rst |
+| `make pictures` | the pictures of both macros with their port names, doc/pbuf_amp.png and doc/pbuf_amp_trimmed.png |
 | `make test` | the own tests (`tclsh tests/all.tcl`), then the layout, then `signoff run` on every configuration in signoff/, all side by side, each into build/signoff_logs/NAME.log, printed in order once all have ended |
 | `make crossings` | the headroom bench at all nine corners and the short benches (noise among them) at the four crossings, outside CI, into doc/corners.rst |
 | `make mismatch` | the offset bench with 300 mismatch samples at typ, outside CI, recorded in doc/mismatch.rst |
@@ -177,11 +178,11 @@ To look at one bench at one corner while designing, run for example `signoff sim
 | pbuf_bias | tail sink, cascode bias stacks, M7's gate diode, power-down pulls | vdd vss vbp vbn tail vbp_casc vbn_casc vbp_load run run_n | 45.8 x 114.0 um |
 | pbuf_ctl | the en buffer (a pbuf_pin), the inn switch and the park device that holds the pair's gate at vss while powered down | vdd vss en run run_n inn inn_gate | 47.5 x 38.1 um |
 | pbuf_pin | Schmitt trigger and two inverters for a static control pin (en and the trim pins) | vdd vss pin on off | drawn inside pbuf_trim and pbuf_ctl |
-| pbuf_amp | the seven blocks and the wire loads between them | inp inn out vdd vss en | level above, not drawn |
-| pbuf | pbuf_amp with out tied to inn | in out vdd vss en | level above, not drawn |
+| pbuf_amp | the seven blocks, as a drawn macro with its LEF | inp inn out vdd vss en | 317.3 x 185.8 um (58,964 um2) |
+| pbuf | pbuf_amp with out tied to inn | in out vdd vss en | the chip's wiring |
 | pbuf_trim | pin buffers (Schmitt trigger and two inverters each), the unit-current source (MV1 over RV with MQ from the reference), 63 unit sources in six binary groups with dummies, steering and sign switches | vdd vss vbp vbn drain_p drain_n trim0 ... trim6 | 131.8 x 161.4 um |
-| pbuf_amp_trimmed | pbuf_amp's blocks and wire loads, pbuf_trim and its own wire loads | inp inn out vdd vss en trim0 ... trim6 | level above, not drawn |
-| pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss en trim0 ... trim6 | level above, not drawn |
+| pbuf_amp_trimmed | pbuf_amp's blocks and pbuf_trim, as a drawn macro with its LEF | inp inn out vdd vss en trim0 ... trim6 | 450.4 x 196.8 um (88,644 um2) |
+| pbuf_trimmed | pbuf_amp_trimmed with out tied to inn | in out vdd vss en trim0 ... trim6 | the chip's wiring |
 
 pbuf_fold's vss port only ties its substrate ring, since its devices all sit in one n-well at vdd. The operating point at typ with the input at 1.9 V is given below, from an ngspice op of the follower bench circuit on the schematic netlists.
 
@@ -235,7 +236,23 @@ The other five blocks mix both device types, so each puts its NMOS on the substr
 | pbuf_ctl | 47.5 x 38.1 um | the en buffer's NMOS with MD_inn_n and MD_park in one substrate row, its PMOS with MD_inn_p in the n-well row above, tap columns between the groups; en, run, run_n and vss on the bottom edge, vdd, inn and inn_gate on the top |
 | pbuf_trim | 131.8 x 161.4 um | the 63 unit sources in an array of 8 columns of 0.5u/10u units, each binary group point-symmetric about the array's centre except the single unit of trim0 beside it, with the unit-gate diode as one row above and one below, dummy rows and row-end dummies, and n-well tie columns between every two columns; the seven pin buffers' NMOS in the three substrate rows along the bottom edge where the trim pins enter and their PMOS in the two well rows below the array, each bit's two steering switches beside its pin buffer; the unit-current source's NMOS and RV (ten 20 um rppd segments in series) beside the last pin buffer, MV1, MV2, CL and MQ in the second well row |
 
-Each drawn block keeps its own short script. Magic writes rppd without its EXTBlock marker, so mark_resistors sets it (and the resistor's pSD) on the flat cell and writes the GDS again. The leaf schematics carry no wire loads of their own. The estimates in pbuf_amp and pbuf_amp_trimmed are the routes between blocks, and they stay until the whole macro is drawn.
+Each drawn block keeps its own short script. Magic writes rppd without its EXTBlock marker, so mark_resistors sets it (and the resistor's pSD) on the flat cell and writes the GDS again. No schematic carries wire loads, since the macros' extraction carries every route.
+
+### The macros
+
+layout/pbuf_amp.tcl reads the leaves' GDS from build/layout, places them as subcells and joins them with straight routes from short tables: the blocks of the lower and upper rows, the channels with their Metal4 tracks, the folding nodes, the straps and the ports. Every coordinate comes from the placed blocks' pins, so a leaf that is redrawn needs no edit here. layout/pbuf_amp_trimmed.tcl runs the same script with pbuf_trim placed at the left. Magic writes each macro's GDS and its LEF (`lef write -hide`: the size, each pin on its own metal with its direction and use, every other piece of metal as one obstruction a layer), and `make layout` builds both with the leaves.
+
+| Part | Drawing |
+|---|---|
+| lower row | pbuf_ref, pbuf_bias with pbuf_ctl under it (flipped, so inn and inn_gate face the core's channel), pbuf_core, and pbuf_comp turned 180 deg so that out1 and out face the middle channel; pbuf_trim flipped at the left in pbuf_amp_trimmed |
+| upper row | pbuf_fold centred over the core, pbuf_stage2 with its out pin straight over pbuf_comp's |
+| middle channel | Metal4 tracks from the bottom up: vss, out (4 um) and the folding nodes' turns, out1, mirror_in, vss, then run, run_n and the bias lines (vbn, vbn_casc, vbp, vbp_casc, vbp_load), so the signals run between two vss tracks and apart from the bias lines |
+| folding nodes | drain_p and drain_n each rise in Metal5 from a core pin straight over the core, with vss lines 3 um to each side, turn on a track of their own and drop in Metal3 to the fold's pin, so both are of one length and see the same metal |
+| out | 4 um, since the kick's peak of about 4 mA needs 2 um at the kit's 2 mA/um on Metal3 to Metal5 |
+| supplies | a 2 um vss ring outside a 2 um vdd ring in Metal4 and Metal5, with every block's substrate ring strapped to the vss ring or the middle vss track, and vdd straight from its port onto pbuf_stage2's own 3 um strap |
+| ports | every port on Metal3 at the macro's edge, labelled: inp, inn and vss at the bottom, out at the right, en at the left, vdd and trim0 to trim6 at the top |
+
+The pin table of both macros, with each pin's edge, metal and position, is in the datasheet (doc/pins.rst, written from the LEF by doc/pins.tcl). Both macros are within their area targets: pbuf_amp 58,964 um2 against 60,000, and pbuf_amp_trimmed 88,644 um2 against 100,000 (pbuf_trim redrawn from 37,990 to 21,431 um2 for it). Pictures of both are doc/pbuf_amp.png and doc/pbuf_amp_trimmed.png (`make pictures`).
 
 ## Model
 

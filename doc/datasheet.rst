@@ -13,19 +13,12 @@ Inside is a two-stage Miller amplifier with out tied to its inverting input. The
 is an NMOS pair folded into a PMOS cascode branch and an NMOS cascode mirror, which gives
 the whole differential gain at one node (out1). The second stage is an NMOS common-source
 device with a PMOS current-source load. A 10 pF cap_cmim capacitor with an rsil nulling
-resistor from out1 to out sets the unity-gain frequency near 13 MHz. A beta-multiplier
-reference with a start-up device sets every current. All seven leaf blocks are drawn, as
-shown at the end.
+resistor from out1 to out sets the unity-gain frequency near 11 MHz at typ. A beta-multiplier
+reference with a start-up device sets every current. The whole buffer is one drawn macro,
+pbuf_amp, with its LEF, shown at the end of the electrical part.
 
-The tables, plots and figures of this datasheet are older than the last five drawings. They
-come from the make datasheet, make datasheet_trimmed, make datasheet_powerdown, make
-mismatch, make crossings and make trim runs of 2026-12-25, which simulated pbuf_core and
-pbuf_fold from their extraction and the other cells from their schematics, and "extracted
-blocks" in the captions means those two. The sign-off rows with every leaf block extracted
-are in the README's results, from the CI run of 2026-12-25. Against these pages they move
-little (UGF at fast_highrc 9.22 against 9.15 MHz, follow at typ 0.209 against 0.200 us),
-except out's capacitance with en low, which rises from 0.18 to 0.19 pF here to 0.28 to
-0.31 pF with pbuf_stage2 drawn.
+Every table and plot here comes from runs on the macro's flat extraction, with every block and
+every route between the blocks in it, and each caption names its run.
 
 Pins
 ----
@@ -39,6 +32,12 @@ vdd   supply     3.0 to 3.6 V
 vss   ground     Ground and substrate
 en    input      Enable, a CMOS level: high runs the buffer, low powers it down
 ====  =========  ==========================================================================
+
+The buffer is placed as the macro pbuf_amp, whose pins are inp (in), inn and out. The
+follower is made by a wire from out to inn at the level above, as cells/pbuf.spice has it.
+The benches make that connection without a wire, so keep it short.
+
+.. include:: pins.rst
 
 Operating conditions
 --------------------
@@ -82,12 +81,12 @@ The locked rows hold at 5 pF. The load bench repeats the loop gain at 1 to 50 pF
 lowest of the inputs at 1.4, 1.9 and 2.4 V, and its 5 pF figures are those of the loop bench.
 Every corner keeps 60 deg of phase margin up to 10 pF, and slow up to 20 pF. fast has least,
 61.9 deg at 10 pF. The unity-gain frequency stays at 8 MHz or more up to 10 pF at every corner
-and up to 20 pF at all but fast_highrc (7.87 MHz).
+and up to 20 pF at all but fast_highrc (7.92 MHz).
 
 Rz is about 2.2/gm6 at every corner, because part of it is the Miller switch, whose
 on-resistance follows 1/gm6 (see Power-down). The Miller zero then sits just above the
 crossing at every corner, where it takes back most of the phase that the pair's gate on inn
-costs at out, and the phase margin stays between 72 and 83 deg. The lowest crossing, 9.15 MHz,
+costs at out, and the phase margin stays between 72 and 83 deg. The lowest crossing, 9.23 MHz,
 is now at fast_highrc, where gm1 is lowest and Cc highest. Before the switch was added, Rz was
 240 squares of rsil alone, and at hot corners with wcs passives its zero sat well below the
 crossing. That raised the crossing there (13.1 MHz at fast_highrc) and the phase margin (101
@@ -136,7 +135,7 @@ not sample during the wake.
    :width: 90%
 
    Wake at typ from a powered-down start: en rises at 2 us with a 20 ns edge, with the input at
-   1.4 and at 2.4 V. Extracted blocks, make datasheet_powerdown.
+   1.4 and at 2.4 V. Extracted macro, make datasheet_powerdown of 2026-12-26.
 
 Noise
 -----
@@ -158,10 +157,10 @@ from the folding sources and 11.9 from the mirror bottoms, of 21.9 in all. Scale
 its area and the folding sources at three times predicted about 17.1 nV/rtHz, and the run of
 those sizes gave 17.1. At fast_highrc and slow_hot that still left the mirror bottoms with half
 the noise power and the total near 20, so they were given half their W/L at the same gate
-area (Design failures has the attempts). Now the pair and the mirror bottoms each give 37 to
-40% of the noise power and the folding sources 23 to 25%, at every corner.
+area (Design failures has the attempts). Now the pair and the mirror bottoms each give 36 to
+39% of the noise power and the folding sources 22 to 25%, at every corner.
 
-Falling edges slew 13 to 17% more slowly than rising ones at every corner. The model has one
+Falling edges slew 15 to 19% more slowly than rising ones at every corner. The model has one
 slew rate for both edges, ITAIL / CC, which lies between the two.
 
 Plots
@@ -172,37 +171,37 @@ Plots
 
    Loop gain and phase of the follower with the input at 1.9 V, by a source in series
    between out and inn, at typ and at slow_lowrc, the corner with the lowest phase margin.
-   Extracted blocks, make datasheet of 2026-12-25.
+   Extracted macro, make datasheet of 2026-12-26.
 
 .. figure:: follow_steps.png
    :width: 90%
 
-   The follower's response to 1 V steps of the source, at typ. Extracted blocks, make
-   datasheet of 2026-12-25.
+   The follower's response to 1 V steps of the source, at typ. Extracted macro, make
+   datasheet of 2026-12-26.
 
 .. figure:: offset_histogram.png
    :width: 90%
 
    Offset (out - in at 1.9 V) of 300 mismatch samples at typ, in bins of 0.2 mV.
-   Extracted blocks, make mismatch of 2026-12-25.
+   Extracted macro, make mismatch of 2026-12-26.
 
 .. figure:: noise.png
    :width: 90%
 
    Input-referred noise of the follower at typ with the source resistor made noiseless.
-   Extracted blocks, make datasheet of 2026-12-25.
+   Extracted macro, make datasheet of 2026-12-26.
 
 .. figure:: load_margin.png
    :width: 90%
 
    Phase margin against the load on out at the five corners, the lowest of the inputs at
-   1.4, 1.9 and 2.4 V. Extracted blocks, make datasheet of 2026-12-25.
+   1.4, 1.9 and 2.4 V. Extracted macro, make datasheet of 2026-12-26.
 
 .. figure:: startup.png
    :width: 90%
 
    Start-up at typ. The supply ramps from 0 to 3.3 V in 10 us with the source at 1.9 V.
-   Extracted blocks, make datasheet of 2026-12-25.
+   Extracted macro, make datasheet of 2026-12-26.
 
 .. figure:: pbuf_amp.png
    :width: 100%
@@ -267,8 +266,8 @@ and the zero (least-squares fits over 1 to 25 MHz), R1, C1, CIN, RSW, ITAIL, IDD
 stage 2 alone for GM6, R2, C2, CB, RB, I7 and the headroom; pbuf_comp alone for CC and RZ; and
 the wake bench for T_WAKE. It never reads the loop's crossing. It then runs the model's loop
 gain in Icarus with the same series injection as the loop bench and compares it with the
-transistors' loop at the same corner. The model crosses within 0.41 to 0.76% of the
-transistors and its phase margin is within 0.69 to 0.85 deg (tables above), against 5.5 to
+transistors' loop at the same corner. The model crosses within 0.31 to 0.72% of the
+transistors and its phase margin is within 1.20 to 1.34 deg (tables above), against 5.5 to
 6.3% before the first stage was split. At typ, model/settle.tcl gives the 1 V step's settling
 to 1 mV as 0.163 us against the follow bench's 0.200 us (18.5% faster), and the kick's
 settling to 0.1 mV as 91, 105 and 118 ns at 1.4, 1.9 and 2.4 V against the kick bench's 84, 88
@@ -414,13 +413,15 @@ current gives, for example a boost that adds tail current only during a large st
 
    Offset of the 200 mismatch samples of make trim at typ before the trim (abs(out - in) at
    1.9 V, 27 C, 3.3 V) and after it (the largest abs(out - in) with the found code over
-   temperature, supply and input), with the 0.1 mV goal dashed. Extracted blocks.
+   temperature, supply and input), with the 0.1 mV goal dashed. Extracted macro, make trim of
+   2026-12-26.
 
 .. figure:: kick.png
    :width: 90%
 
    abs(out - in) after an empty 2 pF capacitor is switched onto out at typ with the input at
-   1.9 V, for pbuf and for pbuf_trimmed at code zero. Extracted blocks, make datasheet_trimmed.
+   1.9 V, for pbuf and for pbuf_trimmed at code zero. Extracted macro, make datasheet_trimmed
+   of 2026-12-26.
 
 Open items
 ----------
@@ -430,8 +431,5 @@ These items are listed in signoff/pending, which CI prints.
 - The own script that measures the kit's LU.b rule and the wide-metal spacing is not written.
   The sign-off's DRC runs the kit's deck, which holds both rules, and the layout scripts keep
   both by construction.
-- signoff labels every row of the buffer's configuration 'schematic' in its tables, although
-  every leaf block is simulated from its extraction and only the en buffer from its schematic. This is a fault of the tool,
-  and the tables here give the netlist instead.
 - The settling to 0.1 mV after a converter's kick misses its 100 ns goal at slow and
   fast_highrc, and at 2.4 V at every corner (160 ns at worst). It needs more slew.

@@ -9,7 +9,8 @@ the case that failed, how serious it is, what changed, and what covers it now.
 Figures come from the sign-off run ``signoff run -j 8 signoff/pbuf.toml`` of
 2026-12-25 in CI, with pbuf_core and pbuf_fold extracted from their layouts and
 the other cells from their schematics, unless a row names another run. Findings
-25 to 27 name the CI run of 2026-12-25 with all seven leaf blocks extracted. Open items are in
+25 to 27 name the CI run of 2026-12-25 with all seven leaf blocks extracted, and
+findings 32 and 34 the CI run of 2026-12-26 on the macros. Open items are in
 signoff/pending.
 
 .. list-table::
@@ -332,8 +333,8 @@ the last three the drawing of the remaining blocks. All six are built.
        points at code zero and with every pin high, and holds the code
        along one path per temperature.
      - CI's time in the README: 19 min 4 s with every block drawn, over the
-       15-minute target, which stays open in signoff/pending with what was
-       tried in Design failures.
+       15-minute target then, and 11 min 15 s with both macros (CI run of
+       2026-12-26, finding 32).
    * - 27
      - Step 7 put Cc's bottom plate on the out1 side. The MIM's Metal5
        bottom plate carries about 47 fF to the substrate, which would load
@@ -346,3 +347,95 @@ the last three the drawing of the remaining blocks. All six are built.
      - lvs of signoff/pbuf_comp.toml, with comp_plates_swapped caught there,
        and comp_ugf (9.63 to 13.10 MHz) and phase_margin (72.1 deg or more)
        at every corner (CI run of 2026-12-25).
+
+Review of the macro and calibration plan
+----------------------------------------
+
+Once every leaf block was drawn, the plan for the whole macro and for
+self-calibration was reviewed by reading and hand calculation against the
+model's fitted parameters, the cells, the README's results and CI's times.
+Findings 28 to 34 come from that review. Finding 32 belongs to the macro step
+and is closed here. The others concern the calibration, which is not built
+yet, so their last column names the row or bench that is planned for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A calibration decision remembers the last one. With Cc switched out,
+       out1 runs to its limits on every decision (about 1.26 V above its
+       balance level and 0.30 V below it at typ), and from there a
+       half-step residual of 37 uV brings it back across only after about
+       8.5 us, so a search can end 2 to 3 steps off.
+     - Serious
+     - A reset switch ties out1 to a replica of its balance level after
+       each code change, and the decision's count starts when it opens.
+     - Planned: row cal_decision at the five corners, each decision started
+       from the opposite decision's settled state. Not built yet.
+   * - 29
+     - The open Miller switch closes again from its Cc side. With out low,
+       cc_top follows it below vss and turns the switch back on, so Cc
+       returns to out1 during calibration.
+     - Serious
+     - A park switch holds cc_top at vss while cal and run are both high.
+     - Planned: a decision at fast_highrc with the input at 2.4 V that reads
+       out low and must then flip. Not built yet.
+   * - 30
+     - Calibration is not tied to en, and the level shifters have no state
+       without the core supply, so cal can come up high on a part of the
+       dice and leave the buffer open-loop.
+     - Serious
+     - Every element that cal drives is gated by run too, and a detector
+       forces every shifter output low while the core supply is absent.
+     - Planned: benches with en falling during a calibration and a supply
+       ramp with the core supply late or absent. Not built yet.
+   * - 31
+     - The logic's routing and slack would be judged by command benches,
+       and OpenROAD's multi-corner report differs from one-corner timing.
+     - Serious
+     - The flow script's figures come from OpenSTA on the routed design,
+       one corner loaded at a time, with its extracted parasitics and a 5%
+       derate on both edges.
+     - Planned: the flow's rows (violations, setup and hold slack at slow
+       and fast). Not built yet.
+   * - 32
+     - CI's budget did not close: 129 to 140 min of CPU with every leaf
+       drawn, over an hour on a two-core machine, before two flat macro
+       configurations and the calibration's runs were added.
+     - Serious
+     - A run-time budget for each step (100, 110 and 135 min of CPU and 15,
+       15 and 20 min of wall on eight cores), a cheaper trim search in the
+       macro step, one whole calibration on the transistors at each corner
+       in CI and more samples under a make target.
+     - CI's time in the README. The CI run of 2026-12-26 on 4b10ba3, with
+       both macros and every row of the buffer on their extraction, took
+       11 min 15 s on eight cores and 76 min of CPU, from 19 to 20 min and
+       133 to 140 min, chiefly because the trim search starts every trial
+       code from node sets that follow it.
+   * - 33
+     - A ratioed level shifter is weakest at ss, -40 C, vdd 3.6 V and a
+       core supply of 1.08 V, which no corner holds.
+     - Minor
+     - The shifter's row runs at vdd 3.0 and 3.6 V and core supplies of
+       1.08 and 1.32 V at each corner.
+     - Planned: row shifter_delay. Not built yet.
+   * - 34
+     - idd_off from both supplies cannot include the logic, which runs as
+       RTL and is never powered down in simulation.
+     - Minor
+     - idd_off stays 0.1 uA from vdd, and the logic's leakage from the core
+       supply is given apart, from the kit's Liberty.
+     - Row idd_off (2.0 nA at fast, from vdd, CI run of
+       2026-12-26); the logic's leakage is planned for the
+       datasheet.
+
+The review also checked three points of the macro step, which hold: pbuf_amp
+fits its 60,000 um2 (58,964 um2), pbuf_amp_trimmed needed pbuf_trim drawn
+denser to fit its 100,000 um2 (88,644 um2 with pbuf_trim at 21,431 um2, from
+37,990), and macro_miswire fails the macro's LVS.

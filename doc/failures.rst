@@ -331,7 +331,9 @@ These were tried, each on the nominal sample at typ, slow and fast:
    not tried further.
 
 CI then took 19 min 4 s (133.5 min of CPU) against its 15-minute target, with
-pbuf_trimmed's search half of it. The target stays open in signoff/pending.
+pbuf_trimmed's search half of it. The fourth attempt, node sets that follow
+each trial code (Trim search at slow and fast, below), met it: with both macros
+added, the CI run of 2026-12-26 took 11 min 15 s and 76 min of CPU.
 
 The whole macro
 ---------------

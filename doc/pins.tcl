@@ -56,7 +56,7 @@ proc main {paths} {
     puts ""
     foreach path $paths {
         lassign [read_lef $path] name width height pins
-        puts [rst::heading "Pins of $name"]
+        puts [rst::heading "Pins of $name" ~]
         puts ""
         puts [format "%s is %.2f um wide and %.2f um high (%.0f um2). A position is the pin's centre along its edge, from the macro's lower left corner." \
             $name $width $height [expr {$width * $height}]]

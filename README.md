@@ -44,81 +44,88 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
 
 ## Results
 
-All seven leaf blocks are drawn, and every row below runs with each of them extracted by Magic. Only pbuf_pin (the en buffer) and the levels above, with the inn switch and the estimated wire loads of the routes between blocks, come from schematics. The table is the specification table of `signoff run -j 8 signoff/pbuf.toml` (signoff 1.6c) in the CI run of 2026-12-25 with every block drawn. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, and the model's parameters.
+The whole buffer is one drawn macro, pbuf_amp, and every row below runs on its flat extraction by Magic, with every block and every route between the blocks in it. Only pbuf, which ties out to inn, is a schematic. The table is the specification table of `signoff run -j 8 signoff/pbuf.toml` (signoff 1.6c) in the CI run of 2026-12-26 on commit 4b10ba3. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, the pins of both macros and the model's parameters.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 126.3 dB | 123.2 dB | fast | extracted blocks |
-| ugf | at least 8 MHz | 11.00 MHz | 9.22 MHz | fast_highrc | extracted blocks |
-| phase_margin | at least 60 deg | 76.9 deg | 72.1 deg | fast | extracted blocks |
-| cmrr | at least 80 dB | 124.9 dB | 122.7 dB | fast | extracted blocks |
-| offset_sigma | at most 1.5 mV | 0.464 mV | 0.468 mV | slow, 40 samples | extracted blocks |
-| offset_sigma_goal (stretch) | at most 1.0 mV | 0.464 mV | 0.468 mV | slow, 40 samples | extracted blocks |
-| sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
-| noise (stretch) | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted blocks |
-| power | at most 2.2 mW | 1.71 mW | | typ only | extracted blocks |
-| startup | at most 5 us | 0.075 us | 0.158 us | slow | extracted blocks |
-| follow_typ | at most 0.5 us | 0.209 us | | typ only | extracted blocks |
-| follow | at most 1 us | 0.209 us | 0.293 us | slow | extracted blocks |
-| model_ugf | at most 15% | 0.71% | 0.81% | fast_highrc | model, against the extracted blocks |
+| dc_gain | at least 80 dB | 126.3 dB | 123.2 dB | fast | extracted macro |
+| ugf | at least 8 MHz | 11.01 MHz | 9.23 MHz | fast_highrc | extracted macro |
+| phase_margin | at least 60 deg | 77.1 deg | 72.3 deg | fast | extracted macro |
+| cmrr | at least 80 dB | 124.9 dB | 122.7 dB | fast | extracted macro |
+| offset_sigma | at most 1.5 mV | 0.382 mV | 0.382 mV | typ, 40 samples | extracted macro |
+| offset_sigma_goal (stretch) | at most 1.0 mV | 0.382 mV | 0.382 mV | typ, 40 samples | extracted macro |
+| sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted macro |
+| noise (stretch) | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted macro |
+| power | at most 2.2 mW | 1.71 mW | | typ only | extracted macro |
+| startup | at most 5 us | 0.057 us | 0.132 us | slow | extracted macro |
+| follow_typ | at most 0.5 us | 0.209 us | | typ only | extracted macro |
+| follow | at most 1 us | 0.209 us | 0.293 us | slow | extracted macro |
+| model_ugf | at most 15% | 0.60% | 0.72% | fast_highrc | model, against the extracted macro |
 
-"Extracted blocks" means the seven leaf blocks from their layouts and pbuf_pin from its schematic. signoff's own table labels these rows "schematic", since pbuf_pin is, and its note names only pbuf_pin. The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The project's open items (the own kit-rule script, a labelling fault of signoff and the 100 ns goal for the kick) stand in signoff/pending, and CI prints that list.
+The model's parameters come from block runs on each leaf's own extraction, since a block run places a leaf alone, and its crossing is compared with the loop bench on the macro. signoff labels these runs "configured netlists" and the rows plain "met". The run's verdict is SIGNOFF PASS pbuf. Every row, the stretch rows too, is met at every corner, and the four planted faults of this configuration are caught. The 40-sample offset sigma fell from 0.464 to 0.382 mV with the macro's extraction, while the 300-sample run stayed at 0.433 mV (0.434 before), which points to the fixed seeds drawing the devices in another order rather than to a better match. The project's open items (the own kit-rule script, the 100 ns goal for the kick and a listed miss of the model's tests) stand in signoff/pending, and CI prints that list.
 
 ### Power-down
 
-signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, with the same seven blocks extracted, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_powerdown, with the fault enable_stuck caught.
+signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, on the same macro, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_powerdown, with the fault enable_stuck caught.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| idd_off | at most 0.1 uA | 0.18 nA | 2.3 nA | fast | extracted blocks |
-| out_leak | at most 1 nA | 0.002 nA | 0.48 nA | fast | extracted blocks |
-| out_cap_off | at most 2 pF | 0.30 pF | 0.31 pF | slow | extracted blocks |
-| wake | at most 5 us | 0.85 us | 1.00 us | fast_highrc | extracted blocks |
+| idd_off | at most 0.1 uA | 0.18 nA | 2.0 nA | fast | extracted macro |
+| out_leak | at most 1 nA | 0.002 nA | 0.46 nA | fast | extracted macro |
+| out_cap_off | at most 2 pF | 0.28 pF | 0.29 pF | slow | extracted macro |
+| wake | at most 5 us | 0.85 us | 1.01 us | fast_highrc | extracted macro |
 
-out_cap_off rose from 0.18 to 0.19 pF with only the core and the fold drawn to 0.28 to 0.31 pF, now that out's own metal and the drains of M6 and M7 come from pbuf_stage2's extraction.
+out_cap_off was 0.18 to 0.19 pF with only the core and the fold drawn, 0.28 to 0.31 pF with every leaf drawn and estimated route loads, and is 0.28 to 0.29 pF on the macro.
 
 With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 70 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick is now 160 ns at worst (slow), against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed and a run of the same kick bench on commit 7975c8b). The price is a lower crossing at hot corners with wcs passives (9.15 MHz at fast_highrc, from 13.1). The 100 ns goal for the kick is not met, and Design failures records the three attempts.
 
 ### Trimmed version
 
-signoff/pbuf_trimmed.toml judges pbuf_trimmed with every block extracted, pbuf_trim too, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_trimmed. The trim rows run the search on signoff's 40 mismatch samples at typ, slow and fast, and the buffer's own rows run at code zero.
+signoff/pbuf_trimmed.toml judges pbuf_trimmed on the macro pbuf_amp_trimmed, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_trimmed. The trim rows run the search on signoff's 40 mismatch samples at typ, slow and fast, and the buffer's own rows run at code zero.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
-| trim_residual | at most 0.06 mV | 0.035 mV (largest of 40 at typ) | 0.039 mV | slow, sample 4 | extracted blocks |
-| trimmed_offset | at most 0.3 mV | 0.070 mV (largest of 40 at typ) | 0.083 mV | slow, sample 14 | extracted blocks |
-| trimmed_offset_goal (stretch) | at most 0.1 mV | 0.070 mV | 0.083 mV | slow, sample 14 | extracted blocks |
-| trim_range | at least 3 mV | 4.59 mV | 4.16 mV | fast_highrc | extracted blocks |
-| trim_step | 0.5 to 1.5 of the mean step | 1.0012 | | typ only | extracted blocks |
-| model_trim_step | at most 5% | 0.45% | 0.51% | fast | model, against the extracted blocks |
-| ugf | at least 8 MHz | 10.99 MHz | 9.22 MHz | fast_highrc | extracted blocks |
-| phase_margin | at least 60 deg | 76.5 deg | 71.7 deg | fast | extracted blocks |
-| noise | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted blocks |
-| sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted blocks |
+| trim_residual | at most 0.06 mV | 0.034 mV (largest of 40 at typ) | 0.036 mV | slow, sample 25 | extracted macro |
+| trimmed_offset | at most 0.3 mV | 0.068 mV (largest of 40 at typ) | 0.077 mV | slow, sample 29 | extracted macro |
+| trimmed_offset_goal (stretch) | at most 0.1 mV | 0.068 mV | 0.077 mV | slow, sample 29 | extracted macro |
+| trim_range | at least 3 mV | 4.59 mV | 4.16 mV | fast_highrc | extracted macro |
+| trim_step | 0.5 to 1.5 of the mean step | 1.0012 | | typ only | extracted macro |
+| model_trim_step | at most 5% | 0.45% | 0.51% | fast | model, against the extracted macro |
+| ugf | at least 8 MHz | 10.99 MHz | 9.22 MHz | fast_highrc | extracted macro |
+| phase_margin | at least 60 deg | 76.5 deg | 71.6 deg | fast | extracted macro |
+| noise | at most 20 nV/rtHz | 16.2 nV/rtHz | 17.9 nV/rtHz | fast_highrc | extracted macro |
+| sys_offset | at most 0.4 mV | 0.002 mV | 0.003 mV | fast | extracted macro |
 
-The fault dac_bit_swap (below) is caught in the same run. `make trim` ran the search on 200 samples at typ, with only the core and the fold drawn: the untrimmed offset has a sigma of 0.449 mV and reaches 1.33 mV, and with the found code the largest offset over temperature, supply and input is 0.087 mV, with every residual at 0.039 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
+The fault dac_bit_swap (below) is caught in the same run. `make trim` of 2026-12-26 ran the search on 200 samples at typ on the macro: the untrimmed offset has a sigma of 0.435 mV and reaches 1.38 mV, and with the found code the largest offset over temperature, supply and input is 0.077 mV, with every residual at 0.040 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
 
-The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it. With the first stage split as the circuit is and the fit driven at inn it is 0.43 to 0.81% at the five corners with every block extracted (CI run of 2026-12-25).
+The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it. With the first stage split as the circuit is and the fit driven at inn it is 0.31 to 0.72% at the five corners on the macro (CI run of 2026-12-26).
 
-A 300-sample mismatch run at typ (`make mismatch` of 2026-12-25) gives an offset sigma of 0.434 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
+A 300-sample mismatch run at typ (`make mismatch` of 2026-12-26, on the macro) gives an offset sigma of 0.433 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
-Each drawn block has its own configuration of kind analog with one row on that block alone in the project's own limits file, at typ, slow and fast: the block extracted and the others from their schematics. In the same CI run each ends in SIGNOFF PASS, with no DRC marker in the kit's deck, an LVS match, the row met, and its layout fault caught where it has one.
+### Blocks and macros on their own
+
+Each drawn leaf has its own configuration of kind analog with one row on that block alone in the project's own limits file, at typ, slow and fast: the block extracted and the others from their schematics. Each macro has one too, with the macro extracted flat, its LVS against pbuf_amp's schematic with every leaf's file, its LEF, its rows and its area against the design target. In the same CI run each ends in SIGNOFF PASS, with no DRC marker in the kit's deck, an LVS match, the LEF check passed where there is a LEF, the rows met, and its layout fault caught where it has one.
 
 | Configuration | Row | Limit | typ | slow | fast | Fault |
 |---|---|---|---|---|---|---|
 | signoff/pbuf_core.toml | core_sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | core_miswire (lvs) |
 | signoff/pbuf_fold.toml | fold_sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | fold_miswire (lvs) |
-| signoff/pbuf_stage2.toml | stage2_phase_margin | at least 60 deg | 78.9 deg | 85.2 deg | 74.2 deg | |
-| signoff/pbuf_comp.toml | comp_ugf | at least 8 MHz | 11.03 MHz | 9.63 MHz | 13.10 MHz | comp_plates_swapped (lvs) |
-| signoff/pbuf_ref.toml | ref_startup | at most 5 us | 0.068 us | 0.150 us | 0.009 us | startup_disabled (ref_startup) |
+| signoff/pbuf_stage2.toml | stage2_phase_margin | at least 60 deg | 79.4 deg | 85.7 deg | 74.7 deg | |
+| signoff/pbuf_comp.toml | comp_ugf | at least 8 MHz | 11.04 MHz | 9.65 MHz | 13.12 MHz | comp_plates_swapped (lvs) |
+| signoff/pbuf_ref.toml | ref_startup | at most 5 us | 0.015 us | 0.071 us | 0.000 us | startup_disabled (ref_startup) |
 | signoff/pbuf_bias.toml | bias_sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | |
+| signoff/pbuf_ctl.toml | ctl_out_cap_off | at most 2 pF | 0.149 pF | 0.154 pF | 0.145 pF | |
 | signoff/pbuf_trim.toml | trim_dac_step | 0.5 to 1.5 of the mean step | 1.0012 | | | dac_bit_swap (trim_dac_step) |
+| signoff/pbuf_amp.toml | ugf | at least 8 MHz | 11.01 MHz | 9.62 MHz | 13.07 MHz | macro_miswire (lvs) |
+| | phase_margin | at least 60 deg | 77.1 deg | 83.5 deg | 72.3 deg | |
+| | sys_offset | at most 0.4 mV | 0.002 mV | 0.002 mV | 0.003 mV | |
+| | area | at most 60,000 um2 | 58,964 um2 | | | |
+| signoff/pbuf_amp_trimmed.toml | trim_step | 0.5 to 1.5 of the mean step | 1.0012 | | | |
+| | area | at most 100,000 um2 | 88,644 um2 | | | |
 
-signoff/pbuf_ctl.toml judges pbuf_ctl, the en buffer and the inn switch, by ctl_out_cap_off (the off_out bench's capacitance at out with en low, at most 2 pF at typ, slow and fast). Its first `signoff run -j 2` ended in SIGNOFF PASS pbuf_ctl with 0.199, 0.209 and 0.190 pF at typ, slow and fast. It has not run in CI yet.
+The sys_offset rows take the follower's largest abs(out - in) over the input range, ref_startup the settling after the 10 us supply ramp, ctl_out_cap_off the capacitance at out with en low at 1 MHz, and the step rows every step over the 127 levels of pbuf_trimmed as a share of the mean step, at typ only. The leaf rows see no route between the blocks, which only the macros carry, so ctl_out_cap_off is lower than the buffer's out_cap_off.
 
-The sys_offset rows take the follower's largest abs(out - in) over the input range, ref_startup the settling after the 10 us supply ramp, and trim_dac_step every step over the 127 levels of pbuf_trimmed as a share of the mean step, at typ only.
-
-The short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners (`make crossings` of 2026-12-25 with the core and the fold extracted, the headroom bench on the schematic netlists). Every row held at every crossing, the noise at slow_hot is 19.0 nV/rtHz, and every device keeps 108 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
+The short benches also ran once at four crossings outside the locked corners (slow_hot, fast_cold, slow_high and typ_hot_low), and a headroom bench printed VDS - VDSAT of every signal-path device at all nine corners (`make crossings` of 2026-12-26 on the macro, the headroom bench on the schematic netlists). Every row held at every crossing, the noise at slow_hot is 19.1 nV/rtHz, and every device keeps 108 mV or more above VDSAT. Both tables are in Corners and crossings, which `make crossings` writes into doc/.
 
 ### Noise and offset
 
@@ -128,14 +135,14 @@ The pair, the folding sources and the mirror bottoms set both the input noise an
 |---|---|---|---|---|
 | noise at 10 kHz, five corners | 19.2 to 24.2 nV/rtHz | 20 or less | 14.1 to 17.9 nV/rtHz | make datasheet |
 | noise at 10 kHz, slow_hot | 24.2 nV/rtHz | 20 or less | 19.1 nV/rtHz | make crossings |
-| offset sigma, 40 samples at typ, slow and fast | 0.73 to 0.74 mV | 0.6 mV or less, goal 0.5 | 0.457 to 0.470 mV | make datasheet |
-| offset sigma, 300 samples at typ | 0.657 mV | recorded | 0.434 mV | make mismatch |
-| UGF at slow | 9.40 MHz | no lower | 9.54 MHz | make datasheet |
-| phase margin at slow_lowrc | 66.6 deg | no lower | 72.6 deg | make datasheet |
+| offset sigma, 40 samples at typ, slow and fast | 0.73 to 0.74 mV | 0.6 mV or less, goal 0.5 | 0.380 to 0.382 mV | make datasheet |
+| offset sigma, 300 samples at typ | 0.657 mV | recorded | 0.433 mV | make mismatch |
+| UGF at slow | 9.40 MHz | no lower | 9.62 MHz | make datasheet |
+| phase margin at slow_lowrc | 66.6 deg | no lower | 72.8 deg | make datasheet |
 | least VDS - VDSAT, signal path, nine corners | 119 mV | 100 mV or more | 108 mV | make crossings |
 | supply power at typ | 1.68 mW | 2.0 mW or less | 1.71 mW | make datasheet |
 
-The figures before the re-size are those of the previous design's sign-off, mismatch and crossing runs, with the core extracted. The runs named for the figures now are of 2026-12-25 with the core and the fold extracted, on the design with power-down and its Miller switch. The noise shares of each group at every corner, and how they were measured, are in the datasheet. Design failures records the three attempts that the noise at slow_hot took.
+The figures before the re-size are those of the previous design's sign-off, mismatch and crossing runs, with the core extracted. The runs named for the figures now are of 2026-12-26 on the macro pbuf_amp. The noise shares of each group at every corner, and how they were measured, are in the datasheet. Design failures records the three attempts that the noise at slow_hot took.
 
 ## Running
 
@@ -258,7 +265,7 @@ The pin table of both macros, with each pin's edge, metal and position, is in th
 
 model/pbuf.sv is a real-number SystemVerilog model for chip simulation, with pbuf (in, en, vdd, vss, out, idd), pbuf_trimmed (the same and trim0 to trim6) and pbuf_amp, the open-loop amplifier. Its nine states follow the circuit: the pair's gate behind the inn switch, the tail with the pair's gate-source charge, the half of the signal that reaches out1 through MP1, the half that goes through MP2 and the mirror (a pole and a zero, so a doublet), out1, Cc with Rz, M7's gate-line branch and out with the load. Large signals are 32 linear modes (the pair linear, bending or steering all of ITAIL; M6 linear, fading or off; out and out1 held at their limits). In every mode the model advances by the exact discrete-time update of its equations at 1 ns, with the follower discretised as one system, and builds each mode's matrices from the parameters and CLOAD. With en low it holds out and gives IDD_OFF; when en rises, out returns T_WAKE later. The datasheet gives the equations, the parameters at each corner and the accuracy checks.
 
-The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with all seven cells. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom (from a sweep of out, where the output conductance reaches ten times its value at 1.9 V) and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner, at 1.9 V only, and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. In make datasheet of 2026-12-25 with the core and the fold extracted the model crosses within 0.41 to 0.76% of the transistors (row model_ugf, 15%) with its phase margin within 0.85 deg, against 5.5 to 6.3% with the earlier lumped first stage, and in the CI run with every block extracted within 0.43 to 0.81%. It exits non-zero when any simulation fails or prints no result.
+The model bench is one command, `tclsh model/fit.tcl`, which signoff runs at each corner with every leaf and the macro. It simulates blocks through signoff's header and netlist: stage 2 alone (model/stage2.sp) for GM6, R2, the gate-line branch, M7's current from stage 2's own supply source, the headroom (from a sweep of out, where the output conductance reaches ten times its value at 1.9 V) and the out1 level that holds out at 1.9 V; stage 1 driven at inn through the inn switch (model/stage1.sp, out1 and mirror_in split by sense sources) for GM1, GMS, the charges, the poles and the zero by least-squares fits over 1 to 25 MHz, R1, C1, CIN, RSW, the tail current, the supply current and the systematic offset; pbuf_comp alone (model/comp.sp) for Cc and Rz; and the wake bench for T_WAKE. Each parameter's equation stands beside it. It never reads the loop's crossing. model/loop.tcl runs pbuf_amp with those parameters in Icarus (model/loop_tb.sv, the same series injection as the loop bench, ten tones from 4 to 32 MHz, at a 20 ps step) and finds the crossing. The fit then runs benches/loop.sp itself at the same corner, at 1.9 V only, and prints ugf_error_pct and pm_error_deg with both crossings and every parameter. The block runs place each leaf from its own extraction and the loop bench runs on the macro. In make datasheet of 2026-12-26 the model crosses within 0.31 to 0.72% of the transistors (row model_ugf, 15%) with its phase margin within 1.34 deg, against 5.5 to 6.3% with the earlier lumped first stage. It exits non-zero when any simulation fails or prints no result.
 
 `make model-speed` runs a 10 kHz sine for 200 us through the old forward-Euler form at 10 ps, kept as a reference in tests/model_reference, and through the new one, and prints the ratio of their CPU times: 119.7 on 2026-12-25 (81.4 s against 0.68 s; timings vary by about 20% between runs).
 
@@ -320,19 +327,20 @@ signoff/pbuf_powerdown.toml judges the power-down mode with the same cells and i
 
 One more bench, headroom, prints VDS - VDSAT of one unit of each signal-path device at inputs of 1.4 and 2.4 V, and `make crossings` runs it with `--schematic` at all nine corners. tests/measure.test and tests/shares.test check the procedures of every bench, each on made-up tables with a known answer.
 
-Nine faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. A fault in a drawn block is a patch to its layout script, since a schematic edit no longer reaches the simulation. The figures are those of the CI run of 2026-12-25.
+Ten faults are planted by patches in tests/faults, and signoff runs each in a copy of the project. Each is a slip that a designer could make. A fault in a drawn block is a patch to its layout script, since a schematic edit no longer reaches the simulation, and its build draws the block again and then the macro, so the fault reaches the buffer's rows too. The figures are those of the CI run of 2026-12-26.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fold_mismatch | MF1's units drawn 2% wider than MF2's in the fold's layout script (the fold is simulated from its extraction, so a schematic slip would change nothing) | sys_offset, 2.17 to 3.13 mV at the five corners |
-| feedback_to_inp | out fed back to inp instead of inn | follow_typ, where the latched follower prints no figure |
+| fold_mismatch | MF1's units drawn 2% wider than MF2's in the fold's layout script | sys_offset, 2.17 to 3.13 mV at the five corners |
+| feedback_to_inp | pbuf feeds out back to inp instead of inn | follow_typ, where the latched follower prints no figure |
 | startup_disabled | MS1's gate strapped to vss in pbuf_ref's layout script | startup of signoff/pbuf.toml and ref_startup of signoff/pbuf_ref.toml, no figure at any corner (the reference stays dead) |
 | core_miswire | one unit of MB2 gated from its own drain in the core's layout script | lvs of signoff/pbuf_core.toml |
 | fold_miswire | one unit of MF1 strapped to drain_n in the fold's layout script | lvs of signoff/pbuf_fold.toml |
-| miller_to_ground | pbuf_amp returns the Miller branch from out1 to vss instead of out | model_ugf, 57.2 to 64.1% at the five corners |
+| miller_to_ground | the macro's route table puts pbuf_comp's out pin on vss, so the Miller branch returns to vss instead of out | model_ugf, 57.1 to 64.1% at the five corners |
 | dac_bit_swap | pbuf_trim's two largest groups wired to each other's switch in its layout script, so trim4 steers 32 units and trim5 16 | trim_step of signoff/pbuf_trimmed.toml and trim_dac_step of signoff/pbuf_trim.toml, -31.0 of the mean step at typ |
 | enable_stuck | the switch at the vdd end of the start-up chain drawn with its gate on run instead of run_n in pbuf_ref's layout script, so the chain conducts into the held start-up node while powered down | idd_off, 0.87 to 1.29 uA at the five corners |
 | comp_plates_swapped | Cc drawn with its plates exchanged in pbuf_comp's layout script, the Metal5 bottom plate on cc_top and the top plate on comp_mid | lvs of signoff/pbuf_comp.toml |
+| macro_miswire | drain_p and drain_n exchanged at the fold's pins by the macro's route table, so each folding node reaches the other's cascode | lvs of signoff/pbuf_amp.toml |
 
 Measured times on the design machine (8 cores) follow. A bench at one corner is the `make` run of 2026-12-25 with the core and the fold extracted, which includes signoff's own start-up and the blocks' extraction.
 
@@ -371,9 +379,15 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | `signoff run -j 3 signoff/pbuf_trimmed.toml` with node sets that follow each trial code, the offset sweep and the shorter model fit, 2026-12-26 | 1069 s | 51 min 33 s user, 26 s system |
 | the same with KLU in the trimmed loop and trim_range decks, 2026-12-26 (search 38 min, model 3.7 min, trim_range 1.9 min, loop 1.4 min, noise 1.1 min, trim_steps and offset 0.7 min, the fault 0.5 min) | 978 s | 47 min user, 26 s system |
 | `signoff run -j 3 signoff/pbuf.toml` with the offset sweep and the shorter model fit, 2026-12-26 | 394 s | 13 min 31 s user, 17 s system |
+| `make` on a clean clone (the layout, then the benches of pbuf and pbuf_trimmed at typ side by side), 2026-12-26 | 68 s (58 s the benches) | 4 min 6 s |
+| `make mismatch JOBS=4`, on the macro, 2026-12-26 | 4 min 13 s | 16 min 26 s |
+| `make crossings`, on the macro, 2026-12-26 | 3 min 8 s | 3 min 25 s |
+| `make datasheet JOBS=4`, on the macro, 2026-12-26 | 4 min 54 s | 18 min 17 s |
+| `make trim JOBS=5`, on the macro, 2026-12-26 (200 samples at typ) | 13 min 2 s | 63 min 40 s |
+| CI with both macros, every row on their extraction and the cheaper search, 2026-12-26 on 4b10ba3 (190 passed: 177 own tests and thirteen configurations side by side, one listed miss) | 675 s (make test), 11 min 15 s in all | 75 min 2 s user, 74 s system |
 
-CI ran past its 15-minute target with every block drawn. The extraction keeps every finger and dummy as a device of its own (531 transistors in the leaf cells of pbuf_trimmed against 194 in their schematics), and the trim search of pbuf_trimmed (120 runs) took most of CI's CPU time. Node sets from code zero alone let each trial code flip the pin buffers' Schmitt triggers away from them, so at ss and ff every such code needed gmin stepping, some 1,700 Newton iterations, and a run took 34 to 95 s there against 18 to 36 s at typ (6 samples a corner, three at a time). With node sets that follow each code (see Verification) no analysis of the search needs gmin stepping, a trial code converges in 13 to 19 iterations, and a run takes 17 to 21 s at every corner, with the same codes and figures within 0.05 uV on 6 samples at each of typ, slow and fast, on the extraction and with `--schematic`. The reload for each code costs about 1 s, so the search at typ gained little. In the same step the offset benches sweep their three inputs in one DC sweep (half the CPU time of an offset run) and the model fit runs only the parts of the loop and range benches that it reads (pbuf_trimmed's model bench from 535 to 288 s of CPU over the five corners, with the same figures). With KLU in the trimmed loop and trim_range decks as well (see Verification), `signoff run -j 3 signoff/pbuf_trimmed.toml` now takes 47 min of CPU, of which the search is 38 min, and `signoff run -j 3 signoff/pbuf.toml` 14 min against 18 min before. CI itself was not rerun after these changes, so ci_time stays open in signoff/pending.
+CI ran past its 15-minute target with every block drawn. The extraction keeps every finger and dummy as a device of its own (531 transistors in the leaf cells of pbuf_trimmed against 194 in their schematics), and the trim search of pbuf_trimmed (120 runs) took most of CI's CPU time. Node sets from code zero alone let each trial code flip the pin buffers' Schmitt triggers away from them, so at ss and ff every such code needed gmin stepping, some 1,700 Newton iterations, and a run took 34 to 95 s there against 18 to 36 s at typ (6 samples a corner, three at a time). With node sets that follow each code (see Verification) no analysis of the search needs gmin stepping, a trial code converges in 13 to 19 iterations, and a run takes 17 to 21 s at every corner, with the same codes and figures within 0.05 uV on 6 samples at each of typ, slow and fast, on the extraction and with `--schematic`. The reload for each code costs about 1 s, so the search at typ gained little. In the same step the offset benches sweep their three inputs in one DC sweep (half the CPU time of an offset run) and the model fit runs only the parts of the loop and range benches that it reads (pbuf_trimmed's model bench from 535 to 288 s of CPU over the five corners, with the same figures). With KLU in the trimmed loop and trim_range decks as well (see Verification), `signoff run -j 3 signoff/pbuf_trimmed.toml` now takes 47 min of CPU, of which the search is 38 min, and `signoff run -j 3 signoff/pbuf.toml` 14 min against 18 min before. With both macros added and every row of the buffer on their extraction, CI on 4b10ba3 took 11 min 15 s on the eight cores and 76 min of CPU (75 min user, 1.2 min system), within the step's targets of 15 min and 100 min, so by its CPU time alone a two-core machine would need about 38 min (not run on one). pbuf_trimmed is again the longest configuration (its spec 581 s, its fault 33 s), and the two macros' flat DRC, LVS and extraction take 54 and 65 s, 22 and 37 s, and 21 and 35 s.
 
 ## Documents
 
-The documents are in doc/. The [datasheet](doc/datasheet.rst) is written for the engineer who puts pbuf on a chip, with its generated tables and plots. Offset of 300 mismatch samples at typ is the record of `make mismatch`. Design review keeps the findings of the plan's review, of the first cut's review and of the extended plan's review, with the runs that now cover them (or, for steps not built yet, the rows planned for them). Design failures keeps the design and layout failures met so far, with their causes and fixes. Corners and crossings holds the headroom table at all nine corners and the crossing runs.
+The documents are in doc/. The [datasheet](doc/datasheet.rst) is written for the engineer who puts pbuf on a chip, with its generated tables and plots and the pin table of both macros from their LEF. Offset of 300 mismatch samples at typ is the record of `make mismatch`. Design review keeps the findings of the plan's review, of the first cut's review, of the extended plan's review, of the later steps' review and of the review of the macro and calibration plan, with the runs that now cover them (or, for steps not built yet, the rows planned for them). Design failures keeps the design and layout failures met so far, with their causes and fixes. Corners and crossings holds the headroom table at all nine corners and the crossing runs.

@@ -502,29 +502,36 @@ proc trim::read_log {path} {
     return [list $search $code]
 }
 
+# The rows of every hold table of a run folder, one for each temperature other than the
+# search's own: path step, temperature, vdd, src, in, out
+proc trim::hold_rows {folder} {
+    variable search_temp
+    variable temps
+    set rows {}
+    foreach temp $temps {
+        if {$temp != $search_temp} {
+            lappend rows {*}[measure::read_table [file join $folder hold_$temp.dat] 6]
+        }
+    }
+    return $rows
+}
+
 # The held points of a run folder as {temp supply input error}, one for each point of the grid.
 # The path passes some points twice and the search's own temperature once a table, and such a
 # point keeps its larger abs(out - in).
 proc trim::read_hold {folder} {
-    variable search_temp
     variable temps
     variable supplies
     variable levels
     set points {}
-    foreach temp $temps {
-        if {$temp == $search_temp} {
+    foreach row [hold_rows $folder] {
+        lassign $row step held supply level vin vout
+        set key [format "%g %.2f %.2f" [expr {round($held)}] $supply $level]
+        set error [expr {$vout - $vin}]
+        if {[dict exists $points $key] && abs([lindex [dict get $points $key] 3]) >= abs($error)} {
             continue
         }
-        set rows [measure::read_table [file join $folder hold_$temp.dat] 6]
-        foreach row $rows {
-            lassign $row step held supply level vin vout
-            set key [format "%g %.2f %.2f" [expr {round($held)}] $supply $level]
-            set error [expr {$vout - $vin}]
-            if {[dict exists $points $key] && abs([lindex [dict get $points $key] 3]) >= abs($error)} {
-                continue
-            }
-            dict set points $key [list [expr {round($held)}] $supply $level $error]
-        }
+        dict set points $key [list [expr {round($held)}] $supply $level $error]
     }
     foreach temp $temps {
         foreach supply $supplies {
@@ -547,17 +554,11 @@ proc trim::held_at_search {folder} {
     variable search_temp
     variable search_supply
     variable search_level
-    variable temps
     set visits {}
-    foreach temp $temps {
-        if {$temp == $search_temp} {
-            continue
-        }
-        foreach row [measure::read_table [file join $folder hold_$temp.dat] 6] {
-            lassign $row step held supply level vin vout
-            if {abs($held - $search_temp) < 0.5 && abs($supply - $search_supply) < 1e-6 && abs($level - $search_level) < 1e-6} {
-                lappend visits [expr {$vout - $vin}]
-            }
+    foreach row [hold_rows $folder] {
+        lassign $row step held supply level vin vout
+        if {abs($held - $search_temp) < 0.5 && abs($supply - $search_supply) < 1e-6 && abs($level - $search_level) < 1e-6} {
+            lappend visits [expr {$vout - $vin}]
         }
     }
     return $visits

@@ -123,11 +123,11 @@ The rows idd_off, wake, out_leak and out_cap_off of signoff/pbuf_powerdown.toml 
 at every corner.
 
 Note that the wake is not clean at the pins. As en rises, M7 turns on before the Miller switch
-has closed, so out rises faster than the loop's slew and overshoots in by 0.12 to 0.26 V with
-the input at 1.4 V (up to 0.05 V at 2.4 V). The pair's gate charge also kicks in itself, by
-0.07 to 0.38 V through the 1 kohm source of the benches. Both are gone well within the wake time
-(make datasheet_powerdown, from the wake bench's tables at the five corners). A converter must
-not sample during the wake.
+has closed, so out rises faster than the loop's slew and overshoots in by 0.10 to 0.24 V with
+the input at 1.4 V (up to 0.04 V at 2.4 V). The pair's gate charge also kicks in itself, by
+0.07 to 0.40 V through the 1 kohm source of the benches. Both are gone well within the wake time
+(make datasheet_powerdown of 2026-12-26, from the wake bench's tables at the five corners). A
+converter must not sample during the wake.
 
 .. include:: powerdown.rst
 
@@ -268,11 +268,12 @@ the wake bench for T_WAKE. It never reads the loop's crossing. It then runs the 
 gain in Icarus with the same series injection as the loop bench and compares it with the
 transistors' loop at the same corner. The model crosses within 0.31 to 0.72% of the
 transistors and its phase margin is within 1.20 to 1.34 deg (tables above), against 5.5 to
-6.3% before the first stage was split. At typ, model/settle.tcl gives the 1 V step's settling
-to 1 mV as 0.163 us against the follow bench's 0.200 us (18.5% faster), and the kick's
-settling to 0.1 mV as 91, 105 and 118 ns at 1.4, 1.9 and 2.4 V against the kick bench's 84, 88
-and 107 ns (8 to 19% slower). Both are within their 20% targets, but close to them, because
-the model has no slow tail after a falling step.
+6.3% before the first stage was split. The defaults are the typ set of make datasheet of
+2026-12-26 on the macro. With them, model/settle.tcl gives the 1 V step's settling to 1 mV as
+0.171 us against the follow bench's 0.209 us (18% faster), and the kick's settling to 0.1 mV
+as 75, 80 and 86 ns at 1.4, 1.9 and 2.4 V against the kick bench's 87, 91 and 98 ns (12 to 13%
+faster). Both are within their 20% targets, the step close to it, because the model has no
+slow tail after a falling step.
 
 ``make model-speed`` runs a 10 kHz sine for 200 us through the old forward-Euler form, kept in
 tests/model_reference, and through this one. On 2026-12-25 the old form took 81.4 s of CPU and
@@ -337,7 +338,8 @@ a Schmitt trigger with 0.9 V of hysteresis (it switches at about 2.03 V rising a
 falling at 3.3 V), so a slow edge or a pin left at mid-supply never leaves a steering switch
 half on. A pin parked at mid-supply draws 5.6 uA at most through its trigger (a DC sweep of
 the pin at typ, made while the cell was designed; Design failures has it). The DAC adds
-16.9 uA to the supply current at typ (idd_trim_ua of the model bench, make datasheet_trimmed).
+16.7 uA to the supply current at typ (idd_trim_ua of the model bench, make datasheet_trimmed of
+2026-12-26).
 
 Step and its temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -373,10 +375,10 @@ Trim once, at 27 C and 3.3 V, with the reference itself (or 1.9 V) at in:
    abs(out - in), because the search can stop a whole step short.
 4. Store the seven bits in the trim register's fuses.
 
-For example, sample 1 of make trim starts at out - in = -0.495 mV. trim6 stays low, and the
-search ends between magnitudes 6 and 7, which leave -0.034 and +0.045 mV, so it keeps 6. Over
--40 to 85 C, 3.0 to 3.6 V and inputs from 1.4 to 2.4 V the largest offset with that code is
-0.071 mV.
+For example, sample 1 of make trim of 2026-12-26 starts at out - in = +0.244 mV, so trim6 goes
+high. The search ends between magnitudes 3 and 4, which leave +0.028 and -0.046 mV, so it keeps
+3. Over -40 to 85 C, 3.0 to 3.6 V and inputs from 1.4 to 2.4 V the largest offset with that
+code is 0.066 mV.
 
 The trim search bench (trim/search.tcl) runs exactly these steps on every mismatch sample of
 the sign-off, at typ, slow and fast, and the rows trim_residual and trimmed_offset judge what
@@ -391,18 +393,24 @@ every conversion. The kick bench resets a 2 pF capacitor to 0 V with a kit trans
 then switches it onto out through a second gate with 3 ns edges, and measures how long out
 takes to come back to within 1 mV and within 0.1 mV of in. out first dips by a few hundred
 millivolts as the array shares the load's charge, far outside the pair's linear range. The loop
-slews it back in about 20 ns, overshoots by about 75 mV at typ and 1.9 V, and then settles
-linearly (see the plot). pbuf_trimmed at code zero recovers as pbuf does, within 1 ns.
+slews it back in 9 to 29 ns, overshoots, and then settles linearly (see the plot).
+pbuf_trimmed at code zero recovers as pbuf does, within 2 ns.
 
 The budget below takes the slew at ITAIL/CC and the linear part at the crossing's time
 constant. The bench recovers faster than that at every corner, because the dip couples
 through Cc into out1, so M6 turns off and M7 pulls out back at once, and the slew phase takes
 about half its budget. The tail from 1 mV to 0.1 mV is outside the budget. It was what made
-the kick slow before the Miller switch was added (Design failures has the runs). The slowest
-recovery, 160 ns at slow with the input at 2.4 V, is no slower than the design before the
-noise re-size at its worst corner (161.5 ns at fast_highrc), but the goal of 100 ns at every
-corner is met only at typ, fast and slow_lowrc below 2.4 V. It needs more slew than the tail
-current gives, for example a boost that adds tail current only during a large step.
+the kick slow before the Miller switch was added (Design failures has the runs).
+
+The recovery is set by the loop's bandwidth, not by its slew rate. Of the 80 to 169 ns to
+0.1 mV, the slew phase takes only 9 to 29 ns, the linear phase 50 to 96 ns (about seven
+closed-loop time constants of 12 to 17 ns) and the doublet's tail 11 to 50 ns. The slowest
+recovery is 169 ns at slow with the input at 2.4 V, and even with no slew phase at all it would
+take 140 ns there, so a slew boost cannot reach the goal of 100 ns at every corner, which is
+met only at typ, at fast with the input at 1.4 V and at slow_lowrc below 2.4 V. Only more gm1 (more power)
+or a smaller Cc (less phase margin) would shorten the linear phase. Note that the macro's routes
+lengthened the tail: with only the leaves extracted the slowest recovery was 160 ns, within
+the 161.5 ns of the design before the noise re-size, and on the macro it is 169 ns.
 
 .. include:: trimmed.rst
 
@@ -432,4 +440,5 @@ These items are listed in signoff/pending, which CI prints.
   The sign-off's DRC runs the kit's deck, which holds both rules, and the layout scripts keep
   both by construction.
 - The settling to 0.1 mV after a converter's kick misses its 100 ns goal at slow and
-  fast_highrc, and at 2.4 V at every corner (160 ns at worst). It needs more slew.
+  fast_highrc, at fast with the input at 1.9 V or more and at slow_lowrc with it at 2.4 V
+  (169 ns at worst). It is bandwidth-bound, as the kick budget shows.

@@ -25,42 +25,42 @@ module pbuf_amp #(
     // first stage: the pair, its tail and the folding paths
     parameter real GM1 = 0.7721e-3,       // S, inp - inn to out1
     parameter real GMS = 0.9495e-3,       // S, the pair's source transconductance
-    parameter real CGS = 3.666e-12,       // F, gate-source charge into the tail
-    parameter real CTAIL = 0.613e-12,     // F at the tail
-    parameter real CGD = 0.445e-12,       // F, gate-drain charge from inn into drain_n
-    parameter real FP = 47.12e6,          // Hz, drain_p through MP1 to out1
-    parameter real FN = 120.3e6,          // Hz, drain_n through MP2
-    parameter real FM = 43.95e6,          // Hz, mirror_in
-    parameter real FMZ = 145.4e6,         // Hz, the mirror's right-half-plane zero
+    parameter real CGS = 3.806e-12,       // F, gate-source charge into the tail
+    parameter real CTAIL = 0.7745e-12,     // F at the tail
+    parameter real CGD = 0.447e-12,       // F, gate-drain charge from inn into drain_n
+    parameter real FP = 47.47e6,          // Hz, drain_p through MP1 to out1
+    parameter real FN = 124.9e6,          // Hz, drain_n through MP2
+    parameter real FM = 44.63e6,          // Hz, mirror_in
+    parameter real FMZ = 146.2e6,         // Hz, the mirror's right-half-plane zero
     parameter real R1 = 27.94e6,          // ohm at out1
-    parameter real C1 = 0.3183e-12,       // F at out1, M6's gate included
+    parameter real C1 = 0.2983e-12,       // F at out1, M6's gate included
     parameter real ITAIL = 77.26e-6,      // A, the most stage 1 can deliver
     parameter real V1 = 0.8998,           // V, out1 where M6 carries M7's current
-    parameter real CIN = 2.328e-12,       // F, inn's gate behind the inn switch
-    parameter real RSW = 178.9,           // ohm, the inn switch
+    parameter real CIN = 2.306e-12,       // F, inn's gate behind the inn switch
+    parameter real RSW = 179.4,           // ohm, the inn switch
 
     // Miller branch
-    parameter real CC = 10.11e-12,
-    parameter real RZ = 1232.5,
+    parameter real CC = 10.15e-12,
+    parameter real RZ = 1230.7,
 
     // second stage
     parameter real GM6 = 1.734e-3,        // S
-    parameter real R2 = 61.83e3,          // ohm at out
-    parameter real C2 = 0.1646e-12,       // F at out, stage 2's own and the route's
-    parameter real CB = 1.051e-12,        // F and ohm: M7's gate line, seen from out
-    parameter real RB = 11.36e3,
+    parameter real R2 = 61.86e3,          // ohm at out
+    parameter real C2 = 0.1386e-12,       // F at out, stage 2's own and the route's
+    parameter real CB = 0.5995e-12,        // F and ohm: M7's gate line, seen from out
+    parameter real RB = 18.80e3,
     parameter real I7 = 259.8e-6,         // A, M7's fixed current
     parameter real VOUT_REF = 1.9,        // V, out where stage 2 was characterised
-    parameter real VSAT6 = 0.249,         // V, out's headroom to vss and to vdd
-    parameter real VSAT7 = 0.206,
+    parameter real VSAT6 = 0.244,         // V, out's headroom to vss and to vdd
+    parameter real VSAT7 = 0.211,
 
     // load, supply, power-down and offset
     parameter real CLOAD = 5.0e-12,
     parameter real IDD = 509.1e-6,        // A, quiescent
-    parameter real IDD_OFF = 0.15e-9,     // A with en low, typ of make datasheet_powerdown
-    parameter real T_WAKE = 0.789e-6,     // s from en rising until out is back
+    parameter real IDD_OFF = 0.18e-9,     // A with en low, typ of make datasheet_powerdown
+    parameter real T_WAKE = 0.852e-6,     // s from en rising until out is back
     parameter real VOS_SYS = -1.9e-6,     // V, input-referred
-    parameter real VOS_SIGMA = 0.434e-3,  // V, one sigma of make mismatch, 300 samples at typ
+    parameter real VOS_SIGMA = 0.433e-3,  // V, one sigma of make mismatch, 300 samples at typ
     parameter integer SEED = 1,
 
     parameter real STEP_PS = 1000.0,
@@ -1399,8 +1399,8 @@ module pbuf_trimmed #(
     parameter integer SEED = 1,
     parameter bit SWAPPED = 0,
     parameter real STEP_PS = 1000.0,
-    parameter real TRIM_STEP = 73.95e-6,  // V, input-referred, the DAC's unit current over GM1
-    parameter real IDD_TRIM = 16.86e-6    // A, the DAC's own, the same at every code
+    parameter real TRIM_STEP = 73.2e-6,  // V, input-referred, the DAC's unit current over GM1
+    parameter real IDD_TRIM = 16.72e-6    // A, the DAC's own, the same at every code
 ) (
     input real in,
     input real en,

@@ -285,12 +285,14 @@ the last three the drawing of the remaining blocks. All six are built.
      - Serious
      - The kick was budgeted first. The Miller switch's on-resistance now
        follows 1/gm6 and 70 squares of rsil make up the rest of Rz, so Rz
-       gm6 stays at 2.1 to 2.3. The 100 ns goal needs more slew and stays
-       open in signoff/pending.
+       gm6 stays at 2.1 to 2.3. The 100 ns goal stays open in
+       signoff/pending. The kick budget shows the recovery bound by the
+       loop's bandwidth, not by its slew.
      - The kick bench at the five corners in the datasheet (worst 160 ns at
-       slow, against 161.5 ns for the design before the re-size at its worst
-       corner), and the kick budget table. Design failures has the three
-       attempts.
+       slow with the leaves extracted, against 161.5 ns for the design
+       before the re-size at its worst corner, and 169 ns on the macro, make
+       datasheet_trimmed of 2026-12-26), and the kick budget table. Design
+       failures has the three attempts.
    * - 24
      - An exact discrete-time model at a 1 ns step that closes the follower
        through the pbuf_amp instance adds a step of delay, about 4.7 deg at

@@ -226,8 +226,12 @@ was chosen. Each gives the slowest of the inputs at 1.4, 1.9 and 2.4 V.
 The design keeps the tracking switch with 70 squares: 160.0 ns at slow, 137 ns
 at fast_highrc, 107 ns at typ, 112 ns at fast and 103 ns at slow_lowrc, with
 72.6 deg at slow_lowrc and 9.54 MHz at slow. That meets the target of the
-design before the re-size, but not the goal of 100 ns at every corner, which
-needs more slew than the tail current gives.
+design before the re-size, but not the goal of 100 ns at every corner. The
+kick budget shows why: the slew phase is at most 29 ns of the recovery, and the
+linear phase and the doublet's tail take the rest, so the goal needs more
+bandwidth (gm1, so power, or a smaller Cc, so phase margin), not more slew. On
+the macro, whose routes lengthen the tail, slow takes 169 ns (make
+datasheet_trimmed of 2026-12-26).
 
 Model step and kick too fast
 ----------------------------

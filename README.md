@@ -77,7 +77,7 @@ signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, on the s
 
 out_cap_off was 0.18 to 0.19 pF with only the core and the fold drawn, 0.28 to 0.31 pF with every leaf drawn and estimated route loads, and is 0.28 to 0.29 pF on the macro.
 
-With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 70 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick is now 160 ns at worst (slow), against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed and a run of the same kick bench on commit 7975c8b). The price is a lower crossing at hot corners with wcs passives (9.15 MHz at fast_highrc, from 13.1). The 100 ns goal for the kick is not met, and Design failures records the three attempts.
+With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 70 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick came to 160 ns at worst (slow) with the leaves extracted, against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed of 2026-12-25 and a run of the same kick bench on commit 7975c8b). On the macro it is 169 ns at worst (make datasheet_trimmed of 2026-12-26), since the routes lengthen the doublet's tail. The price is a lower crossing at hot corners with wcs passives (9.23 MHz at fast_highrc on the macro, from 13.1). The 100 ns goal for the kick is not met. The kick budget shows the recovery bound by the loop's bandwidth rather than its slew, so it would need more gm1 or a smaller Cc, and Design failures records the three attempts.
 
 ### Trimmed version
 

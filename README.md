@@ -150,7 +150,7 @@ The project needs these tools, all of which are on the design machine:
 
 - `signoff`, the sign-off command. It judges every row of the specification at its corners and runs the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Magic with the kit's magicrc, which draws the seven leaf blocks, and Netgen and KLayout, which signoff uses for LVS and DRC.
+- Magic with the kit's magicrc, which draws the eight leaf blocks and the two macros and writes the macros' LEF, and Netgen and KLayout, which signoff uses for LVS and DRC.
 - Icarus Verilog (`iverilog` and `vvp`), which runs the real-number model.
 - tclsh with tcllib, GNU make and patch.
 - For `make datasheet`, `make datasheet_trimmed` and `make datasheet_powerdown` only: gnuplot (Debian's gnuplot-nox), and `$PYTHON_EXE`, a Python with the klayout module, which renders the drawn blocks.
@@ -287,7 +287,7 @@ Every bench is a plain ngspice deck in benches/. The input comes through 1 kohm 
 | follow | settle_us (also settle_rise_us, settle_fall_us, slew and overshoot) | settling of out to 1 mV of its own final value after 1.4 to 2.4 V and 2.4 to 1.4 V steps, the slower edge |
 | model | ugf_error_pct (also both crossings and phase margins, and every model parameter) | abs(model crossing / transistor crossing - 1) of the loop gain at 1.9 V, as described under Model |
 
-The offset deck includes every leaf cell from its schematic file, as do the loop, startup, trim_steps and off_out decks. signoff drops the includes of the cells that a configuration supplies: signoff/pbuf.toml supplies all seven leaves, while signoff/pbuf_core.toml and signoff/pbuf_fold.toml each supply only their block from its layout, so the same deck gives core_sys_offset and fold_sys_offset.
+The offset deck includes every leaf cell from its schematic file, as do the loop, startup, trim_steps and off_out decks. signoff drops the includes of the cells that a configuration supplies: signoff/pbuf.toml supplies the macro pbuf_amp, extracted flat, and each leaf from its own extraction for the model's block runs, while signoff/pbuf_core.toml and signoff/pbuf_fold.toml each supply only their block from its layout, so the same deck gives sys_offset, core_sys_offset and fold_sys_offset. A deck that includes cells/pbuf.spice gets the extracted pbuf_amp, since signoff drops that file's own include of the schematic one.
 
 The datasheet adds benches in doc/datasheet.toml that no row judges.
 
@@ -303,7 +303,7 @@ The datasheet adds benches in doc/datasheet.toml that no row judges.
 | kick | an empty 2 pF capacitor switched onto out by a kit transmission gate with 3 ns edges, at inputs of 1.4, 1.9 and 2.4 V: out's dip, the time until out - in stays within 1 mV and within 0.1 mV of its value before the connect, and the three phases of that recovery (slew until out - in is back within 0.1 V, linear to 1 mV, tail to 0.1 mV); doc/datasheet_trimmed.toml runs the same bench on pbuf_trimmed at code zero |
 | enable | the supply ramped with en low and en raised once it has settled, then en toggled three times while the input ramps from 1.4 to 2.4 V, with each wake time |
 
-signoff/pbuf_trimmed.toml judges the trimmed version with the seven leaf cells (pbuf_core and pbuf_fold from their layouts) and its own limits file, which copies the five corners.
+signoff/pbuf_trimmed.toml judges the trimmed version on the macro pbuf_amp_trimmed and its own limits file, which copies the five corners.
 
 | Bench | Figures | What is measured |
 |---|---|---|

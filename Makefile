@@ -13,8 +13,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: layout benches
 
-LAYOUT_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias pbuf_trim pbuf_ctl
 AMP_CELLS := pbuf_core pbuf_fold pbuf_stage2 pbuf_comp pbuf_ref pbuf_bias pbuf_ctl
+LAYOUT_CELLS := $(AMP_CELLS) pbuf_trim
 MACROS := pbuf_amp pbuf_amp_trimmed
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(MACROS:%=build/layout/%.gds) $(MACROS:%=build/layout/%.lef)

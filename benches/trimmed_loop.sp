@@ -7,7 +7,9 @@ Vsrc src 0 1.9
 Rsrc src in 1k
 Cpin in 0 2p
 
-* inn is a gate, so the source between out and inn loads nothing
+* -v(out)/v(inn) is the loop gain only while inn's impedance is far above out's. The pair's
+* gate behind the inn switch (about 2.3 pF) loads out near the crossing, so this reads the
+* phase margin several degrees high.
 Xdut in inn out vdd 0 vdd 0 0 0 0 0 0 0 pbuf_amp_trimmed
 Vinj inn out dc 0 ac 1
 Cload out 0 5p

@@ -2,7 +2,9 @@
 
 .subckt pbuf_comp out1 out vdd vss vbp_load run_n
 
-* Miller switch, open while powered down so that out does not see Cc through an off out1
+* Miller switch, open while powered down so that out does not see Cc through an off out1 for
+* small signals. cc_top then floats and leaks toward vss, and a later fall of out drives it
+* below vss, where the switch conducts again.
 * It is also part of Rz. Its gate sits one replica Vgs above a copy of M6's Vgs, so its
 * overdrive follows M6's and its on-resistance follows 1/gm6 over process and temperature,
 * where rsil alone drifts by 3100 ppm/K and its own corners.

@@ -7,7 +7,8 @@ SG13G2. It takes a signal between 1.4 and 2.4 V from a source of about 1 kohm an
 it onto a 5 pF load, with a small untrimmed offset. It runs from a single 3.0 to 3.6 V
 supply on the 3.3 V devices (sg13_hv_nmos and sg13_hv_pmos) and biases itself, so the chip
 supplies neither a reference voltage nor a bias current. It starts on its own as the supply
-comes up, and an enable pin (en) switches it off, leaving out high impedance.
+comes up, and an enable pin (en) switches it off, leaving out high impedance for small
+signals (see Power-down).
 
 Inside is a two-stage Miller amplifier with out tied to its inverting input. The first stage
 is an NMOS pair folded into a PMOS cascode branch and an NMOS cascode mirror, which gives
@@ -48,7 +49,8 @@ Condition                  Range           Note
 Supply, vdd to vss         3.0 to 3.6 V    The model warns outside this range
 Junction temperature       -40 to 85 C
 Input                      1.4 to 2.4 V    The loop keeps its rows from 0.8 to 2.8 V, see below
-Load on out                5 pF            Up to 10 pF keeps 60 deg of phase margin, see below
+Load on out                5 pF            A heavier load is not rated: at 10 pF the phase
+                                           margin falls below 60 deg at fast and slow_lowrc
 Source at in               1 kohm, 2 pF    As in every bench
 =========================  ==============  ======================================================
 
@@ -77,16 +79,19 @@ That run is 0.8 to 2.8 V at every corner and 0.7 to 3.1 V at typ, so the specifi
 every edge. In the follower the output range is the same as the input range, since out
 follows in.
 
-The locked rows hold at 5 pF. The load bench repeats the loop gain at 1 to 50 pF with the
-lowest of the inputs at 1.4, 1.9 and 2.4 V, and its 5 pF figures are those of the loop bench.
-Every corner keeps 60 deg of phase margin up to 10 pF, and slow up to 20 pF. fast has least,
-61.9 deg at 10 pF. The unity-gain frequency stays at 8 MHz or more up to 10 pF at every corner
-and up to 20 pF at all but fast_highrc (7.92 MHz).
+The locked rows hold at 5 pF, the rated load. The load bench repeats the loop gain at 1 to 50
+pF with the lowest of the inputs at 1.4, 1.9 and 2.4 V, and its 5 pF figures are those of the
+loop bench. At 10 pF it gives 61.9 deg at fast and 62.3 deg at slow_lowrc by its series source;
+a reading by double injection, which no bench here makes, puts both below 60 deg. The
+unity-gain frequency stays at 8 MHz or more up to 10 pF at every corner and up to 20 pF at all
+but fast_highrc (7.92 MHz).
 
 Rz is about 2.2/gm6 at every corner, because part of it is the Miller switch, whose
 on-resistance follows 1/gm6 (see Power-down). The Miller zero then sits just above the
 crossing at every corner, where it takes back most of the phase that the pair's gate on inn
-costs at out, and the phase margin stays between 72 and 83 deg. The lowest crossing, 9.23 MHz,
+costs at out, and the loop bench's phase margin stays between 72 and 83 deg, read with a
+source in series between out and inn, which reads the margin several degrees high, because the
+pair's gate on inn loads out near the crossing. The lowest crossing, 9.23 MHz,
 is now at fast_highrc, where gm1 is lowest and Cc highest. Before the switch was added, Rz was
 240 squares of rsil alone, and at hot corners with wcs passives its zero sat well below the
 crossing. That raised the crossing there (13.1 MHz at fast_highrc) and the phase margin (101
@@ -108,7 +113,10 @@ start-up node is held low; raising en then restarts the reference through MS1 ex
 power-on. Out must be high impedance for a shared converter input, but the follower ties it
 to inn, whose gate alone is about 2.2 pF, and to Cc. A transmission gate therefore joins the
 inn port to the pair's gate and parks the gate at vss while en is low, and a switch opens the
-Miller branch at out1.
+Miller branch at out1. Out is high impedance for small signals about its level when en fell
+(out_cap_off). The node between the Miller switch and Cc floats while en is low and leaks
+toward vss, fastest when hot. A later fall of out drives that node below vss, the Miller switch
+then conducts, and a driver that shares out charges Cc (10 pF) on its falling edges.
 
 Both switches sit in the loop. The inn switch is 280 ohm at most from 1.4 to 2.4 V (an ngspice
 op of the switch alone at the five corners, made while it was sized), which puts
@@ -169,9 +177,10 @@ Plots
 .. figure:: loop_gain.png
    :width: 90%
 
-   Loop gain and phase of the follower with the input at 1.9 V, by a source in series
-   between out and inn, at typ and at slow_lowrc, the corner with the lowest phase margin.
-   Extracted macro, make datasheet of 2026-12-26.
+   Loop gain and phase of the follower with the input at 1.9 V, at typ and at slow_lowrc, the
+   corner with the lowest phase margin at that input, read with a source in series between out
+   and inn, which reads the margin several degrees high, because the pair's gate on inn loads
+   out near the crossing. Extracted macro, make datasheet of 2026-12-26.
 
 .. figure:: follow_steps.png
    :width: 90%
@@ -195,7 +204,9 @@ Plots
    :width: 90%
 
    Phase margin against the load on out at the five corners, the lowest of the inputs at
-   1.4, 1.9 and 2.4 V. Extracted macro, make datasheet of 2026-12-26.
+   1.4, 1.9 and 2.4 V, read with a source in series between out and inn, which reads the
+   margin several degrees high, because the pair's gate on inn loads out near the crossing.
+   Extracted macro, make datasheet of 2026-12-26.
 
 .. figure:: startup.png
    :width: 90%
@@ -251,13 +262,13 @@ entered, so a load parameter acts. Each mode runs in the real block-diagonal for
 eigenvectors, checked against the system matrix, with a scaling-and-squaring matrix
 exponential as the fallback. pbuf_amp steps at 20 ps in the loop testbench.
 
-With en low the model holds out where it was, as the high-impedance pin does, and gives
-IDD_OFF as idd. When en rises, out comes back at its operating point T_WAKE later. A mid-level
-or an unknown en (a NaN on the port) is reported with a warning. The offset is VOS_SYS plus a
-random part of sigma VOS_SIGMA drawn once from SEED, and the model warns each time in leaves
-1.4 to 2.4 V or the supply leaves 3.0 to 3.6 V. The task share(capacitance, voltage) shares
-charge at once between out and a capacitor that CLOAD already counts, as a converter's kick
-does.
+With en low the model holds out where it was, as the pin does for small signals (see
+Power-down), and gives IDD_OFF as idd. When en rises, out comes back at its operating point
+T_WAKE later. A mid-level or an unknown en (a NaN on the port) is reported with a warning. The
+offset is VOS_SYS plus a random part of sigma VOS_SIGMA drawn once from SEED, and the model
+warns each time in leaves 1.4 to 2.4 V or the supply leaves 3.0 to 3.6 V. The task
+share(capacitance, voltage) shares charge at once between out and a capacitor that CLOAD
+already counts, as a converter's kick does.
 
 The defaults are the typ set. model/fit.tcl derives the set for any corner from block runs at
 that corner, with each parameter's equation beside it: stage 1 driven at inn through the inn
@@ -267,13 +278,13 @@ stage 2 alone for GM6, R2, C2, CB, RB, I7 and the headroom; pbuf_comp alone for 
 the wake bench for T_WAKE. It never reads the loop's crossing. It then runs the model's loop
 gain in Icarus with the same series injection as the loop bench and compares it with the
 transistors' loop at the same corner. The model crosses within 0.31 to 0.72% of the
-transistors and its phase margin is within 1.20 to 1.34 deg (tables above), against 5.5 to
-6.3% before the first stage was split. The defaults are the typ set of make datasheet of
-2026-12-26 on the macro. With them, model/settle.tcl gives the 1 V step's settling to 1 mV as
-0.171 us against the follow bench's 0.209 us (18% faster), and the kick's settling to 0.1 mV
-as 75, 80 and 86 ns at 1.4, 1.9 and 2.4 V against the kick bench's 87, 91 and 98 ns (12 to 13%
-faster). Both are within their 20% targets, the step close to it, because the model has no
-slow tail after a falling step.
+transistors' loop read by the same series source, and its phase margin is within 1.20 to 1.34
+deg of it (tables above), against 5.5 to 6.3% before the first stage was split. The defaults
+are the typ set of make datasheet of 2026-12-26 on the macro. With them, model/settle.tcl
+gives the 1 V step's settling to 1 mV as 0.171 us against the follow bench's 0.209 us (18%
+faster), and the kick's settling to 0.1 mV as 75, 80 and 86 ns at 1.4, 1.9 and 2.4 V against
+the kick bench's 87, 91 and 98 ns (12 to 13% faster). Both are within their 20% targets, the
+step close to it, because the model has no slow tail after a falling step.
 
 ``make model-speed`` runs a 10 kHz sine for 200 us through the old forward-Euler form, kept in
 tests/model_reference, and through this one. On 2026-12-25 the old form took 81.4 s of CPU and

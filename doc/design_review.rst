@@ -96,7 +96,7 @@ signoff/pending.
        break reads falsely above about 92 dB.
      - Minor
      - The loop is broken by a voltage source in series between out and
-       inn, which loads nothing because inn is a gate.
+       inn (see finding 35).
      - Row dc_gain, 123.2 to 127.0 dB. Unit tests loop-integrator-pole and
        loop-one-pole.
    * - 10
@@ -436,6 +436,12 @@ yet, so their last column names the row or bench that is planned for them.
      - Row idd_off (2.0 nA at fast, from vdd, CI run of
        2026-12-26); the logic's leakage is planned for the
        datasheet.
+   * - 35
+     - The series source reads the margin high, since inn's gate loads out;
+       off, out is high impedance only for small signals.
+     - Minor
+     - The documents say so and rate only 5 pF.
+     - No bench; the documents' words.
 
 The review also checked three points of the macro step, which hold: pbuf_amp
 fits its 60,000 um2 (58,964 um2), pbuf_amp_trimmed needed pbuf_trim drawn

@@ -155,7 +155,9 @@ proc main {} {
     puts ""
     puts "Min and max are over the five corners, and typ is the typ corner. Every figure comes from"
     puts "$run, on the flat extraction of the macro pbuf_amp with every block and route in it"
-    puts "(extracted macro), with nominal devices unless a row gives samples."
+    puts "(extracted macro), with nominal devices unless a row gives samples. The loop's figures are"
+    puts "read with a source in series between out and inn, which reads the margin several degrees"
+    puts "high, because the pair's gate on inn loads out near the crossing."
     puts ""
     puts [rst::table {Parameter Min Typ Max Unit Limit Source} $rows]
     puts ""
@@ -174,7 +176,9 @@ proc main {} {
     }
     puts [rst::heading "At each corner"]
     puts ""
-    puts "Supply current is the supply power over vdd. From $run."
+    puts "Supply current is the supply power over vdd. UGF and PM are read with a source in series"
+    puts "between out and inn, which reads the margin several degrees high, because the pair's gate on"
+    puts "inn loads out near the crossing. From $run."
     puts ""
     puts [rst::table {Corner Process "vdd (V)" "T (C)" Passives "Current (uA)" "UGF (MHz)" "PM (deg)" \
         "Rise (V/us)" "Fall (V/us)"} $rows]
@@ -215,19 +219,12 @@ proc main {} {
             lappend rows $row
         }
     }
-    set row [list "Largest load with 60 deg (pF)" "[lindex $loads 0] to [lindex $loads end]"]
-    set largest {}
-    foreach corner $corners {
-        set value [figure load $corner max_load_pf]
-        lappend row [format %g $value]
-        lappend largest $value
-    }
-    lappend rows $row
     puts [rst::heading "Load"]
     puts ""
     puts "Phase margin and unity-gain frequency of the loop gain against the load on out, each the"
-    puts "lowest of the inputs at 1.4, 1.9 and 2.4 V. The largest load is the heaviest in the list up to"
-    puts "which every load keeps 60 deg, so [format %g [tcl::mathfunc::min {*}$largest]] pF keeps it at every corner. From $run."
+    puts "lowest of the inputs at 1.4, 1.9 and 2.4 V, read with a source in series between out and inn,"
+    puts "which reads the margin several degrees high, because the pair's gate on inn loads out near"
+    puts "the crossing. The rated load is 5 pF. From $run."
     puts ""
     puts [rst::table [concat {Figure "Load (pF)"} $corners] $rows]
     puts ""
@@ -308,7 +305,9 @@ proc main {} {
     puts "These targets are the design's own, set when the pair, the folding sources and the mirror"
     puts "bottoms were re-sized for noise and offset. They gate nothing, and the limits of the"
     puts "specification stand apart from them. The unity-gain frequency and phase-margin targets are"
-    puts "the figures before that re-size, which it must not lower."
+    puts "the figures before that re-size, which it must not lower. The phase margin is read with a"
+    puts "source in series between out and inn, which reads the margin several degrees high, because"
+    puts "the pair's gate on inn loads out near the crossing, and so was the target."
     puts ""
     puts [rst::table {Figure Target Result Unit Met Run} $rows]
     puts ""
@@ -361,7 +360,9 @@ proc main {} {
     puts [rst::heading "Model parameters"]
     puts ""
     puts "The crossings are those of the loop gain at 1.9 V, with the transistors' own from the loop"
-    puts "bench in the same run. From $run."
+    puts "bench in the same run. Both loops are read with a source in series between out and inn,"
+    puts "which reads the margin several degrees high, because the pair's gate on inn loads out near"
+    puts "the crossing. From $run."
     puts ""
     puts [rst::table [concat Parameter $corners Unit] $rows]
 }

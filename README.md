@@ -44,7 +44,7 @@ pbuf_trimmed is the version for the chip's reference path, where a slow referenc
 
 ## Results
 
-The whole buffer is one drawn macro, pbuf_amp, and every row below runs on its flat extraction by Magic, with every block and every route between the blocks in it. Only pbuf, which ties out to inn, is a schematic. The table is the specification table of `signoff run -j 8 signoff/pbuf.toml` (signoff 1.6c) in the CI run of 2026-12-26 on commit 4b10ba3. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, the pins of both macros and the model's parameters.
+The whole buffer is one drawn macro, pbuf_amp, and every row below runs on its flat extraction by Magic, with every block and every route between the blocks in it. Only pbuf, which ties out to inn, is a schematic. The table is the specification table of `signoff run -j 8 signoff/pbuf.toml` (signoff 1.6c) in the CI run of 2026-12-26 on commit 4b10ba3. The corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives), fast (ff, 3.6 V, 85 C, bcs passives), slow_lowrc (ss, 3.0 V, -40 C, bcs passives) and fast_highrc (ff, 3.0 V, 85 C, wcs passives). Its ugf and phase_margin are read with a source in series between out and inn, which reads the margin several degrees high, because the pair's gate on inn loads out near the crossing. The [datasheet](doc/datasheet.rst) gives min, typ and max of these and more figures over the five corners, the plots, the pins of both macros and the model's parameters.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -77,11 +77,11 @@ signoff/pbuf_powerdown.toml judges the buffer with en low and its wake, on the s
 
 out_cap_off was 0.18 to 0.19 pF with only the core and the fold drawn, 0.28 to 0.31 pF with every leaf drawn and estimated route loads, and is 0.28 to 0.29 pF on the macro.
 
-With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance. The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 70 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick came to 160 ns at worst (slow) with the leaves extracted, against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed of 2026-12-25 and a run of the same kick bench on commit 7975c8b). On the macro it is 169 ns at worst (make datasheet_trimmed of 2026-12-26), since the routes lengthen the doublet's tail. The price is a lower crossing at hot corners with wcs passives (9.23 MHz at fast_highrc on the macro, from 13.1). The 100 ns goal for the kick is not met. The kick budget shows the recovery bound by the loop's bandwidth rather than its slew, so it would need more gm1 or a smaller Cc, and Design failures records the three attempts.
+With en low the reference, the bias lines, both stages and the start-up chain are off, out1 is held at vss, and switches open the Miller branch and the inn port from the pair's gate, so out is high impedance for small signals (see Power-down in the datasheet). The Miller switch stays in the loop as part of Rz, with its on-resistance following 1/gm6, and 70 squares of rsil make up the rest. That keeps Rz gm6 at 2.1 to 2.3 over the corners, and the settling to 0.1 mV after a converter's 2 pF kick came to 160 ns at worst (slow) with the leaves extracted, against 212 ns before and 161.5 ns for the design before the noise re-size (make datasheet_trimmed of 2026-12-25 and a run of the same kick bench on commit 7975c8b). On the macro it is 169 ns at worst (make datasheet_trimmed of 2026-12-26), since the routes lengthen the doublet's tail. The price is a lower crossing at hot corners with wcs passives (9.23 MHz at fast_highrc on the macro, from 13.1). The 100 ns goal for the kick is not met. The kick budget shows the recovery bound by the loop's bandwidth rather than its slew, so it would need more gm1 or a smaller Cc, and Design failures records the three attempts.
 
 ### Trimmed version
 
-signoff/pbuf_trimmed.toml judges pbuf_trimmed on the macro pbuf_amp_trimmed, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_trimmed. The trim rows run the search on signoff's 40 mismatch samples at typ, slow and fast, and the buffer's own rows run at code zero.
+signoff/pbuf_trimmed.toml judges pbuf_trimmed on the macro pbuf_amp_trimmed, against its own limits file with the same five corners. The table is its specification table in the same CI run, which ends in SIGNOFF PASS pbuf_trimmed. The trim rows run the search on signoff's 40 mismatch samples at typ, slow and fast, and the buffer's own rows run at code zero, with ugf and phase_margin read with a source in series between out and inn, which reads the margin several degrees high, because the pair's gate on inn loads out near the crossing.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -98,13 +98,13 @@ signoff/pbuf_trimmed.toml judges pbuf_trimmed on the macro pbuf_amp_trimmed, aga
 
 The fault dac_bit_swap (below) is caught in the same run. `make trim` of 2026-12-26 ran the search on 200 samples at typ on the macro: the untrimmed offset has a sigma of 0.435 mV and reaches 1.38 mV, and with the found code the largest offset over temperature, supply and input is 0.077 mV, with every residual at 0.040 mV or less. Its record is Trim search on 200 mismatch samples at typ, in doc/, and the datasheet gives the step, range and drift at each corner and the kick of both buffers.
 
-The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it. With the first stage split as the circuit is and the fit driven at inn it is 0.31 to 0.72% at the five corners on the macro (CI run of 2026-12-26).
+The model's crossing error grew from 2.6 to 4.1% before the pair was re-sized to 6.4 to 11.1% after it. With the first stage split as the circuit is and the fit driven at inn it is 0.31 to 0.72% at the five corners on the macro (CI run of 2026-12-26), against the transistors' loop read by the same series source.
 
 A 300-sample mismatch run at typ (`make mismatch` of 2026-12-26, on the macro) gives an offset sigma of 0.433 mV. Its record is in Offset of 300 mismatch samples at typ, in doc/.
 
 ### Blocks and macros on their own
 
-Each drawn leaf has its own configuration of kind analog with one row on that block alone in the project's own limits file, at typ, slow and fast: the block extracted and the others from their schematics. Each macro has one too, with the macro extracted flat, its LVS against pbuf_amp's schematic with every leaf's file, its LEF, its rows and its area against the design target. In the same CI run each ends in SIGNOFF PASS, with no DRC marker in the kit's deck, an LVS match, the LEF check passed where there is a LEF, the rows met, and its layout fault caught where it has one.
+Each drawn leaf has its own configuration of kind analog with one row on that block alone in the project's own limits file, at typ, slow and fast: the block extracted and the others from their schematics. Each macro has one too, with the macro extracted flat, its LVS against pbuf_amp's schematic with every leaf's file, its LEF, its rows and its area against the design target. In the same CI run each ends in SIGNOFF PASS, with no DRC marker in the kit's deck, an LVS match, the LEF check passed where there is a LEF, the rows met, and its layout fault caught where it has one. The phase margins and crossings are read with a source in series between out and inn, which reads the margin several degrees high, because the pair's gate on inn loads out near the crossing.
 
 | Configuration | Row | Limit | typ | slow | fast | Fault |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The short benches also ran once at four crossings outside the locked corners (sl
 
 ### Noise and offset
 
-The pair, the folding sources and the mirror bottoms set both the input noise and the random offset. Against the first design, the pair grew to 2.56 times its gate area and the folding sources to three times, each at its W/L, and the mirror bottoms kept their gate area at half their W/L. The larger pair's gate on inn loads out, so Rz grew from 160 to 240 squares to keep the phase margin. The project's own targets for that re-size, each met, follow (design margins of the datasheet).
+The pair, the folding sources and the mirror bottoms set both the input noise and the random offset. Against the first design, the pair grew to 2.56 times its gate area and the folding sources to three times, each at its W/L, and the mirror bottoms kept their gate area at half their W/L. The larger pair's gate on inn loads out, so Rz grew from 160 to 240 squares to keep the phase margin. The project's own targets for that re-size, each met, follow (design margins of the datasheet). The phase margin, before and now, is read with a source in series between out and inn, which reads the margin several degrees high, because the pair's gate on inn loads out near the crossing.
 
 | Figure | Before | Target | Now | Run |
 |---|---|---|---|---|
@@ -297,7 +297,7 @@ The datasheet adds benches in doc/datasheet.toml that no row judges.
 | range | a DC sweep of the input from 0 V to vdd, for the inputs at which abs(out - in) stays within 1 mV |
 | cin | the input admittance at 100 kHz and 1 MHz |
 | levels | the loop gain at every 100 mV of input from 0.1 V to vdd - 0.1 V, for the unbroken run of levels about 1.9 V that meets dc_gain, ugf and phase_margin (the limits are read from the locked limits file) |
-| load | the loop gain at loads of 1 to 50 pF, the lowest of the three inputs, and the largest load that keeps 60 deg |
+| load | the loop gain at loads of 1 to 50 pF by the same series source as loop, the lowest of the three inputs, and the largest load that keeps 60 deg by that reading |
 | shares | the drain-current noise of one unit of the pair, the folding sources and the mirror bottoms, each copied at its twin's operating point, referred to the input at 10 kHz against the .noise total (run with `--schematic`) |
 | startup_device | MS1's residual current at the running follower's operating point, in nA (run with `--schematic`, since it probes a device of pbuf_ref) |
 | kick | an empty 2 pF capacitor switched onto out by a kit transmission gate with 3 ns edges, at inputs of 1.4, 1.9 and 2.4 V: out's dip, the time until out - in stays within 1 mV and within 0.1 mV of its value before the connect, and the three phases of that recovery (slew until out - in is back within 0.1 V, linear to 1 mV, tail to 0.1 mV); doc/datasheet_trimmed.toml runs the same bench on pbuf_trimmed at code zero |

@@ -1,6 +1,10 @@
 # reStructuredText pieces for the generated documents
 
-namespace eval rst {}
+namespace eval rst {
+    # How the loop benches and the model's comparison read the loop gain, said once in the
+    # sentence that introduces each table of their margins
+    variable series_reading "read with a source in series between out and inn, which reads the margin several degrees high, because the pair's gate on inn loads out near the crossing"
+}
 
 proc rst::slurp {path} {
     if {![file readable $path]} {

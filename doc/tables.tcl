@@ -155,9 +155,8 @@ proc main {} {
     puts ""
     puts "Min and max are over the five corners, and typ is the typ corner. Every figure comes from"
     puts "$run, on the flat extraction of the macro pbuf_amp with every block and route in it"
-    puts "(extracted macro), with nominal devices unless a row gives samples. The loop's figures are"
-    puts "read with a source in series between out and inn, which reads the margin several degrees"
-    puts "high, because the pair's gate on inn loads out near the crossing."
+    puts "(extracted macro), with nominal devices unless a row gives samples."
+    puts "The loop's figures are $rst::series_reading."
     puts ""
     puts [rst::table {Parameter Min Typ Max Unit Limit Source} $rows]
     puts ""
@@ -176,9 +175,9 @@ proc main {} {
     }
     puts [rst::heading "At each corner"]
     puts ""
-    puts "Supply current is the supply power over vdd. UGF and PM are read with a source in series"
-    puts "between out and inn, which reads the margin several degrees high, because the pair's gate on"
-    puts "inn loads out near the crossing. From $run."
+    puts "Supply current is the supply power over vdd."
+    puts "UGF and PM are $rst::series_reading."
+    puts "From $run."
     puts ""
     puts [rst::table {Corner Process "vdd (V)" "T (C)" Passives "Current (uA)" "UGF (MHz)" "PM (deg)" \
         "Rise (V/us)" "Fall (V/us)"} $rows]
@@ -222,9 +221,9 @@ proc main {} {
     puts [rst::heading "Load"]
     puts ""
     puts "Phase margin and unity-gain frequency of the loop gain against the load on out, each the"
-    puts "lowest of the inputs at 1.4, 1.9 and 2.4 V, read with a source in series between out and inn,"
-    puts "which reads the margin several degrees high, because the pair's gate on inn loads out near"
-    puts "the crossing. The rated load is 5 pF. From $run."
+    puts "lowest of the inputs at 1.4, 1.9 and 2.4 V,"
+    puts "$rst::series_reading."
+    puts "The rated load is 5 pF. From $run."
     puts ""
     puts [rst::table [concat {Figure "Load (pF)"} $corners] $rows]
     puts ""
@@ -305,9 +304,8 @@ proc main {} {
     puts "These targets are the design's own, set when the pair, the folding sources and the mirror"
     puts "bottoms were re-sized for noise and offset. They gate nothing, and the limits of the"
     puts "specification stand apart from them. The unity-gain frequency and phase-margin targets are"
-    puts "the figures before that re-size, which it must not lower. The phase margin is read with a"
-    puts "source in series between out and inn, which reads the margin several degrees high, because"
-    puts "the pair's gate on inn loads out near the crossing, and so was the target."
+    puts "the figures before that re-size, which it must not lower."
+    puts "The phase margin and its target are $rst::series_reading."
     puts ""
     puts [rst::table {Figure Target Result Unit Met Run} $rows]
     puts ""
@@ -360,9 +358,9 @@ proc main {} {
     puts [rst::heading "Model parameters"]
     puts ""
     puts "The crossings are those of the loop gain at 1.9 V, with the transistors' own from the loop"
-    puts "bench in the same run. Both loops are read with a source in series between out and inn,"
-    puts "which reads the margin several degrees high, because the pair's gate on inn loads out near"
-    puts "the crossing. From $run."
+    puts "bench in the same run."
+    puts "Both loops are $rst::series_reading."
+    puts "From $run."
     puts ""
     puts [rst::table [concat Parameter $corners Unit] $rows]
 }

@@ -80,9 +80,9 @@ proc main {} {
     puts [rst::heading "Trimmed version at code zero" ~]
     puts ""
     puts "The loop, noise and systematic offset of pbuf_trimmed with every trim pin at vss, and the"
-    puts "model's step against the transistors' mean step. The loop is read with a source in series"
-    puts "between out and inn, which reads the margin several degrees high, because the pair's gate on"
-    puts "inn loads out near the crossing. From $run."
+    puts "model's step against the transistors' mean step."
+    puts "The loop is $rst::series_reading."
+    puts "From $run."
     puts ""
     puts [rst::table {Corner "UGF (MHz)" "PM (deg)" "Noise (nV/rtHz)" "Sys. offset (mV)" \
         "Model step error (%)"} $rows]

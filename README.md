@@ -386,9 +386,10 @@ Measured times on the design machine (8 cores) follow. A bench at one corner is 
 | `make trim JOBS=5`, on the macro, 2026-12-26 (200 samples at typ) | 13 min 2 s | 63 min 40 s |
 | CI with both macros, every row on their extraction and the cheaper search, 2026-12-26 on 4b10ba3 (190 passed: 177 own tests and thirteen configurations side by side, one listed miss) | 675 s (make test), 11 min 15 s in all | 75 min 2 s user, 74 s system |
 | the same, last run of 2026-12-26 on 6ab8f5d (190 passed, one listed miss, every figure as in the run before) | 666 s (make test), 11 min 7 s in all | 72 min 52 s user, 69 s system |
-| the same, last run of 2026-12-26 on 9f59871, a change of words and comments only (190 passed, one listed miss) | 752 s (make test), 12 min 33 s in all | 84 min 23 s user, 84 s system |
+| the same, run of 2026-12-26 on 9f59871, a change of words and comments only (190 passed, one listed miss) | 752 s (make test), 12 min 33 s in all | 84 min 23 s user, 84 s system |
+| the same, last run of 2026-12-26 on 89cd35a, the datasheet generators' sentence in one place (190 passed, one listed miss) | 709 s (make test), 11 min 50 s in all | 78 min 48 s user, 70 s system |
 
-CI ran past its 15-minute target with every block drawn. The extraction keeps every finger and dummy as a device of its own (531 transistors in the leaf cells of pbuf_trimmed against 194 in their schematics), and the trim search of pbuf_trimmed (120 runs) took most of CI's CPU time. Node sets from code zero alone let each trial code flip the pin buffers' Schmitt triggers away from them, so at ss and ff every such code needed gmin stepping, some 1,700 Newton iterations, and a run took 34 to 95 s there against 18 to 36 s at typ (6 samples a corner, three at a time). With node sets that follow each code (see Verification) no analysis of the search needs gmin stepping, a trial code converges in 13 to 19 iterations, and a run takes 17 to 21 s at every corner, with the same codes and figures within 0.05 uV on 6 samples at each of typ, slow and fast, on the extraction and with `--schematic`. The reload for each code costs about 1 s, so the search at typ gained little. In the same step the offset benches sweep their three inputs in one DC sweep (half the CPU time of an offset run) and the model fit runs only the parts of the loop and range benches that it reads (pbuf_trimmed's model bench from 535 to 288 s of CPU over the five corners, with the same figures). With KLU in the trimmed loop and trim_range decks as well (see Verification), `signoff run -j 3 signoff/pbuf_trimmed.toml` now takes 47 min of CPU, of which the search is 38 min, and `signoff run -j 3 signoff/pbuf.toml` 14 min against 18 min before. With both macros added and every row of the buffer on their extraction, CI on 4b10ba3 took 11 min 15 s on the eight cores and 76 min of CPU (75 min user, 1.2 min system), a run on 6ab8f5d 11 min 7 s and 74 min, and the last, on 9f59871, 12 min 33 s and 86 min (pbuf_trimmed's spec 653 s), within the step's targets of 15 min and 100 min, so by its CPU time alone a two-core machine would need about 38 to 43 min (not run on one). pbuf_trimmed is again the longest configuration (its spec 581 s, its fault 33 s), and the two macros' flat DRC, LVS and extraction take 54 and 65 s, 22 and 37 s, and 21 and 35 s.
+CI ran past its 15-minute target with every block drawn. The extraction keeps every finger and dummy as a device of its own (531 transistors in the leaf cells of pbuf_trimmed against 194 in their schematics), and the trim search of pbuf_trimmed (120 runs) took most of CI's CPU time. Node sets from code zero alone let each trial code flip the pin buffers' Schmitt triggers away from them, so at ss and ff every such code needed gmin stepping, some 1,700 Newton iterations, and a run took 34 to 95 s there against 18 to 36 s at typ (6 samples a corner, three at a time). With node sets that follow each code (see Verification) no analysis of the search needs gmin stepping, a trial code converges in 13 to 19 iterations, and a run takes 17 to 21 s at every corner, with the same codes and figures within 0.05 uV on 6 samples at each of typ, slow and fast, on the extraction and with `--schematic`. The reload for each code costs about 1 s, so the search at typ gained little. In the same step the offset benches sweep their three inputs in one DC sweep (half the CPU time of an offset run) and the model fit runs only the parts of the loop and range benches that it reads (pbuf_trimmed's model bench from 535 to 288 s of CPU over the five corners, with the same figures). With KLU in the trimmed loop and trim_range decks as well (see Verification), `signoff run -j 3 signoff/pbuf_trimmed.toml` now takes 47 min of CPU, of which the search is 38 min, and `signoff run -j 3 signoff/pbuf.toml` 14 min against 18 min before. With both macros added and every row of the buffer on their extraction, CI on 4b10ba3 took 11 min 15 s on the eight cores and 76 min of CPU (75 min user, 1.2 min system), a run on 6ab8f5d 11 min 7 s and 74 min, one on 9f59871 12 min 33 s and 86 min (pbuf_trimmed's spec 653 s), and the last, on 89cd35a, 11 min 50 s and 80 min, within the step's targets of 15 min and 100 min, so by its CPU time alone a two-core machine would need about 38 to 43 min (not run on one). pbuf_trimmed is again the longest configuration (its spec 581 s, its fault 33 s), and the two macros' flat DRC, LVS and extraction take 54 and 65 s, 22 and 37 s, and 21 and 35 s.
 
 ## Documents
 
